@@ -1,0 +1,1 @@
+"""crosstrip load-transient detector"""

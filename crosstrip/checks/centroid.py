@@ -1,0 +1,121 @@
+"""Centroid coincidence check"""
+
+import argparse
+import itertools
+import math
+import sys
+
+from ..layout.extract import LayoutError, extract_gates
+from ..layout.netlist import read_subckt
+
+GRID_UM = 0.005
+
+
+class CheckError(Exception):
+    """An input that the check cannot judge."""
+
+
+def device_keys(subckt):
+    """Each device of the subcircuit by kind, gate net and diffusion nets."""
+    keys = {}
+    for device in subckt.devices:
+        key = (device.kind, device.gate.upper(), frozenset((device.drain.upper(), device.source.upper())))
+        if key in keys:
+            raise CheckError(f"{keys[key]} and {device.name} share kind, gate, drain and source nets, "
+                             "so their fingers cannot be told apart")
+        keys[key] = device.name
+    return keys
+
+
+def assign(gates, subckt):
+    """Fingers of each device, and the gates that belong to none."""
+    keys = device_keys(subckt)
+    fingers = {device.name: [] for device in subckt.devices}
+    others = []
+    for gate in gates:
+        key = (gate.kind, gate.gate.upper(), frozenset(net.upper() for net in gate.diffusions))
+        if key in keys:
+            fingers[keys[key]].append(gate)
+        else:
+            others.append(gate)
+    return fingers, others
+
+
+def centre(fingers):
+    """Width-weighted centre of a device's fingers."""
+    total = sum(finger.width for finger in fingers)
+    return (sum(finger.width * finger.x for finger in fingers) / total,
+            sum(finger.width * finger.y for finger in fingers) / total)
+
+
+def spread(centres):
+    """The two devices whose centres lie furthest apart, and that distance."""
+    worst = (0.0, None)
+    for (first, a), (second, b) in itertools.combinations(centres.items(), 2):
+        distance = math.hypot(a[0] - b[0], a[1] - b[1])
+        if distance > worst[0]:
+            worst = (distance, (first, second))
+    return worst
+
+
+def judge_group(group, fingers, grid=GRID_UM):
+    """(passed, line) for one matched group."""
+    found = {name: fingers.get(name, []) for name in group}
+    missing = [name for name, each in found.items() if not each]
+    if missing:
+        return False, (f"group {' '.join(group)} resolves to {len(group) - len(missing)} of {len(group)} devices "
+                       f"(no fingers of {' '.join(missing)})")
+    centres = {name: centre(each) for name, each in found.items()}
+    distance, pair = spread(centres)
+    places = ", ".join(f"{name} at ({x:.4f}, {y:.4f}) from {len(found[name])} fingers"
+                       for name, (x, y) in centres.items())
+    # Compare in nm so that float noise cannot decide a case at the limit
+    passed = round(distance * 1000, 3) <= round(grid * 1000, 3)
+    apart = f"{distance:.4f} um apart" + (f" ({pair[0]} to {pair[1]})" if pair else "")
+    return passed, f"group {' '.join(group)}: {places}; {apart}, limit {grid:g} um"
+
+
+def check(gds, netlist, cell=None, grid=GRID_UM, report=print):
+    """True when every declared group coincides; raises CheckError or LayoutError on unreadable input."""
+    try:
+        subckt = read_subckt(netlist)
+    except (OSError, ValueError) as error:
+        raise CheckError(str(error)) from None
+    if not subckt.groups:
+        raise CheckError(f"{netlist} declares no matched group")
+    unknown = {name for group in subckt.groups for name in group} - {device.name for device in subckt.devices}
+    if unknown:
+        raise CheckError(f"{netlist}: matched group names {' '.join(sorted(unknown))}, which is no device")
+    cell = cell or subckt.name
+    report(f"centroid: reading {gds} (cell {cell}) against {netlist}")
+    gates = extract_gates(gds, cell)
+    fingers, others = assign(gates, subckt)
+    dummies = [gate for gate in others if gate.left == gate.right]
+    report(f"centroid: {len(gates)} gates, {len(gates) - len(others)} in devices, {len(dummies)} dummies, "
+           f"{len(others) - len(dummies)} on no device")
+    passed = True
+    for group in subckt.groups:
+        ok, line = judge_group(group, fingers, grid)
+        report(f"centroid: {line}: {'pass' if ok else 'FAIL'}")
+        passed &= ok
+    return passed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Width-weighted centres of each matched group must coincide.")
+    parser.add_argument("gds")
+    parser.add_argument("netlist")
+    parser.add_argument("--cell", help="top cell (default: the subcircuit's name)")
+    parser.add_argument("--grid", type=float, default=GRID_UM, help="limit in um (default: the 5 nm grid)")
+    args = parser.parse_args(argv)
+    try:
+        passed = check(args.gds, args.netlist, args.cell, args.grid, report=lambda line: print(line, flush=True))
+    except (CheckError, LayoutError) as error:
+        print(f"centroid: ERROR {error}", flush=True)
+        return 2
+    print(f"centroid: {'PASS' if passed else 'FAIL'} {args.gds}", flush=True)
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,195 @@
+"""Device layer: MOS fingers, taps, buses and labels"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .kit import GRID, kit_string, layer, pcell
+
+# Metal and via sizes (nm)
+CONT = 160
+CONT_SPACE = 180
+M1_WIDTH = 160
+M1_SPACE = 180
+VIA1 = 190
+VIA1_SPACE = 220
+PAD = 290
+BUS_WIDTH = 300
+BUS_PITCH = 600
+ACTIV_SPACE = 210
+
+# Gate contact row below each finger
+GATE_CONT_TOP = -310
+GATE_POLY_BOTTOM = -540
+GATE_BAR = (-520, -260)
+FIRST_BUS = -1000
+
+# Smallest gate length whose contact fits between the diffusion straps
+MIN_LENGTH = 500
+# Narrowest finger the kit's PCell contacts on the 10 nm grid
+MIN_WIDTH = 300
+
+TAP_HEIGHT = 300
+TAP_OVERHANG = 1500
+
+
+@dataclass
+class Finger:
+    """One gate of a row; device is "" for a dummy."""
+
+    device: str
+    left: str
+    gate: str
+    right: str
+
+
+@dataclass
+class Row:
+    """Where a drawn row put its fingers and buses."""
+
+    cell: db.Cell
+    pitch: int
+    finger_x: list
+    bus_y: dict
+    instances: list = field(default_factory=list)
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def box(cell, name, left, bottom, right, top):
+    cell.shapes(layer(cell.layout(), name)).insert(db.Box(left, bottom, right, top))
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(layer(cell.layout(), name)).insert(db.Text(text, db.Trans(x, y)))
+
+
+def via1(cell, x, y):
+    """Via1 with Metal1 and Metal2 landing pads centred on (x, y)."""
+    half = VIA1 // 2
+    box(cell, "Via1", x - half, y - half, x + half, y + half)
+    box(cell, "Metal1", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+
+
+def contacts_along(start, stop):
+    """Centres of as many contacts as fit between start and stop."""
+    count = max(1, (stop - start + CONT_SPACE) // (CONT + CONT_SPACE))
+    span = count * CONT + (count - 1) * CONT_SPACE
+    first = start + (stop - start - span) // 2 + CONT // 2
+    return [snap(first + index * (CONT + CONT_SPACE)) for index in range(count)]
+
+
+def check_size(width, length):
+    if length < MIN_LENGTH:
+        raise ValueError(f"gate length {length / 1000:g} um is under {MIN_LENGTH / 1000:g} um, "
+                         "where the gate contact no longer fits between the diffusion straps")
+    if width < MIN_WIDTH and width % 10:
+        raise ValueError(f"finger width {width / 1000:g} um is under 0.3 um and off the 10 nm grid, "
+                         "so the kit's PCell would draw it without contacts")
+    if width < 150:
+        raise ValueError(f"finger width {width / 1000:g} um is under the kit's 0.15 um")
+
+
+def mos_outline(layout, kind, width, length):
+    """The PCell's Activ box, gate box and its two Metal1 strap boxes."""
+    device = pcell(layout, kind, w=kit_string(width), l=kit_string(length), ng=1)
+    activ = db.Region(device.begin_shapes_rec(layer(layout, "Activ"))).bbox()
+    gate = db.Region(device.begin_shapes_rec(layer(layout, "GatPoly"))).bbox()
+    straps = sorted((polygon.bbox() for polygon in
+                     db.Region(device.begin_shapes_rec(layer(layout, "Metal1"))).merged().each()),
+                    key=lambda strap: strap.left)
+    if len(straps) != 2:
+        raise RuntimeError(f"the {kind} PCell drew {len(straps)} Metal1 straps, not 2")
+    return device, activ, gate, straps
+
+
+def finger_cell(layout, name, kind, width, length, bus_y, finger):
+    """A finger with its gate contact and straps down to its three buses."""
+    cell = layout.create_cell(name)
+    device, activ, gate, straps = mos_outline(layout, kind, width, length)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+
+    # Extend the gate to a contact row below the channel
+    box(cell, "GatPoly", gate.left, GATE_POLY_BOTTOM, gate.right, gate.bottom)
+    bar_left = straps[0].right + M1_SPACE
+    bar_right = straps[1].left - M1_SPACE
+    for x in contacts_along(bar_left + 50, bar_right - 50):
+        box(cell, "Cont", x - CONT // 2, GATE_CONT_TOP - CONT, x + CONT // 2, GATE_CONT_TOP)
+    box(cell, "Metal1", bar_left, GATE_BAR[0], bar_right, GATE_BAR[1])
+    gate_x = snap((bar_left + bar_right) / 2)
+
+    # Run each terminal down to its bus
+    for net, x, top in ((finger.left, snap(straps[0].center().x), activ.top // 2),
+                        (finger.gate, gate_x, GATE_BAR[0] + M1_WIDTH),
+                        (finger.right, snap(straps[1].center().x), activ.top // 2)):
+        y = bus_y[net]
+        box(cell, "Metal1", x - M1_WIDTH // 2, y - PAD // 2, x + M1_WIDTH // 2, top)
+        via1(cell, x, y)
+    return cell, activ
+
+
+def tap(cell, kind, left, right, centre):
+    """A substrate (nmos) or n-well (pmos) tap strip with its contacts."""
+    bottom, top = centre - TAP_HEIGHT // 2, centre + TAP_HEIGHT // 2
+    box(cell, "Activ", left, bottom, right, top)
+    if kind == "nmos":
+        box(cell, "pSD", left - 30, bottom - 30, right + 30, top + 30)
+    for x in contacts_along(left + 70, right - 70):
+        box(cell, "Cont", x - CONT // 2, bottom + 70, x + CONT // 2, top - 70)
+
+
+def draw_row(layout, name, kind, fingers, width, length, buses, rail):
+    """Fingers at one pitch over a bank of Metal2 buses, one a net, with the tap on the rail bus.
+
+    buses lists the nets from the top bus down; the rail must come last.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"no MOS kind {kind}")
+    check_size(width, length)
+    if buses[-1] != rail:
+        raise ValueError("the rail must be the lowest bus")
+    wanted = {net for finger in fingers for net in (finger.left, finger.gate, finger.right)}
+    if wanted - set(buses):
+        raise ValueError(f"no bus for {sorted(wanted - set(buses))}")
+
+    top = layout.create_cell(name)
+    bus_y = {net: FIRST_BUS - index * BUS_PITCH for index, net in enumerate(buses)}
+
+    # Place fingers at one pitch
+    cells = {}
+    pitch = None
+    xs = []
+    instances = []
+    for index, finger in enumerate(fingers):
+        key = (finger.left, finger.gate, finger.right)
+        if key not in cells:
+            cells[key] = finger_cell(layout, f"{name}_f{len(cells)}", kind, width, length, bus_y, finger)
+        cell, activ = cells[key]
+        pitch = pitch or snap(activ.width() + max(ACTIV_SPACE, 300))
+        x = index * pitch
+        xs.append(x)
+        instances.append(top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0))))
+
+    # Draw the buses with a label each
+    left = -TAP_OVERHANG
+    right = xs[-1] + activ.width() + TAP_OVERHANG
+    for net, y in bus_y.items():
+        box(top, "Metal2", left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
+        label(top, "Metal2.label", net, left + BUS_WIDTH, y)
+
+    # Tie the tap under the rail bus at both ends
+    rail_y = bus_y[rail]
+    tap_y = rail_y - BUS_PITCH
+    tap(top, kind, left, right, tap_y)
+    box(top, "Metal1", left, tap_y - TAP_HEIGHT // 2, right, rail_y + PAD // 2)
+    for end in (left + 400, right - 400):
+        for step in (-1, 1):
+            x = end + step * (VIA1 + VIA1_SPACE) // 2
+            box(top, "Via1", x - VIA1 // 2, rail_y - VIA1 // 2, x + VIA1 // 2, rail_y + VIA1 // 2)
+
+    if kind == "pmos":
+        outline = db.Region(top.begin_shapes_rec(layer(layout, "Activ"))).bbox().enlarged(400, 400)
+        box(top, "NWell", outline.left, outline.bottom, outline.right, outline.top)
+    return Row(top, pitch, xs, bus_y, instances)

@@ -1,0 +1,131 @@
+"""MOS fingers and nets from a GDS"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .kit import LAYERS
+
+
+class LayoutError(Exception):
+    """A layout that cannot be read or extracted."""
+
+
+@dataclass
+class Gate:
+    """One extracted gate finger, in um."""
+
+    kind: str
+    gate: str
+    left: str
+    right: str
+    width: float
+    length: float
+    x: float
+    y: float
+
+    @property
+    def diffusions(self):
+        return frozenset((self.left, self.right))
+
+
+def read_top(path, cell=None):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: cannot read it as GDS ({str(error).splitlines()[0]})") from None
+    if cell:
+        top = layout.cell(cell)
+        if top is None:
+            raise LayoutError(f"{path}: no cell {cell}")
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise LayoutError(f"{path}: {len(tops)} top cells, name one")
+        top = tops[0]
+    return layout, top
+
+
+def _net_name(net):
+    return net.name or net.expanded_name() if net is not None else "?"
+
+
+def extract_gates(path, cell=None):
+    """Every gate finger of the top cell with its nets, named by the top cell's labels."""
+    layout, top = read_top(path, cell)
+    top.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+
+    def polygons(name):
+        return l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+
+    activ, poly, cont = polygons("Activ"), polygons("GatPoly"), polygons("Cont")
+    metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3")]
+    vias = [polygons(name) for name in ("Via1", "Via2")]
+
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+
+    # Connect diffusion and poly up through Metal3, with the labels of the top cell
+    for conductor in (diffusion, poly, cont, *metals, *vias):
+        l2n.connect(conductor)
+    l2n.connect(diffusion, cont)
+    l2n.connect(poly, cont)
+    l2n.connect(cont, metals[0])
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        l2n.connect(lower, via)
+        l2n.connect(via, upper)
+    for index, metal in enumerate(metals, 1):
+        text = l2n.make_text_layer(layout.layer(*LAYERS[f"Metal{index}.label"]), f"Metal{index}.label")
+        l2n.connect(metal, text)
+    l2n.extract_netlist()
+
+    dbu = layout.dbu
+    found = []
+    p_area = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["pSD"]))) &
+              db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))))
+    all_diffusion = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))) - \
+        db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
+    all_diffusion.merge()
+    channels = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))) & \
+        db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
+    for polygon in channels.merged().each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise LayoutError(f"{path}: gate at {_place(box, dbu)} is not a rectangle")
+        touching = all_diffusion.interacting(db.Region(box.enlarged(1, 1)))
+        sides = list(touching.each())
+        if len(sides) != 2:
+            raise LayoutError(f"{path}: gate at {_place(box, dbu)} touches {len(sides)} diffusions, not 2")
+        sides.sort(key=lambda side: (side.bbox().center().x, side.bbox().center().y))
+        first, second = (side.bbox() for side in sides)
+        across_x = first.right <= box.left and second.left >= box.right
+        width, length = (box.height(), box.width()) if across_x else (box.width(), box.height())
+        kind = "pmos" if not (p_area & db.Region(box)).is_empty() else "nmos"
+        gate_net = l2n.probe_net(poly, db.DPoint(box.center().x * dbu, box.center().y * dbu))
+        nets = [l2n.probe_net(diffusion, _inside(side, dbu)) for side in (first, second)]
+        found.append(Gate(kind, _net_name(gate_net), _net_name(nets[0]), _net_name(nets[1]),
+                          width * dbu, length * dbu, box.center().x * dbu, box.center().y * dbu))
+    return found
+
+
+def _inside(box, dbu):
+    return db.DPoint(box.center().x * dbu, box.center().y * dbu)
+
+
+def _place(box, dbu):
+    return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})"
+
+
+def dummy_leaks(path, subckt, cell=None):
+    """Fingers that belong to no device of subckt and join two nets through their channel."""
+    named = {(device.kind, device.gate, frozenset((device.drain, device.source))) for device in subckt.devices}
+    return [f"{gate.kind} gate {gate.gate} at ({gate.x:.3f}, {gate.y:.3f}) joins {gate.left} and {gate.right}"
+            for gate in extract_gates(path, cell)
+            if (gate.kind, gate.gate, gate.diffusions) not in named and gate.left != gate.right]

@@ -1,0 +1,82 @@
+"""SPICE subcircuits of drawn cells"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+@dataclass
+class Mos:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+    fingers: int
+
+    def line(self):
+        return (f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {MODELS[self.kind]} "
+                f"w={self.width:g}u l={self.length:g}u ng={self.fingers}")
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: list
+    groups: list = field(default_factory=list)
+
+    def text(self, generator):
+        lines = [f"* {self.name}, written by {generator}"]
+        lines += [f"* match {' '.join(group)}" for group in self.groups]
+        lines.append(f".subckt {self.name} {' '.join(self.ports)}")
+        lines += [device.line() for device in self.devices]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def device(self, name):
+        return next(device for device in self.devices if device.name == name)
+
+
+_KINDS = {model: kind for kind, model in MODELS.items()}
+
+
+def read_subckt(path):
+    """The first subcircuit of a netlist written by Subckt.text, with its matched groups."""
+    path = Path(path)
+    text = path.read_text()
+    groups = [line.split()[2:] for line in text.splitlines() if line.startswith("* match ")]
+    head = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)
+    if not head:
+        raise ValueError(f"{path}: no .subckt line")
+    body = text[head.end():]
+    end = re.search(r"(?im)^\.ends\b", body)
+    if not end:
+        raise ValueError(f"{path}: subcircuit {head.group(1)} has no .ends")
+    devices = []
+    for number, line in enumerate(body[:end.start()].splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if not words[0].upper().startswith("M") or len(words) < 6 or words[5] not in _KINDS:
+            raise ValueError(f"{path}: cannot read device line '{line}'")
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            devices.append(Mos(words[0], _KINDS[words[5]], *words[1:5], _micro(values["w"]), _micro(values["l"]),
+                               int(values.get("ng", 1))))
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
+    return Subckt(head.group(1), head.group(2).split(), devices, groups)
+
+
+def _micro(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)u", text)
+    if not match:
+        raise ValueError(f"size {text} is not in micrometres")
+    return float(match.group(1))

@@ -1,0 +1,118 @@
+"""Centroid check"""
+
+from pathlib import Path
+
+import pytest
+
+from crosstrip.checks import centroid
+from crosstrip.layout.extract import Gate
+from gds_edit import delete, reorder, shift
+
+CASES = Path(__file__).parent / "cases"
+
+# Finger pitch of the 5 um fingers: Activ of 5 + 2 x 0.34 um and 0.3 um between
+PITCH_UM = 5.0 + 2 * 0.34 + 0.3
+
+
+def test_built_cells_pass(built, capsys):
+    for name, (gds, netlist) in built.items():
+        print(f"checking {name}")
+        assert centroid.main([str(gds), str(netlist)]) == 0, name
+    assert "centroid: PASS" in capsys.readouterr().out
+
+
+def test_pair_redrawn_aabb_fails_two_pitches_off(built, tmp_path, capsys):
+    gds, netlist = built["pair_nmos"]
+    # D A B B A D becomes D A A B B D
+    bad = reorder(gds, tmp_path / "pair_nmos.gds", [0, 1, 4, 2, 3, 5])
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    out = capsys.readouterr().out
+    assert "centroid: FAIL" in out
+    lines = []
+    centroid.check(bad, netlist, report=lines.append)
+    distance = float(lines[-1].split("; ")[-1].split(" um apart")[0])
+    assert distance == pytest.approx(2 * PITCH_UM, abs=0.001)
+
+
+def test_pmos_pair_redrawn_aabb_fails(built, tmp_path):
+    gds, netlist = built["pair_pmos"]
+    bad = reorder(gds, tmp_path / "pair_pmos.gds", [0, 1, 4, 2, 3, 5])
+    assert centroid.main([str(bad), str(netlist)]) == 1
+
+
+def test_quad_reordered_fails(built, tmp_path, capsys):
+    gds, netlist = built["quad_nmos"]
+    # M1 M2 M3 M4 M4 M3 M2 M1 becomes M1 M3 M3 M4 M4 M2 M2 M1
+    bad = reorder(gds, tmp_path / "quad_nmos.gds", [0, 1, 3, 6, 4, 5, 2, 7, 8, 9])
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    out = capsys.readouterr().out
+    failed = [line for line in out.splitlines() if line.startswith("centroid: group") and line.endswith("FAIL")]
+    assert len(failed) == 3
+
+
+def test_quad_with_one_device_deleted_fails(built, tmp_path, capsys):
+    gds, netlist = built["quad_nmos"]
+    bad = delete(gds, tmp_path / "quad_nmos.gds", [2, 7])
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    assert "resolves to 1 of 2 devices (no fingers of M2)" in capsys.readouterr().out
+
+
+def test_one_finger_deleted_moves_the_centre(built, tmp_path):
+    gds, netlist = built["pair_nmos"]
+    bad = delete(gds, tmp_path / "pair_nmos.gds", [4])
+    assert centroid.main([str(bad), str(netlist)]) == 1
+
+
+def test_just_inside_the_grid_step_passes(built, tmp_path):
+    gds, netlist = built["pair_nmos"]
+    # One of two equal fingers moved 8 nm moves its device's centre 4 nm
+    moved = shift(gds, tmp_path / "pair_nmos.gds", 1, 8)
+    assert centroid.main([str(moved), str(netlist)]) == 0
+
+
+def test_just_past_the_grid_step_fails(built, tmp_path):
+    gds, netlist = built["pair_nmos"]
+    moved = shift(gds, tmp_path / "pair_nmos.gds", 1, 12)
+    assert centroid.main([str(moved), str(netlist)]) == 1
+
+
+def test_missing_gds_is_an_error(built, tmp_path, capsys):
+    _, netlist = built["pair_nmos"]
+    assert centroid.main([str(tmp_path / "none.gds"), str(netlist)]) == 2
+    assert "no such file" in capsys.readouterr().out
+
+
+def test_garbled_gds_is_an_error(built, capsys):
+    _, netlist = built["pair_nmos"]
+    assert centroid.main([str(CASES / "garbled.gds"), str(netlist)]) == 2
+    assert "cannot read it as GDS" in capsys.readouterr().out
+
+
+def test_truncated_gds_is_an_error(built, tmp_path):
+    gds, netlist = built["pair_nmos"]
+    cut = tmp_path / "pair_nmos.gds"
+    cut.write_bytes(gds.read_bytes()[: gds.stat().st_size // 2])
+    assert centroid.main([str(cut), str(netlist)]) == 2
+
+
+def test_missing_or_garbled_netlist_is_an_error(built, tmp_path):
+    gds, _ = built["pair_nmos"]
+    assert centroid.main([str(gds), str(tmp_path / "none.spice")]) == 2
+    assert centroid.main([str(gds), str(CASES / "garbled.spice")]) == 2
+    assert centroid.main([str(gds), str(CASES / "no_groups.spice")]) == 2
+
+
+def gate(x, width=1.0):
+    return Gate("nmos", "G", "D", "S", width, 1.0, x, 0.0)
+
+
+def test_centre_weighs_by_width():
+    assert centroid.centre([gate(0.0, 3.0), gate(4.0, 1.0)]) == (1.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [("A", "B", "C"), ("C", "B", "A"), ("B", "C", "A")])
+def test_spread_picks_the_furthest_pair_in_any_order(order):
+    places = {"A": (0.0, 0.0), "B": (1.0, 0.0), "C": (3.0, 0.0)}
+    distance, pair = centroid.spread({name: places[name] for name in order})
+    assert distance == 3.0
+    assert set(pair) == {"A", "C"}
