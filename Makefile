@@ -36,7 +36,7 @@ test: install
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test signoff
+check: test centroid signoff
 
 clean:
 	rm -rf build

@@ -66,6 +66,14 @@ def label(cell, name, text, x, y):
     cell.shapes(layer(cell.layout(), name)).insert(db.Text(text, db.Trans(x, y)))
 
 
+def pin(cell, metal, net, left, bottom, right, top):
+    """A port: pin shape over drawn metal in this cell, with its label."""
+    box(cell, metal, left, bottom, right, top)
+    box(cell, f"{metal}.pin", left, bottom, right, top)
+    label(cell, f"{metal}.label", net, (left + right) // 2 if right - left < top - bottom else left + BUS_WIDTH,
+          (bottom + top) // 2)
+
+
 def via1(cell, x, y):
     """Via1 with Metal1 and Metal2 landing pads centred on (x, y)."""
     half = VIA1 // 2
@@ -176,8 +184,7 @@ def draw_row(layout, name, kind, fingers, width, length, buses, rail):
     left = -TAP_OVERHANG
     right = xs[-1] + activ.width() + TAP_OVERHANG
     for net, y in bus_y.items():
-        box(top, "Metal2", left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
-        label(top, "Metal2.label", net, left + BUS_WIDTH, y)
+        pin(top, "Metal2", net, left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
 
     # Tie the tap under the rail bus at both ends
     rail_y = bus_y[rail]

@@ -11,7 +11,7 @@ Two commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make check` | runs every test (pytest), then `make signoff`; this is what CI calls |
+| `make check` | runs every test (pytest and the centroid check on the build), then `make signoff`; this is what CI calls |
 
 `signoff` is the project's sign-off. It judges DRC, LVS, extraction, the specification rows, the committed views and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which CI prints at the end of every run.
 
@@ -47,7 +47,7 @@ Each finger has a diffusion of its own, and the fingers of the second half of a 
 
 Gate lengths under 0.5 um are refused, because the gate contact no longer fits between the two diffusion straps. Finger widths under 0.3 um that are off the 10 nm grid are refused, because the kit's PCell draws them without contacts.
 
-Ports are labelled on the Metal2 buses in the top cell, with the names below.
+Ports are drawn as Metal2 pin shapes with labels on the buses in the top cell, with the names below.
 
 | Cell | Ports | Devices |
 |---|---|---|
