@@ -51,10 +51,6 @@ def read_top(path, cell=None):
     return layout, top
 
 
-def _net_name(net):
-    return net.name or net.expanded_name() if net is not None else "?"
-
-
 def extract_gates(path, cell=None):
     """Every gate finger of the top cell with its nets, named by the top cell's labels."""
     layout, top = read_top(path, cell)
@@ -87,36 +83,47 @@ def extract_gates(path, cell=None):
     l2n.extract_netlist()
 
     dbu = layout.dbu
+    p_area = _region(layout, top, "pSD") & _region(layout, top, "NWell")
+    pieces = diffusion.merged()
     found = []
-    p_area = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["pSD"]))) &
-              db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))))
-    all_diffusion = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))) - \
-        db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
-    all_diffusion.merge()
-    channels = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))) & \
-        db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
-    for polygon in channels.merged().each():
+    for polygon in (activ & poly).merged().each():
         box = polygon.bbox()
         if not polygon.is_box():
             raise LayoutError(f"{path}: gate at {_place(box, dbu)} is not a rectangle")
-        touching = all_diffusion.interacting(db.Region(box.enlarged(1, 1)))
-        sides = list(touching.each())
+        sides = sorted((side.bbox() for side in pieces.interacting(db.Region(box.enlarged(1, 1))).each()),
+                       key=lambda side: (side.center().x, side.center().y))
         if len(sides) != 2:
             raise LayoutError(f"{path}: gate at {_place(box, dbu)} touches {len(sides)} diffusions, not 2")
-        sides.sort(key=lambda side: (side.bbox().center().x, side.bbox().center().y))
-        first, second = (side.bbox() for side in sides)
-        across_x = first.right <= box.left and second.left >= box.right
+        across_x = sides[0].right <= box.left and sides[1].left >= box.right
         width, length = (box.height(), box.width()) if across_x else (box.width(), box.height())
         kind = "pmos" if not (p_area & db.Region(box)).is_empty() else "nmos"
-        gate_net = l2n.probe_net(poly, db.DPoint(box.center().x * dbu, box.center().y * dbu))
-        nets = [l2n.probe_net(diffusion, _inside(side, dbu)) for side in (first, second)]
-        found.append(Gate(kind, _net_name(gate_net), _net_name(nets[0]), _net_name(nets[1]),
-                          width * dbu, length * dbu, box.center().x * dbu, box.center().y * dbu))
+        gate_net = _probe(l2n, poly, box, dbu, path)
+        left, right = (_probe(l2n, diffusion, _beside(side, box), dbu, path) for side in sides)
+        found.append(Gate(kind, gate_net, left, right, width * dbu, length * dbu,
+                          box.center().x * dbu, box.center().y * dbu))
     return found
 
 
-def _inside(box, dbu):
-    return db.DPoint(box.center().x * dbu, box.center().y * dbu)
+def _region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def _beside(side, gate):
+    """A small box of diffusion next to the gate, inside the diffusion piece however it is shaped."""
+    if side.right <= gate.left:
+        return db.Box(gate.left - 2, gate.center().y - 1, gate.left - 1, gate.center().y + 1)
+    if side.left >= gate.right:
+        return db.Box(gate.right + 1, gate.center().y - 1, gate.right + 2, gate.center().y + 1)
+    if side.top <= gate.bottom:
+        return db.Box(gate.center().x - 1, gate.bottom - 2, gate.center().x + 1, gate.bottom - 1)
+    return db.Box(gate.center().x - 1, gate.top + 1, gate.center().x + 1, gate.top + 2)
+
+
+def _probe(l2n, region, box, dbu, path):
+    net = l2n.probe_net(region, db.DPoint(box.center().x * dbu, box.center().y * dbu))
+    if net is None:
+        raise LayoutError(f"{path}: no net at {_place(box, dbu)}")
+    return net.name or net.expanded_name()
 
 
 def _place(box, dbu):
