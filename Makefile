@@ -3,7 +3,6 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
-CENTROID_CELLS := pair_nmos pair_pmos quad_nmos
 
 .PHONY: all install layout netlists centroid test signoff check clean
 
@@ -25,9 +24,11 @@ layout: install
 netlists: layout
 	cp build/netlists/*.spice netlists/
 
+# Check every cell whose netlist declares matched groups
 centroid: layout
-	@for cell in $(CENTROID_CELLS); do \
-		$(PYTHON) -m crosstrip.checks.centroid build/gds/$$cell.gds netlists/$$cell.spice || exit 1; \
+	@for netlist in $$(grep -l '^\* match ' netlists/*.spice); do \
+		cell=$$(basename $$netlist .spice); \
+		$(PYTHON) -m crosstrip.checks.centroid build/gds/$$cell.gds $$netlist || exit 1; \
 	done
 
 test: install

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The detector plan went through a design review with nine findings, and a second review of the plan added three cases. This page keeps each of them with its failing case, its severity, the fix that the plan took and the test or run that covers it in this repository. Where that test does not exist yet, the entry says so and names the row of ``signoff/pending`` that keeps it open.
+The detector plan went through a design review with nine findings, and a second review of the plan added three cases. This page keeps each of them with its failing case, its severity, the fix that the plan took and the test or run that covers it in this repository. Where that test does not exist yet, the entry says so and names the row of ``signoff/pending`` that keeps it open. The figures in the failing cases are those of the reviews' hand analysis and the plan's model sweeps. None of them was measured in this repository.
 
 The second review's cases were found by reading the plan and the specification. Nothing was simulated for them here, because the blocks they concern (the enable and blanking logic, the bias generator and the threshold script) are not built yet. Each of them holds for the plan as written, and each rule is carried by a pending row until its part is built.
 

@@ -67,11 +67,10 @@ def label(cell, name, text, x, y):
 
 
 def pin(cell, metal, net, left, bottom, right, top):
-    """A port: pin shape over drawn metal in this cell, with its label."""
+    """A horizontal port: pin shape over drawn metal in this cell, labelled near its left end."""
     box(cell, metal, left, bottom, right, top)
     box(cell, f"{metal}.pin", left, bottom, right, top)
-    label(cell, f"{metal}.label", net, (left + right) // 2 if right - left < top - bottom else left + BUS_WIDTH,
-          (bottom + top) // 2)
+    label(cell, f"{metal}.label", net, left + BUS_WIDTH, (bottom + top) // 2)
 
 
 def via1(cell, x, y):

@@ -83,7 +83,7 @@ The same run catches the planted aabb_pair fault. The specification rows of the 
 |---|---|---|
 | aabb_pair | `tests/faults/aabb_pair.patch` makes the pair generator draw AABB | `make centroid`, which prints `centroid: FAIL` |
 
-The tests also move fingers in copies of the built GDS: the pair redrawn as AABB (two finger pitches off, 11.96 um for these fingers), the quad reordered as M1 M3 M3 M4 M4 M2 M2 M1, a device deleted from a group, and one finger moved 8 nm and 12 nm, either side of the one-step limit.
+The tests also move fingers in copies of the built GDS: the pair redrawn as AABB (two finger pitches off, 11.96 um for these fingers in a hand calculation that `tests/test_centroid.py` holds the check's figure to), the quad reordered as M1 M3 M3 M4 M4 M2 M2 M1, a device deleted from a group, and one finger moved 8 nm and 12 nm, either side of the one-step limit.
 
 ## Repository
 
