@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
 
-.PHONY: all install layout netlists centroid test signoff check clean
+.PHONY: all install layout netlists centroid rings test signoff check clean
 
 all: layout
 
@@ -31,13 +31,20 @@ centroid: layout
 		$(PYTHON) -m crosstrip.checks.centroid build/gds/$$cell.gds $$netlist || exit 1; \
 	done
 
+# Check every cell whose netlist declares guard rings
+rings: layout
+	@for netlist in $$(grep -l '^\* ring ' netlists/*.spice); do \
+		cell=$$(basename $$netlist .spice); \
+		$(PYTHON) -m crosstrip.checks.ring build/gds/$$cell.gds $$netlist || exit 1; \
+	done
+
 test: install
 	$(PYTHON) -m pytest
 
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test centroid signoff
+check: test centroid rings signoff
 
 clean:
 	rm -rf build

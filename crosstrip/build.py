@@ -4,16 +4,31 @@ import argparse
 import sys
 from pathlib import Path
 
-from .layout import new_layout, pair, quad
+from .layout import cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
 from .layout.extract import dummy_leaks
 
 GENERATOR = "crosstrip.build (make layout)"
+
+
+def ringed(draw, ring):
+    """Wrap a drawn cell in a ring that guards every device of the cell."""
+
+    def drawn(layout):
+        row, subckt = draw(layout)
+        guard = ring(layout, row.cell)
+        subckt.rings.append((guard.cell.name, [device.name for device in subckt.devices]))
+        return row, subckt
+
+    return drawn
+
 
 # Cells of the detector configuration
 CELLS = {
     "pair_nmos": lambda layout: pair(layout, "pair_nmos", "nmos", width=10.0, length=5.0),
     "pair_pmos": lambda layout: pair(layout, "pair_pmos", "pmos", width=10.0, length=5.0),
     "quad_nmos": lambda layout: quad(layout, "quad_nmos", "nmos", width=10.0, length=5.0),
+    "mirror_nmos": ringed(lambda layout: cascode_mirror(layout, "mirror_nmos"), substrate_ring),
+    "mirror_pmos": ringed(lambda layout: source_pair(layout, "mirror_pmos"), nwell_ring),
 }
 
 

@@ -20,7 +20,7 @@ Findings of the design review
    * - R1
      - At ss_1v08_m40c the folding-source and mirror gate lines slew at 0.71 uA, so EN1 is valid only 1.3 us to 1.8 us after PD release while BLANK fell on the third CK edge at 1.338 us. With PD held low through power-up the counter starts in any state.
      - high
-     - BLANK = PD or not BIAS_OK or count < 4, with BIAS_OK at half the reference current and the counter cleared while PD is high or BIAS_OK is low. The sizing script predicts the wake-up chain.
+     - BLANK = PD or not BIAS_OK or count < 4, with BIAS_OK at half the reference current and the counter cleared while PD is high or BIAS_OK is low. The sizing script predicts the wake-up chain. The second review moved the release to count 7 (BLANK phase, below).
      - Not built yet. The wakeup bench at nine corners and both clock rates with the power-up presets is ``detector:spec:blanking``, and the sizing test is under ``crosstrip:comparator:sizing``.
    * - R2
      - At the paper's k = 0.5 the window is wide enough, yet the 10 mV tap sits 0.67 mV under the 10.67 mV step, so with a 1.3 mV sigma about a third of parts miss the step.
@@ -31,7 +31,7 @@ Findings of the design review
      - An end dummy whose gate and outer diffusion sit on VSS leaks about 60 nA from a folding node at ff and 85 °C, a 2.5 mV trip shift.
      - high
      - A dummy's diffusions sit on one net, or the dummy has its own diffusion with every terminal on the rail. No off device joins a high-impedance node to another net.
-     - The pair and quad draw each dummy on its own diffusion with every terminal on the rail. ``tests/test_library.py`` extracts the built pair and rejects a drawn pair whose dummy joins DA to VSS, and the build stops on any such dummy. The trip bench at ff_1v32_85c on the extracted detector is not built yet: ``detector:spec:trip_en1`` and ``detector:spec:trip_en2``.
+     - The pair, the quad and both cascode mirrors draw each dummy on its own diffusion with every terminal on the rail. ``tests/test_library.py`` extracts the built pair and both mirrors and checks that every dummy sits on the rail, and rejects a drawn pair whose dummy joins DA to VSS. The build stops on any such dummy. The trip bench at ff_1v32_85c on the extracted detector is not built yet: ``detector:spec:trip_en1`` and ``detector:spec:trip_en2``.
    * - R4
      - The upset row ran at nine corners with 512 transients a corner, and searches that cannot change EN reported the top of the range as a figure.
      - high
@@ -41,7 +41,7 @@ Findings of the design review
      - A centroid check that groups by gate net compares nothing in a mirror drawn AABB and passes a quad drawn M1 M3 M3 M4 M4 M2 M2 M1.
      - medium
      - The check identifies each device by its gate, drain and source nets, takes the groups from the generator and fails a group that resolves to the wrong number of devices.
-     - ``tests/test_centroid.py`` fails the pair redrawn AABB, the quad reordered as in the case and a group with a device deleted. The aabb_pair fault is caught in ``signoff run``. The mirror case waits for the mirrors: ``crosstrip:library:cascode_mirror``.
+     - ``tests/test_centroid.py`` fails the pair redrawn AABB, the quad reordered as in the case, a group with a device deleted, the NMOS cascode mirror with its diode and output fingers moved to AABB (its MA1 and MB1 six long-gate pitches apart), the PMOS folding sources redrawn AABB, and the cascodes of both mirrors redrawn AABB. The aabb_pair fault is caught in ``signoff run``.
    * - R6
      - Halving M4 moves the trip to about 39 mV, out of a ±20 mV fine sweep, so the fault run is void.
      - medium

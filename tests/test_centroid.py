@@ -116,3 +116,44 @@ def test_spread_picks_the_furthest_pair_in_any_order(order):
     distance, pair = centroid.spread({name: places[name] for name in order})
     assert distance == 3.0
     assert set(pair) == {"A", "C"}
+
+
+# Finger pitch of the 10 um gates: Activ of 10 + 2 x 0.34 um and 0.3 um between
+LONG_PITCH_UM = 10.0 + 2 * 0.34 + 0.3
+
+
+def group_distances(gds, netlist):
+    lines = []
+    centroid.check(gds, netlist, report=lines.append)
+    return {line.split(": ")[1].removeprefix("group "): float(line.split("; ")[-1].split(" um apart")[0])
+            for line in lines if line.startswith("centroid: group")}
+
+
+def test_mirror_diode_and_output_redrawn_aabb_fail(built, tmp_path, capsys):
+    gds, netlist = built["mirror_nmos"]
+    # d MA1 MB1 MA2 MB2 MB2 MA2 MB1 MA1 d becomes d MA1 MA1 MA2 MA2 MB2 MB2 MB1 MB1 d
+    bad = reorder(gds, tmp_path / "mirror_nmos.gds", [0, 1, 8, 3, 6, 4, 5, 2, 7, 9], line=1)
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    assert "centroid: FAIL" in capsys.readouterr().out
+    distances = group_distances(bad, netlist)
+    # MA1 sits at 1.5 pitches and MB1 at 7.5, MA2 at 3.5 and MB2 at 5.5; the cascodes stay put
+    assert distances["MA1 MB1"] == pytest.approx(6 * LONG_PITCH_UM, abs=0.001)
+    assert distances["MA2 MB2"] == pytest.approx(2 * LONG_PITCH_UM, abs=0.001)
+    assert distances["MCA MCB"] == pytest.approx(0.0, abs=0.001)
+
+
+def test_source_pair_redrawn_aabb_fails(built, tmp_path):
+    gds, netlist = built["mirror_pmos"]
+    bad = reorder(gds, tmp_path / "mirror_pmos.gds", [0, 1, 4, 2, 3, 5], line=0)
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    distances = group_distances(bad, netlist)
+    assert distances["MA MB"] == pytest.approx(2 * LONG_PITCH_UM, abs=0.001)
+    assert distances["MCA MCB"] == pytest.approx(0.0, abs=0.001)
+
+
+@pytest.mark.parametrize("name, line", [("mirror_nmos", 0), ("mirror_pmos", 1)])
+def test_cascodes_redrawn_aabb_fail(built, tmp_path, name, line):
+    gds, netlist = built[name]
+    bad = reorder(gds, tmp_path / f"{name}.gds", [0, 1, 4, 2, 3, 5], line=line)
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    assert group_distances(bad, netlist)["MCA MCB"] > 1.0

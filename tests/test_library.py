@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from crosstrip.layout import new_layout, pair, quad
+from crosstrip.checks import ring
+from crosstrip.layout import Finger, Line, cascode_mirror, draw_rows, new_layout, nwell_ring, pair, quad, source_pair
 from crosstrip.layout.device import check_size
 from crosstrip.layout.extract import dummy_leaks, extract_gates
 from crosstrip.layout.netlist import read_subckt
@@ -75,3 +76,76 @@ def test_sizes_at_the_limits_are_drawn():
 def test_odd_finger_count_is_refused():
     with pytest.raises(ValueError, match="even number"):
         pair(new_layout(), "p", "nmos", 10.0, 5.0, fingers=3)
+
+
+def test_mirror_netlists_follow_the_plan(built):
+    nmos = read_subckt(built["mirror_nmos"][1])
+    # Each mirror device is two 2.1/10 um devices in series, so 2.1/20 um
+    assert [(device.name, device.drain, device.gate, device.source) for device in nmos.devices] == [
+        ("MA1", "XA", "IN", "YA1"), ("MA2", "YA1", "IN", "VSS"), ("MB1", "XB", "IN", "YB1"),
+        ("MB2", "YB1", "IN", "VSS"), ("MCA", "IN", "VC", "XA"), ("MCB", "OUT", "VC", "XB")]
+    assert {(device.width, device.length) for device in nmos.devices[:4]} == {(2.1, 10.0)}
+    assert nmos.groups[:3] == [["MA1", "MB1"], ["MA2", "MB2"], ["MA1", "MA2", "MB1", "MB2"]]
+    assert nmos.rings == [("mirror_nmos_ring", ["MA1", "MA2", "MB1", "MB2", "MCA", "MCB"])]
+
+    pmos = read_subckt(built["mirror_pmos"][1])
+    assert [(device.name, device.width, device.length) for device in pmos.devices[:2]] == [
+        ("MA", 5.6, 10.0), ("MB", 5.6, 10.0)]
+    assert pmos.groups == [["MA", "MB"], ["MCA", "MCB"]]
+
+
+@pytest.mark.parametrize("name", ["mirror_nmos", "mirror_pmos"])
+def test_mirror_extraction_agrees_with_its_netlist(built, name):
+    gds, netlist = built[name]
+    subckt = read_subckt(netlist)
+    rail = subckt.ports[-1]
+    gates = extract_gates(gds)
+    devices = [gate for gate in gates if gate.gate != rail]
+    dummies = [gate for gate in gates if gate.gate == rail]
+    assert len(devices) == sum(device.fingers for device in subckt.devices)
+    assert len(dummies) == 4 and all(gate.left == gate.right == rail for gate in dummies)
+    assert dummy_leaks(gds, subckt) == []
+    for device in subckt.devices:
+        mine = [gate for gate in devices if gate.gate == device.gate and gate.diffusions == {device.drain, device.source}]
+        assert len(mine) == device.fingers, device.name
+        assert sum(gate.width for gate in mine) == pytest.approx(device.width)
+        assert {gate.length for gate in mine} == {device.length}
+
+
+def test_ring_outlines_agree_with_the_ring_check(tmp_path):
+    layout = new_layout()
+    row, subckt = source_pair(layout, "ringed", source=(2.0, 2.0), cascode=(2.0, 1.0))
+    guard = nwell_ring(layout, row.cell)
+    subckt.rings.append((guard.cell.name, [device.name for device in subckt.devices]))
+    assert guard.outer.width() == pytest.approx(guard.inner.width() + 0.8)
+    assert guard.outer.height() == pytest.approx(guard.inner.height() + 0.8)
+    gds = tmp_path / "ringed.gds"
+    row.cell.write(str(gds))
+    netlist = tmp_path / "ringed.spice"
+    netlist.write_text(subckt.text("test"))
+    report, = ring.inspect(gds, netlist)
+    assert report.passed
+    assert report.inner_um == pytest.approx((guard.inner.width(), guard.inner.height()), abs=0.001)
+    assert report.enclosed_um2 == pytest.approx(guard.enclosed_um2, rel=1e-6)
+
+
+def test_mirror_series_and_fingers_are_checked():
+    with pytest.raises(ValueError, match="at least one device in series"):
+        cascode_mirror(new_layout(), "m", series=0)
+    with pytest.raises(ValueError, match="even number"):
+        cascode_mirror(new_layout(), "m", fingers=3)
+    with pytest.raises(ValueError, match="even number"):
+        source_pair(new_layout(), "p", cascode_fingers=1)
+
+
+def test_single_series_mirror_is_abba():
+    row, subckt = cascode_mirror(new_layout(), "m", series=1)
+    assert [device.name for device in subckt.devices] == ["MA", "MB", "MCA", "MCB"]
+    assert subckt.device("MA").source == "VSS"
+    assert subckt.groups == [["MA", "MB"], ["MCA", "MCB"]]
+
+
+def test_two_lines_refuse_a_tap_strip():
+    line = Line([Finger("M", "D", "G", "VSS")], 1000, 1000)
+    with pytest.raises(ValueError, match="wrap two lines in a ring"):
+        draw_rows(new_layout(), "r", "nmos", [line, line], ["D", "G", "VSS"], "VSS", tap=True)

@@ -1,8 +1,11 @@
 """Layout-primitive library over the SG13_dev PCells"""
 
-from .device import Finger, draw_row
+from .device import Finger, Line, draw_row, draw_rows
 from .kit import new_layout
+from .mirror import cascode_mirror, source_pair
 from .pair import pair
 from .quad import quad
+from .ring import Ring, nwell_ring, substrate_ring
 
-__all__ = ["Finger", "draw_row", "new_layout", "pair", "quad"]
+__all__ = ["Finger", "Line", "Ring", "cascode_mirror", "draw_row", "draw_rows", "new_layout", "nwell_ring", "pair",
+           "quad", "source_pair", "substrate_ring"]

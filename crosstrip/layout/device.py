@@ -32,6 +32,10 @@ MIN_WIDTH = 300
 TAP_HEIGHT = 300
 TAP_OVERHANG = 1500
 
+# Metal1 jumpers between the two buses of a shared net, beyond the fingers
+JUMPER_FIRST = 400
+JUMPER_PITCH = PAD + M1_SPACE
+
 
 @dataclass
 class Finger:
@@ -137,7 +141,7 @@ def finger_cell(layout, name, kind, width, length, bus_y, finger):
     return cell, activ
 
 
-def tap(cell, kind, left, right, centre):
+def tap_strip(cell, kind, left, right, centre):
     """A substrate (nmos) or n-well (pmos) tap strip with its contacts."""
     bottom, top = centre - TAP_HEIGHT // 2, centre + TAP_HEIGHT // 2
     box(cell, "Activ", left, bottom, right, top)
@@ -147,55 +151,126 @@ def tap(cell, kind, left, right, centre):
         box(cell, "Cont", x - CONT // 2, bottom + 70, x + CONT // 2, top - 70)
 
 
-def draw_row(layout, name, kind, fingers, width, length, buses, rail):
+@dataclass
+class Line:
+    """Fingers of one size that share a row."""
+
+    fingers: list
+    width: int
+    length: int
+
+
+def draw_row(layout, name, kind, fingers, width, length, buses, rail, tap=True):
     """Fingers at one pitch over a bank of Metal2 buses, one a net, with the tap on the rail bus.
 
     buses lists the nets from the top bus down; the rail must come last.
     """
+    return draw_rows(layout, name, kind, [Line(fingers, width, length)], buses, rail, tap)
+
+
+def bank_order(lines, buses, rail):
+    """Bus nets from the top down, and the nets that the two lines share apart from the rail.
+
+    The upper line's nets come first and the lower line's last, with the rail between them, so that
+    no strap of one line crosses a strap of the other. A shared net gets a bus in each half.
+    """
+    used = [{net for finger in line.fingers for net in (finger.left, finger.gate, finger.right)} for line in lines]
+    if len(lines) == 1:
+        return [(net, 0) for net in buses], []
+    shared = [net for net in buses if net in used[0] and net in used[1] and net != rail]
+    upper = [(net, 0) for net in buses if net in used[0] and net not in shared and net != rail]
+    lower = [(net, 1) for net in buses if net in used[1] and net not in shared and net != rail]
+    order = upper + [(net, 0) for net in shared] + [(rail, 0)] + [(net, 1) for net in shared] + lower
+    return order, shared
+
+
+def draw_rows(layout, name, kind, lines, buses, rail, tap=True):
+    """One or two lines of fingers sharing a bank of Metal2 buses.
+
+    The first line stands above the bank and the second, mirrored, below it. A tap strip under the
+    rail bus is drawn only for a single line; two lines need a ring.
+    """
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"no MOS kind {kind}")
-    check_size(width, length)
+    if not 1 <= len(lines) <= 2:
+        raise ValueError(f"a bank takes one or two lines of fingers, not {len(lines)}")
+    if tap and len(lines) > 1:
+        raise ValueError("a tap strip fits under a single line only; wrap two lines in a ring")
+    for line in lines:
+        check_size(line.width, line.length)
     if buses[-1] != rail:
         raise ValueError("the rail must be the lowest bus")
-    wanted = {net for finger in fingers for net in (finger.left, finger.gate, finger.right)}
+    wanted = {net for line in lines for finger in line.fingers for net in (finger.left, finger.gate, finger.right)}
     if wanted - set(buses):
         raise ValueError(f"no bus for {sorted(wanted - set(buses))}")
 
     top = layout.create_cell(name)
-    bus_y = {net: FIRST_BUS - index * BUS_PITCH for index, net in enumerate(buses)}
+    order, shared = bank_order(lines, buses, rail)
+    place = {entry: FIRST_BUS - index * BUS_PITCH for index, entry in enumerate(order)}
+    upper_y = {net: y for (net, half), y in place.items() if half == 0}
+    lower_y = dict(upper_y, **{net: y for (net, half), y in place.items() if half == 1})
+    # The lower line is drawn upright against mirrored buses, then flipped below the bank
+    flip_y = min(place.values()) + FIRST_BUS
+    flipped_bus_y = {net: flip_y - y for net, y in lower_y.items()}
 
-    # Place fingers at one pitch
-    cells = {}
-    pitch = None
+    # Size each line and centre the narrower one on the wider
+    drawn = []
+    for index, line in enumerate(lines):
+        cells = {}
+        for finger in line.fingers:
+            key = (finger.left, finger.gate, finger.right)
+            if key not in cells:
+                cells[key] = finger_cell(layout, f"{name}_f{index}_{len(cells)}" if len(lines) > 1
+                                         else f"{name}_f{len(cells)}", kind, line.width, line.length,
+                                         flipped_bus_y if index else upper_y, finger)
+        activ = next(iter(cells.values()))[1]
+        pitch = snap(activ.width() + max(ACTIV_SPACE, 300))
+        span = (len(line.fingers) - 1) * pitch + activ.width()
+        drawn.append((line, cells, pitch, span))
+    widest = max(span for *_, span in drawn)
+
+    # Place fingers at one pitch a line
     xs = []
     instances = []
-    for index, finger in enumerate(fingers):
-        key = (finger.left, finger.gate, finger.right)
-        if key not in cells:
-            cells[key] = finger_cell(layout, f"{name}_f{len(cells)}", kind, width, length, bus_y, finger)
-        cell, activ = cells[key]
-        pitch = pitch or snap(activ.width() + max(ACTIV_SPACE, 300))
-        x = index * pitch
-        xs.append(x)
-        instances.append(top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0))))
+    for index, (line, cells, pitch, span) in enumerate(drawn):
+        offset = snap((widest - span) / 2)
+        for number, finger in enumerate(line.fingers):
+            cell, _ = cells[(finger.left, finger.gate, finger.right)]
+            x = offset + number * pitch
+            trans = db.Trans(db.Trans.M0, x, flip_y) if index else db.Trans(x, 0)
+            if index == 0:
+                xs.append(x)
+            instances.append(top.insert(db.CellInstArray(cell.cell_index(), trans)))
 
-    # Draw the buses with a label each
-    left = -TAP_OVERHANG
-    right = xs[-1] + activ.width() + TAP_OVERHANG
-    for net, y in bus_y.items():
-        pin(top, "Metal2", net, left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
+    # Draw the buses, labelling the upper bus of a shared net
+    overhang = max(TAP_OVERHANG, JUMPER_FIRST + len(shared) * JUMPER_PITCH)
+    left = -overhang
+    right = widest + overhang
+    for (net, half), y in place.items():
+        if half == 0 or net not in shared:
+            pin(top, "Metal2", net, left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
+        else:
+            box(top, "Metal2", left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
+
+    # Join the two buses of each shared net at both ends of the bank
+    for index, net in enumerate(shared):
+        for x in (-JUMPER_FIRST - index * JUMPER_PITCH, widest + JUMPER_FIRST + index * JUMPER_PITCH):
+            box(top, "Metal1", x - M1_WIDTH // 2, lower_y[net] - PAD // 2, x + M1_WIDTH // 2, upper_y[net] + PAD // 2)
+            via1(top, x, upper_y[net])
+            via1(top, x, lower_y[net])
 
     # Tie the tap under the rail bus at both ends
-    rail_y = bus_y[rail]
-    tap_y = rail_y - BUS_PITCH
-    tap(top, kind, left, right, tap_y)
-    box(top, "Metal1", left, tap_y - TAP_HEIGHT // 2, right, rail_y + PAD // 2)
-    for end in (left + 400, right - 400):
-        for step in (-1, 1):
-            x = end + step * (VIA1 + VIA1_SPACE) // 2
-            box(top, "Via1", x - VIA1 // 2, rail_y - VIA1 // 2, x + VIA1 // 2, rail_y + VIA1 // 2)
+    rail_y = upper_y[rail]
+    if tap:
+        tap_y = rail_y - BUS_PITCH
+        tap_strip(top, kind, left, right, tap_y)
+        box(top, "Metal1", left, tap_y - TAP_HEIGHT // 2, right, rail_y + PAD // 2)
+        for end in (left + 400, right - 400):
+            for step in (-1, 1):
+                x = end + step * (VIA1 + VIA1_SPACE) // 2
+                box(top, "Via1", x - VIA1 // 2, rail_y - VIA1 // 2, x + VIA1 // 2, rail_y + VIA1 // 2)
 
     if kind == "pmos":
         outline = db.Region(top.begin_shapes_rec(layer(layout, "Activ"))).bbox().enlarged(400, 400)
         box(top, "NWell", outline.left, outline.bottom, outline.right, outline.top)
-    return Row(top, pitch, xs, bus_y, instances)
+    return Row(top, drawn[0][2], xs, upper_y, instances)

@@ -24,6 +24,7 @@ class Gate:
     length: float
     x: float
     y: float
+    box: tuple = None
 
     @property
     def diffusions(self):
@@ -100,7 +101,8 @@ def extract_gates(path, cell=None):
         gate_net = _probe(l2n, poly, box, dbu, path)
         left, right = (_probe(l2n, diffusion, _beside(side, box), dbu, path) for side in sides)
         found.append(Gate(kind, gate_net, left, right, width * dbu, length * dbu,
-                          box.center().x * dbu, box.center().y * dbu))
+                          box.center().x * dbu, box.center().y * dbu,
+                          (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)))
     return found
 
 

@@ -1,34 +1,63 @@
 """Matched rows: devices split into fingers in a given order between end dummies"""
 
-from .device import Finger, draw_row
+from dataclasses import dataclass
+
+from .device import Finger, Line, draw_rows
 from .kit import um
 from .netlist import Mos, Subckt
+
+
+@dataclass
+class Sequence:
+    """Device names in finger order, with the size of every finger of the line."""
+
+    order: list
+    finger_width: float
+    length: float
 
 
 def unique(names):
     return list(dict.fromkeys(names))
 
 
-def matched_row(layout, name, kind, devices, sequence, finger_width, length, rail, groups):
-    """Draw the fingers of devices (name: (drain, gate, source)) in sequence, dummies at both ends.
+def line_fingers(devices, order, rail):
+    """Fingers of one line with a dummy at each end.
 
-    The second half of the row is mirrored, so each device sees the same drain and source sides.
+    The second half of the line is mirrored, so each device sees the same drain and source sides.
     """
     fingers = [Finger("", rail, rail, rail)]
-    for index, device in enumerate(sequence):
+    for index, device in enumerate(order):
         drain, gate, source = devices[device]
-        mirrored = index >= len(sequence) / 2
+        mirrored = index >= len(order) / 2
         fingers.append(Finger(device, source if mirrored else drain, gate, drain if mirrored else source))
     fingers.append(Finger("", rail, rail, rail))
+    return fingers
 
+
+def matched_rows(layout, name, kind, devices, sequences, rail, groups, tap=True):
+    """Draw the fingers of devices (name: (drain, gate, source)) in one or two lines of sequences."""
+    placed = [device for sequence in sequences for device in sequence.order]
+    if set(placed) != set(devices):
+        raise ValueError(f"the lines place {sorted(set(placed))}, not the devices {sorted(devices)}")
     drains = [nets[0] for nets in devices.values()]
     gates = [nets[1] for nets in devices.values()]
     sources = [nets[2] for nets in devices.values()]
     buses = [net for net in unique(drains + gates + sources) if net != rail] + [rail]
-    row = draw_row(layout, name, kind, fingers, um(finger_width), um(length), buses, rail)
+    lines = [Line(line_fingers(devices, sequence.order, rail), um(sequence.finger_width), um(sequence.length))
+             for sequence in sequences]
+    row = draw_rows(layout, name, kind, lines, buses, rail, tap)
 
-    counts = {device: sequence.count(device) for device in devices}
-    mos = [Mos(device, kind, *nets, rail, finger_width * counts[device], length, counts[device])
-           for device, nets in devices.items()]
+    mos = []
+    for sequence in sequences:
+        for device in unique(sequence.order):
+            count = sequence.order.count(device)
+            mos.append(Mos(device, kind, *devices[device], rail, sequence.finger_width * count, sequence.length,
+                           count))
+    mos.sort(key=lambda each: list(devices).index(each.name))
     ports = unique(drains + gates + sources + [rail])
     return row, Subckt(name, ports, mos, groups)
+
+
+def matched_row(layout, name, kind, devices, sequence, finger_width, length, rail, groups):
+    """Draw the fingers of devices in sequence on one line, dummies at both ends."""
+    return matched_rows(layout, name, kind, devices, [Sequence(sequence, finger_width, length)], rail, groups)

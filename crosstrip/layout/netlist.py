@@ -30,10 +30,12 @@ class Subckt:
     ports: list
     devices: list
     groups: list = field(default_factory=list)
+    rings: list = field(default_factory=list)
 
     def text(self, generator):
         lines = [f"* {self.name}, written by {generator}"]
         lines += [f"* match {' '.join(group)}" for group in self.groups]
+        lines += [f"* ring {cell} {' '.join(guarded)}" for cell, guarded in self.rings]
         lines.append(f".subckt {self.name} {' '.join(self.ports)}")
         lines += [device.line() for device in self.devices]
         lines.append(f".ends {self.name}")
@@ -47,10 +49,17 @@ _KINDS = {model: kind for kind, model in MODELS.items()}
 
 
 def read_subckt(path):
-    """The first subcircuit of a netlist written by Subckt.text, with its matched groups."""
+    """The first subcircuit of a netlist written by Subckt.text, with its matched groups and rings."""
     path = Path(path)
     text = path.read_text()
     groups = [line.split()[2:] for line in text.splitlines() if line.startswith("* match ")]
+    rings = []
+    for line in text.splitlines():
+        if line.startswith("* ring "):
+            words = line.split()
+            if len(words) < 4:
+                raise ValueError(f"{path}: ring line '{line}' names no guarded device")
+            rings.append((words[2], words[3:]))
     head = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)
     if not head:
         raise ValueError(f"{path}: no .subckt line")
@@ -72,7 +81,7 @@ def read_subckt(path):
                                int(values.get("ng", 1))))
         except (KeyError, ValueError) as error:
             raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
-    return Subckt(head.group(1), head.group(2).split(), devices, groups)
+    return Subckt(head.group(1), head.group(2).split(), devices, groups, rings)
 
 
 def _micro(text):
