@@ -1,5 +1,6 @@
 """Shared fixtures"""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -21,3 +22,16 @@ def built(tmp_path_factory):
         print(f"building {name}", flush=True)
         cells[name] = build.build(name, out)
     return cells
+
+
+@pytest.fixture
+def load_case():
+    """Import a drawing script from tests/cases by name."""
+
+    def load(name):
+        spec = importlib.util.spec_from_file_location(name, ROOT / "tests" / "cases" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+
+    return load

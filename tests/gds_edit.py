@@ -91,3 +91,14 @@ def cut_ring(source, target, layer_names, side="top"):
                 shape.delete()
 
     return rewrite(source, target, edit)
+
+
+def drop_ring_contact(source, target):
+    """Delete the middle contact of the top side of every ring."""
+
+    def edit(layout, top):
+        for ring in (cell for cell in layout.each_cell() if cell.name.endswith("_ring")):
+            contacts = sorted(ring_side(layout, ring, ["Cont"]), key=lambda shape: shape.bbox().left)
+            contacts[len(contacts) // 2].delete()
+
+    return rewrite(source, target, edit)

@@ -1,8 +1,5 @@
 """Primitive library"""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from crosstrip.checks import ring
@@ -10,15 +7,6 @@ from crosstrip.layout import Finger, Line, cascode_mirror, draw_rows, new_layout
 from crosstrip.layout.device import check_size
 from crosstrip.layout.extract import dummy_leaks, extract_gates
 from crosstrip.layout.netlist import read_subckt
-
-CASES = Path(__file__).parent / "cases"
-
-
-def load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_built_pair_dummies_sit_on_one_net(built):
@@ -30,7 +18,7 @@ def test_built_pair_dummies_sit_on_one_net(built):
     assert dummy_leaks(gds, read_subckt(netlist)) == []
 
 
-def test_dummy_joining_two_nets_is_rejected(tmp_path):
+def test_dummy_joining_two_nets_is_rejected(tmp_path, load_case):
     gds = tmp_path / "leaky_pair.gds"
     subckt = load_case("leaky_dummy").draw(gds)
     leaks = dummy_leaks(gds, subckt)

@@ -1,6 +1,5 @@
 """Guard ring check"""
 
-import importlib.util
 from pathlib import Path
 
 import klayout.db as db
@@ -8,17 +7,10 @@ import pytest
 
 from crosstrip.checks import ring
 from crosstrip.layout.extract import Gate
-from gds_edit import cut_ring
+from gds_edit import cut_ring, drop_ring_contact
 
 CASES = Path(__file__).parent / "cases"
 RINGED = ("mirror_nmos", "mirror_pmos")
-
-
-def load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_built_rings_pass(built, capsys):
@@ -48,13 +40,21 @@ def test_one_side_cut_on_one_layer_fails(built, tmp_path, capsys, name, layers, 
     assert out.count("closed loop: pass") == 2
 
 
+def test_one_missing_contact_opens_the_chain(built, tmp_path, capsys):
+    gds, netlist = built["mirror_pmos"]
+    cut = drop_ring_contact(gds, tmp_path / "mirror_pmos.gds")
+    assert ring.main([str(cut), str(netlist)]) == 1
+    out = capsys.readouterr().out
+    assert "481 contacts" in out and "Cont: 481 contacts, gaps up to 0.36 um joined, one open piece" in out
+
+
 def test_right_side_cut_fails(built, tmp_path):
     gds, netlist = built["mirror_nmos"]
     cut = cut_ring(gds, tmp_path / "mirror_nmos.gds", ["Activ", "pSD", "Cont", "Metal1"], side="right")
     assert ring.main([str(cut), str(netlist)]) == 1
 
 
-def test_device_outside_the_ring_fails(tmp_path, capsys):
+def test_device_outside_the_ring_fails(tmp_path, capsys, load_case):
     gds = tmp_path / "ring_outside.gds"
     netlist = load_case("ring_outside").draw(gds)
     assert ring.main([str(gds), str(netlist)]) == 1

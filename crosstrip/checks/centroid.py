@@ -5,14 +5,11 @@ import itertools
 import math
 import sys
 
-from ..layout.extract import LayoutError, extract_gates
+from ..layout.extract import extract_gates
 from ..layout.netlist import read_subckt
+from .verdict import CheckError, verdict
 
 GRID_UM = 0.005
-
-
-class CheckError(Exception):
-    """An input that the check cannot judge."""
 
 
 def device_keys(subckt):
@@ -108,13 +105,7 @@ def main(argv=None):
     parser.add_argument("--cell", help="top cell (default: the subcircuit's name)")
     parser.add_argument("--grid", type=float, default=GRID_UM, help="limit in um (default: the 5 nm grid)")
     args = parser.parse_args(argv)
-    try:
-        passed = check(args.gds, args.netlist, args.cell, args.grid, report=lambda line: print(line, flush=True))
-    except (CheckError, LayoutError) as error:
-        print(f"centroid: ERROR {error}", flush=True)
-        return 2
-    print(f"centroid: {'PASS' if passed else 'FAIL'} {args.gds}", flush=True)
-    return 0 if passed else 1
+    return verdict("centroid", args.gds, lambda report: check(args.gds, args.netlist, args.cell, args.grid, report))
 
 
 if __name__ == "__main__":

@@ -6,10 +6,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..layout.extract import LayoutError, extract_gates, read_top
+from ..layout.extract import extract_gates, read_top
 from ..layout.kit import LAYERS
 from ..layout.netlist import read_subckt
-from .centroid import CheckError, assign
+from .centroid import assign
+from .verdict import CheckError, verdict
 
 # Contacts closer than twice Cnt.b count as one chain
 BRIDGE_UM = 0.36
@@ -190,13 +191,7 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--cell", help="top cell (default: the subcircuit's name)")
     args = parser.parse_args(argv)
-    try:
-        passed = check(args.gds, args.netlist, args.cell, report=lambda line: print(line, flush=True))
-    except (CheckError, LayoutError) as error:
-        print(f"ring: ERROR {error}", flush=True)
-        return 2
-    print(f"ring: {'PASS' if passed else 'FAIL'} {args.gds}", flush=True)
-    return 0 if passed else 1
+    return verdict("ring", args.gds, lambda report: check(args.gds, args.netlist, args.cell, report))
 
 
 if __name__ == "__main__":
