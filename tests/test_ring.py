@@ -167,3 +167,7 @@ def test_missing_or_garbled_netlist_is_an_error(built, tmp_path, capsys):
                                                 "* ring mirror_nmos_ring"))
     assert ring.main([str(gds), str(bare)]) == 2
     assert "names no guarded device" in capsys.readouterr().out
+    stranger = tmp_path / "stranger.spice"
+    stranger.write_text(netlist.read_text().replace("MCA MCB\n.subckt", "MCA MCB MX\n.subckt"))
+    assert ring.main([str(gds), str(stranger)]) == 2
+    assert "a ring names MX, which is no device" in capsys.readouterr().out

@@ -6,8 +6,7 @@ import math
 import sys
 
 from ..layout.extract import extract_gates
-from ..layout.netlist import read_subckt
-from .verdict import CheckError, verdict
+from .verdict import CheckError, read_declared, verdict
 
 GRID_UM = 0.005
 
@@ -74,15 +73,8 @@ def judge_group(group, fingers, grid=GRID_UM):
 
 def check(gds, netlist, cell=None, grid=GRID_UM, report=print):
     """True when every declared group coincides; raises CheckError or LayoutError on unreadable input."""
-    try:
-        subckt = read_subckt(netlist)
-    except (OSError, ValueError) as error:
-        raise CheckError(str(error)) from None
-    if not subckt.groups:
-        raise CheckError(f"{netlist} declares no matched group")
-    unknown = {name for group in subckt.groups for name in group} - {device.name for device in subckt.devices}
-    if unknown:
-        raise CheckError(f"{netlist}: matched group names {' '.join(sorted(unknown))}, which is no device")
+    subckt = read_declared(netlist, lambda subckt: [name for group in subckt.groups for name in group],
+                           "matched group")
     cell = cell or subckt.name
     report(f"centroid: reading {gds} (cell {cell}) against {netlist}")
     gates = extract_gates(gds, cell)

@@ -8,9 +8,8 @@ import klayout.db as db
 
 from ..layout.extract import extract_gates, read_top
 from ..layout.kit import LAYERS
-from ..layout.netlist import read_subckt
 from .centroid import assign
-from .verdict import CheckError, verdict
+from .verdict import read_declared, verdict
 
 # Contacts closer than twice Cnt.b count as one chain
 BRIDGE_UM = 0.36
@@ -104,16 +103,8 @@ def outside(fingers, inside, dbu):
 
 def inspect(gds, netlist, cell=None):
     """One report a ring that the netlist declares; raises CheckError or LayoutError on unreadable input."""
-    try:
-        subckt = read_subckt(netlist)
-    except (OSError, ValueError) as error:
-        raise CheckError(str(error)) from None
-    if not subckt.rings:
-        raise CheckError(f"{netlist} declares no ring")
+    subckt = read_declared(netlist, lambda subckt: [name for _, guarded in subckt.rings for name in guarded], "ring")
     devices = {device.name: device for device in subckt.devices}
-    unknown = {name for _, guarded in subckt.rings for name in guarded} - set(devices)
-    if unknown:
-        raise CheckError(f"{netlist}: a ring guards {' '.join(sorted(unknown))}, which is no device")
 
     cell = cell or subckt.name
     layout, top = read_top(gds, cell)
