@@ -127,20 +127,17 @@ def test_finger_on_the_inner_edge_is_inside_and_one_step_past_is_out():
     assert len(ring.outside([finger(9.005, 1.0, 10.005, 2.0)], inside, 0.001)) == 1
 
 
-def test_device_of_the_wrong_kind_fails(built, tmp_path, capsys):
+@pytest.mark.parametrize("written, changed, words", [
+    ("MCB OUT VC XB VSS sg13_lv_nmos", "MCB OUT VC XB VSS sg13_lv_pmos", "MCB is pmos, which a substrate ring does not guard"),
+    ("* ring mirror_nmos_ring", "* ring mirror_nmos_guard", "no ring cell mirror_nmos_guard"),
+])
+def test_netlist_that_the_layout_does_not_bear_out_fails(built, tmp_path, capsys, written, changed, words):
     gds, netlist = built["mirror_nmos"]
-    wrong = tmp_path / "mirror_nmos.spice"
-    wrong.write_text(netlist.read_text().replace("MCB OUT VC XB VSS sg13_lv_nmos", "MCB OUT VC XB VSS sg13_lv_pmos"))
-    assert ring.main([str(gds), str(wrong)]) == 1
-    assert "MCB is pmos, which a substrate ring does not guard" in capsys.readouterr().out
-
-
-def test_missing_ring_cell_fails(built, tmp_path, capsys):
-    gds, netlist = built["mirror_nmos"]
-    renamed = tmp_path / "mirror_nmos.spice"
-    renamed.write_text(netlist.read_text().replace("* ring mirror_nmos_ring", "* ring mirror_nmos_guard"))
-    assert ring.main([str(gds), str(renamed)]) == 1
-    assert "no ring cell mirror_nmos_guard" in capsys.readouterr().out
+    edited = tmp_path / "mirror_nmos.spice"
+    assert written in netlist.read_text()
+    edited.write_text(netlist.read_text().replace(written, changed))
+    assert ring.main([str(gds), str(edited)]) == 1
+    assert words in capsys.readouterr().out
 
 
 def test_missing_gds_is_an_error(built, tmp_path, capsys):

@@ -102,7 +102,7 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | mirror_nmos | clean | 6 devices, 8 ports match | 1385.39 | 236.39 |
 | mirror_pmos | clean | 4 devices, 7 ports match | 1023.16 | 128.93 |
 
-The same run catches the planted aabb_pair and ring_gap faults. The ring check passes on both mirrors. mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
+The same run catches the planted aabb_pair and ring_gap faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
 
 ## Faults
 
