@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
 
-.PHONY: all install layout netlists centroid rings test signoff check clean
+.PHONY: all install layout netlists centroid rings capacitance pictures test signoff check clean
 
 all: layout
 
@@ -38,13 +38,35 @@ rings: layout
 		$(PYTHON) -m crosstrip.checks.ring build/gds/$$cell.gds $$netlist || exit 1; \
 	done
 
+# Hold each cap array's capacitance by hand against its extracted netlist; cap_min is a listed miss
+# (crosstrip:miss:cap_min_capacitance in signoff/pending), so it must fail and not stop the run
+CAP_CELLS := cap_bias cap_max
+CAP_MISSES := cap_min
+capacitance: layout
+	@for cell in $(CAP_CELLS) $(CAP_MISSES); do \
+		signoff extract $(CONFIGS) $$cell > build/extract_$$cell.log 2>&1 || { cat build/extract_$$cell.log; exit 1; }; \
+	done
+	@for cell in $(CAP_CELLS); do \
+		$(PYTHON) -m crosstrip.checks.capacitance netlists/$$cell.spice build/extracted/$$cell.spice || exit 1; \
+	done
+	@for cell in $(CAP_MISSES); do \
+		$(PYTHON) -m crosstrip.checks.capacitance netlists/$$cell.spice build/extracted/$$cell.spice; \
+		status=$$?; \
+		if [ $$status -ne 1 ]; then echo "capacitance: $$cell is a listed miss but exited $$status"; exit 1; fi; \
+		echo "capacitance: $$cell fails as listed in signoff/pending (crosstrip:miss:cap_min_capacitance)"; \
+	done
+
+# Draw the primitives' pictures for the user guide into doc/pictures
+pictures: layout
+	$(PYTHON) -m crosstrip.pictures
+
 test: install
 	$(PYTHON) -m pytest
 
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test centroid rings signoff
+check: test centroid rings capacitance signoff
 
 clean:
 	rm -rf build

@@ -4,8 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from .layout import cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
+from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
 from .layout.extract import dummy_leaks
+from .layout.sizes import CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, SERIES
 
 GENERATOR = "crosstrip.build (make layout)"
 
@@ -29,7 +30,41 @@ CELLS = {
     "quad_nmos": lambda layout: quad(layout, "quad_nmos", "nmos", width=10.0, length=5.0),
     "mirror_nmos": ringed(lambda layout: cascode_mirror(layout, "mirror_nmos"), substrate_ring),
     "mirror_pmos": ringed(lambda layout: source_pair(layout, "mirror_pmos"), nwell_ring),
+    "cap_bias": lambda layout: cap_array(layout, "cap_bias", units=(4, 4), unit=(10.0, 10.0), rows=1),
 }
+
+# Each primitive at both ends of its sizes (crosstrip/layout/sizes.py)
+SMALL = dict(width=2 * FINGER_WIDTH.low, length=LENGTH.low, fingers=FINGERS.low)
+LARGE = dict(width=FINGERS.high * FINGER_WIDTH.high, length=LENGTH.high, fingers=FINGERS.high)
+
+
+def mirror_size(size):
+    """cascode_mirror arguments with every device at one end of the sizes."""
+    device = (size["width"], size["length"])
+    series = SERIES.low if size is SMALL else SERIES.high
+    return dict(mirror=device, cascode=device, series=series, fingers=size["fingers"],
+                cascode_fingers=size["fingers"])
+
+
+def source_size(size):
+    device = (size["width"], size["length"])
+    return dict(source=device, cascode=device, fingers=size["fingers"], cascode_fingers=size["fingers"])
+
+
+for end, size in (("min", SMALL), ("max", LARGE)):
+    CELLS.update({
+        f"pair_nmos_{end}": lambda layout, name=f"pair_nmos_{end}", size=size: pair(layout, name, "nmos", **size),
+        f"pair_pmos_{end}": lambda layout, name=f"pair_pmos_{end}", size=size: pair(layout, name, "pmos", **size),
+        f"quad_nmos_{end}": lambda layout, name=f"quad_nmos_{end}", size=size: quad(layout, name, "nmos", **size),
+        f"mirror_nmos_{end}": ringed(lambda layout, name=f"mirror_nmos_{end}", size=size:
+                                     cascode_mirror(layout, name, **mirror_size(size)), substrate_ring),
+        f"mirror_pmos_{end}": ringed(lambda layout, name=f"mirror_pmos_{end}", size=size:
+                                     source_pair(layout, name, **source_size(size)), nwell_ring),
+    })
+CELLS["cap_min"] = lambda layout: cap_array(layout, "cap_min", units=(1, 2), unit=(CAP_SIDE.low,) * 2,
+                                            rows=CAP_ROWS.low)
+CELLS["cap_max"] = lambda layout: cap_array(layout, "cap_max", units=(10, 20), unit=(CAP_SIDE.high,) * 2,
+                                            rows=CAP_ROWS.high)
 
 
 def build(name, out):

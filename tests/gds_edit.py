@@ -102,3 +102,18 @@ def drop_ring_contact(source, target):
             contacts[len(contacts) // 2].delete()
 
     return rewrite(source, target, edit)
+
+
+def units(layout, top):
+    """cap_cmim unit instances of the top cell, row by row from the top, each row from the left."""
+    placed = [inst for inst in top.each_inst() if inst.cell.name.startswith("cmim")]
+    return sorted(placed, key=lambda inst: (-inst.trans.disp.y, inst.trans.disp.x))
+
+
+def shift_unit(source, target, position, dx):
+    """Move one cap_cmim unit (counted as units() orders them) sideways by dx nm."""
+
+    def edit(layout, top):
+        units(layout, top)[position].transform(db.Trans(dx, 0))
+
+    return rewrite(source, target, edit)

@@ -2,6 +2,7 @@
 
 import pytest
 
+from crosstrip import build
 from crosstrip.checks import ring
 from crosstrip.layout import Finger, Line, cascode_mirror, draw_rows, new_layout, nwell_ring, pair, quad, source_pair
 from crosstrip.layout.device import check_size
@@ -57,8 +58,48 @@ def test_sizes_the_row_cannot_draw_are_refused(width, length, words):
 
 
 def test_sizes_at_the_limits_are_drawn():
-    check_size(5000, 500)
-    check_size(290, 5000)
+    check_size(300, 500)
+    check_size(10000, 10000)
+
+
+@pytest.mark.parametrize("width, length, words", [
+    (290, 5000, "finger width 0.29 um is outside 0.3 to 10 um"),
+    (10010, 5000, "finger width 10.01 um is outside 0.3 to 10 um"),
+    (5000, 10005, "gate length 10.005 um is outside 0.5 to 10 um"),
+])
+def test_sizes_past_the_spans_are_refused(width, length, words):
+    with pytest.raises(ValueError, match=words):
+        check_size(width, length)
+
+
+@pytest.mark.parametrize("draw, words", [
+    (lambda: pair(new_layout(), "p", "nmos", 10.0, 5.0, fingers=6), "fingers a device 6 is outside 2 to 4"),
+    (lambda: quad(new_layout(), "q", "nmos", 10.0, 5.0, fingers=6), "fingers a device 6 is outside 2 to 4"),
+    (lambda: cascode_mirror(new_layout(), "m", fingers=6), "fingers a device 6 is outside 2 to 4"),
+    (lambda: source_pair(new_layout(), "s", cascode_fingers=6), "fingers a device 6 is outside 2 to 4"),
+    (lambda: cascode_mirror(new_layout(), "m", series=4), "devices in series 4 is outside 1 to 3"),
+    (lambda: cascode_mirror(new_layout(), "m", mirror=(2.1, 10.01)), "gate length 10.01 um"),
+])
+def test_generators_refuse_sizes_past_their_spans(draw, words):
+    with pytest.raises(ValueError, match=words):
+        draw()
+
+
+def test_both_ends_of_every_span_are_built():
+    ends = {name.rsplit("_", 1)[1] for name in build.CELLS if name.endswith(("_min", "_max"))}
+    assert ends == {"min", "max"}
+    for primitive in ("pair_nmos", "pair_pmos", "quad_nmos", "mirror_nmos", "mirror_pmos", "cap"):
+        assert {f"{primitive}_min", f"{primitive}_max"} <= set(build.CELLS), primitive
+
+
+def test_smallest_and_largest_cells_hold_the_span_ends(built):
+    small = read_subckt(built["mirror_nmos_min"][1])
+    assert {(device.width / device.fingers, device.length) for device in small.devices} == {(0.3, 0.5)}
+    large = read_subckt(built["mirror_nmos_max"][1])
+    assert {(device.width / device.fingers, device.length, device.fingers) for device in large.devices} == {
+        (10.0, 10.0, 4)}
+    # Three mirror devices in series on each side, and the cascodes
+    assert len(large.devices) == 3 * 2 + 2
 
 
 def test_odd_finger_count_is_refused():
@@ -118,7 +159,7 @@ def test_ring_outlines_agree_with_the_ring_check(tmp_path):
 
 
 def test_mirror_series_and_fingers_are_checked():
-    with pytest.raises(ValueError, match="at least one device in series"):
+    with pytest.raises(ValueError, match="devices in series 0 is outside 1 to 3"):
         cascode_mirror(new_layout(), "m", series=0)
     with pytest.raises(ValueError, match="even number"):
         cascode_mirror(new_layout(), "m", fingers=3)

@@ -5,43 +5,42 @@ import itertools
 import math
 import sys
 
-from ..layout.extract import extract_gates
+from ..layout.extract import device_key, extract_gates, extract_plates
 from .verdict import CheckError, read_declared, verdict
 
 GRID_UM = 0.005
 
 
 def device_keys(subckt):
-    """Each device of the subcircuit by kind, gate net and diffusion nets."""
+    """Each device of the subcircuit by kind and nets: gate and diffusions, or top and bottom plate."""
     keys = {}
     for device in subckt.devices:
-        key = (device.kind, device.gate.upper(), frozenset((device.drain.upper(), device.source.upper())))
+        key = device_key(device)
         if key in keys:
-            raise CheckError(f"{keys[key]} and {device.name} share kind, gate, drain and source nets, "
-                             "so their fingers cannot be told apart")
+            raise CheckError(f"{keys[key]} and {device.name} share kind and nets, "
+                             "so their fingers or units cannot be told apart")
         keys[key] = device.name
     return keys
 
 
-def assign(gates, subckt):
-    """Fingers of each device, and the gates that belong to none."""
+def assign(pieces, subckt):
+    """Fingers or units of each device, and the pieces that belong to none."""
     keys = device_keys(subckt)
     fingers = {device.name: [] for device in subckt.devices}
     others = []
-    for gate in gates:
-        key = (gate.kind, gate.gate.upper(), frozenset(net.upper() for net in gate.diffusions))
-        if key in keys:
-            fingers[keys[key]].append(gate)
+    for piece in pieces:
+        if piece.key in keys:
+            fingers[keys[piece.key]].append(piece)
         else:
-            others.append(gate)
+            others.append(piece)
     return fingers, others
 
 
 def centre(fingers):
-    """Width-weighted centre of a device's fingers."""
-    total = sum(finger.width for finger in fingers)
-    return (sum(finger.width * finger.x for finger in fingers) / total,
-            sum(finger.width * finger.y for finger in fingers) / total)
+    """Weighted centre of a device's fingers (by width) or units (by area)."""
+    total = sum(finger.weight for finger in fingers)
+    return (sum(finger.weight * finger.x for finger in fingers) / total,
+            sum(finger.weight * finger.y for finger in fingers) / total)
 
 
 def spread(centres):
@@ -54,6 +53,12 @@ def spread(centres):
     return worst
 
 
+def pieces(found):
+    """How many fingers or units a device resolved to, in words."""
+    word = "unit" if found[0].kind == "cap" else "finger"
+    return f"{len(found)} {word}{'s' if len(found) != 1 else ''}"
+
+
 def judge_group(group, fingers, grid=GRID_UM):
     """(passed, line) for one matched group."""
     found = {name: fingers.get(name, []) for name in group}
@@ -63,7 +68,7 @@ def judge_group(group, fingers, grid=GRID_UM):
                        f"(no fingers of {' '.join(missing)})")
     centres = {name: centre(each) for name, each in found.items()}
     distance, pair = spread(centres)
-    places = ", ".join(f"{name} at ({x:.4f}, {y:.4f}) from {len(found[name])} fingers"
+    places = ", ".join(f"{name} at ({x:.4f}, {y:.4f}) from {pieces(found[name])}"
                        for name, (x, y) in centres.items())
     # Compare in nm so that float noise cannot decide a case at the limit
     passed = round(distance * 1000, 3) <= round(grid * 1000, 3)
@@ -78,10 +83,11 @@ def check(gds, netlist, cell=None, grid=GRID_UM, report=print):
     cell = cell or subckt.name
     report(f"centroid: reading {gds} (cell {cell}) against {netlist}")
     gates = extract_gates(gds, cell)
-    fingers, others = assign(gates, subckt)
-    dummies = [gate for gate in others if gate.left == gate.right]
-    report(f"centroid: {len(gates)} gates, {len(gates) - len(others)} in devices, {len(dummies)} dummies, "
-           f"{len(others) - len(dummies)} on no device")
+    plates = extract_plates(gds, cell)
+    fingers, others = assign(gates + plates, subckt)
+    dummies = [piece for piece in others if piece.dummy]
+    report(f"centroid: {len(gates)} gates and {len(plates)} MIM units, {len(gates) + len(plates) - len(others)} "
+           f"in devices, {len(dummies)} dummies, {len(others) - len(dummies)} on no device")
     passed = True
     for group in subckt.groups:
         ok, line = judge_group(group, fingers, grid)

@@ -1,5 +1,6 @@
 """Layout-primitive library over the SG13_dev PCells"""
 
+from .caparray import cap_array
 from .device import Finger, Line, draw_row, draw_rows
 from .kit import new_layout
 from .mirror import cascode_mirror, source_pair
@@ -7,5 +8,5 @@ from .pair import pair
 from .quad import quad
 from .ring import Ring, nwell_ring, substrate_ring
 
-__all__ = ["Finger", "Line", "Ring", "cascode_mirror", "draw_row", "draw_rows", "new_layout", "nwell_ring", "pair",
-           "quad", "source_pair", "substrate_ring"]
+__all__ = ["Finger", "Line", "Ring", "cap_array", "cascode_mirror", "draw_row", "draw_rows", "new_layout",
+           "nwell_ring", "pair", "quad", "source_pair", "substrate_ring"]

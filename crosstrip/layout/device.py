@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .kit import GRID, kit_string, layer, pcell
+from .sizes import FINGER_WIDTH, LENGTH
 
 # Metal and via sizes (nm)
 CONT = 160
@@ -101,6 +102,8 @@ def check_size(width, length):
                          "so the kit's PCell would draw it without contacts")
     if width < 150:
         raise ValueError(f"finger width {width / 1000:g} um is under the kit's 0.15 um")
+    FINGER_WIDTH.check(width / 1000)
+    LENGTH.check(length / 1000)
 
 
 def mos_outline(layout, kind, width, length):
@@ -132,12 +135,18 @@ def finger_cell(layout, name, kind, width, length, bus_y, finger):
     gate_x = snap((bar_left + bar_right) / 2)
 
     # Run each terminal down to its bus
+    landings = {}
     for net, x, top in ((finger.left, snap(straps[0].center().x), activ.top // 2),
                         (finger.gate, gate_x, GATE_BAR[0] + M1_WIDTH),
                         (finger.right, snap(straps[1].center().x), activ.top // 2)):
         y = bus_y[net]
         box(cell, "Metal1", x - M1_WIDTH // 2, y - PAD // 2, x + M1_WIDTH // 2, top)
         via1(cell, x, y)
+        landings.setdefault(y, []).append(x)
+    # Join the pads of terminals that land on one bus (a dummy's), which short fingers set closer than M1.b
+    for y, xs in landings.items():
+        if len(xs) > 1:
+            box(cell, "Metal1", min(xs) - PAD // 2, y - PAD // 2, max(xs) + PAD // 2, y + PAD // 2)
     return cell, activ
 
 

@@ -30,6 +30,52 @@ class Gate:
     def diffusions(self):
         return frozenset((self.left, self.right))
 
+    @property
+    def weight(self):
+        return self.width
+
+    @property
+    def key(self):
+        """What tells the finger's device apart: kind, gate net and diffusion nets."""
+        return (self.kind, self.gate.upper(), frozenset(net.upper() for net in self.diffusions))
+
+    @property
+    def dummy(self):
+        return self.left == self.right
+
+
+@dataclass
+class Plate:
+    """One extracted cap_cmim unit, in um: its MIM outline's size and centre, and its plates' nets."""
+
+    top: str
+    bottom: str
+    width: float
+    length: float
+    x: float
+    y: float
+    kind: str = "cap"
+
+    @property
+    def weight(self):
+        return self.width * self.length
+
+    @property
+    def key(self):
+        """What tells the unit's capacitor apart: its top and bottom plate nets, in that order."""
+        return ("cap", self.top.upper(), self.bottom.upper())
+
+    @property
+    def dummy(self):
+        return self.top == self.bottom
+
+
+def device_key(device):
+    """The key of a subcircuit's device, as Gate.key and Plate.key give it for the drawn pieces."""
+    if device.kind == "cap":
+        return ("cap", device.top.upper(), device.bottom.upper())
+    return (device.kind, device.gate.upper(), frozenset((device.drain.upper(), device.source.upper())))
+
 
 def read_top(path, cell=None):
     path = Path(path)
@@ -52,8 +98,8 @@ def read_top(path, cell=None):
     return layout, top
 
 
-def extract_gates(path, cell=None):
-    """Every gate finger of the top cell with its nets, named by the top cell's labels."""
+def _netlister(path, cell):
+    """The flattened top cell, a netlister over it, and a maker of its polygon layers by name."""
     layout, top = read_top(path, cell)
     top.flatten(True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -61,6 +107,13 @@ def extract_gates(path, cell=None):
 
     def polygons(name):
         return l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+
+    return layout, top, l2n, polygons
+
+
+def extract_gates(path, cell=None):
+    """Every gate finger of the top cell with its nets, named by the top cell's labels."""
+    layout, top, l2n, polygons = _netlister(path, cell)
 
     activ, poly, cont = polygons("Activ"), polygons("GatPoly"), polygons("Cont")
     metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3")]
@@ -106,6 +159,39 @@ def extract_gates(path, cell=None):
     return found
 
 
+def extract_plates(path, cell=None):
+    """Every MIM unit of the top cell with its top and bottom plate nets, named by the top cell's labels."""
+    layout, top, l2n, polygons = _netlister(path, cell)
+
+    mim, vmim, metal5, via1, metal1, via2, metal2 = (
+        polygons(name) for name in ("MIM", "Vmim", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"))
+    for conductor in (mim, vmim, metal5, via1, metal1, via2, metal2):
+        l2n.connect(conductor)
+    # The MIM is the top plate: it reaches TopMetal1 through Vmim, and only the dielectric lies on Metal5
+    l2n.connect(mim, vmim)
+    l2n.connect(vmim, metal1)
+    l2n.connect(metal5, via1)
+    l2n.connect(via1, metal1)
+    l2n.connect(metal1, via2)
+    l2n.connect(via2, metal2)
+    for metal, name in ((metal5, "Metal5"), (metal1, "TopMetal1"), (metal2, "TopMetal2")):
+        l2n.connect(metal, l2n.make_text_layer(layout.layer(*LAYERS[f"{name}.label"]), f"{name}.label"))
+    l2n.extract_netlist()
+
+    dbu = layout.dbu
+    found = []
+    for polygon in mim.merged().each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise LayoutError(f"{path}: MIM at {_place(box, dbu)} is not a rectangle")
+        centre = db.Box(box.center().x - 1, box.center().y - 1, box.center().x + 1, box.center().y + 1)
+        if (metal5 & db.Region(box)).area() != box.area():
+            raise LayoutError(f"{path}: MIM at {_place(box, dbu)} is not wholly over Metal5")
+        found.append(Plate(_probe(l2n, mim, centre, dbu, path), _probe(l2n, metal5, centre, dbu, path),
+                           box.width() * dbu, box.height() * dbu, box.center().x * dbu, box.center().y * dbu))
+    return found
+
+
 def _region(layout, top, name):
     return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
@@ -133,8 +219,10 @@ def _place(box, dbu):
 
 
 def dummy_leaks(path, subckt, cell=None):
-    """Fingers that belong to no device of subckt and join two nets through their channel."""
-    named = {(device.kind, device.gate, frozenset((device.drain, device.source))) for device in subckt.devices}
-    return [f"{gate.kind} gate {gate.gate} at ({gate.x:.3f}, {gate.y:.3f}) joins {gate.left} and {gate.right}"
-            for gate in extract_gates(path, cell)
-            if (gate.kind, gate.gate, gate.diffusions) not in named and gate.left != gate.right]
+    """Fingers and MIM units that belong to no device of subckt and join two nets."""
+    named = {device_key(device) for device in subckt.devices}
+    leaks = [f"{gate.kind} gate {gate.gate} at ({gate.x:.3f}, {gate.y:.3f}) joins {gate.left} and {gate.right}"
+             for gate in extract_gates(path, cell) if gate.key not in named and not gate.dummy]
+    leaks += [f"MIM unit at ({plate.x:.3f}, {plate.y:.3f}) joins {plate.top} and {plate.bottom}"
+              for plate in extract_plates(path, cell) if plate.key not in named and not plate.dummy]
+    return leaks

@@ -27,6 +27,19 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.label": (30, 25),
     "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.label": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.label": (126, 25),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.label": (134, 25),
 }
 
 _loaded = False

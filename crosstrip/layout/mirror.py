@@ -1,12 +1,14 @@
 """Cascode mirrors: NMOS low-voltage cascode mirror and PMOS cascode source pair"""
 
 from .matched import Sequence, matched_rows
+from .sizes import FINGERS, SERIES
 
 
 def interleave(names, fingers):
     """Common-centroid order: names forward then backward, repeated for every two fingers a device."""
     if fingers < 2 or fingers % 2:
         raise ValueError(f"a matched device needs an even number of fingers, not {fingers}")
+    FINGERS.check(fingers)
     return (list(names) + list(names)[::-1]) * (fingers // 2)
 
 
@@ -17,8 +19,7 @@ def cascode_mirror(layout, name, mirror=(2.1, 10.0), cascode=(2.0, 1.0), series=
     line, which keeps every gate within the models' 10 um; the cascodes sit above the bank, the mirror
     below it, next to VSS.
     """
-    if series < 1:
-        raise ValueError(f"a mirror device needs at least one device in series, not {series}")
+    SERIES.check(series)
     devices = {}
     for side, top in (("A", "XA"), ("B", "XB")):
         for index in range(1, series + 1):

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+CAP_MODEL = "cap_cmim"
 
 
 @dataclass
@@ -22,6 +23,22 @@ class Mos:
     def line(self):
         return (f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {MODELS[self.kind]} "
                 f"w={self.width:g}u l={self.length:g}u ng={self.fingers}")
+
+
+@dataclass
+class Cap:
+    """Units of cap_cmim in parallel, top plate first as the kit's LVS reads them."""
+
+    name: str
+    top: str
+    bottom: str
+    width: float
+    length: float
+    units: int
+    kind: str = "cap"
+
+    def line(self):
+        return f"X{self.name} {self.top} {self.bottom} {CAP_MODEL} w={self.width:g}u l={self.length:g}u m={self.units}"
 
 
 @dataclass
@@ -73,6 +90,14 @@ def read_subckt(path):
         if not line or line.startswith("*"):
             continue
         words = line.split()
+        if words[0].upper().startswith("X") and len(words) >= 4 and words[3] == CAP_MODEL:
+            values = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            try:
+                devices.append(Cap(words[0][1:], words[1], words[2], _micro(values["w"]), _micro(values["l"]),
+                                   int(values.get("m", 1))))
+            except (KeyError, ValueError) as error:
+                raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
+            continue
         if not words[0].upper().startswith("M") or len(words) < 6 or words[5] not in _KINDS:
             raise ValueError(f"{path}: cannot read device line '{line}'")
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)

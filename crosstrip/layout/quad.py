@@ -1,6 +1,7 @@
 """Two-pair quad of the four-input stage"""
 
 from .matched import matched_row
+from .sizes import FINGERS
 
 NETS = {
     "M1": ("DA", "G1", "S12"),
@@ -14,6 +15,7 @@ def quad(layout, name, kind="nmos", width=10.0, length=5.0, fingers=2, rail=None
     """M1 M2 M3 M4 M4 M3 M2 M1, so both pairs share one centre."""
     if fingers < 2 or fingers % 2:
         raise ValueError(f"a quad needs an even number of fingers a device, not {fingers}")
+    FINGERS.check(fingers)
     rail = rail or ("VSS" if kind == "nmos" else "VDD")
     half = ["M1", "M2", "M3", "M4"]
     sequence = (half + half[::-1]) * (fingers // 2)

@@ -1,0 +1,42 @@
+"""Sizes each generator draws
+
+Every generator refuses a size outside its span, and the build draws each primitive at both ends of
+every span, so each end is signed off in DRC, LVS and extraction.
+"""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Span:
+    """A closed range of one size, with the reason for each end."""
+
+    name: str
+    low: float
+    high: float
+    unit: str
+    why: str
+
+    def check(self, value):
+        if not self.low <= value <= self.high:
+            unit = f" {self.unit}" if self.unit else ""
+            raise ValueError(f"{self.name} {value:g}{unit} is outside {self.low:g} to {self.high:g}{unit} "
+                             f"({self.why})")
+        return value
+
+
+LENGTH = Span("gate length", 0.5, 10.0, "um",
+              "the gate contact fits between the diffusion straps from 0.5 um, and the lv models hold to 10 um")
+FINGER_WIDTH = Span("finger width", 0.3, 10.0, "um",
+                    "the long-gate style is for analog devices of 0.3 um a finger or more, and the lv models "
+                    "hold to 10 um a finger")
+FINGERS = Span("fingers a device", 2, 4, "",
+               "two fingers make a common-centroid pair, and the plan's devices need no more than four")
+SERIES = Span("devices in series", 1, 3, "", "three 10 um devices make the longest gate the plan may ask, 30 um")
+CAP_SIDE = Span("cap_cmim unit side", 2.4, 10.0, "um",
+                "under 2.4 um the kit's PCell draws a top plate of one via, 1.26 um wide, under TM1.a's 1.64 um; "
+                "a larger capacitor takes more units of at most 10 um")
+CAP_ROWS = Span("rows of units", 1, 3, "", "the bias decoupling and the ratioed pairs need up to three rows")
+CAP_UNITS = Span("units in the two capacitors", 3, 30, "",
+                 "three units are the fewest that two capacitors can share a centre with, and 30 units of 10 um "
+                 "hold 4.5 pF, nine times the plan's 0.5 pF a bias line")
