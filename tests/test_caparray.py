@@ -1,11 +1,13 @@
 """Cap array: pattern, sizes, extraction of its units and the centroid check on it"""
 
+import klayout.db as db
 import pytest
 
 from crosstrip.checks import centroid
 from crosstrip.layout import cap_array, new_layout
 from crosstrip.layout.caparray import pattern
-from crosstrip.layout.extract import dummy_leaks, extract_plates
+from crosstrip.layout.extract import LayoutError, dummy_leaks, extract_plates
+from crosstrip.layout.kit import LAYERS
 from crosstrip.layout.netlist import read_subckt
 from gds_edit import shift_unit
 
@@ -132,3 +134,25 @@ def test_garbled_cap_line_is_refused(tmp_path, line):
     netlist.write_text(f".subckt g A BOT\n{line}\n.ends g\n")
     with pytest.raises(ValueError, match="cannot read the size"):
         read_subckt(netlist)
+
+
+def test_default_array_is_drawn():
+    array, subckt = cap_array(new_layout(), "c")
+    assert array.pattern == [["A", "B", "B", "A"]]
+    assert [device.units for device in subckt.devices] == [2, 2, 14]
+
+
+@pytest.mark.parametrize("shapes, words", [
+    ([("MIM", (0, 0, 5000, 5000))], "not wholly over Metal5"),
+    ([("MIM", (0, 0, 5000, 5000)), ("MIM", (0, 5000, 2000, 8000)), ("Metal5", (-600, -600, 5600, 8600))],
+     "is not a rectangle"),
+])
+def test_mim_the_extraction_cannot_read_is_an_error(tmp_path, shapes, words):
+    layout = db.Layout()
+    top = layout.create_cell("bad_mim")
+    for name, box in shapes:
+        top.shapes(layout.layer(*LAYERS[name])).insert(db.Box(*box))
+    gds = tmp_path / "bad_mim.gds"
+    layout.write(str(gds))
+    with pytest.raises(LayoutError, match=words):
+        extract_plates(gds)

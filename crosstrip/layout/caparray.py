@@ -25,6 +25,8 @@ TV2 = 900
 TM2_WIDTH = 2000
 MIM_SPACE = 600
 PIN = 1000
+TM1_WIDTH = 1640
+
 
 @dataclass
 class Array:
@@ -102,12 +104,12 @@ def _unit(layout, side):
     unit = pcell(layout, "cmim", w=kit_string(width), l=kit_string(length))
     mim = db.Region(unit.begin_shapes_rec(layer(layout, "MIM"))).bbox()
     plate = db.Region(unit.begin_shapes_rec(layer(layout, "TopMetal1"))).bbox()
-    if mim.width() != width or mim.height() != length or plate.width() < 1640 or plate.height() < 1640:
+    if mim.width() != width or mim.height() != length or plate.width() < TM1_WIDTH or plate.height() < TM1_WIDTH:
         raise RuntimeError(f"the cmim PCell drew MIM {mim} and top plate {plate} for {width} x {length} nm")
     return unit, mim, plate
 
 
-def cap_array(layout, name, units=(1, 1), unit=(5.0, 5.0), rows=1, nets=("A", "B", "BOT")):
+def cap_array(layout, name, units=(2, 2), unit=(5.0, 5.0), rows=1, nets=("A", "B", "BOT")):
     """Capacitors A and B of units[0] and units[1] cap_cmim units of unit (w, l) um in rows.
 
     nets names the top plate of A, the top plate of B and the shared bottom plate. A ring of dummy
