@@ -38,7 +38,7 @@ rings: layout
 		$(PYTHON) -m crosstrip.checks.ring build/gds/$$cell.gds $$netlist || exit 1; \
 	done
 
-# Hold each cap array's capacitance by hand against its extracted netlist; cap_min is a listed miss
+# Hold each cap array's extracted capacitance against the kit model's area and perimeter terms; cap_min is a listed miss
 # (crosstrip:miss:cap_min_capacitance in signoff/pending), so it must fail and not stop the run
 CAP_CELLS := cap_bias cap_max
 CAP_MISSES := cap_min

@@ -24,16 +24,16 @@ def figures(netlist, path):
     return {figure.name: figure for figure in capacitance.measure(netlist, path)}
 
 
-def test_hand_calculation_of_a_unit():
+def test_model_figure_of_a_unit():
     assert capacitance.unit_ff(10.0, 10.0) == pytest.approx(UNIT_FF)
     assert capacitance.unit_ff(2.4, 5.0) == pytest.approx(1.5 * 12.0 + 0.04 * 14.8)
 
 
-def test_units_alone_simulate_as_the_hand_calculation(tmp_path):
+def test_units_alone_simulate_as_the_model_figure(tmp_path):
     found = figures(NETLIST, extracted(tmp_path))
-    for name, hand in (("CA", 2 * UNIT_FF), ("CB", 2 * UNIT_FF), ("array", 4 * UNIT_FF)):
-        assert found[name].hand == pytest.approx(hand)
-        assert found[name].extracted == pytest.approx(hand, rel=1e-3)
+    for name, model in (("CA", 2 * UNIT_FF), ("CB", 2 * UNIT_FF), ("array", 4 * UNIT_FF)):
+        assert found[name].model == pytest.approx(model)
+        assert found[name].extracted == pytest.approx(model, rel=1e-3)
 
 
 def test_coupling_between_the_top_plates_counts_for_each_capacitor_not_the_array(tmp_path):
@@ -47,12 +47,12 @@ def test_ratio_is_printed_second_over_first(tmp_path):
     lines = []
     capacitance.check(NETLIST, extracted(tmp_path, "Cw0 B BOT 30.32f"), report=lines.append)
     # CB is 2 x 151.6 + 30.32 = 333.52 fF against CA's 303.2 fF
-    assert "capacitance: ratio CB/CA: hand 1.0000, extracted 1.1000 (printed, not judged)" in lines
+    assert "capacitance: ratio CB/CA: model 1.0000, extracted 1.1000 (printed, not judged)" in lines
 
 
 @pytest.mark.parametrize("share, verdict", [(0.049, 0), (0.051, 1)])
 def test_array_either_side_of_the_limit(tmp_path, share, verdict, capsys):
-    # Wiring to the bottom plate of share times the array's hand figure, split over the two top plates
+    # Wiring to the bottom plate of share times the array's model figure, split over the two top plates
     wiring = share * 4 * UNIT_FF / 2
     path = extracted(tmp_path, f"Cw0 A BOT {wiring:.6g}f", f"Cw1 B BOT {wiring:.6g}f")
     assert capacitance.main([str(NETLIST), str(path)]) == verdict
@@ -61,7 +61,7 @@ def test_array_either_side_of_the_limit(tmp_path, share, verdict, capsys):
     assert f"{100 * share:+.2f} %, limit 5 %" in out
 
 
-def test_array_short_of_the_hand_calculation_fails(tmp_path, capsys):
+def test_array_short_of_the_model_figure_fails(tmp_path, capsys):
     # One unit of A drawn 7.9 um wide: 1.5 x 79 + 0.04 x 35.8 = 119.93 fF, 31.67 fF short, -5.22 % of 606.4 fF
     path = extracted(tmp_path)
     path.write_text(path.read_text().replace("X0 A BOT cap_cmim l=10u w=10u", "X0 A BOT cap_cmim l=10u w=7.9u"))

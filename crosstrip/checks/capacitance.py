@@ -1,4 +1,4 @@
-"""Cap array capacitance: hand calculation against the extracted netlist"""
+"""Cap array capacitance: the kit model's area and perimeter terms against the extracted netlist"""
 
 import argparse
 import os
@@ -24,15 +24,15 @@ TIMEOUT_S = 120
 
 @dataclass
 class Figure:
-    """One capacitance, by hand and from the extracted netlist, in fF."""
+    """One capacitance, from the model's terms and from the extracted netlist, in fF."""
 
     name: str
-    hand: float
+    model: float
     extracted: float
 
     @property
     def error(self):
-        return (self.extracted - self.hand) / self.hand
+        return (self.extracted - self.model) / self.model
 
 
 def unit_ff(width, length):
@@ -50,11 +50,11 @@ def capacitors(netlist):
     if not caps:
         raise CheckError(f"{netlist} holds no cap_cmim capacitor")
     if any(device.kind != "cap" for device in subckt.devices):
-        raise CheckError(f"{netlist} holds devices other than cap_cmim, which this check cannot calculate by hand")
+        raise CheckError(f"{netlist} holds devices other than cap_cmim, for which this check has no model terms")
     return subckt, caps
 
 
-def hand(caps):
+def from_model(caps):
     """Each capacitor and the whole array (every top plate against the bottom plate), in fF."""
     each = {device.name: device.units * unit_ff(device.width, device.length) for device in caps}
     return each, sum(each.values())
@@ -118,18 +118,18 @@ def measure(netlist, extracted):
         raise CheckError(f"{extracted} has ports {head.group(1)}, not {' '.join(subckt.ports)}")
     text, names = deck(subckt, extracted, caps)
     simulated = simulate(text, names)
-    each, total = hand(caps)
+    each, total = from_model(caps)
     each["array"] = total
     return [Figure(name, each[name], simulated[name]) for name in names]
 
 
 def check(netlist, extracted, limit=LIMIT, report=print):
-    """True when the whole array's extracted capacitance lies within limit of the hand calculation."""
-    report(f"capacitance: {netlist} by hand against {extracted} in ngspice at {FREQUENCY:g} Hz")
+    """True when the whole array's extracted capacitance lies within limit of its model figure."""
+    report(f"capacitance: {netlist} from the model's terms against {extracted} in ngspice at {FREQUENCY:g} Hz")
     figures = measure(netlist, extracted)
     passed = True
     for figure in figures:
-        line = (f"capacitance: {figure.name}: hand {figure.hand:.2f} fF, extracted {figure.extracted:.2f} fF, "
+        line = (f"capacitance: {figure.name}: model {figure.model:.2f} fF, extracted {figure.extracted:.2f} fF, "
                 f"{100 * figure.error:+.2f} %")
         if figure.name == "array":
             ok = round(abs(figure.error), 6) <= limit
@@ -140,13 +140,14 @@ def check(netlist, extracted, limit=LIMIT, report=print):
     alone = [figure for figure in figures if figure.name != "array"]
     if len(alone) == 2:
         first, second = alone
-        report(f"capacitance: ratio {second.name}/{first.name}: hand {second.hand / first.hand:.4f}, "
+        report(f"capacitance: ratio {second.name}/{first.name}: model {second.model / first.model:.4f}, "
                f"extracted {second.extracted / first.extracted:.4f} (printed, not judged)")
     return passed
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="A cap array's capacitance by hand against its extracted netlist.")
+    parser = argparse.ArgumentParser(
+        description="A cap array's capacitance from the kit model's terms against its extracted netlist.")
     parser.add_argument("netlist", help="the generator's subcircuit, with the capacitors' unit sizes and counts")
     parser.add_argument("extracted", help="the extracted netlist of the same cell")
     parser.add_argument("--limit", type=float, default=LIMIT, help="largest relative difference (default 0.05)")

@@ -1,6 +1,6 @@
 # crosstrip
 
-crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against a hand calculation. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws.
+crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws.
 
 ## Getting started
 
@@ -23,7 +23,7 @@ Other targets:
 | `make netlists` | copies the built netlists over the committed ones in `netlists/` after a generator change |
 | `make centroid` | runs the centroid check on every built cell that declares matched groups |
 | `make rings` | runs the ring check on every built cell that declares guard rings |
-| `make capacitance` | extracts each cap array with `signoff extract` and holds its capacitance against the hand calculation |
+| `make capacitance` | extracts each cap array with `signoff extract` and holds its capacitance against the kit model's area and perimeter terms |
 | `make pictures` | draws the pictures of the primitives in `doc/pictures` from the built GDS |
 | `make test` | pytest alone |
 
@@ -68,7 +68,7 @@ Ports of the MOS cells are drawn as Metal2 pin shapes with labels on the buses i
 | quad_nmos | DA DB G1 G2 G3 G4 S12 S34 VSS | M1 (DA, G1, S12), M2 (DB, G2, S12), M3 (DA, G3, S34), M4 (DB, G4, S34): sg13_lv_nmos, 10/5 um in two fingers |
 | mirror_nmos | XA YA1 XB YB1 IN OUT VC VSS | MA1 (XA, IN, YA1) and MA2 (YA1, IN, VSS) on the diode side, MB1 (XB, IN, YB1) and MB2 (YB1, IN, VSS) on the output side: sg13_lv_nmos, 2.1/10 um in two fingers; cascodes MCA (IN, VC, XA) and MCB (OUT, VC, XB): 2/1 um in two fingers; inside a substrate ring |
 | mirror_pmos | FA FB OA OB VB VC VDD | folding sources MA (FA, VB, VDD) and MB (FB, VB, VDD): sg13_lv_pmos, 5.6/10 um in two fingers; cascodes MCA (OA, VC, FA) and MCB (OB, VC, FB): 4/1 um in two fingers; inside an n-well ring |
-| cap_bias | A B BOT | CA (A, BOT) and CB (B, BOT): four 10 x 10 um cap_cmim units each, 0.61 pF each by hand, in one row A B A B B A B A; 22 dummy units (BOT, BOT) around them |
+| cap_bias | A B BOT | CA (A, BOT) and CB (B, BOT): four 10 x 10 um cap_cmim units each, 0.61 pF each from the model's terms, in one row A B A B B A B A; 22 dummy units (BOT, BOT) around them |
 
 The quad meets the plan's input area of W·L ≥ 50 um² a device. M1 and M3 share the folding node DA, and M2 and M4 share DB.
 
@@ -143,7 +143,7 @@ signoff extract signoff/detector.toml cap_bias
 python -m crosstrip.checks.capacitance netlists/cap_bias.spice build/extracted/cap_bias.spice
 ```
 
-The check calculates each capacitor by hand from the generator's subcircuit, as its units times 1.5 fF/um² of area plus 0.04 fF/um of perimeter, the area and perimeter terms of the kit's cmim_core model at the typical corner. It then runs ngspice on the extracted netlist with the kit's typical capacitor models, at 1 MHz, first driving each top plate alone with the other top plate at 0 V, then both together against the bottom plate. The second figure is the array's capacitance, which must lie within 5 % of the hand calculation. The figures of each capacitor alone, which also hold the coupling between the two top plates, and the ratio of the two capacitors are printed and not judged. The check ends with `capacitance: PASS` or `capacitance: FAIL` and exits with 0, 1 on a failure, or 2 when an input cannot be read, the extracted netlist's ports differ, or ngspice fails.
+The check calculates each capacitor from the generator's subcircuit, as its units times 1.5 fF/um² of area plus 0.04 fF/um of perimeter, the area and perimeter terms of the kit's cmim_core model at the typical corner. It then runs ngspice on the extracted netlist with the kit's typical capacitor models, at 1 MHz, first driving each top plate alone with the other top plate at 0 V, then both together against the bottom plate. The second figure is the array's capacitance, which must lie within 5 % of the calculated figure. The figures of each capacitor alone, which also hold the coupling between the two top plates, and the ratio of the two capacitors are printed and not judged. The check ends with `capacitance: PASS` or `capacitance: FAIL` and exits with 0, 1 on a failure, or 2 when an input cannot be read, the extracted netlist's ports differ, or ngspice fails.
 
 ## Ring check
 
@@ -188,7 +188,7 @@ mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the co
 
 The figures below are the output of `make capacitance` at the same commit, on netlists that `signoff extract` wrote with parasitics "c".
 
-| Cell | Array by hand (fF) | Array extracted (fF) | Difference | CA alone, extracted against hand | CB alone, extracted against hand | CB/CA by hand, extracted |
+| Cell | Array from the model's terms (fF) | Array extracted (fF) | Difference | CA alone, extracted against the model's terms | CB alone, extracted against the model's terms | CB/CA from the model's terms, extracted |
 |---|---|---|---|---|---|---|
 | cap_bias | 1212.80 | 1254.12 | +3.41 %, pass | 636.76 against 606.40 fF, +5.01 % | 635.10 against 606.40 fF, +4.73 % | 1, 0.9974 |
 | cap_max | 4548.00 | 4661.09 | +2.49 %, pass | 1591.48 against 1516.00 fF, +4.98 % | 3129.53 against 3032.00 fF, +3.22 % | 2, 1.9664 |
