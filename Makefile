@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
 
-.PHONY: all install layout netlists centroid rings capacitance pictures test signoff check clean
+.PHONY: all install kit design layout netlists schematics centroid rings capacitance saturation pictures test signoff check clean
 
 all: layout
 
@@ -17,12 +17,24 @@ $(VENV)/installed: pyproject.toml
 
 install: $(VENV)/installed
 
+# Fit the kit's MOS models for hand analysis, then size the comparator from the committed fit
+kit: install
+	$(PYTHON) -m crosstrip.kitfit --out build/design/kit.toml
+
+design: install
+	$(PYTHON) -m crosstrip.sizing --kit design/kit.toml --out build/design/comparator.toml
+
 layout: install
 	$(PYTHON) -m crosstrip.build
 
 # Copy freshly built netlists over the committed ones
 netlists: layout
 	cp build/netlists/*.spice netlists/
+
+# Rewrite the comparator's schematic from design/comparator.toml
+schematics: install
+	$(PYTHON) -m crosstrip.build comparator
+	cp build/netlists/comparator.spice netlists/
 
 # Check every cell whose netlist declares matched groups
 centroid: layout
@@ -56,6 +68,15 @@ capacitance: layout
 		echo "capacitance: $$cell fails as listed in signoff/pending (crosstrip:miss:cap_min_capacitance)"; \
 	done
 
+# Saturation margin of every comparator device at its trip point; the margin at ff_1v32_85c is a listed miss
+# (crosstrip:miss:saturation_ff_1v32_85c in signoff/pending), so it must fail and not stop the run
+saturation: install
+	$(PYTHON) -m crosstrip.checks.saturation netlists/comparator.spice ss_1v08_m40c
+	@$(PYTHON) -m crosstrip.checks.saturation netlists/comparator.spice ff_1v32_85c; \
+	status=$$?; \
+	if [ $$status -ne 1 ]; then echo "saturation: ff_1v32_85c is a listed miss but exited $$status"; exit 1; fi; \
+	echo "saturation: ff_1v32_85c fails as listed in signoff/pending (crosstrip:miss:saturation_ff_1v32_85c)"
+
 # Draw the primitives' pictures for the user guide into doc/pictures
 pictures: layout
 	$(PYTHON) -m crosstrip.pictures
@@ -63,10 +84,10 @@ pictures: layout
 test: install
 	$(PYTHON) -m pytest
 
-signoff: layout
+signoff: layout kit design
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test centroid rings capacitance signoff
+check: test centroid rings capacitance saturation signoff
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from .cells import comparator
 from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
 from .layout.extract import dummy_leaks
 from .layout.sizes import CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, SERIES
@@ -67,6 +68,19 @@ CELLS["cap_max"] = lambda layout: cap_array(layout, "cap_max", units=(10, 20), u
                                             rows=CAP_ROWS.high)
 
 
+# Blocks with a schematic but no layout yet
+SCHEMATICS = {
+    "comparator": lambda: comparator.netlist(comparator.load_sizes(comparator.SIZES)),
+}
+
+
+def build_schematic(name, out):
+    spice = out / "netlists" / f"{name}.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(SCHEMATICS[name]())
+    return spice
+
+
 def build(name, out):
     layout = new_layout()
     row, subckt = CELLS[name](layout)
@@ -87,10 +101,17 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
-    unknown = set(args.cells) - set(CELLS)
+    unknown = set(args.cells) - set(CELLS) - set(SCHEMATICS)
     if unknown:
         parser.error(f"no cell {', '.join(sorted(unknown))}")
-    for name in args.cells or CELLS:
+    for name in args.cells or list(CELLS) + list(SCHEMATICS):
+        if name in SCHEMATICS:
+            try:
+                spice = build_schematic(name, args.out)
+            except ValueError as error:
+                raise SystemExit(f"build: {name}: {error}") from None
+            print(f"build: {name}: schematic only, {spice}", flush=True)
+            continue
         gds, spice = build(name, args.out)
         print(f"build: {name}: {gds} {spice}", flush=True)
     return 0

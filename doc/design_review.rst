@@ -3,6 +3,8 @@ Design review findings
 
 The detector plan went through a design review with nine findings, and a second review of the plan added three cases. This page keeps each of them with its failing case, its severity, the fix that the plan took and the test or run that covers it in this repository. Where that test does not exist yet, the entry says so and names the row of ``signoff/pending`` that keeps it open. The figures in the failing cases are those of the reviews' hand analysis and the plan's model sweeps. None of them was measured in this repository.
 
+The review of the changed plan added five findings, T1 to T5, listed in the last table. The comparator's schematic and its sizing script now exist, so the entries that concern them name the tests and runs of this repository, with figures from ``make check`` at the commit that added the comparator schematic.
+
 The second review's cases were found by reading the plan and the specification. Nothing was simulated for them here, because the blocks they concern (the enable and blanking logic, the bias generator and the threshold script) are not built yet. Each of them holds for the plan as written, and each rule is carried by a pending row until its part is built.
 
 Findings of the design review
@@ -21,7 +23,7 @@ Findings of the design review
      - At ss_1v08_m40c the folding-source and mirror gate lines slew at 0.71 uA, so EN1 is valid only 1.3 us to 1.8 us after PD release while BLANK fell on the third CK edge at 1.338 us. With PD held low through power-up the counter starts in any state.
      - high
      - BLANK = PD or not BIAS_OK or count < 4, with BIAS_OK at half the reference current and the counter cleared while PD is high or BIAS_OK is low. The sizing script predicts the wake-up chain. The second review moved the release to count 7 (BLANK phase, below).
-     - Not built yet. The wakeup bench at nine corners and both clock rates with the power-up presets is ``detector:spec:blanking``, and the sizing test is under ``crosstrip:comparator:sizing``.
+     - The wakeup bench at nine corners and both clock rates with the power-up presets is not built yet: ``detector:spec:blanking``. The sizing script predicts each bias line's slewing C·ΔV/I and time constant C/gm at ss_1v08_m40c, and ``tests/test_sizing.py`` holds the VB line's slewing against a PD-release transient there (T1).
    * - R2
      - At the paper's k = 0.5 the window is wide enough, yet the 10 mV tap sits 0.67 mV under the 10.67 mV step, so with a 1.3 mV sigma about a third of parts miss the step.
      - high
@@ -46,17 +48,17 @@ Findings of the design review
      - Halving M4 moves the trip to about 39 mV, out of a ±20 mV fine sweep, so the fault run is void.
      - medium
      - The trip bench sweeps 0.3 V to 0.9 V in 1 mV steps and then resolves each crossing in 0.05 mV steps.
-     - Not built yet: ``crosstrip:comparator:sizing:m4_half_width``.
+     - The trip bench (``benches/trip.sp``) sweeps 0.3 V to 0.9 V in 1 mV steps and then 0.05 mV steps within 2 mV of each crossing. The m4_half_width_en1 and m4_half_width_en2 faults are caught on the schematic with trip points of 45.4 mV to 60.3 mV (EN1) and 42.7 mV to 56.4 mV (EN2), above the review's 30 mV to 45 mV, because the kit gives a 5 um finger about 22 % less current a micron than a 10 um finger at the inputs' bias.
    * - R7
      - With 8 uA a comparator at typical, the detector draws about 24 uA at ff_1v32_85c against the 20 uA stretch row.
      - medium
      - Tails of 1.0 uA and folding sources of 2.0 uA, so a comparator draws about 6 uA at typical.
-     - Not built yet: ``detector:spec:supply_en1``, ``detector:spec:supply_en2`` and ``crosstrip:comparator:sizing``.
+     - The sizing script predicts each comparator's supply at nine corners, 6.75 uA at typical and 9.03 uA at ff_1v32_85c, and about 21.0 uA for the detector there. ``tests/test_sizing.py`` holds the prediction against the supply bench's set-up at typical (6.66 uA) and ff_1v32_85c (9.78 uA) within 15 %. The rows ``supply_en1`` and ``supply_en2`` are met on the schematic, and the 8 uA target is missed at ff_1v32_85c (``crosstrip:miss:comparator_supply``).
    * - R8
      - Each folding node takes two input drains, so the cascode branch carries I_F − I_T, and only 6 % of the old folding current with one pair fully steered.
      - low
      - I_F = 2·I_T, and the sizing script computes the branch current from both drains.
-     - Not built yet: ``crosstrip:comparator:sizing``.
+     - The sizing script computes both branch currents from both drains of each folding node. ``tests/test_sizing.py`` holds them within 10 % of an operating point at typical at VFB = VREF + 10 mV (1.060 uA predicted, 1.022 uA in ngspice, on each branch), 0.3 V (0.495 and 0.494 uA) and 0.9 V (1.494 and 1.446 uA, 0.562 and 0.568 uA).
    * - R9
      - A delay step to a fixed VREF + 20 mV gives 12 mV or 7 mV of overdrive at corners whose trip is 8 mV or 13 mV.
      - low
@@ -90,3 +92,41 @@ Cases of the second review
      - high
      - The delay bound must use the delay at ΔV_FB_LOAD minus the highest trip point including 3 sigma, taken from a simulation of delay against overdrive, and k is safe only if that bound holds too.
      - Not built yet: ``crosstrip:threshold:delay_bound:overdrive``.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Loads sized at the inputs' inversion level need about 4.65/18.6 um each and put about 1.8 pF on the folding-source gate line. Pulled from VDD by 0.71 uA at ss_1v08_m40c it reaches 90 % of its final current after 1.56 us, so EN is valid 2 us to 3 us after PD release.
+     - high
+     - The loads run in strong inversion. The sizing script holds C·ΔV/I and C/gm of every bias line within 1.0 us at the slow reference current and sizes a fast start where it cannot. The schematic benches feed IB from a PTAT voltage over the planned rppd resistor.
+     - The sizing script prints every line at ss_1v08_m40c (0.724 uA). The largest are the VB line, 0.779 pF slewed in 0.74 us with C/gm 0.15 us, and the mirror gate, 1.03 pF in 0.65 us with 0.14 us, so no fast start is sized. ``tests/test_sizing.py`` releases PD in a transient there: the VB line moves 90 % of its swing in 0.46 us and 95 % in 0.57 us. The benches' reference current is 0.724 uA at ss_1v08_m40c, 1.015 uA at typical and 1.331 uA at ff_1v32_85c. The wakeup rows are not built yet: ``detector:spec:wakeup_en1`` and ``detector:spec:wakeup_en2``.
+   * - T2
+     - A replica of the input stack with I_F = 2·I_T has its folding node at VDD and its source in triode at every VDD, so BIAS_OK never rises, and with the ratio reversed it releases near 0.7 V. The limit is the output path, the mirror diode's VGS with the PMOS cascode and folding-source saturation voltages.
+     - high
+     - The replica is the output path on the cell's own bias lines, and VDD is swept up and down at nine corners.
+     - Not built yet: ``crosstrip:bias:generator:supply_ramp``. The saturation check (``make saturation``) reports the output path's margins at the trip point, which the replica will have to track.
+   * - T3
+     - At the paper's least safe k the overdrive V_OD = 21.34·k − (13 + 3.9) mV is −0.04 mV at k = 0.79, not 3.9 mV, and below 2 mV for every k under 0.886, under the bench's lowest point.
+     - medium
+     - V_OD is ΔV_FB_LOAD − (V_trip,max + 3σ), the delay bench adds 0.5 mV and 1 mV, and any V_OD below the lowest measured point is unsafe.
+     - Not built yet: ``crosstrip:threshold:delay_bound:overdrive``, ``detector:spec:delay_en1`` and ``detector:spec:delay_en2``. The sizing script predicts the delay at 10 mV of overdrive at ss_1v08_m40c, 210 ns, which ``tests/test_sizing.py`` holds against a transient (245 ns).
+   * - T4
+     - The detector has one VDD and IB comes from the bias generator's supply, so en1_ua and en2_ua cannot be taken on the detector.
+     - medium
+     - The per-comparator supply and power-down rows are taken on the comparator cell, each on its own supply source with IB drawn from that source.
+     - ``benches/supply.sp`` and ``benches/standby.sp`` give each comparator its own supply source and draw its reference current from it. ``tests/test_sizing.py`` holds the sizing script's supply prediction against that set-up at typical and ff_1v32_85c. The sum with the bias generator's figure against detector_ua waits for the generator: ``crosstrip:bias:generator``.
+   * - T5
+     - A counter that wraps from 7 to 0, or decodes count < 7 wrongly at one count, passes a logic bench that tries only EN1, EN2 and CK and a wakeup bench that sees the first BLANK fall.
+     - medium
+     - The logic bench drives PD, BIAS_OK and at least 12 CK edges at both rates into the transistor-level logic and compares every output after every edge with the Verilog model, with saturation at 7 and a clear while CK is high. The power-up run presets every count.
+     - Not built yet: ``crosstrip:logic:cells``, ``crosstrip:logic:cosim`` and ``detector:spec:enable_logic``.

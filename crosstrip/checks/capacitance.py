@@ -1,15 +1,13 @@
 """Cap array capacitance: the kit model's area and perimeter terms against the extracted netlist"""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import spice
 from ..layout.kit import kit_root
 from ..layout.netlist import read_subckt
 from .verdict import CheckError
@@ -81,21 +79,11 @@ def deck(subckt, extracted, caps):
 
 def simulate(text, names):
     """Run ngspice on text and read one figure a name, in fF."""
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise CheckError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "capacitance.sp"
-        path.write_text(text)
         try:
-            run = subprocess.run([ngspice, "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                                 timeout=TIMEOUT_S, env=dict(os.environ, HOME=folder))
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"ngspice took more than {TIMEOUT_S} s") from None
-    output = run.stdout + run.stderr
-    if run.returncode or re.search(r"(?im)^\s*error", output):
-        tail = " | ".join(output.strip().splitlines()[-5:])
-        raise CheckError(f"ngspice failed (exit {run.returncode}): {tail}")
+            output = spice.run(text, folder, TIMEOUT_S)
+        except spice.SpiceError as error:
+            raise CheckError(str(error)) from None
     found = {}
     for name in names:
         match = re.search(rf"(?m)^\s*c_{name.lower()}\s*=\s*([-+0-9.eE]+)\s*$", output)

@@ -1,7 +1,9 @@
 """IHP SG13G2 layers and PCells"""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -64,7 +66,15 @@ def load_pcells():
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's library writes and deletes fixed file names in the temp folder as it loads, so two builds at
+    # once collide there; load it with a temp folder of its own
+    private = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuntimeError("the SG13_dev PCell library did not register")

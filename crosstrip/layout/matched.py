@@ -1,6 +1,6 @@
 """Matched rows: devices split into fingers in a given order between end dummies"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .device import Finger, Line, draw_rows
 from .kit import um
@@ -9,11 +9,18 @@ from .netlist import Mos, Subckt
 
 @dataclass
 class Sequence:
-    """Device names in finger order, with the size of every finger of the line."""
+    """Device names in finger order, with the size of every finger of the line.
+
+    widths gives a device its own finger width (um). Such a line is netlisted but not drawn yet.
+    """
 
     order: list
     finger_width: float
     length: float
+    widths: dict = field(default_factory=dict)
+
+    def width_of(self, device):
+        return self.widths.get(device, self.finger_width)
 
 
 def unique(names):
@@ -35,7 +42,10 @@ def line_fingers(devices, order, rail):
 
 
 def matched_rows(layout, name, kind, devices, sequences, rail, groups, tap=True):
-    """Draw the fingers of devices (name: (drain, gate, source)) in one or two lines of sequences."""
+    """Draw the fingers of devices (name: (drain, gate, source)) in one or two lines of sequences.
+
+    With layout None nothing is drawn, and the row returned is None.
+    """
     placed = [device for sequence in sequences for device in sequence.order]
     if set(placed) != set(devices):
         raise ValueError(f"the lines place {sorted(set(placed))}, not the devices {sorted(devices)}")
@@ -43,21 +53,28 @@ def matched_rows(layout, name, kind, devices, sequences, rail, groups, tap=True)
     gates = [nets[1] for nets in devices.values()]
     sources = [nets[2] for nets in devices.values()]
     buses = [net for net in unique(drains + gates + sources) if net != rail] + [rail]
-    lines = [Line(line_fingers(devices, sequence.order, rail), um(sequence.finger_width), um(sequence.length))
-             for sequence in sequences]
-    row = draw_rows(layout, name, kind, lines, buses, rail, tap)
+    row = None
+    if layout is not None:
+        uneven = [device for sequence in sequences for device in sequence.widths
+                  if sequence.widths[device] != sequence.finger_width]
+        if uneven:
+            raise ValueError(f"{name}: fingers of their own width ({', '.join(uneven)}) are not drawn yet")
+        lines = [Line(line_fingers(devices, sequence.order, rail), um(sequence.finger_width), um(sequence.length))
+                 for sequence in sequences]
+        row = draw_rows(layout, name, kind, lines, buses, rail, tap)
 
     mos = []
     for sequence in sequences:
         for device in unique(sequence.order):
             count = sequence.order.count(device)
-            mos.append(Mos(device, kind, *devices[device], rail, sequence.finger_width * count, sequence.length,
+            mos.append(Mos(device, kind, *devices[device], rail, sequence.width_of(device) * count, sequence.length,
                            count))
     mos.sort(key=lambda each: list(devices).index(each.name))
     ports = unique(drains + gates + sources + [rail])
     return row, Subckt(name, ports, mos, groups)
 
 
-def matched_row(layout, name, kind, devices, sequence, finger_width, length, rail, groups):
+def matched_row(layout, name, kind, devices, sequence, finger_width, length, rail, groups, widths=None):
     """Draw the fingers of devices in sequence on one line, dummies at both ends."""
-    return matched_rows(layout, name, kind, devices, [Sequence(sequence, finger_width, length)], rail, groups)
+    return matched_rows(layout, name, kind, devices, [Sequence(sequence, finger_width, length, widths or {})], rail,
+                        groups)

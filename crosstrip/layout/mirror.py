@@ -12,20 +12,22 @@ def interleave(names, fingers):
     return (list(names) + list(names)[::-1]) * (fingers // 2)
 
 
-def cascode_mirror(layout, name, mirror=(2.1, 10.0), cascode=(2.0, 1.0), series=2, fingers=2, cascode_fingers=2):
+def cascode_mirror(layout, name, mirror=(2.1, 10.0), cascode=(2.0, 1.0), series=2, fingers=2, cascode_fingers=2,
+                   source="VSS"):
     """NMOS low-voltage cascode mirror: IN is the diode side's top and the mirror gate, OUT the output.
 
     mirror and cascode are (width, length) in um. Each mirror device is series devices of that size in
     line, which keeps every gate within the models' 10 um; the cascodes sit above the bank, the mirror
-    below it, next to VSS.
+    below it, next to VSS. source names the net of the bottom sources, which may be a power-down switch's
+    drain rather than the rail.
     """
     SERIES.check(series)
     devices = {}
     for side, top in (("A", "XA"), ("B", "XB")):
         for index in range(1, series + 1):
             drain = top if index == 1 else f"Y{side}{index - 1}"
-            source = "VSS" if index == series else f"Y{side}{index}"
-            devices[f"M{side}{index}" if series > 1 else f"M{side}"] = (drain, "IN", source)
+            source_net = source if index == series else f"Y{side}{index}"
+            devices[f"M{side}{index}" if series > 1 else f"M{side}"] = (drain, "IN", source_net)
     devices["MCA"] = ("IN", "VC", "XA")
     devices["MCB"] = ("OUT", "VC", "XB")
 

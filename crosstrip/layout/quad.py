@@ -11,8 +11,11 @@ NETS = {
 }
 
 
-def quad(layout, name, kind="nmos", width=10.0, length=5.0, fingers=2, rail=None):
-    """M1 M2 M3 M4 M4 M3 M2 M1, so both pairs share one centre."""
+def quad(layout, name, kind="nmos", width=10.0, length=5.0, fingers=2, rail=None, widths=None):
+    """M1 M2 M3 M4 M4 M3 M2 M1, so both pairs share one centre.
+
+    widths gives a device its own total width (um), which is netlisted but not drawn yet.
+    """
     if fingers < 2 or fingers % 2:
         raise ValueError(f"a quad needs an even number of fingers a device, not {fingers}")
     FINGERS.check(fingers)
@@ -20,4 +23,8 @@ def quad(layout, name, kind="nmos", width=10.0, length=5.0, fingers=2, rail=None
     half = ["M1", "M2", "M3", "M4"]
     sequence = (half + half[::-1]) * (fingers // 2)
     groups = [["M1", "M2"], ["M3", "M4"], ["M1", "M2", "M3", "M4"]]
-    return matched_row(layout, name, kind, NETS, sequence, width / fingers, length, rail, groups)
+    own = {device: total / fingers for device, total in (widths or {}).items()}
+    unknown = set(own) - set(NETS)
+    if unknown:
+        raise ValueError(f"a quad has no device {', '.join(sorted(unknown))}")
+    return matched_row(layout, name, kind, NETS, sequence, width / fingers, length, rail, groups, own)

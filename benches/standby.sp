@@ -1,0 +1,23 @@
+* Power-down supply current of each comparator
+* The bias generator is off in power-down, so IB gets no bench current and is held by the comparator's own pull-down.
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Vpd pd 0 {vdd}
+Vref vref 0 0.6
+Vh vh 0 0.61
+Vl vl 0 0.59
+Vfb vfb 0 0.6
+
+XA vdda 0 vh vref vref vfb iba pd en1 comparator
+XB vddb 0 vfb vref vref vl ibb pd en2 comparator
+Cen1 en1 0 50f
+Cen2 en2 0 50f
+
+.control
+op
+let en1_na = -i(Vdda) * 1e9
+let en2_na = -i(Vddb) * 1e9
+echo "en1_na = $&en1_na"
+echo "en2_na = $&en2_na"
+.endc
+.end

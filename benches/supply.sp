@@ -1,0 +1,30 @@
+* Enabled supply current of each comparator
+* Each comparator has its own supply source, and its bench reference current is drawn from that source.
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Vpd pd 0 0
+Vref vref 0 0.6
+Vh vh 0 0.61
+Vl vl 0 0.59
+Vfb vfb 0 0.6
+
+* Bench reference current, the bias generator's PTAT voltage over its 180-square rppd resistor
+Bptat ptat 0 V = 0.047 * (temper + 273.15) / 300.15
+Vsense ptat rtop 0
+XRB rtop 0 0 rppd w=1u l=180u
+Fa vdda iba Vsense 1
+Fb vddb ibb Vsense 1
+
+XA vdda 0 vh vref vref vfb iba pd en1 comparator
+XB vddb 0 vfb vref vref vl ibb pd en2 comparator
+Cen1 en1 0 50f
+Cen2 en2 0 50f
+
+.control
+op
+let en1_ua = -i(Vdda) * 1e6
+let en2_ua = -i(Vddb) * 1e6
+echo "en1_ua = $&en1_ua"
+echo "en2_ua = $&en2_ua"
+.endc
+.end

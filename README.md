@@ -1,6 +1,6 @@
 # crosstrip
 
-crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws.
+crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, written as a schematic from the library's primitives, and measured on that schematic at nine corners until it is drawn.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ Two commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make check` | runs every test (pytest, and the centroid, ring and capacitance checks on the build), then `make signoff`; this is what CI calls |
+| `make check` | runs every test (pytest, and the centroid, ring, capacitance and saturation checks), then `make signoff`; this is what CI calls |
 
 `signoff` is the project's sign-off. It judges DRC, LVS, extraction, the specification rows, the committed views and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which CI prints at the end of every run.
 
@@ -25,6 +25,10 @@ Other targets:
 | `make rings` | runs the ring check on every built cell that declares guard rings |
 | `make capacitance` | extracts each cap array with `signoff extract` and holds its capacitance against the kit model's area and perimeter terms |
 | `make pictures` | draws the pictures of the primitives in `doc/pictures` from the built GDS |
+| `make kit` | fits the kit's lv MOS models at the nine corners into `build/design/kit.toml` |
+| `make design` | runs the comparator's sizing script on `design/kit.toml` and writes `build/design/comparator.toml` |
+| `make schematics` | rewrites the comparator's schematic from `design/comparator.toml` into `netlists/` |
+| `make saturation` | checks the saturation margin of every comparator device at its trip point |
 | `make test` | pytest alone |
 
 ## Primitive library
@@ -128,6 +132,92 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Cap array (cap_bias) | ![cap_bias](doc/pictures/cap_bias.png) |
 | Cap array, smallest (cap_min) | ![cap_min](doc/pictures/cap_min.png) |
 
+## Comparator
+
+Both comparators of the detector are one cell. Its output goes high when V(IN4) − V(IN3) > V(IN1) − V(IN2), so comparator A (IN1 = VH, IN2 = IN3 = VREF, IN4 = VFB) trips 10 mV above VREF and comparator B (IN1 = VFB, IN4 = VL) 10 mV below it. The two NMOS input pairs of the quad fold into PMOS folding sources of 2·I_T, each folding node taking one drain of each pair. PMOS cascodes carry the two branches down to a low-voltage NMOS cascode mirror, whose output node drives INV1. The bias generator sources the reference current into IB, a diode-connected NMOS (MREF) sinks it, and the tails, the VB leg and the VCP leg copy it. The VB leg's PMOS diode sets the folding sources' gate, a diode stack on the VCP leg sets the PMOS cascodes' gate, and a PMOS on VB feeds the NMOS diode stack that sets VCN.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| IN1, IN2, IN3, IN4 | input | gates of M1 to M4 |
+| IB | input | reference current, sourced from VDD, about 1 uA at typical |
+| PD | input | power-down, active high |
+| OUT | output | high when V(IN4) − V(IN3) > V(IN1) − V(IN2) |
+
+In power-down a PMOS switch pulls VB to VDD and an NMOS switch pulls IB to VSS. Every long NMOS device has its source on the net VSW, which one minimum-length switch (MSW) joins to VSS, so every branch from VDD to VSS passes through it. INV1 is a NOR of the output node and PD, so OUT is low in power-down and the floating output node draws no current. No off device touches the output node, the one node of high impedance. A small PD inverter inside the cell gives the switches their PDB.
+
+### Sizes
+
+`crosstrip/sizing.py` (`make design`) chooses the sizes from the plan's targets and writes `design/comparator.toml`, which `crosstrip/cells/comparator.py` turns into `netlists/comparator.spice` from the library's quad, pair, cascode mirror and folding-source subcircuits and single devices. The table is that file.
+
+| Devices | W/L (um) | Fingers, series | Rule |
+|---|---|---|---|
+| M1 to M4 (quad) | 40/10 | 4 | the largest quad the library draws at L = 10 um, 400 um² a device |
+| tails, MREF, MLB | 1/10 | 2 | the widest two-finger device with gm/ID at most 8 /V at 1 uA |
+| folding sources MA, MB | 4/10 | 2 | the widest whose VB line slews within 1 us at the slow reference current |
+| PMOS cascodes | 4/1 | 2 | IC at most 2.5 at the branch current |
+| mirror | 2.5/10 | 2 fingers, 3 in series | within 10 % of the least referred offset, the most room for two margins in the low-voltage cascode and the output stack |
+| NMOS cascodes | 8/1 | 2 | IC at most 0.3, inside the low-voltage cascode |
+| MDB (VB diode) | 2/10 | 1 | one finger of a folding source, for I_F = 2·I_T |
+| MLC, MDC (VCP) | 0.3/10 and 0.45/10 | 1, 2 in series | the stack that best meets the folding sources' and PMOS cascodes' margins |
+| MLN, MDN (VCN) | 0.5/10 and 0.3/10 | 1, 3 in series | the stack that best meets the mirror's and NMOS cascodes' margins at ss_1v08_m40c |
+| INV1 (MO2, MO3) | 0.6/0.5 and 0.3/0.5 | 1 | threshold nearest VDD/2 at typical with the PMOS at most twice the NMOS |
+| MSW, MO1 | 1/0.13 and 1.9/0.13 | 1 | the narrowest that keeps VDS at 8 mV in the hand model at every corner, 10 mV being the limit |
+| MPU, MNT, MPI, MNI, MO4 | 0.3/0.13 | 1 | minimum size, off or idle while enabled |
+
+The hand equations run on `design/kit.toml`, which `crosstrip/kitfit.py` (`make kit`) fits from ngspice runs of single devices at the nine corners: an EKV saturation model (slope factor, specific current, threshold) at L = 0.13, 0.5, 1, 2, 5 and 10 um and at 0.3 um and 0.5 um wide fingers of 10 um length, gate and drain capacitance, Early voltage, body effect, switch on-resistance and leakage, and the bench resistor. Narrow devices at L = 10 um take the narrow tables blended in 1/W, because the threshold moves by tens of millivolts between 0.3 um and 10 um. The saturation voltage is written a·2UT·√(IC + 1/4) + b·UT with a = 0.57 and b = 3.5, fitted to PSP's own vdss of three of the comparator's devices at ss_1v08_m40c, because the EKV form lies 100 mV over it for the folding sources. The node voltages of the hand model lie within 30 mV of ngspice at ss_1v08_m40c, so the script aims its choices at 90 mV of margin.
+
+The script prints its predictions as it goes. The table compares them with ngspice runs of `tests/test_sizing.py` and `make check` at the commit that added the comparator schematic.
+
+| Prediction | Hand analysis | ngspice |
+|---|---|---|
+| branch currents at VFB = VREF + 10 mV, typical | 1.060 and 1.060 uA | 1.022 and 1.022 uA |
+| branch currents at VFB = 0.3 V | 0.495 and 0.495 uA | 0.494 and 0.497 uA |
+| branch currents at VFB = 0.9 V | 1.494 and 0.562 uA | 1.446 and 0.568 uA |
+| input gm at typical | 13.92 uS | 16.37 uS |
+| offset sigma at typical | 0.672 mV | 0.761 mV (40 samples of the test's own sweep), 0.744 and 0.703 mV (trip bench) |
+| supply of one comparator, typical | 6.75 uA | 6.66 uA |
+| supply of one comparator, ff_1v32_85c | 9.03 uA | 9.78 uA |
+| VB line slewing at ss_1v08_m40c, C·ΔV/I | 0.74 us | 90 % of the swing at 0.46 us, 95 % at 0.57 us after PD release |
+| delay at 10 mV overdrive, ss_1v08_m40c | 210 ns | 245 ns |
+| systematic trip error | 0.001 mV to 0.045 mV | up to 0.39 mV (trip bench, ff_1v08_85c) |
+
+The hand figures leave out INV1, which at ff_1v32_85c passes about 0.9 uA with the output node resting 0.39 V under VDD, and the input gm is low because the kit gives the inputs' 10 um fingers more current a micron than the 5 um fingers of the fit. The hand trip error holds only where every device is saturated, and at the 1.08 V, 85 °C corners the output stack lacks that headroom (the script prints the margins), which is where the trip bench finds its largest error. Every bias line slews and settles within 1 us at 0.724 uA by C·ΔV/I and C/gm taken apart (VB 0.74 us and 0.15 us, the mirror gate 0.65 us and 0.14 us), so no fast start is sized, although slewing plus three time constants comes to 1.19 us on the VB line by hand. The script misses three of the plan's targets, which stand in `signoff/pending`: the supply of 8 uA at every corner and 6 uA at typical (`crosstrip:miss:comparator_supply`, with a detector estimate of 21.0 uA against the 20 uA stretch row), and the saturation margin of the NMOS cascodes at ff_1v32_85c (`crosstrip:miss:saturation_ff_1v32_85c`).
+
+### Saturation check
+
+`make saturation` runs `crosstrip/checks/saturation.py`, which finds both trip points as the trip bench does, then prints PSP's VDS and VDSAT of every device of both comparators at each trip point. An amplifying device needs VDS − VDSAT ≥ 50 mV and an enabled switch VDS ≤ 10 mV. The lower devices of a series stack are in triode by nature and are reported but not judged, because the top device's margin is the stack's. INV1 sits on its own threshold at the trip point, so its devices are reported but not judged either, and the power-down devices that are off while enabled are reported only. The netlist names each device's role in comment lines, from the generator.
+
+At ss_1v08_m40c every device passes, the least being the mirror's top devices at 50.5 mV. At ff_1v32_85c the NMOS cascodes of the mirror fall to −102 mV and −50 mV. There the mirror's VGS less its VDSAT is about its threshold, 0.09 V at L = 10 um, which cannot hold the cascode's VDSAT and two 50 mV margins, and the trip point is still 9.98 mV. That corner is a listed miss, and `make saturation` fails if it passes. At typical, which the check does not judge, the diode side's cascode has 1.9 mV.
+
+### Benches
+
+Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own supply sources, with 50 fF on each output, and feeds each IB from its own supply through a current-controlled source that copies a PTAT voltage of 47 mV at 27 °C across a 180-square rppd resistor. That current is 1.015 uA at typical, 0.724 uA at ss_1v08_m40c and 1.331 uA at ff_1v32_85c. Until the logic exists, EN1 and EN2 are read at the comparator outputs.
+
+| Bench | Figures | Method |
+|---|---|---|
+| `benches/trip.sp` | en1_mv, en2_mv, wrong_decisions | VFB from 0.3 V to 0.9 V in 1 mV steps, then 0.05 mV steps within 2 mV of each crossing |
+| `benches/supply.sp` | en1_ua, en2_ua | operating point with PD low and VFB = VREF |
+| `benches/standby.sp` | en1_na, en2_na | the same with PD high and no reference current, as the bias generator is off |
+
+### Results on the schematic
+
+The figures come from `signoff run signoff/detector.toml` in `make check` at the commit that added the comparator schematic, where the comparator has no layout yet and every row is judged as ROW/schematic.
+
+| Row | Limit | Worst | Corner | Least |
+|---|---|---|---|---|
+| trip_en1 | 7 mV to 13 mV | 10.39 mV | ff_1v08_85c | 9.94 mV at ss_1v32_m40c |
+| trip_en2 | 7 mV to 13 mV | 10.37 mV | ff_1v08_85c | 9.94 mV at ss_1v32_m40c |
+| decision_range | 0 | 0 | all | 0 |
+| offset_en1 | at most 2 mV | 0.744 mV | 40 samples at typical | |
+| offset_en2 | at most 2 mV | 0.703 mV | 40 samples at typical | |
+| supply_en1 | at most 20 uA | 9.78 uA | ff_1v32_85c | 4.59 uA at ss_1v08_m40c |
+| supply_en2 | at most 20 uA | 9.77 uA | ff_1v32_85c | 4.59 uA at ss_1v08_m40c |
+| standby_en1 | at most 100 nA | 8.48 nA | ff_1v32_85c | 0.0011 nA at ss_1v08_m40c |
+| standby_en2 | at most 100 nA | 8.48 nA | ff_1v32_85c | 0.0011 nA at ss_1v08_m40c |
+
+Every row is met on the schematic and stays on `signoff/pending` until the comparator is drawn and measured after extraction. The delay rows wait for the delay bench.
+
 ## Centroid check
 
 ```
@@ -203,6 +293,10 @@ The wiring adds capacitance in proportion to perimeter and length, and the units
 | aabb_pair | `tests/faults/aabb_pair.patch` makes the pair generator draw AABB | `make centroid`, which prints `centroid: FAIL` |
 | ring_gap | `tests/faults/ring_gap.py` deletes the top side of mirror_nmos's substrate ring (Activ, pSD, Cont and Metal1) in the built GDS | the ring check on that GDS, which prints `ring: FAIL` |
 | cap_blocks | `tests/faults/cap_blocks.patch` makes the cap array deal every unit of A before every unit of B | `make centroid`, which prints `centroid: FAIL` on the cap arrays |
+| m4_half_width_en1 | `tests/faults/m4_half_width.patch` halves M4's width in `design/comparator.toml`, and `make schematics` rebuilds the schematic | spec:trip_en1 on the schematic, 45.4 mV to 60.3 mV over the nine corners (53.1 mV at typical) |
+| m4_half_width_en2 | the same patch | spec:trip_en2 on the schematic, 42.7 mV to 56.4 mV (49.8 mV at typical) |
+
+The review of the plan expected the M4 faults near 30 mV to 45 mV. They land higher because the kit gives the halved M4's 5 um fingers about 22 % less current a micron than the 10 um fingers of the others at the same gate voltage, on top of the halved width. The figures are those of the faulted runs inside the same `signoff run`.
 
 The tests also move fingers in copies of the built GDS: the pair redrawn as AABB (two finger pitches off, 11.96 um for these fingers in a hand calculation that `tests/test_centroid.py` holds the check's figure to), the quad reordered as M1 M3 M3 M4 M4 M2 M2 M1, a device deleted from a group, and one finger moved 8 nm and 12 nm, either side of the one-step limit. For the mirrors they move the diode and output fingers of mirror_nmos to AABB (MA1 and MB1 six pitches of 10.98 um apart, MA2 and MB2 two), the folding sources of mirror_pmos to AABB, and the cascodes of both to AABB. For the cap arrays they draw two 2-unit capacitors as A A B B (two column pitches of 6.68 um apart for 5 um units, held against a hand figure), and move cap_min's one unit of A by 4 nm and by 6 nm either way, either side of the one-step limit. For the rings they delete one side of a ring on Activ, Cont or Metal1 alone, draw one more device 5 um outside a ring that claims to guard it, and declare a PMOS device in a substrate ring.
 
@@ -211,7 +305,13 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 | Path | Content |
 |---|---|
 | crosstrip/layout | primitive library |
-| crosstrip/checks | centroid, ring and capacitance checks |
+| crosstrip/checks | centroid, ring, capacitance and saturation checks |
+| crosstrip/cells | the comparator's schematic generator |
+| crosstrip/kitfit.py | fit of the kit's MOS models for hand analysis (make kit) |
+| crosstrip/sizing.py | the comparator's sizing script (make design) |
+| crosstrip/spice.py, crosstrip/bench.py | the project's own ngspice runs and their two-comparator set-up |
+| design/ | kit.toml and comparator.toml, written by the two scripts and held equal to the build by `[[rebuilt]]` |
+| benches/ | ngspice decks of the specification's benches |
 | crosstrip/build.py | builds every cell of the detector configuration |
 | crosstrip/pictures.py | draws the pictures of the primitives (make pictures) |
 | doc/pictures/ | the pictures, written by crosstrip/pictures.py |
