@@ -1,5 +1,6 @@
 * Power-down supply current of each comparator
 * The bias generator is off in power-down, so IB gets no bench current and is held by the comparator's own pull-down.
+* EN1 and EN2 are the comparator outputs until the enable logic exists.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 {vdd}

@@ -1,5 +1,6 @@
 * Enabled supply current of each comparator
 * Each comparator has its own supply source, and its bench reference current is drawn from that source.
+* EN1 and EN2 are the comparator outputs until the enable logic exists.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 0
