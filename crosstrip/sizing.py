@@ -159,8 +159,9 @@ class Model:
         """Saturation voltage in the form a 2 UT sqrt(IC + 1/4) + b UT.
 
         The EKV form has a = 1 and b = 3, which lies 100 mV above PSP's own vdss for the folding sources,
-        so a and b are fitted to PSP's vdss of the folding source, the mirror's top device and the NMOS
-        cascode in the saturation check's run at ss_1v08_m40c, the figure that check judges.
+        so a and b are fitted to three vdss values that the saturation check printed at ss_1v08_m40c for an
+        earlier draft of these sizes (a folding source, a mirror's top device and an NMOS cascode), the
+        figure that check judges.
         """
         root = math.sqrt(self.inversion(device, current) + 0.25)
         return VDSAT_SCALE * 2 * self.ut * root + VDSAT_OFFSET * self.ut

@@ -165,7 +165,7 @@ In power-down a PMOS switch pulls VB to VDD and an NMOS switch pulls IB to VSS. 
 | MSW, MO1 | 1/0.13 and 1.9/0.13 | 1 | the narrowest that keeps VDS at 8 mV in the hand model at every corner, 10 mV being the limit |
 | MPU, MNT, MPI, MNI, MO4 | 0.3/0.13 | 1 | minimum size, off or idle while enabled |
 
-The hand equations run on `design/kit.toml`, which `crosstrip/kitfit.py` (`make kit`) fits from ngspice runs of single devices at the nine corners: an EKV saturation model (slope factor, specific current, threshold) at L = 0.13, 0.5, 1, 2, 5 and 10 um and at 0.3 um and 0.5 um wide fingers of 10 um length, gate and drain capacitance, Early voltage, body effect, switch on-resistance and leakage, and the bench resistor. Narrow devices at L = 10 um take the narrow tables blended in 1/W, because the threshold moves by tens of millivolts between 0.3 um and 10 um. The saturation voltage is written a·2UT·√(IC + 1/4) + b·UT with a = 0.57 and b = 3.5, fitted to PSP's own vdss of three of the comparator's devices at ss_1v08_m40c, because the EKV form lies 100 mV over it for the folding sources. The node voltages of the hand model lie within 30 mV of ngspice at ss_1v08_m40c, so the script aims its choices at 90 mV of margin.
+The hand equations run on `design/kit.toml`, which `crosstrip/kitfit.py` (`make kit`) fits from ngspice runs of single devices at the nine corners: an EKV saturation model (slope factor, specific current, threshold) at L = 0.13, 0.5, 1, 2, 5 and 10 um and at 0.3 um and 0.5 um wide fingers of 10 um length, gate and drain capacitance, Early voltage, body effect, switch on-resistance and leakage, and the bench resistor. Narrow devices at L = 10 um take the narrow tables blended in 1/W, because the threshold moves by tens of millivolts between 0.3 um and 10 um. The saturation voltage is written a·2UT·√(IC + 1/4) + b·UT with a = 0.57 and b = 3.5, fitted to three values of PSP's own vdss that the saturation check printed at ss_1v08_m40c for an earlier draft of these sizes (a folding source, a mirror's top device and an NMOS cascode), because the EKV form lies 100 mV over it for the folding sources. The node voltages of the hand model lie within 30 mV of ngspice at ss_1v08_m40c, so the script aims its choices at 90 mV of margin.
 
 The script prints its predictions as it goes. The table compares them with ngspice runs of `tests/test_sizing.py` and `make check` at the commit that added the comparator schematic.
 
