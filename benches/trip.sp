@@ -48,10 +48,12 @@ set wrong = $&wrong
 * fine sweeps within 2 mV of each crossing
 dc Vfb $low1 $top1 0.00005
 meas dc fine1 when v(en1)=v(half) cross=1
+set trip1 = $&fine1
 let en1_mv = (fine1 - 0.6) * 1000
 echo "en1_mv = $&en1_mv"
 dc Vfb $low2 $top2 0.00005
 meas dc fine2 when v(en2)=v(half) cross=1
+set trip2 = $&fine2
 let en2_mv = (0.6 - fine2) * 1000
 echo "en2_mv = $&en2_mv"
 echo "wrong_decisions = $wrong"

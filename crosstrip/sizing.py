@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kitfit, spice
+from .cells import comparator
 
 GENERATOR = "crosstrip.sizing (make design)"
 OUT = Path("design/comparator.toml")
@@ -40,7 +41,6 @@ class Targets:
     trip_error_mv: float = 1.0
     margin_v: float = 0.050
     settle_us: float = 1.0
-    slow_reference_ua: float = 0.71
     load_ff: float = 50.0
     delay_ns: float = 300.0
     overdrive_mv: float = 10.0
@@ -70,7 +70,7 @@ class Targets:
         if self.margin_v <= 0:
             problems.append("margin_v must be positive")
         for name in ("tail_ua", "supply_typical_ua", "supply_most_ua", "load_offset_mv", "total_offset_mv",
-                     "slow_reference_ua", "load_ff", "overdrive_mv", "switch_vds_v", "load_gm_id"):
+                     "load_ff", "overdrive_mv", "switch_vds_v", "load_gm_id"):
             if not getattr(self, name) > 0:
                 problems.append(f"{name} must be positive")
         if problems:
@@ -185,15 +185,11 @@ def least(values):
     return name, values[name]
 
 
-def reference_current(kit, corner):
-    return kitfit.bench_current(kit, corner)
-
-
 # Operating point at the trip point, one comparator
-def operating_point(design, kit, corner, reference=None):
+def operating_point(design, kit, corner):
     model = Model(kit, corner)
     d = design.devices
-    ib = reference if reference is not None else reference_current(kit, corner)
+    ib = kitfit.bench_current(kit, corner)
     ref_vgs = model.vgs(d["MREF"], ib)
     va_n = model.early(d["MREF"])
 
@@ -588,13 +584,6 @@ def inverter_current(design, kit, corner):
 
 
 # Sizes file
-GROUPS = {
-    "tails": "MT",
-    "sources": "MA",
-    "mirror": "MM",
-}
-SINGLES = ("MREF", "MLB", "MDB", "MLC", "MDC", "MLN", "MDN", "MSW", "MPU", "MNT", "MPI", "MNI", "MO1", "MO2", "MO3",
-           "MO4")
 
 
 def number(value):
@@ -616,7 +605,7 @@ def render(design):
              f"series = {d['MM'].series}", f"fingers = {d['MM'].fingers}",
              f"cascode_width_um = {number(d['MNA'].width)}", f"cascode_length_um = {number(d['MNA'].length)}",
              f"cascode_fingers = {d['MNA'].fingers}"]
-    for name in SINGLES:
+    for name in comparator.SINGLES:
         device = d[name]
         lines += ["", f"[device.{name}]", f"width_um = {number(device.width)}", f"length_um = {number(device.length)}",
                   f"fingers = {device.fingers}", f"series = {device.series}"]
@@ -625,9 +614,7 @@ def render(design):
 
 def load_design(sizes):
     """A Design from a sizes file as the comparator schematic reads it."""
-    from .cells.comparator import load_sizes
-
-    table = load_sizes(sizes)
+    table = comparator.load_sizes(sizes)
     quad = table["quad"]
     d = {"M1": Device("nmos", quad["width_um"]["M1"], quad["length_um"], int(quad["fingers"]))}
     for group, name in (("tails", "MT"), ("sources", "MA"), ("mirror", "MM")):
@@ -639,10 +626,9 @@ def load_design(sizes):
                       int(table["sources"]["cascode_fingers"]))
     d["MNA"] = Device("nmos", table["mirror"]["cascode_width_um"], table["mirror"]["cascode_length_um"],
                       int(table["mirror"]["cascode_fingers"]))
-    from .cells.comparator import SINGLES as NETS
-    for name in SINGLES:
+    for name, nets in comparator.SINGLES.items():
         entry = table["device"][name]
-        d[name] = Device(NETS[name][0], entry["width_um"], entry["length_um"], int(entry["fingers"]),
+        d[name] = Device(nets[0], entry["width_um"], entry["length_um"], int(entry["fingers"]),
                          int(entry["series"]))
     return Design(d)
 

@@ -4,8 +4,9 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
+
+from .layout import kit as layout_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "detector.limits.toml"
@@ -18,28 +19,20 @@ class SpiceError(Exception):
 
 
 def kit_root():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or not (Path(pdk) / "ihp-sg13g2").is_dir():
-        raise SpiceError("PDK_ROOT does not hold ihp-sg13g2")
-    return Path(pdk) / "ihp-sg13g2"
+    try:
+        return layout_kit.kit_root()
+    except RuntimeError as error:
+        raise SpiceError(str(error)) from None
 
 
 def corners(limits=LIMITS):
-    """The specification's corners by name."""
+    """The specification's corners by name, as the kit fit reads them."""
+    from .kitfit import KitError, read_corners
+
     try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SpiceError(f"cannot read the corners of {limits} ({error})") from None
-    found = {}
-    for corner in table.get("corner", []):
-        try:
-            found[corner["name"]] = dict(process=corner["process"], vdd=float(corner["vdd"]),
-                                         temp=float(corner["temp"]), res=corner.get("res", "typ"))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SpiceError(f"{limits}: corner {corner!r} is incomplete ({error})") from None
-    if not found:
-        raise SpiceError(f"{limits} lists no corner")
-    return found
+        return {corner["name"]: corner for corner in read_corners(limits)}
+    except KitError as error:
+        raise SpiceError(str(error)) from None
 
 
 def header(corner, mismatch=False):

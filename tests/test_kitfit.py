@@ -178,7 +178,7 @@ def test_written_file_loads_to_four_digits(tmp_path):
     narrow = kit["pmos"]["ss_1v08_m40c"]["l10w0p5"]
     assert narrow["vt0_v"] == 0.2346 and narrow["temp_c"] == -40.0 and "ron_kohm_um" not in narrow
 
-    # Check the bench current by hand, 47 mV over 47 kohm at T0 and in proportion to kelvin elsewhere
+    # Check bench_current against its formula, 47 mV over 47 kohm at T0 and in proportion to kelvin elsewhere
     assert kit["rppd"]["ss_1v08_m40c"] == dict(res="wcs", ohm=47000.0, sheet_ohm=261.1)
     assert kitfit.bench_current(kit, "tt_1v20_27c") == pytest.approx(1.0e-6, rel=1e-9)
     assert kitfit.bench_current(kit, "ff_1v32_85c") == pytest.approx(1.0e-6 * 358.15 / 300.15, rel=1e-9)
@@ -418,9 +418,9 @@ def test_bench_current_meets_the_plan():
     kit = kitfit.load()
 
     # Hold tt against 47 mV over 180 squares at 260 ohm
-    by_hand = 0.047 / (180 * 260.0)
-    print(f"{1e6 * by_hand:.3f} uA by hand", flush=True)
-    assert by_hand == pytest.approx(1.0e-6, rel=0.01)
+    planned_tt = 0.047 / (180 * 260.0)
+    print(f"{1e6 * planned_tt:.3f} uA from the plan's 47 mV over 180 squares at 260 ohm", flush=True)
+    assert planned_tt == pytest.approx(1.0e-6, rel=0.01)
     planned = {"tt_1v20_27c": 1.0e-6, "ss_1v08_m40c": 0.71e-6, "ff_1v32_85c": 1.31e-6}
     found = {}
     for name, current in planned.items():

@@ -64,7 +64,8 @@ def devices(path):
 
 def deck(corner, found):
     """Find both trip points, then print every device's VDS and VDSAT at each."""
-    lines = [bench.setup(corner), ".control", bench.TRIP_SEARCH.rstrip()]
+    lines = [bench.setup(corner), ".control", bench.trip_search().rstrip()]
+    lines += [f'echo "{trip} = ${trip}"' for trip in INSTANCES.values()]
     for instance, trip in INSTANCES.items():
         lines += [f"alter Vfb dc = ${trip}", "op"]
         lines += [f"print {device.probe(instance, quantity)}" for device in found for quantity in ("vds", "vdss")]

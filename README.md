@@ -167,7 +167,7 @@ In power-down a PMOS switch pulls VB to VDD and an NMOS switch pulls IB to VSS. 
 
 The hand equations run on `design/kit.toml`, which `crosstrip/kitfit.py` (`make kit`) fits from ngspice runs of single devices at the nine corners: an EKV saturation model (slope factor, specific current, threshold) at L = 0.13, 0.5, 1, 2, 5 and 10 um and at 0.3 um and 0.5 um wide fingers of 10 um length, gate and drain capacitance, Early voltage, body effect, switch on-resistance and leakage, and the bench resistor. Narrow devices at L = 10 um take the narrow tables blended in 1/W, because the threshold moves by tens of millivolts between 0.3 um and 10 um. The saturation voltage is written a·2UT·√(IC + 1/4) + b·UT with a = 0.57 and b = 3.5, fitted to three values of PSP's own vdss that the saturation check printed at ss_1v08_m40c for an earlier draft of these sizes (a folding source, a mirror's top device and an NMOS cascode), because the EKV form lies 100 mV over it for the folding sources. The node voltages of the hand model lie within 30 mV of ngspice at ss_1v08_m40c, so the script aims its choices at 90 mV of margin.
 
-The script prints its predictions as it goes. The table compares them with ngspice runs of `tests/test_sizing.py` and `make check` at the commit that added the comparator schematic.
+The script prints its predictions as it goes. The table compares the output of `make design` with ngspice runs of `tests/test_sizing.py` and `make check`, all at the commit that added the comparator schematic.
 
 | Prediction | Hand analysis | ngspice |
 |---|---|---|
@@ -182,17 +182,17 @@ The script prints its predictions as it goes. The table compares them with ngspi
 | delay at 10 mV overdrive, ss_1v08_m40c | 210 ns | 245 ns |
 | systematic trip error | 0.001 mV to 0.045 mV | up to 0.39 mV (trip bench, ff_1v08_85c) |
 
-The hand figures leave out INV1, which at ff_1v32_85c passes about 0.9 uA with the output node resting 0.39 V under VDD, and the input gm is low because the kit gives the inputs' 10 um fingers more current a micron than the 5 um fingers of the fit. The hand trip error holds only where every device is saturated, and at the 1.08 V, 85 °C corners the output stack lacks that headroom (the script prints the margins), which is where the trip bench finds its largest error. Every bias line slews and settles within 1 us at 0.724 uA by C·ΔV/I and C/gm taken apart (VB 0.74 us and 0.15 us, the mirror gate 0.65 us and 0.14 us), so no fast start is sized, although slewing plus three time constants comes to 1.19 us on the VB line by hand. The script misses three of the plan's targets, which stand in `signoff/pending`: the supply of 8 uA at every corner and 6 uA at typical (`crosstrip:miss:comparator_supply`, with a detector estimate of 21.0 uA against the 20 uA stretch row), and the saturation margin of the NMOS cascodes at ff_1v32_85c (`crosstrip:miss:saturation_ff_1v32_85c`).
+The hand figures leave out INV1, which at ff_1v32_85c passes about 0.9 uA with the output node resting 0.39 V under VDD, and the input gm is low because the kit gives the inputs' 10 um fingers more current a micron than the 5 um fingers of the fit. The hand trip error holds only where every device is saturated, and at the 1.08 V, 85 °C corners the output stack lacks that headroom (the script prints the margins), which is where the trip bench finds its largest error. Every bias line slews and settles within 1 us at 0.724 uA by C·ΔV/I and C/gm taken apart (VB 0.74 us and 0.15 us, the mirror gate 0.65 us and 0.14 us), so no fast start is sized, although slewing plus three time constants comes to 1.19 us on the VB line in the script's figures. The script misses three of the plan's targets, which stand in `signoff/pending`: the supply of 8 uA at every corner and 6 uA at typical (`crosstrip:miss:comparator_supply`, with a detector estimate of 21.0 uA against the 20 uA stretch row), and the saturation margin of the NMOS cascodes at ff_1v32_85c (`crosstrip:miss:saturation_ff_1v32_85c`).
 
 ### Saturation check
 
 `make saturation` runs `crosstrip/checks/saturation.py`, which finds both trip points as the trip bench does, then prints PSP's VDS and VDSAT of every device of both comparators at each trip point. An amplifying device needs VDS − VDSAT ≥ 50 mV and an enabled switch VDS ≤ 10 mV. The lower devices of a series stack are in triode by nature and are reported but not judged, because the top device's margin is the stack's. INV1 sits on its own threshold at the trip point, so its devices are reported but not judged either, and the power-down devices that are off while enabled are reported only. The netlist names each device's role in comment lines, from the generator.
 
-At ss_1v08_m40c every device passes, the least being the mirror's top devices at 50.5 mV. At ff_1v32_85c the NMOS cascodes of the mirror fall to −102 mV and −50 mV. There the mirror's VGS less its VDSAT is about its threshold, 0.09 V at L = 10 um, which cannot hold the cascode's VDSAT and two 50 mV margins, and the trip point is still 9.98 mV. That corner is a listed miss, and `make saturation` fails if it passes. At typical, which the check does not judge, the diode side's cascode has 1.9 mV.
+In `make saturation` at the commit that added the comparator schematic, every device passes at ss_1v08_m40c, the least being the mirror's top devices at 50.5 mV. At ff_1v32_85c the NMOS cascodes of the mirror fall to −102 mV and −50 mV. There the mirror's VGS less its VDSAT is about its threshold, 0.09 V at L = 10 um, which cannot hold the cascode's VDSAT and two 50 mV margins, and the trip point is still 9.98 mV. That corner is a listed miss, and `make saturation` fails if it passes. At typical, which the check does not judge, the diode side's cascode has 1.9 mV.
 
 ### Benches
 
-Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own supply sources, with 50 fF on each output, and feeds each IB from its own supply through a current-controlled source that copies a PTAT voltage of 47 mV at 27 °C across a 180-square rppd resistor. That current is 1.015 uA at typical, 0.724 uA at ss_1v08_m40c and 1.331 uA at ff_1v32_85c. Until the logic exists, EN1 and EN2 are read at the comparator outputs.
+Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own supply sources, with 50 fF on each output, and feeds each IB from its own supply through a current-controlled source that copies a PTAT voltage of 47 mV at 27 °C across a 180-square rppd resistor. That current is 1.015 uA at typical, 0.724 uA at ss_1v08_m40c and 1.331 uA at ff_1v32_85c in `design/kit.toml`, which `make kit` writes from an operating point of the resistor. Until the logic exists, EN1 and EN2 are read at the comparator outputs.
 
 | Bench | Figures | Method |
 |---|---|---|
