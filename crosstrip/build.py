@@ -7,7 +7,9 @@ from pathlib import Path
 from .cells import comparator
 from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
 from .layout.extract import dummy_leaks
-from .layout.sizes import CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, SERIES
+from .layout.short import ShortMos, short_row
+from .layout.sizes import (CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, SERIES, SHORT_FINGERS, SHORT_LENGTH,
+                           SHORT_WIDTH)
 
 GENERATOR = "crosstrip.build (make layout)"
 
@@ -67,6 +69,21 @@ CELLS["cap_min"] = lambda layout: cap_array(layout, "cap_min", units=(1, 2), uni
 CELLS["cap_max"] = lambda layout: cap_array(layout, "cap_max", units=(10, 20), unit=(CAP_SIDE.high,) * 2,
                                             rows=CAP_ROWS.high)
 
+
+# The short-gate style at both ends of its sizes: one finger at the kit's least size, four at the largest
+SHORT_ENDS = {
+    "min": ShortMos("M", "D", "G", "S", SHORT_WIDTH.low * SHORT_FINGERS.low, SHORT_LENGTH.low, SHORT_FINGERS.low),
+    "max": ShortMos("M", "D", "G", "S", SHORT_WIDTH.high * SHORT_FINGERS.high, SHORT_LENGTH.high,
+                    SHORT_FINGERS.high),
+}
+for end, device in SHORT_ENDS.items():
+    for kind in ("nmos", "pmos"):
+        CELLS[f"short_{kind}_{end}"] = (lambda layout, name=f"short_{kind}_{end}", kind=kind, device=device:
+                                        short_row(layout, name, kind, [device]))
+
+# The comparator's short-gate cells, drawn from design/comparator.toml
+CELLS["comparator_inv1"] = lambda layout: comparator.inverter(layout, comparator.load_sizes(comparator.SIZES))
+CELLS["comparator_switches"] = lambda layout: comparator.switches(layout, comparator.load_sizes(comparator.SIZES))
 
 # Blocks with a schematic but no layout yet
 SCHEMATICS = {

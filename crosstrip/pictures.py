@@ -20,6 +20,8 @@ CELLS = {
     "mirror_pmos": "Source pair in an n-well ring",
     "cap_bias": "Cap array",
     "cap_min": "Cap array, smallest",
+    "comparator_inv1": "Short-gate cell: the comparator's INV1",
+    "comparator_switches": "Short-gate cell: the comparator's power-down switches",
 }
 WIDTH = 800
 MARGIN = 0.05

@@ -14,8 +14,17 @@ CASES = Path(__file__).parent / "cases"
 PITCH_UM = 5.0 + 2 * 0.34 + 0.3
 
 
+# Cells with no matched devices, which make centroid leaves out as it takes only netlists with '* match' lines
+UNMATCHED = {"short_nmos_min", "short_nmos_max", "short_pmos_min", "short_pmos_max", "comparator_inv1",
+             "comparator_switches"}
+
+
 def test_built_cells_pass(built, capsys):
+    assert UNMATCHED <= set(built)
     for name, (gds, netlist) in built.items():
+        if name in UNMATCHED:
+            assert "* match " not in netlist.read_text(), name
+            continue
         print(f"checking {name}")
         assert centroid.main([str(gds), str(netlist)]) == 0, name
     assert "centroid: PASS" in capsys.readouterr().out

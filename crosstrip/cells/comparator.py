@@ -7,6 +7,7 @@ from pathlib import Path
 
 from ..layout import cascode_mirror, pair, quad, source_pair
 from ..layout.netlist import Mos
+from ..layout.short import RAILS, ShortMos, short_cell
 
 GENERATOR = "crosstrip.cells.comparator (make layout) from design/comparator.toml"
 SIZES = Path(__file__).resolve().parents[2] / "design" / "comparator.toml"
@@ -36,6 +37,10 @@ SINGLES = {
 SWITCHES = ["MSW", "MO1", "MPI"]
 OFF = ["MPU", "MNT", "MNI", "MO4"]
 INVERTER = ["MO2", "MO3"]
+
+# Short-gate cells: INV1 (a NOR of OB and PD) and the power-down switches
+INV1 = ["MO1", "MO2", "MO3", "MO4"]
+PD_SWITCHES = ["MSW", "MPU", "MNT", "MPI", "MNI"]
 
 SIZE_KEYS = ("width_um", "length_um", "fingers")
 
@@ -157,6 +162,31 @@ def netlist(sizes):
     lines += [device.line() for device in singles]
     lines.append(".ends comparator")
     return "\n".join(lines) + "\n"
+
+
+def short_rows(sizes, names):
+    """The named single devices as a PMOS row and an NMOS row of short-gate devices."""
+    rows = {"pmos": [], "nmos": []}
+    for name in names:
+        kind, drain, gate, source, bulk = SINGLES[name]
+        size = sizes["device"][name]
+        if int(size["series"]) != 1:
+            raise ValueError(f"{name}: {int(size['series'])} devices in series are not drawn in the short-gate style")
+        if bulk != RAILS[kind]:
+            raise ValueError(f"{name}: bulk {bulk} is not the {kind} rail {RAILS[kind]}")
+        rows[kind].append(ShortMos(name, drain, gate, source, size["width_um"], size["length_um"],
+                                   int(size["fingers"])))
+    return [(kind, rows[kind]) for kind in ("pmos", "nmos") if rows[kind]]
+
+
+def inverter(layout, sizes):
+    """INV1, the NOR of the output node OB and PD, as a short-gate cell."""
+    return short_cell(layout, "comparator_inv1", short_rows(sizes, INV1))
+
+
+def switches(layout, sizes):
+    """The power-down switches as a short-gate cell."""
+    return short_cell(layout, "comparator_switches", short_rows(sizes, PD_SWITCHES))
 
 
 def main(argv=None):

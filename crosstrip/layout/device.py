@@ -32,6 +32,7 @@ MIN_WIDTH = 300
 
 TAP_HEIGHT = 300
 TAP_OVERHANG = 1500
+TAP_VIA_FROM_END = 400
 
 # Metal1 jumpers between the two buses of a shared net, beyond the fingers
 JUMPER_FIRST = 400
@@ -96,7 +97,8 @@ def contacts_along(start, stop):
 def check_size(width, length):
     if length < MIN_LENGTH:
         raise ValueError(f"gate length {length / 1000:g} um is under {MIN_LENGTH / 1000:g} um, "
-                         "where the gate contact no longer fits between the diffusion straps")
+                         "where the gate contact no longer fits between the diffusion straps; "
+                         "draw it in the short-gate style (crosstrip.layout.short)")
     if width < MIN_WIDTH and width % 10:
         raise ValueError(f"finger width {width / 1000:g} um is under 0.3 um and off the 10 nm grid, "
                          "so the kit's PCell would draw it without contacts")
@@ -268,18 +270,26 @@ def draw_rows(layout, name, kind, lines, buses, rail, tap=True):
             via1(top, x, upper_y[net])
             via1(top, x, lower_y[net])
 
-    # Tie the tap under the rail bus at both ends
-    rail_y = upper_y[rail]
     if tap:
-        tap_y = rail_y - BUS_PITCH
-        tap_strip(top, kind, left, right, tap_y)
-        box(top, "Metal1", left, tap_y - TAP_HEIGHT // 2, right, rail_y + PAD // 2)
-        for end in (left + 400, right - 400):
-            for step in (-1, 1):
-                x = end + step * (VIA1 + VIA1_SPACE) // 2
-                box(top, "Via1", x - VIA1 // 2, rail_y - VIA1 // 2, x + VIA1 // 2, rail_y + VIA1 // 2)
-
+        rail_tap(top, kind, left, right, upper_y[rail])
     if kind == "pmos":
-        outline = db.Region(top.begin_shapes_rec(layer(layout, "Activ"))).bbox().enlarged(400, 400)
-        box(top, "NWell", outline.left, outline.bottom, outline.right, outline.top)
+        well(top)
     return Row(top, drawn[0][2], xs, upper_y, instances)
+
+
+def rail_tap(cell, kind, left, right, rail_y):
+    """A tap strip under the rail bus, tied to it by Metal1 and two Via1 at each end; returns its centre."""
+    tap_y = rail_y - BUS_PITCH
+    tap_strip(cell, kind, left, right, tap_y)
+    box(cell, "Metal1", left, tap_y - TAP_HEIGHT // 2, right, rail_y + PAD // 2)
+    for end in (left + TAP_VIA_FROM_END, right - TAP_VIA_FROM_END):
+        for step in (-1, 1):
+            x = end + step * (VIA1 + VIA1_SPACE) // 2
+            box(cell, "Via1", x - VIA1 // 2, rail_y - VIA1 // 2, x + VIA1 // 2, rail_y + VIA1 // 2)
+    return tap_y
+
+
+def well(cell):
+    """An NWell box 0.4 um beyond every Activ of the cell."""
+    outline = db.Region(cell.begin_shapes_rec(layer(cell.layout(), "Activ"))).bbox().enlarged(400, 400)
+    box(cell, "NWell", outline.left, outline.bottom, outline.right, outline.top)

@@ -40,3 +40,11 @@ CAP_ROWS = Span("rows of units", 1, 3, "", "the bias decoupling and the ratioed 
 CAP_UNITS = Span("units in the two capacitors", 3, 30, "",
                  "three units are the fewest that two capacitors can share a centre with, and 30 units of 10 um "
                  "hold 4.5 pF, nine times the plan's 0.5 pF a bias line")
+SHORT_LENGTH = Span("short gate length", 0.13, 0.5, "um",
+                    "the kit's least gate length, up to the 0.5 um from which the long style contacts the gate "
+                    "between the straps")
+SHORT_WIDTH = Span("short-gate finger width", 0.15, 10.0, "um",
+                   "the kit's least width, which its PCell draws with widened contact ends, to the lv models' "
+                   "10 um a finger")
+SHORT_FINGERS = Span("fingers a short-gate device", 1, 4, "",
+                     "switches and logic need one finger, and four keep a 40 um switch within a row")
