@@ -1,21 +1,30 @@
-"""The trip bench's set-up for the project's own ngspice runs"""
+"""Bench decks for the project's own ngspice runs"""
+
+from pathlib import Path
 
 from . import spice
 
 TRIP_DECK = spice.ROOT / "benches" / "trip.sp"
+DELAY_DECK = spice.ROOT / "benches" / "delay.sp"
+SCHEMATIC = spice.ROOT / "netlists" / "comparator.spice"
 
 
-def parts():
-    """The trip bench's title, circuit and control lines, from the deck that signoff runs."""
+def read(path):
     try:
-        text = TRIP_DECK.read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise spice.SpiceError(f"cannot read {TRIP_DECK} ({error})") from None
+        raise spice.SpiceError(f"cannot read {path} ({error})") from None
+
+
+def parts(path=TRIP_DECK, text=None):
+    """A bench deck's title, circuit and control lines."""
+    if text is None:
+        text = read(path)
     title, _, rest = text.partition("\n")
     circuit, found, control = rest.partition(".control\n")
     control, ended, _ = control.partition(".endc")
     if not found or not ended:
-        raise spice.SpiceError(f"{TRIP_DECK} has no .control section")
+        raise spice.SpiceError(f"{path} has no .control section")
     return title, circuit, control
 
 
@@ -35,3 +44,32 @@ def setup(corner, netlist="comparator.spice", vfb=0.6, pd=0.0, mismatch=False):
 def trip_search():
     """The trip bench's sweeps, which leave the trip points in the variables trip1 and trip2."""
     return parts()[2]
+
+
+def deck(path, corner, netlist="comparator.spice", mismatch=False, seed=None, control=None):
+    """A whole bench deck as signoff runs it: title, models, seed, VDD and cells ahead of the deck's own lines.
+
+    A control section given here takes the place of the deck's own.
+    """
+    if mismatch and seed is None:
+        raise spice.SpiceError(f"{path}: a mismatch run needs a fixed seed")
+    text = read(path)
+    title, circuit, _ = parts(path, text)
+    rest = text.partition("\n")[2] if control is None else f"{circuit}.control\n{control.rstrip()}\n.endc\n.end\n"
+    lines = [title, spice.header(corner, mismatch)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".param vdd={corner['vdd']:g}", f".include {netlist}", rest]
+    return "\n".join(lines)
+
+
+def run(path, corner_name, folder, mismatch=False, seed=None, control=None, schematic=SCHEMATIC):
+    """Run a bench deck at one corner on the comparator's schematic and return what it printed."""
+    corner = spice.corners().get(corner_name)
+    if corner is None:
+        raise spice.SpiceError(f"no corner {corner_name} in {spice.LIMITS}")
+    text = deck(path, corner, mismatch=mismatch, seed=seed, control=control)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "comparator.spice").write_text(spice.schematic(schematic))
+    return spice.values(spice.run(text, folder))

@@ -364,6 +364,10 @@ def delay(design, kit, corner=SLOW, overdrive=TAP):
     give up that current, and the output node follows it through the cascode. After the step both nodes
     fall back together. The folding source recovers its deficit as they fall, so they discharge on about
     half the imbalance current on average, and the output node alone then falls to INV1's threshold.
+
+    It is held against the delay bench at 10 mV only. At small overdrives it scales as 1/overdrive, which
+    the bench does not: at 0.5 mV it gives 2.79 us at ss_1v08_m40c against the bench's 0.80 us (see the
+    README's comparator results), so read small overdrives from the bench.
     """
     model = Model(kit, corner)
     point = operating_point(design, kit, corner)

@@ -146,16 +146,9 @@ def run_release(corner_name, control):
     return spice.values(spice.run(deck, folder))
 
 
-def test_delay(kit, design):
+def test_delay(kit, design, slow_delay):
     predicted = sizing.delay(design, kit, sizing.SLOW)["total"]
-    trip = run(sizing.SLOW, "dc Vfb 0.59 0.63 0.0001\nmeas dc trip1 when v(en1)=v(half) cross=1")["trip1"]
-    corner = spice.corners()[sizing.SLOW]
-    folder = Path(tempfile.mkdtemp(prefix="sizing_delay_"))
-    (folder / "comparator.spice").write_text(spice.schematic(NETLIST))
-    step = trip + 0.010
-    deck = bench.setup(corner).replace("Vfb vfb 0 0.6", f"Vfb vfb 0 PWL(0 0.6 2u 0.6 2.001u {step:.6f})")
-    deck += (".control\ntran 1n 4u\nmeas tran delay trig v(vfb) val=0.6005 rise=1 targ v(en1) "
-             f"val={corner['vdd'] / 2:g} rise=1\nlet delay_s = delay\necho \"delay_s = $&delay_s\"\n.endc\n.end\n")
-    measured = spice.values(spice.run(deck, folder))["delay_s"]
-    print(f"delay at 10 mV overdrive at {sizing.SLOW}: predicted {predicted * 1e9:.0f} ns, ngspice {measured * 1e9:.0f} ns")
+    measured = slow_delay["en1_ns"] * 1e-9
+    print(f"delay at 10 mV overdrive at {sizing.SLOW}: predicted {predicted * 1e9:.0f} ns, "
+          f"delay bench {measured * 1e9:.0f} ns")
     assert predicted == pytest.approx(measured, rel=0.5)

@@ -1,0 +1,156 @@
+* Delay of the EN1 and EN2 comparators against overdrive
+* The circuit is the trip bench's apart from VFB, which the control section steps past each trip point.
+* EN1 and EN2 are read at the comparator outputs until the enable logic exists.
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Vpd pd 0 0
+Vhalf half 0 {vdd/2}
+Vref vref 0 0.6
+Vh vh 0 0.61
+Vl vl 0 0.59
+
+* VFB sits at VREF for the sweeps and operating points, and alter moves the level of its step
+Vfb vfb 0 dc 0.6 pwl(0 0.6 500n 0.6 501n 0.6)
+
+* Bench reference current, the bias generator's PTAT voltage over its 180-square rppd resistor
+Bptat ptat 0 V = 0.047 * (temper + 273.15) / 300.15
+Vsense ptat rtop 0
+XRB rtop 0 0 rppd w=1u l=180u
+Fa vdda iba Vsense 1
+Fb vddb ibb Vsense 1
+
+XA vdda 0 vh vref vref vfb iba pd en1 comparator
+XB vddb 0 vfb vref vref vl ibb pd en2 comparator
+Cen1 en1 0 50f
+Cen2 en2 0 50f
+
+.control
+* find both trip points with the trip bench's sweeps
+dc Vfb 0.3 0.9 0.001
+meas dc coarse1 when v(en1)=v(half) cross=1
+meas dc coarse2 when v(en2)=v(half) cross=1
+
+* keep the fine windows, since each sweep starts a new plot
+let low1 = coarse1 - 0.002
+let top1 = coarse1 + 0.002
+let low2 = coarse2 - 0.002
+let top2 = coarse2 + 0.002
+set low1 = $&low1
+set top1 = $&top1
+set low2 = $&low2
+set top2 = $&top2
+
+* fine sweeps within 2 mV of each crossing
+dc Vfb $low1 $top1 0.00005
+meas dc fine1 when v(en1)=v(half) cross=1
+set trip1 = $&fine1
+let en1_trip_mv = (fine1 - 0.6) * 1000
+echo "en1_trip_mv = $&en1_trip_mv"
+dc Vfb $low2 $top2 0.00005
+meas dc fine2 when v(en2)=v(half) cross=1
+set trip2 = $&fine2
+let en2_trip_mv = (0.6 - fine2) * 1000
+echo "en2_trip_mv = $&en2_trip_mv"
+
+* Each run steps VFB from VREF at 500 ns with a 1 ns edge and times EN from the middle of the edge to VDD/2.
+* The 4.5 us after the step is four times the slowest 0.5 mV delay of the nine corners, 1.07 us for EN2 at
+* ss_1v32_m40c in signoff sim on the schematic. The 5 ns step limit agrees with a 1 ns limit within 0.3 ns at
+* ss_1v08_m40c and ff_1v32_85c.
+
+* step EN1's input 0.5 mV above its trip point
+let level = $trip1 + 0.0005
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en1_od0p5_cross when v(en1)=v(half) rise=1
+let en1_od0p5_ns = (en1_od0p5_cross - 500.5e-9) * 1e9
+echo "en1_od0p5_ns = $&en1_od0p5_ns"
+
+* step EN1's input 1 mV above its trip point
+let level = $trip1 + 0.001
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en1_od1_cross when v(en1)=v(half) rise=1
+let en1_od1_ns = (en1_od1_cross - 500.5e-9) * 1e9
+echo "en1_od1_ns = $&en1_od1_ns"
+
+* step EN1's input 2 mV above its trip point
+let level = $trip1 + 0.002
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en1_od2_cross when v(en1)=v(half) rise=1
+let en1_od2_ns = (en1_od2_cross - 500.5e-9) * 1e9
+echo "en1_od2_ns = $&en1_od2_ns"
+
+* step EN1's input 4 mV above its trip point
+let level = $trip1 + 0.004
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en1_od4_cross when v(en1)=v(half) rise=1
+let en1_od4_ns = (en1_od4_cross - 500.5e-9) * 1e9
+echo "en1_od4_ns = $&en1_od4_ns"
+
+* step EN1's input 10 mV above its trip point
+let level = $trip1 + 0.01
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en1_cross when v(en1)=v(half) rise=1
+let en1_ns = (en1_cross - 500.5e-9) * 1e9
+echo "en1_ns = $&en1_ns"
+
+* step EN1's input 20 mV above its trip point
+let level = $trip1 + 0.02
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en1_od20_cross when v(en1)=v(half) rise=1
+let en1_od20_ns = (en1_od20_cross - 500.5e-9) * 1e9
+echo "en1_od20_ns = $&en1_od20_ns"
+
+* step EN2's input 0.5 mV below its trip point
+let level = $trip2 - 0.0005
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en2_od0p5_cross when v(en2)=v(half) rise=1
+let en2_od0p5_ns = (en2_od0p5_cross - 500.5e-9) * 1e9
+echo "en2_od0p5_ns = $&en2_od0p5_ns"
+
+* step EN2's input 1 mV below its trip point
+let level = $trip2 - 0.001
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en2_od1_cross when v(en2)=v(half) rise=1
+let en2_od1_ns = (en2_od1_cross - 500.5e-9) * 1e9
+echo "en2_od1_ns = $&en2_od1_ns"
+
+* step EN2's input 2 mV below its trip point
+let level = $trip2 - 0.002
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en2_od2_cross when v(en2)=v(half) rise=1
+let en2_od2_ns = (en2_od2_cross - 500.5e-9) * 1e9
+echo "en2_od2_ns = $&en2_od2_ns"
+
+* step EN2's input 4 mV below its trip point
+let level = $trip2 - 0.004
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en2_od4_cross when v(en2)=v(half) rise=1
+let en2_od4_ns = (en2_od4_cross - 500.5e-9) * 1e9
+echo "en2_od4_ns = $&en2_od4_ns"
+
+* step EN2's input 10 mV below its trip point
+let level = $trip2 - 0.01
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en2_cross when v(en2)=v(half) rise=1
+let en2_ns = (en2_cross - 500.5e-9) * 1e9
+echo "en2_ns = $&en2_ns"
+
+* step EN2's input 20 mV below its trip point
+let level = $trip2 - 0.02
+alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
+tran 10n 5u 0 5n
+meas tran en2_od20_cross when v(en2)=v(half) rise=1
+let en2_od20_ns = (en2_od20_cross - 500.5e-9) * 1e9
+echo "en2_od20_ns = $&en2_od20_ns"
+.endc
+.end

@@ -53,6 +53,7 @@ print(subckt.text("my script"))
 | Source pair | `source_pair` | the PMOS folding sources above the bank and their cascodes below it, each line common-centroid |
 | Substrate ring | `substrate_ring` | a closed p+ ring in pSD around everything a cell holds, tied to its VSS bus |
 | N-well ring | `nwell_ring` | a closed n+ ring in n-well around everything a cell holds, tied to its VDD bus |
+| Short-gate style | `short_row`, `short_cell` | devices of 0.13 to 0.5 um gate length, each finger a PCell on its own diffusion with its gate run past the diffusion's top end to a contacted poly head, a Metal1 riser up to a bank of gate buses above the fingers, and drain and source straps down to a bank below. One row, or a PMOS row above an NMOS row turned over so the two taps face each other |
 | Cap array | `cap_array` | two capacitors A and B of cap_cmim units in a given unit ratio, common-centroid in rows, inside a ring of dummy units, over one shared bottom plate |
 
 Each finger has a diffusion of its own, and the fingers of the second half of a line are mirrored, so every device sees the same drain and source sides. A dummy has its own diffusion with gate, drain and source on the rail, and LVS drops it. No dummy shares a diffusion with a device, so no off channel leaks into a drain node. The build extracts every cell it draws and stops on any finger outside the subcircuit whose two diffusions sit on different nets.
@@ -62,6 +63,17 @@ In a two-line cell the upper line stands above the bank and the lower line is fl
 A ring sits 0.4 um outside the outline of the cell it wraps, which covers pSD.j (0.30 um from pSD to an NFET gate) with the ring's 0.03 um of pSD. Its Activ, Cont and Metal1 are 0.4 um wide, drawn as four sides each, with contacts on the centre line at no less than 0.345 um pitch. The substrate ring carries pSD 0.03 um beyond its Activ. The n-well ring sits in one NWell box 0.24 um beyond its Activ (NW.e), which also covers the wrapped cell. The ring's net bus is run out over the left and right sides, with two Via1 a side. The ring functions return a `Ring` with its own cell and the inner and outer outlines of its Activ in um.
 
 Finger widths under 0.3 um that are off the 10 nm grid are refused with their own message, because the kit's PCell draws them without contacts.
+
+The short-gate style is for the power-down switches, INV1 and the logic, whose gates are too short for the long style's contact between the straps. Its gate head is a 0.3 um poly square 0.18 um past the top of the Activ box, with one contact 0.25 um past it, so its Metal1 pad keeps M1.b's 0.18 um from the straps that the kit's PCell runs to the top of the diffusion. A net with more than one bus (a gate net that is also a drain or source net, or a net of both rows) is joined by a Metal3 line beyond the fingers with a Via2 on each of its buses, because a Metal1 or Metal2 join would cross a tap or another bus. Each row has its tap strip under its rail. Under 0.3 um the kit's PCell widens the diffusion's ends to hold the contacts, and the kit's LVS reads the channel's width. `ShortMos(name, drain, gate, source, width, length, fingers)` gives a device, and its bulk is the row's rail (VSS or VDD):
+
+```python
+from crosstrip.layout import new_layout
+from crosstrip.layout.short import ShortMos, short_cell
+
+layout = new_layout()
+row, subckt = short_cell(layout, "inv", [("pmos", [ShortMos("MP", "Y", "A", "VDD", 0.6, 0.13)]),
+                                         ("nmos", [ShortMos("MN", "Y", "A", "VSS", 0.3, 0.13)])])
+```
 
 Ports of the MOS cells are drawn as Metal2 pin shapes with labels on the buses in the top cell, and those of the cap arrays on TopMetal2 and Metal5, with the names below.
 
@@ -73,6 +85,8 @@ Ports of the MOS cells are drawn as Metal2 pin shapes with labels on the buses i
 | mirror_nmos | XA YA1 XB YB1 IN OUT VC VSS | MA1 (XA, IN, YA1) and MA2 (YA1, IN, VSS) on the diode side, MB1 (XB, IN, YB1) and MB2 (YB1, IN, VSS) on the output side: sg13_lv_nmos, 2.1/10 um in two fingers; cascodes MCA (IN, VC, XA) and MCB (OUT, VC, XB): 2/1 um in two fingers; inside a substrate ring |
 | mirror_pmos | FA FB OA OB VB VC VDD | folding sources MA (FA, VB, VDD) and MB (FB, VB, VDD): sg13_lv_pmos, 5.6/10 um in two fingers; cascodes MCA (OA, VC, FA) and MCB (OB, VC, FB): 4/1 um in two fingers; inside an n-well ring |
 | cap_bias | A B BOT | CA (A, BOT) and CB (B, BOT): four 10 x 10 um cap_cmim units each, 0.61 pF each from the model's terms, in one row A B A B B A B A; 22 dummy units (BOT, BOT) around them |
+| comparator_inv1 | VDD VSS OP PD OUT OB | INV1 of design/comparator.toml, a NOR of OB and PD: MO1 (OP, PD, VDD) 1.9/0.13 um and MO2 (OUT, OB, OP) 0.6/0.5 um, sg13_lv_pmos; MO3 (OUT, OB, VSS) 0.3/0.5 um and MO4 (OUT, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
+| comparator_switches | VDD VSS VB PDB PD VSW IB | the power-down devices of design/comparator.toml: MPU (VB, PDB, VDD) and MPI (PDB, PD, VDD), 0.3/0.13 um sg13_lv_pmos; MSW (VSW, PDB, VSS) 1/0.13 um, MNT (IB, PD, VSS) and MNI (PDB, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 
 The quad meets the plan's input area of W·L ≥ 50 um² a device. M1 and M3 share the folding node DA, and M2 and M4 share DB.
 
@@ -102,6 +116,9 @@ Every generator refuses a size outside its span with an error that names the spa
 | finger width (long-gate style) | 0.3 um | 10 um | analog fingers of 0.3 um or more; the lv models hold to 10 um a finger |
 | fingers a device (pair, quad, mirrors) | 2 | 4 | two make a common-centroid pair; the plan's devices need no more than four |
 | mirror devices in series | 1 | 3 | three 10 um devices make a 30 um gate |
+| gate length (short-gate style) | 0.13 um | 0.5 um | the kit's least length, up to where the long style takes over |
+| finger width (short-gate style) | 0.15 um | 10 um | the kit's least width, drawn with widened contact ends; the lv models hold to 10 um a finger |
+| fingers a short-gate device | 1 | 4 | switches and logic need one; four keep a 40 um switch in one row |
 | cap_cmim unit side | 2.4 um | 10 um | the PCell's top plate breaks TM1.a under 2.4 um; larger capacitors take more units |
 | rows of cap units | 1 | 3 | odd only |
 | units in the two capacitors | 3 | 30 | the fewest that can share a centre; 30 units of 10 um hold 4.5 pF |
@@ -112,6 +129,8 @@ Every generator refuses a size outside its span with an error that names the spa
 | pair_nmos_max, pair_pmos_max, quad_nmos_max | four fingers a device of 10/10 um |
 | mirror_nmos_min, mirror_pmos_min | every device two fingers of 0.3/0.5 um, one mirror device a side, in the smallest rings (inner outlines 13.00 x 8.56 um and 12.38 x 9.00 um) |
 | mirror_nmos_max, mirror_pmos_max | every device four fingers of 10/10 um, three mirror devices in series a side, in the largest rings (inner outlines 289.60 x 30.36 um and 113.30 x 28.40 um) |
+| short_nmos_min, short_pmos_min | one device M (D, G, S) of one 0.15/0.13 um finger |
+| short_nmos_max, short_pmos_max | one device M (D, G, S) of four 10/0.5 um fingers |
 | cap_min | one row B A B of 2.4 um units, one unit of A and two of B |
 | cap_max | three rows of ten 10 um units, ten of A and twenty of B |
 
@@ -131,6 +150,8 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Source pair in an n-well ring (mirror_pmos) | ![mirror_pmos](doc/pictures/mirror_pmos.png) |
 | Cap array (cap_bias) | ![cap_bias](doc/pictures/cap_bias.png) |
 | Cap array, smallest (cap_min) | ![cap_min](doc/pictures/cap_min.png) |
+| Short-gate cell: the comparator's INV1 (comparator_inv1) | ![comparator_inv1](doc/pictures/comparator_inv1.png) |
+| Short-gate cell: the comparator's power-down switches (comparator_switches) | ![comparator_switches](doc/pictures/comparator_switches.png) |
 
 ## Comparator
 
@@ -179,7 +200,7 @@ The script prints its predictions as it goes. The table compares the output of `
 | supply of one comparator, typical | 6.75 uA | 6.66 uA |
 | supply of one comparator, ff_1v32_85c | 9.03 uA | 9.78 uA |
 | VB line slewing at ss_1v08_m40c, C·ΔV/I | 0.74 us | 90 % of the swing at 0.46 us, 95 % at 0.57 us after PD release |
-| delay at 10 mV overdrive, ss_1v08_m40c | 210 ns | 245 ns |
+| delay at 10 mV overdrive, ss_1v08_m40c | 210 ns | 244 ns (delay bench, EN1) |
 | systematic trip error | 0.001 mV to 0.045 mV | up to 0.39 mV (trip bench, ff_1v08_85c) |
 
 The hand figures leave out INV1, which at ff_1v32_85c passes about 0.9 uA with the output node resting 0.39 V under VDD, and the input gm is low because the kit gives the inputs' 10 um fingers more current a micron than the 5 um fingers of the fit. The hand trip error holds only where every device is saturated, and at the 1.08 V, 85 °C corners the output stack lacks that headroom (the script prints the margins), which is where the trip bench finds its largest error. Every bias line slews and settles within 1 us at 0.724 uA by C·ΔV/I and C/gm taken apart (VB 0.74 us and 0.15 us, the mirror gate 0.65 us and 0.14 us), so no fast start is sized, although slewing plus three time constants comes to 1.19 us on the VB line in the script's figures. The script misses three of the plan's targets, which stand in `signoff/pending`: the supply of 8 uA at every corner and 6 uA at typical (`crosstrip:miss:comparator_supply`, with a detector estimate of 21.0 uA against the 20 uA stretch row), and the saturation margin of the NMOS cascodes at ff_1v32_85c (`crosstrip:miss:saturation_ff_1v32_85c`).
@@ -197,6 +218,7 @@ Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own
 | Bench | Figures | Method |
 |---|---|---|
 | `benches/trip.sp` | en1_mv, en2_mv, wrong_decisions | VFB from 0.3 V to 0.9 V in 1 mV steps, then 0.05 mV steps within 2 mV of each crossing |
+| `benches/delay.sp` | en1_ns, en2_ns at 10 mV of overdrive; en1_od0p5_ns to en1_od20_ns and en2_od0p5_ns to en2_od20_ns at 0.5, 1, 2, 4 and 20 mV; en1_trip_mv, en2_trip_mv | the trip bench's sweeps find both trip points of the same corner and sample, then for each comparator and overdrive a transient steps VFB from VREF at 500 ns with a 1 ns edge to the trip point plus (EN1) or minus (EN2) the overdrive, and times the output from the middle of the edge to its rise through VDD/2. Each run lasts 5 us with a 5 ns step limit |
 | `benches/supply.sp` | en1_ua, en2_ua | operating point with PD low and VFB = VREF |
 | `benches/standby.sp` | en1_na, en2_na | the same with PD high and no reference current, as the bias generator is off |
 
@@ -215,8 +237,23 @@ The figures come from `signoff run signoff/detector.toml` in `make check` at the
 | supply_en2 | at most 20 uA | 9.77 uA | ff_1v32_85c | 4.59 uA at ss_1v08_m40c |
 | standby_en1 | at most 100 nA | 8.48 nA | ff_1v32_85c | 0.0011 nA at ss_1v08_m40c |
 | standby_en2 | at most 100 nA | 8.48 nA | ff_1v32_85c | 0.0011 nA at ss_1v08_m40c |
+| delay_en1 | at most 1000 ns | 257.7 ns | ss_1v32_m40c | 204.7 ns at ff_1v08_85c |
+| delay_en2 | at most 1000 ns | 260.5 ns | ss_1v32_m40c | 205.3 ns at ff_1v08_85c |
+| delay_en1_fast (stretch) | at most 300 ns | 257.7 ns | ss_1v32_m40c | |
+| delay_en2_fast (stretch) | at most 300 ns | 260.5 ns | ss_1v32_m40c | |
 
-Every row is met on the schematic and stays on `signoff/pending` until the comparator is drawn and measured after extraction. The delay rows wait for the delay bench.
+Every row is met on the schematic and stays on `signoff/pending` until the comparator is drawn and measured after extraction. The delay rows come from the `signoff run` in `make check` at the commit that added the delay bench, and so does the table below, read from the delay bench's logs of that run (build/signoff/detector/spec/delay/CORNER/run.log).
+
+| Overdrive | EN1 at tt_1v20_27c | EN2 at tt_1v20_27c | EN1 at ss_1v08_m40c | EN2 at ss_1v08_m40c | EN1 at ss_1v32_m40c | EN2 at ss_1v32_m40c |
+|---|---|---|---|---|---|---|
+| 0.5 mV | 641.5 ns | 651.2 ns | 801.8 ns | 812.0 ns | 1055.5 ns | 1066.0 ns |
+| 1 mV | 538.3 ns | 545.3 ns | 634.5 ns | 641.3 ns | 755.6 ns | 762.2 ns |
+| 2 mV | 439.2 ns | 444.2 ns | 497.7 ns | 502.6 ns | 559.5 ns | 564.1 ns |
+| 4 mV | 343.2 ns | 346.9 ns | 377.5 ns | 381.2 ns | 410.0 ns | 413.4 ns |
+| 10 mV | 228.4 ns | 230.9 ns | 244.0 ns | 246.8 ns | 257.7 ns | 260.5 ns |
+| 20 mV | 159.4 ns | 161.1 ns | 168.6 ns | 171.1 ns | 175.8 ns | 178.0 ns |
+
+ss_1v32_m40c, the slowest corner at every overdrive, is not the corner the plan's delay target names (ss_1v08_m40c): the higher supply at −40 °C is about 14 ns slower there at 10 mV. The delay grows about threefold from 10 mV down to 0.5 mV at typical and fourfold at ss_1v32_m40c, far less than 1/overdrive, so the threshold script must read small overdrives from this curve and not scale the 10 mV figure. The sizing script's delay model scales about as 1/overdrive: called at those overdrives at ss_1v08_m40c it gives 2791, 1470, 790, 436, 210 and 128 ns at 0.5, 1, 2, 4, 10 and 20 mV against the bench's 802, 635, 498, 378, 244 and 169 ns, so it is held against the bench at 10 mV only (`tests/test_sizing.py`). The slowest crossing of all, 1.07 us for EN2 at 0.5 mV, leaves more than four times its length within the 4.5 us after the step.
 
 ## Centroid check
 
@@ -271,6 +308,14 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | mirror_pmos_max | clean | 4 devices, 7 ports match | 3400.73 | 372.11 |
 | cap_min | clean | 3 devices, 3 ports match | 676.78 | 20.02 |
 | cap_max | clean | 3 devices, 3 ports match | 12509.62 | 249.46 |
+| short_nmos_min | clean | 1 device, 4 ports match | 16.70 | 2.26 |
+| short_nmos_max | clean | 1 device, 4 ports match | 121.09 | 14.14 |
+| short_pmos_min | clean | 1 device, 4 ports match | 21.58 | 2.58 |
+| short_pmos_max | clean | 1 device, 4 ports match | 134.89 | 15.18 |
+| comparator_inv1 | clean | 4 devices, 6 ports match | 100.15 | 13.57 |
+| comparator_switches | clean | 5 devices, 7 ports match | 104.33 | 16.64 |
+
+The last six rows, the short-gate cells, come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above.
 
 mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the commit before, from the Metal1 bars that now join a dummy's pads on the rail bus. The same run catches the planted aabb_pair, ring_gap and cap_blocks faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
 
