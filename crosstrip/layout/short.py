@@ -8,7 +8,8 @@ the long style. Every finger has a diffusion of its own, so fingers of any size 
 
 A cell holds one row, or a PMOS row above an NMOS row turned over so that their taps face each other.
 A net with more than one bus is joined by a Metal3 line beyond the fingers, with a Via2 on each of its
-buses, because a Metal1 or Metal2 join would cross a tap or another bus.
+buses, because between two rows a Metal1 join would cross the taps' Metal1 and a Metal2 join the other buses;
+a single row takes the same join.
 """
 
 from dataclasses import dataclass

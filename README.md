@@ -64,7 +64,7 @@ A ring sits 0.4 um outside the outline of the cell it wraps, which covers pSD.j 
 
 Finger widths under 0.3 um that are off the 10 nm grid are refused with their own message, because the kit's PCell draws them without contacts.
 
-The short-gate style is for the power-down switches, INV1 and the logic, whose gates are too short for the long style's contact between the straps. Its gate head is a 0.3 um poly square 0.18 um past the top of the Activ box, with one contact 0.25 um past it, so its Metal1 pad keeps M1.b's 0.18 um from the straps that the kit's PCell runs to the top of the diffusion. A net with more than one bus (a gate net that is also a drain or source net, or a net of both rows) is joined by a Metal3 line beyond the fingers with a Via2 on each of its buses, because a Metal1 or Metal2 join would cross a tap or another bus. Each row has its tap strip under its rail. Under 0.3 um the kit's PCell widens the diffusion's ends to hold the contacts, and the kit's LVS reads the channel's width. `ShortMos(name, drain, gate, source, width, length, fingers)` gives a device, and its bulk is the row's rail (VSS or VDD):
+The short-gate style is for the power-down switches, INV1 and the logic, whose gates are too short for the long style's contact between the straps. Its gate head is a 0.3 um poly square 0.18 um past the top of the Activ box, with one contact 0.25 um past it, so its Metal1 pad keeps M1.b's 0.18 um from the straps that the kit's PCell runs to the top of the diffusion. A net with more than one bus (a gate net that is also a drain or source net, or a net of both rows) is joined by a Metal3 line beyond the fingers with a Via2 on each of its buses, because between two rows a Metal1 join would cross the taps' Metal1 and a Metal2 join the other buses, and a single row takes the same join. Each row has its tap strip under its rail. Under 0.3 um the kit's PCell widens the diffusion's ends to hold the contacts, and signoff's LVS matches short_nmos_min and short_pmos_min at their 0.15 um channel width. `ShortMos(name, drain, gate, source, width, length, fingers)` gives a device, and its bulk is the row's rail (VSS or VDD):
 
 ```python
 from crosstrip.layout import new_layout
