@@ -37,7 +37,7 @@ GATE_BUS_ABOVE_HEAD = 540
 FIRST_BUS = -800
 FINGER_SPACE = 300
 
-# Metal3 joins beyond the fingers, and the tap vias beyond them
+# Metal3 joins beyond the fingers
 VIA2 = 190
 JOIN_WIDTH = 300
 JOIN_PITCH = 600
@@ -233,7 +233,9 @@ def _finger_cell(layout, name, finger, gate_y, drain_y, source_y):
     # Gate head beyond the diffusion's top end
     centre = snap(poly.center().x)
     top = activ.top
-    box(cell, "GatPoly", poly.left, poly.top, poly.right, top + HEAD_POLY[0])
+    if poly.top < top + HEAD_POLY[0]:
+        # Under 0.3 um the PCell's gate ends nearer the widened diffusion's top
+        box(cell, "GatPoly", poly.left, poly.top, poly.right, top + HEAD_POLY[0])
     box(cell, "GatPoly", centre - HEAD_POLY_HALF, top + HEAD_POLY[0], centre + HEAD_POLY_HALF, top + HEAD_POLY[1])
     box(cell, "Cont", centre - CONT // 2, top + HEAD_CONT[0], centre + CONT // 2, top + HEAD_CONT[1])
     box(cell, "Metal1", centre - HEAD_METAL_HALF, top + HEAD_METAL[0], centre + HEAD_METAL_HALF, top + HEAD_METAL[1])
