@@ -28,6 +28,15 @@ def parts(path=TRIP_DECK, text=None):
     return title, circuit, control
 
 
+def head(title, corner, netlist, mismatch=False, seed=None):
+    """What signoff puts ahead of a deck's own lines: models, seed, VDD and the cells."""
+    lines = [title, spice.header(corner, mismatch)]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".param vdd={corner['vdd']:g}", f".include {netlist}", ""]
+    return "\n".join(lines)
+
+
 def setup(corner, netlist="comparator.spice", vfb=0.6, pd=0.0, mismatch=False):
     """Comparators A (EN1) and B (EN2) as the trip bench wires them, at one corner, VFB and PD."""
     title, circuit, _ = parts()
@@ -37,8 +46,7 @@ def setup(corner, netlist="comparator.spice", vfb=0.6, pd=0.0, mismatch=False):
         if line not in circuit.splitlines():
             raise spice.SpiceError(f"{TRIP_DECK} has no line '{line}'")
         circuit = circuit.replace(f"{line}\n", f"{replacement}\n", 1)
-    return "\n".join([title, spice.header(corner, mismatch), f".param vdd={corner['vdd']:g}",
-                      f".include {netlist}", circuit])
+    return head(title, corner, netlist, mismatch) + circuit
 
 
 def trip_search():
@@ -56,11 +64,7 @@ def deck(path, corner, netlist="comparator.spice", mismatch=False, seed=None, co
     text = read(path)
     title, circuit, _ = parts(path, text)
     rest = text.partition("\n")[2] if control is None else f"{circuit}.control\n{control.rstrip()}\n.endc\n.end\n"
-    lines = [title, spice.header(corner, mismatch)]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    lines += [f".param vdd={corner['vdd']:g}", f".include {netlist}", rest]
-    return "\n".join(lines)
+    return head(title, corner, netlist, mismatch, seed) + rest
 
 
 def run(path, corner_name, folder, mismatch=False, seed=None, control=None, schematic=SCHEMATIC):

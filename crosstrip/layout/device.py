@@ -94,14 +94,20 @@ def contacts_along(start, stop):
     return [snap(first + index * (CONT + CONT_SPACE)) for index in range(count)]
 
 
+def check_contacts(width, device=""):
+    """Refuse a finger width (nm) that the kit's PCell draws without contacts."""
+    if width < MIN_WIDTH and width % 10:
+        prefix = f"{device}: " if device else ""
+        raise ValueError(f"{prefix}finger width {width / 1000:g} um is under 0.3 um and off the 10 nm grid, "
+                         "where the kit's PCell draws the finger without contacts")
+
+
 def check_size(width, length):
     if length < MIN_LENGTH:
         raise ValueError(f"gate length {length / 1000:g} um is under {MIN_LENGTH / 1000:g} um, "
                          "where the gate contact no longer fits between the diffusion straps; "
                          "draw it in the short-gate style (crosstrip.layout.short)")
-    if width < MIN_WIDTH and width % 10:
-        raise ValueError(f"finger width {width / 1000:g} um is under 0.3 um and off the 10 nm grid, "
-                         "so the kit's PCell would draw it without contacts")
+    check_contacts(width)
     if width < 150:
         raise ValueError(f"finger width {width / 1000:g} um is under the kit's 0.15 um")
     FINGER_WIDTH.check(width / 1000)

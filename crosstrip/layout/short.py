@@ -17,7 +17,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .device import (BUS_PITCH, BUS_WIDTH, CONT, M1_WIDTH, PAD, TAP_OVERHANG, TAP_VIA_FROM_END, VIA1,
-                     VIA1_SPACE, Row, box, mos_outline, pin, rail_tap, snap, via1, well)
+                     VIA1_SPACE, Row, box, check_contacts, mos_outline, pin, rail_tap, snap, via1, well)
 from .kit import GRID, um
 from .netlist import Mos, Subckt
 from .sizes import SHORT_FINGERS, SHORT_LENGTH, SHORT_WIDTH
@@ -69,9 +69,7 @@ class ShortMos:
         nm = round(finger * 1000)
         if abs(finger * 1000 - nm) > 1e-6 or nm % GRID:
             raise ValueError(f"{self.name}: finger width {finger:g} um is off the {GRID} nm grid")
-        if nm < 300 and nm % 10:
-            raise ValueError(f"{self.name}: finger width {finger:g} um is under 0.3 um and off the 10 nm grid, "
-                             "where the kit's PCell draws the finger without contacts")
+        check_contacts(nm, self.name)
         return nm
 
 
