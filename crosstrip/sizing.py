@@ -366,8 +366,9 @@ def delay(design, kit, corner=SLOW, overdrive=TAP):
     half the imbalance current on average, and the output node alone then falls to INV1's threshold.
 
     It is held against the delay bench at 10 mV only. At small overdrives it scales as 1/overdrive, which
-    the bench does not: at 0.5 mV it gives 2.79 us at ss_1v08_m40c against the bench's 0.80 us (see the
-    README's comparator results), so read small overdrives from the bench.
+    the bench does not: called with 0.5 mV at ss_1v08_m40c it gives 2.79 us against the delay bench's 0.80 us
+    in the signoff run of make check at the commit that added the bench (the README's comparator results),
+    so read small overdrives from the bench.
     """
     model = Model(kit, corner)
     point = operating_point(design, kit, corner)

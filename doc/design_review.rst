@@ -63,7 +63,7 @@ Findings of the design review
      - A delay step to a fixed VREF + 20 mV gives 12 mV or 7 mV of overdrive at corners whose trip is 8 mV or 13 mV.
      - low
      - The delay deck first finds the trip at the same corner and sample and steps 10 mV past it.
-     - ``benches/delay.sp`` runs the trip bench's sweeps, then steps VFB from VREF to each trip point ± 10 mV. ``tests/test_delay.py`` takes two mismatch samples at typical whose EN1 trip lies more than 1 mV from 10 mV (seed 20 at 11.40 mV, seed 3 at 8.42 mV) and runs each again stepped to VREF + 20 mV: that run is slower for the high trip (258.7 against 241.1 ns) and faster for the low one (197.3 against 212.6 ns), about 7 % each way, less than the review's 17 % and 40 % because the delay falls more slowly than 1/overdrive. ``delay_en1`` and ``delay_en2`` are met on the schematic; the extracted comparator is not drawn yet.
+     - ``benches/delay.sp`` runs the trip bench's sweeps, then steps VFB from VREF to each trip point ± 10 mV. ``tests/test_delay.py`` takes two mismatch samples at typical whose EN1 trip lies more than 1 mV from 10 mV (seed 20 at 11.40 mV, seed 3 at 8.42 mV) and runs each again stepped to VREF + 20 mV. In its printed output (``pytest -s tests/test_delay.py``) at the commit that added the delay bench, that run is slower for the high trip (258.7 against 241.1 ns) and faster for the low one (197.3 against 212.6 ns), about 7 % each way, less than the review's 17 % and 40 % because the delay falls more slowly than 1/overdrive. ``delay_en1`` and ``delay_en2`` are met on the schematic; the extracted comparator is not drawn yet.
 
 Cases of the second review
 --------------------------
@@ -119,7 +119,7 @@ Findings of the review of the changed plan
      - At the paper's least safe k the overdrive V_OD = 21.34·k − (13 + 3.9) mV is −0.04 mV at k = 0.79, not 3.9 mV, and below 2 mV for every k under 0.886, under the bench's lowest point.
      - medium
      - V_OD is ΔV_FB_LOAD − (V_trip,max + 3σ), the delay bench adds 0.5 mV and 1 mV, and any V_OD below the lowest measured point is unsafe.
-     - The delay bench prints the delay at 0.5, 1, 2, 4, 10 and 20 mV of overdrive at every corner (the README's comparator results). Not built yet: ``crosstrip:threshold:delay_bound:overdrive``, which will read that curve. The sizing script predicts the delay at 10 mV of overdrive at ss_1v08_m40c, 210 ns, which ``tests/test_sizing.py`` holds against the delay bench (244 ns). Its model is not for small overdrives: at 0.5 mV the same equations give 2.79 us against 0.80 us from the bench. The model charges the nodes' recovery with half of gm times the overdrive; a likely reason for the gap, not tested on its own, is that the imbalance just after the step is gm times the overdrive plus the 10 mV the comparator rested on the other side, and it decays only towards gm times the overdrive.
+     - The delay bench prints the delay at 0.5, 1, 2, 4, 10 and 20 mV of overdrive at every corner (the README's comparator results). Not built yet: ``crosstrip:threshold:delay_bound:overdrive``, which will read that curve. The sizing script predicts the delay at 10 mV of overdrive at ss_1v08_m40c, 210 ns, which ``tests/test_sizing.py`` holds against the delay bench (244 ns). Its model is not for small overdrives: ``sizing.delay`` called with 0.5 mV of overdrive at ss_1v08_m40c gives 2.79 us against 0.80 us from the delay bench in the ``signoff run`` of ``make check``, both at the commit that added the delay bench. The model charges the nodes' recovery with half of gm times the overdrive; a likely reason for the gap, not tested on its own, is that the imbalance just after the step is gm times the overdrive plus the 10 mV the comparator rested on the other side, and it decays only towards gm times the overdrive.
    * - T4
      - The detector has one VDD and IB comes from the bias generator's supply, so en1_ua and en2_ua cannot be taken on the detector.
      - medium

@@ -253,7 +253,7 @@ Every row is met on the schematic and stays on `signoff/pending` until the compa
 | 10 mV | 228.4 ns | 230.9 ns | 244.0 ns | 246.8 ns | 257.7 ns | 260.5 ns |
 | 20 mV | 159.4 ns | 161.1 ns | 168.6 ns | 171.1 ns | 175.8 ns | 178.0 ns |
 
-ss_1v32_m40c, the slowest corner at every overdrive, is not the corner the plan's delay target names (ss_1v08_m40c): the higher supply at −40 °C is about 14 ns slower there at 10 mV. The delay grows about threefold from 10 mV down to 0.5 mV at typical and fourfold at ss_1v32_m40c, far less than 1/overdrive, so the threshold script must read small overdrives from this curve and not scale the 10 mV figure. The sizing script's delay model scales about as 1/overdrive: called at those overdrives at ss_1v08_m40c it gives 2791, 1470, 790, 436, 210 and 128 ns at 0.5, 1, 2, 4, 10 and 20 mV against the bench's 802, 635, 498, 378, 244 and 169 ns, so it is held against the bench at 10 mV only (`tests/test_sizing.py`). The slowest crossing of all, 1.07 us for EN2 at 0.5 mV, leaves more than four times its length within the 4.5 us after the step.
+ss_1v32_m40c, the slowest corner at every overdrive, is not the corner the plan's delay target names (ss_1v08_m40c): the higher supply at −40 °C is about 14 ns slower there at 10 mV. The delay grows about threefold from 10 mV down to 0.5 mV at typical and fourfold at ss_1v32_m40c, far less than 1/overdrive, so the threshold script must read small overdrives from this curve and not scale the 10 mV figure. The sizing script's delay model scales about as 1/overdrive: `sizing.delay(design, kit, "ss_1v08_m40c", overdrive)` called at those overdrives at the same commit gives 2791, 1470, 790, 436, 210 and 128 ns at 0.5, 1, 2, 4, 10 and 20 mV against the bench's 802, 635, 498, 378, 244 and 169 ns, so it is held against the bench at 10 mV only (`tests/test_sizing.py`). The slowest crossing of all, 1.07 us for EN2 at 0.5 mV, leaves more than four times its length within the 4.5 us after the step.
 
 ## Centroid check
 
