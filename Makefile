@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
 
-.PHONY: all install kit design layout netlists schematics centroid rings capacitance saturation pictures test signoff check clean
+.PHONY: all install kit design layout netlists comparator centroid rings capacitance saturation pictures test signoff check clean
 
 all: layout
 
@@ -31,8 +31,8 @@ layout: install
 netlists: layout
 	cp build/netlists/*.spice netlists/
 
-# Rewrite the comparator's schematic from design/comparator.toml
-schematics: install
+# Draw the comparator and rewrite its schematic from design/comparator.toml
+comparator: install
 	$(PYTHON) -m crosstrip.build comparator
 	cp build/netlists/comparator.spice netlists/
 
@@ -77,7 +77,7 @@ saturation: install
 	if [ $$status -ne 1 ]; then echo "saturation: ff_1v32_85c is a listed miss but exited $$status"; exit 1; fi; \
 	echo "saturation: ff_1v32_85c fails as listed in signoff/pending (crosstrip:miss:saturation_ff_1v32_85c)"
 
-# Draw the primitives' pictures for the user guide into doc/pictures
+# Draw the pictures of the primitives and of the comparator for the user guide into doc/pictures
 pictures: layout
 	$(PYTHON) -m crosstrip.pictures
 
@@ -87,7 +87,14 @@ test: install
 signoff: layout kit design
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test centroid rings capacitance saturation signoff
+# Each part in turn, stopping at the first that fails, with the time it took
+CHECKS := test centroid rings capacitance saturation signoff
+check:
+	@for target in $(CHECKS); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$target || exit 1; \
+		echo "== make $$target took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -24,6 +24,11 @@ XB vddb 0 vfb vref vref vl ibb pd en2 comparator
 Cen1 en1 0 50f
 Cen2 en2 0 50f
 
+* Every operating point starts with IB near its typical 0.45 V. From 0 V the operating point at the start of
+* EN2's fine sweep failed to converge in 2 of 200 mismatch samples at typical on the schematic (seeds 123 and
+* 184, signoff sim with 200 samples); a nodeset only seeds the solution and is released once it is found
+.nodeset v(iba)=0.45 v(ibb)=0.45
+
 .control
 * find both trip points with the trip bench's sweeps
 dc Vfb 0.3 0.9 0.001
@@ -53,14 +58,16 @@ let en2_trip_mv = (0.6 - fine2) * 1000
 echo "en2_trip_mv = $&en2_trip_mv"
 
 * Each run steps VFB from VREF at 500 ns with a 1 ns edge and times EN from the middle of the edge to VDD/2.
-* The 4.5 us after the step is four times the slowest 0.5 mV delay of the nine corners, 1.07 us for EN2 at
-* ss_1v32_m40c in signoff sim on the schematic. The 5 ns step limit agrees with a 1 ns limit within 0.3 ns at
-* ss_1v08_m40c and ff_1v32_85c.
+* The runs at 0.5 mV and 1 mV last 10 us, 9.5 us after the step being 2.5 times the slowest 0.5 mV delay of
+* the nine corners on the extracted comparator, 3.87 us for EN2 at ss_1v32_m40c in the signoff run at the
+* commit that drew the comparator; the others last 5 us, 4.5 us after the step being three times the slowest
+* 2 mV delay there, 1.45 us. The 5 ns step limit
+* agrees with a 1 ns limit within 0.3 ns at ss_1v08_m40c and ff_1v32_85c on the schematic.
 
 * step EN1's input 0.5 mV above its trip point
 let level = $trip1 + 0.0005
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
-tran 10n 5u 0 5n
+tran 10n 10u 0 5n
 meas tran en1_od0p5_cross when v(en1)=v(half) rise=1
 let en1_od0p5_ns = (en1_od0p5_cross - 500.5e-9) * 1e9
 echo "en1_od0p5_ns = $&en1_od0p5_ns"
@@ -68,7 +75,7 @@ echo "en1_od0p5_ns = $&en1_od0p5_ns"
 * step EN1's input 1 mV above its trip point
 let level = $trip1 + 0.001
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
-tran 10n 5u 0 5n
+tran 10n 10u 0 5n
 meas tran en1_od1_cross when v(en1)=v(half) rise=1
 let en1_od1_ns = (en1_od1_cross - 500.5e-9) * 1e9
 echo "en1_od1_ns = $&en1_od1_ns"
@@ -108,7 +115,7 @@ echo "en1_od20_ns = $&en1_od20_ns"
 * step EN2's input 0.5 mV below its trip point
 let level = $trip2 - 0.0005
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
-tran 10n 5u 0 5n
+tran 10n 10u 0 5n
 meas tran en2_od0p5_cross when v(en2)=v(half) rise=1
 let en2_od0p5_ns = (en2_od0p5_cross - 500.5e-9) * 1e9
 echo "en2_od0p5_ns = $&en2_od0p5_ns"
@@ -116,7 +123,7 @@ echo "en2_od0p5_ns = $&en2_od0p5_ns"
 * step EN2's input 1 mV below its trip point
 let level = $trip2 - 0.001
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level ]
-tran 10n 5u 0 5n
+tran 10n 10u 0 5n
 meas tran en2_od1_cross when v(en2)=v(half) rise=1
 let en2_od1_ns = (en2_od1_cross - 500.5e-9) * 1e9
 echo "en2_od1_ns = $&en2_od1_ns"

@@ -22,6 +22,11 @@ XB vddb 0 vfb vref vref vl ibb pd en2 comparator
 Cen1 en1 0 50f
 Cen2 en2 0 50f
 
+* Every operating point starts with IB near its typical 0.45 V. From 0 V the operating point at the start of
+* EN2's fine sweep failed to converge in 2 of 200 mismatch samples at typical on the schematic (seeds 123 and
+* 184, signoff sim with 200 samples); a nodeset only seeds the solution and is released once it is found
+.nodeset v(iba)=0.45 v(ibb)=0.45
+
 .control
 * coarse sweep over the decision range
 dc Vfb 0.3 0.9 0.001

@@ -7,6 +7,7 @@ from pathlib import Path
 from .cells import comparator
 from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
 from .layout.extract import dummy_leaks
+from .layout.netlist import read_subckt
 from .layout.short import ShortMos, short_row
 from .layout.sizes import (CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, SERIES, SHORT_FINGERS, SHORT_LENGTH,
                            SHORT_WIDTH)
@@ -85,29 +86,34 @@ for end, device in SHORT_ENDS.items():
 CELLS["comparator_inv1"] = lambda layout: comparator.inverter(layout, comparator.load_sizes(comparator.SIZES))
 CELLS["comparator_switches"] = lambda layout: comparator.switches(layout, comparator.load_sizes(comparator.SIZES))
 
-# Blocks with a schematic but no layout yet
-SCHEMATICS = {
-    "comparator": lambda: comparator.netlist(comparator.load_sizes(comparator.SIZES)),
+
+def comparator_cell(layout):
+    """The comparator drawn whole, with its schematic as text."""
+    sizes = comparator.load_sizes(comparator.SIZES)
+    top, _ = comparator.draw(layout, sizes)
+    return top, comparator.netlist(sizes)
+
+
+# Blocks drawn from the library's cells, each with a hierarchical schematic of its own
+BLOCKS = {
+    "comparator": comparator_cell,
 }
-
-
-def build_schematic(name, out):
-    spice = out / "netlists" / f"{name}.spice"
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    spice.write_text(SCHEMATICS[name]())
-    return spice
 
 
 def build(name, out):
     layout = new_layout()
-    row, subckt = CELLS[name](layout)
     gds = out / "gds" / f"{name}.gds"
     spice = out / "netlists" / f"{name}.spice"
     gds.parent.mkdir(parents=True, exist_ok=True)
     spice.parent.mkdir(parents=True, exist_ok=True)
-    row.cell.write(str(gds))
-    spice.write_text(subckt.text(GENERATOR))
-    leaks = dummy_leaks(gds, subckt)
+    if name in BLOCKS:
+        cell, text = BLOCKS[name](layout)
+    else:
+        row, subckt = CELLS[name](layout)
+        cell, text = row.cell, subckt.text(GENERATOR)
+    cell.write(str(gds))
+    spice.write_text(text)
+    leaks = dummy_leaks(gds, read_subckt(spice))
     if leaks:
         raise SystemExit(f"build: {name} has dummies that join two nets: {'; '.join(leaks)}")
     return gds, spice
@@ -118,18 +124,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
-    unknown = set(args.cells) - set(CELLS) - set(SCHEMATICS)
+    unknown = set(args.cells) - set(CELLS) - set(BLOCKS)
     if unknown:
         parser.error(f"no cell {', '.join(sorted(unknown))}")
-    for name in args.cells or list(CELLS) + list(SCHEMATICS):
-        if name in SCHEMATICS:
-            try:
-                spice = build_schematic(name, args.out)
-            except ValueError as error:
-                raise SystemExit(f"build: {name}: {error}") from None
-            print(f"build: {name}: schematic only, {spice}", flush=True)
-            continue
-        gds, spice = build(name, args.out)
+    for name in args.cells or list(CELLS) + list(BLOCKS):
+        try:
+            gds, spice = build(name, args.out)
+        except ValueError as error:
+            raise SystemExit(f"build: {name}: {error}") from None
         print(f"build: {name}: {gds} {spice}", flush=True)
     return 0
 

@@ -22,6 +22,7 @@ CELLS = {
     "cap_min": "Cap array, smallest",
     "comparator_inv1": "Short-gate cell: the comparator's INV1",
     "comparator_switches": "Short-gate cell: the comparator's power-down switches",
+    "comparator": "The comparator drawn whole",
 }
 WIDTH = 800
 MARGIN = 0.05

@@ -3,7 +3,7 @@ Design review findings
 
 The detector plan went through a design review with nine findings, and a second review of the plan added three cases. This page keeps each of them with its failing case, its severity, the fix that the plan took and the test or run that covers it in this repository. Where that test does not exist yet, the entry says so and names the row of ``signoff/pending`` that keeps it open. The figures in the failing cases are those of the reviews' hand analysis and the plan's model sweeps. None of them was measured in this repository.
 
-The review of the changed plan added five findings, T1 to T5, listed in the last table. The comparator's schematic and its sizing script now exist, so the entries that concern them name the tests and runs of this repository, with figures from ``make check`` at the commit that added the comparator schematic.
+The review of the changed plan added five findings, T1 to T5, listed in the last table. The comparator's schematic and its sizing script now exist, so the entries that concern them name the tests and runs of this repository, with figures from ``make check`` at the commit that added the comparator schematic. The comparator is now drawn whole and its rows are measured on its extracted netlist; R3, R5 and R6 name the figures of the ``signoff run`` in ``make check`` at the commit that drew it.
 
 The second review's cases were found by reading the plan and the specification. Nothing was simulated for them here, because the blocks they concern (the enable and blanking logic, the bias generator and the threshold script) are not built yet. Each of them holds for the plan as written, and each rule is carried by a pending row until its part is built.
 
@@ -33,7 +33,7 @@ Findings of the design review
      - An end dummy whose gate and outer diffusion sit on VSS leaks about 60 nA from a folding node at ff and 85 °C, a 2.5 mV trip shift.
      - high
      - A dummy's diffusions sit on one net, or the dummy has its own diffusion with every terminal on the rail. No off device joins a high-impedance node to another net.
-     - The pair, the quad and both cascode mirrors draw each dummy on its own diffusion with every terminal on the rail. ``tests/test_library.py`` extracts the built pair and both mirrors and checks that every dummy sits on the rail, and rejects a drawn pair whose dummy joins DA to VSS. The build stops on any such dummy. The trip bench at ff_1v32_85c on the extracted detector is not built yet: ``detector:spec:trip_en1`` and ``detector:spec:trip_en2``.
+     - The pair, the quad and both cascode mirrors draw each dummy on its own diffusion with every terminal on the rail. ``tests/test_library.py`` extracts the built pair and both mirrors and checks that every dummy sits on the rail, and rejects a drawn pair whose dummy joins DA to VSS. The build stops on any such dummy. The comparator is drawn whole with every dummy on its rail, and ``tests/test_comparator_layout.py`` extracts it and checks that every gate on FA, FB or OB belongs to a device that is on while the comparator is enabled. The trip bench on the extracted comparator at ff_1v32_85c gives 9.973 mV (EN1) and 9.974 mV (EN2), against 9.977 mV and 9.980 mV on the schematic. The trip bench on the extracted detector waits for the detector's layout (``crosstrip:detector:layout``).
    * - R4
      - The upset row ran at nine corners with 512 transients a corner, and searches that cannot change EN reported the top of the range as a figure.
      - high
@@ -43,17 +43,17 @@ Findings of the design review
      - A centroid check that groups by gate net compares nothing in a mirror drawn AABB and passes a quad drawn M1 M3 M3 M4 M4 M2 M2 M1.
      - medium
      - The check identifies each device by its gate, drain and source nets, takes the groups from the generator and fails a group that resolves to the wrong number of devices.
-     - ``tests/test_centroid.py`` fails the pair redrawn AABB, the quad reordered as in the case, a group with a device deleted, the NMOS cascode mirror with its diode and output fingers moved to AABB (its MA1 and MB1 six long-gate pitches apart), the PMOS folding sources redrawn AABB, and the cascodes of both mirrors redrawn AABB. The aabb_pair fault is caught in ``signoff run``.
+     - ``tests/test_centroid.py`` fails the pair redrawn AABB, the quad reordered as in the case, a group with a device deleted, the NMOS cascode mirror with its diode and output fingers moved to AABB (its MA1 and MB1 six long-gate pitches apart), the PMOS folding sources redrawn AABB, and the cascodes of both mirrors redrawn AABB. The aabb_pair fault is caught in ``signoff run``. ``make centroid`` also runs on the comparator drawn whole, where the netlist names eleven groups by instance path and every one of them coincides.
    * - R6
      - Halving M4 moves the trip to about 39 mV, out of a ±20 mV fine sweep, so the fault run is void.
      - medium
      - The trip bench sweeps 0.3 V to 0.9 V in 1 mV steps and then resolves each crossing in 0.05 mV steps.
-     - The trip bench (``benches/trip.sp``) sweeps 0.3 V to 0.9 V in 1 mV steps and then 0.05 mV steps within 2 mV of each crossing. The m4_half_width_en1 and m4_half_width_en2 faults are caught on the schematic with trip points of 45.4 mV to 60.3 mV (EN1) and 42.7 mV to 56.4 mV (EN2), above the review's 30 mV to 45 mV, because the kit gives a 5 um finger about 22 % less current a micron than a 10 um finger at the inputs' bias.
+     - The trip bench (``benches/trip.sp``) sweeps 0.3 V to 0.9 V in 1 mV steps and then 0.05 mV steps within 2 mV of each crossing. The m4_half_width_en1 and m4_half_width_en2 faults rebuild the comparator's layout and schematic from the patched sizes (``make comparator``), the quad drawing M4's fingers 5 um wide, and are caught on the extracted comparator with trip points of 45.4 mV to 60.3 mV (EN1) and 42.7 mV to 56.4 mV (EN2), the schematic's figures to 0.1 mV, above the review's 30 mV to 45 mV, because the kit gives a 5 um finger about 22 % less current a micron than a 10 um finger at the inputs' bias.
    * - R7
      - With 8 uA a comparator at typical, the detector draws about 24 uA at ff_1v32_85c against the 20 uA stretch row.
      - medium
      - Tails of 1.0 uA and folding sources of 2.0 uA, so a comparator draws about 6 uA at typical.
-     - The sizing script predicts each comparator's supply at nine corners, 6.75 uA at typical and 9.03 uA at ff_1v32_85c, and about 21.0 uA for the detector there. ``tests/test_sizing.py`` holds the prediction against the supply bench's set-up at typical (6.66 uA) and ff_1v32_85c (9.78 uA) within 15 %. The rows ``supply_en1`` and ``supply_en2`` are met on the schematic, and the 8 uA target is missed at ff_1v32_85c (``crosstrip:miss:comparator_supply``).
+     - The sizing script predicts each comparator's supply at nine corners, 6.75 uA at typical and 9.03 uA at ff_1v32_85c, and about 21.0 uA for the detector there. ``tests/test_sizing.py`` holds the prediction against the supply bench's set-up at typical (6.66 uA) and ff_1v32_85c (9.78 uA) within 15 %. The rows ``supply_en1`` and ``supply_en2`` are met on the extracted comparator (9.78 uA at ff_1v32_85c, as on the schematic), and the 8 uA target is missed there (``crosstrip:miss:comparator_supply``).
    * - R8
      - Each folding node takes two input drains, so the cascode branch carries I_F − I_T, and only 6 % of the old folding current with one pair fully steered.
      - low
@@ -63,7 +63,7 @@ Findings of the design review
      - A delay step to a fixed VREF + 20 mV gives 12 mV or 7 mV of overdrive at corners whose trip is 8 mV or 13 mV.
      - low
      - The delay deck first finds the trip at the same corner and sample and steps 10 mV past it.
-     - ``benches/delay.sp`` runs the trip bench's sweeps, then steps VFB from VREF to each trip point ± 10 mV. ``tests/test_delay.py`` takes two mismatch samples at typical whose EN1 trip lies more than 1 mV from 10 mV (seed 20 at 11.40 mV, seed 3 at 8.42 mV) and runs each again stepped to VREF + 20 mV. In its printed output (``pytest -s tests/test_delay.py``) at the commit that added the delay bench, that run is slower for the high trip (258.7 against 241.1 ns) and faster for the low one (197.3 against 212.6 ns), about 7 % each way, less than the review's 17 % and 40 % because the delay falls more slowly than 1/overdrive. ``delay_en1`` and ``delay_en2`` are met on the schematic; the extracted comparator is not drawn yet.
+     - ``benches/delay.sp`` runs the trip bench's sweeps, then steps VFB from VREF to each trip point ± 10 mV. ``tests/test_delay.py`` takes two mismatch samples at typical whose EN1 trip lies more than 1 mV from 10 mV (seed 20 at 11.40 mV, seed 3 at 8.42 mV) and runs each again stepped to VREF + 20 mV. In its printed output (``pytest -s tests/test_delay.py``) at the commit that added the delay bench, that run is slower for the high trip (258.7 against 241.1 ns) and faster for the low one (197.3 against 212.6 ns), about 7 % each way, less than the review's 17 % and 40 % because the delay falls more slowly than 1/overdrive. ``delay_en1`` and ``delay_en2`` are met on the extracted comparator at every corner, at most 500.9 ns and 509.1 ns at ss_1v32_m40c, about twice the schematic's figures; the R9 comparison itself was run on the schematic only.
 
 Cases of the second review
 --------------------------

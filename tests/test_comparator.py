@@ -4,6 +4,8 @@ import pytest
 
 from crosstrip.cells import comparator
 from crosstrip.layout import new_layout, quad
+from crosstrip.checks.centroid import assign
+from crosstrip.layout.extract import extract_gates
 from crosstrip.layout.netlist import read_subckt
 
 SIZES = "design/comparator.toml"
@@ -36,9 +38,22 @@ def test_m4_takes_its_own_width(tmp_path):
     assert "w=20u" in m4 and "w=40u" in m3
 
 
-def test_uneven_quad_is_not_drawn():
-    with pytest.raises(ValueError, match="not drawn yet"):
-        quad(new_layout(), "uneven", "nmos", 10.0, 5.0, widths={"M4": 5.0})
+def test_uneven_quad_draws_each_device_at_its_width(tmp_path):
+    layout = new_layout()
+    row, cell = quad(layout, "uneven", "nmos", 10.0, 5.0, widths={"M4": 5.0})
+    gds = tmp_path / "uneven.gds"
+    row.cell.write(str(gds))
+    fingers, _ = assign(extract_gates(gds), cell)
+    assert sorted(finger.width for finger in fingers["M4"]) == [2.5, 2.5]
+    assert sorted(finger.width for finger in fingers["M3"]) == [5.0, 5.0]
+    # Same pitch and baseline: M4's fingers stand where the even quad puts them, only shorter
+    assert sorted(round(finger.box[1], 3) for finger in fingers["M4"]) == \
+        sorted(round(finger.box[1], 3) for finger in fingers["M3"])
+
+
+def test_own_width_past_the_span_is_refused():
+    with pytest.raises(ValueError, match="finger width 0.2 um is outside 0.3 to 10 um"):
+        quad(new_layout(), "narrow", "nmos", 10.0, 5.0, widths={"M4": 0.4})
 
 
 def test_mirror_sources_land_on_the_switched_net():

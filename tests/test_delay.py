@@ -1,6 +1,7 @@
 """Delay bench"""
 
 import re
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -133,3 +134,21 @@ def test_delay_agrees_with_a_plain_step(slow_delay, tmp_path):
         print(f"EN{comparator} at {SLOW}, 10 mV past its trip: delay bench {slow_delay[f'en{comparator}_ns']:.1f} ns, "
               f"plain PWL step {delay:.1f} ns")
         assert slow_delay[f"en{comparator}_ns"] == pytest.approx(delay, abs=3.0)
+
+
+def test_trip_bench_converges_where_a_cold_start_failed(tmp_path):
+    """Sample 123 of signoff's 200 at typical, on the schematic: from 0 V on IB the operating point at the start
+    of EN2's fine sweep does not converge, and the benches' nodeset of IB carries it to both trip points."""
+    fixture = Path(__file__).parent / "fixtures" / "trip_seed123"
+    deck = (fixture / "run.sp").read_text().replace("/opt/pdk/", f"{spice.kit_root().parent}/")
+    nodeset = [line for line in bench.read(bench.TRIP_DECK).splitlines() if line.startswith(".nodeset")]
+    assert nodeset == [".nodeset v(iba)=0.45 v(ibb)=0.45"]
+    for name in ("cold", "seeded"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "cells.spice").write_text((fixture / "cells.spice").read_text())
+    with pytest.raises(spice.SpiceError, match="en2_mv: no such variable"):
+        spice.run(deck, tmp_path / "cold")
+    seeded = deck.replace(".control\n", f"{nodeset[0]}\n.control\n", 1)
+    printed = spice.values(spice.run(seeded, tmp_path / "seeded"))
+    assert printed["en1_mv"] == pytest.approx(11.3134, abs=0.001)
+    assert printed["en2_mv"] == pytest.approx(10.1296, abs=0.001)

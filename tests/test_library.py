@@ -178,3 +178,26 @@ def test_two_lines_refuse_a_tap_strip():
     line = Line([Finger("M", "D", "G", "VSS")], 1000, 1000)
     with pytest.raises(ValueError, match="wrap two lines in a ring"):
         draw_rows(new_layout(), "r", "nmos", [line, line], ["D", "G", "VSS"], "VSS", tap=True)
+
+
+def test_spaced_quad_leaves_a_free_track_under_each_drain_bus():
+    plain, _ = quad(new_layout(), "plain", "nmos", 10.0, 5.0)
+    spaced, cell = quad(new_layout(), "spaced", "nmos", 10.0, 5.0, spaced=True)
+    assert plain.bus_y["DB"] - plain.bus_y["G1"] == 600
+    assert spaced.bus_y["DA"] - spaced.bus_y["DB"] == 1200
+    assert spaced.bus_y["DB"] - spaced.bus_y["G1"] == 1200
+    # Two tracks more, and the same devices
+    assert spaced.bus_y["VSS"] == plain.bus_y["VSS"] - 1200
+    assert [device.line() for device in cell.devices] == [device.line() for device in quad(None, "x", "nmos", 10.0,
+                                                                                          5.0)[1].devices]
+
+
+def test_free_tracks_need_a_net_of_a_single_line():
+    from crosstrip.layout.matched import Sequence, matched_rows
+    devices = {"MA": ("DA", "G", "S"), "MB": ("DB", "G", "S")}
+    with pytest.raises(ValueError, match="free tracks go under the buses of one line's nets"):
+        matched_rows(new_layout(), "bad", "nmos", devices, [Sequence(["MA", "MB", "MB", "MA"], 1.0, 1.0)], "VSS",
+                     [["MA", "MB"]], spaced=("DX",))
+    with pytest.raises(ValueError, match="free tracks go under the buses of one line's nets"):
+        matched_rows(new_layout(), "bad2", "nmos", devices, [Sequence(["MA", "MB", "MB", "MA"], 1.0, 1.0)] * 2,
+                     "VSS", [["MA", "MB"]], tap=False, spaced=("DA",))

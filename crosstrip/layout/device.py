@@ -41,12 +41,13 @@ JUMPER_PITCH = PAD + M1_SPACE
 
 @dataclass
 class Finger:
-    """One gate of a row; device is "" for a dummy."""
+    """One gate of a row; device is "" for a dummy. width (nm) is its own, or 0 for the line's."""
 
     device: str
     left: str
     gate: str
     right: str
+    width: int = 0
 
 
 @dataclass
@@ -180,7 +181,7 @@ class Line:
 def draw_row(layout, name, kind, fingers, width, length, buses, rail, tap=True):
     """Fingers at one pitch over a bank of Metal2 buses, one a net, with the tap on the rail bus.
 
-    buses lists the nets from the top bus down; the rail must come last.
+    buses lists the nets from the top bus down; the rail must come last, and None leaves a track free.
     """
     return draw_rows(layout, name, kind, [Line(fingers, width, length)], buses, rail, tap)
 
@@ -215,6 +216,8 @@ def draw_rows(layout, name, kind, lines, buses, rail, tap=True):
         raise ValueError("a tap strip fits under a single line only; wrap two lines in a ring")
     for line in lines:
         check_size(line.width, line.length)
+        for width in {finger.width for finger in line.fingers if finger.width}:
+            check_size(width, line.length)
     if buses[-1] != rail:
         raise ValueError("the rail must be the lowest bus")
     wanted = {net for line in lines for finger in line.fingers for net in (finger.left, finger.gate, finger.right)}
@@ -230,44 +233,57 @@ def draw_rows(layout, name, kind, lines, buses, rail, tap=True):
     flip_y = min(place.values()) + FIRST_BUS
     flipped_bus_y = {net: flip_y - y for net, y in lower_y.items()}
 
-    # Size each line and centre the narrower one on the wider
+    # Size each line and centre the narrower one on the wider. A finger of its own width stands on the
+    # same baseline as the line's, so only its top end moves; the pitch follows the gate length alone
     drawn = []
     for index, line in enumerate(lines):
         cells = {}
         for finger in line.fingers:
-            key = (finger.left, finger.gate, finger.right)
+            key = (finger.left, finger.gate, finger.right, finger.width or line.width)
             if key not in cells:
                 cells[key] = finger_cell(layout, f"{name}_f{index}_{len(cells)}" if len(lines) > 1
-                                         else f"{name}_f{len(cells)}", kind, line.width, line.length,
-                                         flipped_bus_y if index else upper_y, finger)
-        activ = next(iter(cells.values()))[1]
-        pitch = snap(activ.width() + max(ACTIV_SPACE, 300))
-        span = (len(line.fingers) - 1) * pitch + activ.width()
+                                         else f"{name}_f{len(cells)}", kind, finger.width or line.width,
+                                         line.length, flipped_bus_y if index else upper_y, finger)
+        across = max(activ.width() for _, activ in cells.values())
+        pitch = snap(across + max(ACTIV_SPACE, 300))
+        span = (len(line.fingers) - 1) * pitch + across
         drawn.append((line, cells, pitch, span))
     widest = max(span for *_, span in drawn)
 
     # Place fingers at one pitch a line
     xs = []
     instances = []
+    spans = []
     for index, (line, cells, pitch, span) in enumerate(drawn):
         offset = snap((widest - span) / 2)
+        spans.append((offset, offset + span))
         for number, finger in enumerate(line.fingers):
-            cell, _ = cells[(finger.left, finger.gate, finger.right)]
+            cell, _ = cells[(finger.left, finger.gate, finger.right, finger.width or line.width)]
             x = offset + number * pitch
             trans = db.Trans(db.Trans.M0, x, flip_y) if index else db.Trans(x, 0)
             if index == 0:
                 xs.append(x)
             instances.append(top.insert(db.CellInstArray(cell.cell_index(), trans)))
 
-    # Draw the buses, labelling the upper bus of a shared net
+    # Draw the buses, labelling the upper bus of a shared net. The rail and the shared nets run the whole
+    # bank for the tap and the jumpers; a net of one line of two reaches only across that line, which keeps
+    # the wiring of the narrow line's nets short
     overhang = max(TAP_OVERHANG, JUMPER_FIRST + len(shared) * JUMPER_PITCH)
     left = -overhang
     right = widest + overhang
+    used = [{net for finger in line.fingers for net in (finger.left, finger.gate, finger.right)} for line in lines]
     for (net, half), y in place.items():
+        if net is None:
+            continue  # a free track
+        start, stop = left, right
+        owners = [index for index, nets in enumerate(used) if net in nets]
+        if len(lines) > 1 and net != rail and net not in shared and len(owners) == 1:
+            first, last = spans[owners[0]]
+            start, stop = max(left, first - TAP_OVERHANG), min(right, last + TAP_OVERHANG)
         if half == 0 or net not in shared:
-            pin(top, "Metal2", net, left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
+            pin(top, "Metal2", net, start, y - BUS_WIDTH // 2, stop, y + BUS_WIDTH // 2)
         else:
-            box(top, "Metal2", left, y - BUS_WIDTH // 2, right, y + BUS_WIDTH // 2)
+            box(top, "Metal2", start, y - BUS_WIDTH // 2, stop, y + BUS_WIDTH // 2)
 
     # Join the two buses of each shared net at both ends of the bank
     for index, net in enumerate(shared):

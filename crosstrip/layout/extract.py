@@ -116,13 +116,13 @@ def extract_gates(path, cell=None):
     layout, top, l2n, polygons = _netlister(path, cell)
 
     activ, poly, cont = polygons("Activ"), polygons("GatPoly"), polygons("Cont")
-    metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3")]
-    vias = [polygons(name) for name in ("Via1", "Via2")]
+    metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3", "Metal4")]
+    vias = [polygons(name) for name in ("Via1", "Via2", "Via3")]
 
     diffusion = activ - poly
     l2n.register(diffusion, "diffusion")
 
-    # Connect diffusion and poly up through Metal3, with the labels of the top cell
+    # Connect diffusion and poly up through Metal4, with the labels of the top cell
     for conductor in (diffusion, poly, cont, *metals, *vias):
         l2n.connect(conductor)
     l2n.connect(diffusion, cont)

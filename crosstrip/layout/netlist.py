@@ -66,7 +66,11 @@ _KINDS = {model: kind for kind, model in MODELS.items()}
 
 
 def read_subckt(path):
-    """The first subcircuit of a netlist written by Subckt.text, with its matched groups and rings."""
+    """The first subcircuit of a netlist written by Subckt.text, with its matched groups and rings.
+
+    An instance of another subcircuit of the same file is flattened into it: its devices are named by
+    the instance path (XQUAD.M1) and its inner nets likewise (XQUAD.N), as the checks read them.
+    """
     path = Path(path)
     text = path.read_text()
     groups = [line.split()[2:] for line in text.splitlines() if line.startswith("* match ")]
@@ -77,15 +81,41 @@ def read_subckt(path):
             if len(words) < 4:
                 raise ValueError(f"{path}: ring line '{line}' names no guarded device")
             rings.append((words[2], words[3:]))
-    head = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)
-    if not head:
+    cells = {}
+    first = None
+    rest = text
+    while True:
+        head = re.search(r"(?im)^\.subckt\s+(\S+)[ \t]*(.*)$", rest)
+        if not head:
+            break
+        body = rest[head.end():]
+        end = re.search(r"(?im)^\.ends\b", body)
+        if not end:
+            raise ValueError(f"{path}: subcircuit {head.group(1)} has no .ends")
+        name = head.group(1)
+        if name.lower() in cells:
+            raise ValueError(f"{path}: subcircuit {name} is defined twice")
+        cells[name.lower()] = (name, head.group(2).split(), body[:end.start()].splitlines())
+        first = first or name.lower()
+        rest = body[end.end():]
+    if first is None:
         raise ValueError(f"{path}: no .subckt line")
-    body = text[head.end():]
-    end = re.search(r"(?im)^\.ends\b", body)
-    if not end:
-        raise ValueError(f"{path}: subcircuit {head.group(1)} has no .ends")
+    name, ports, _ = cells[first]
+    devices = _flatten(path, cells, first, "", {port: port for port in ports}, [])
+    return Subckt(name, ports, devices, groups, rings)
+
+
+def _flatten(path, cells, cell, prefix, nets, within):
+    """The devices of cell with its ports mapped by nets, under the instance path prefix."""
+    if cell in within:
+        raise ValueError(f"{path}: subcircuit {cell} instantiates itself")
+    _, ports, lines = cells[cell]
+
+    def net(name):
+        return nets.get(name, prefix + name)
+
     devices = []
-    for number, line in enumerate(body[:end.start()].splitlines(), 1):
+    for line in lines:
         line = line.strip()
         if not line or line.startswith("*"):
             continue
@@ -93,20 +123,28 @@ def read_subckt(path):
         if words[0].upper().startswith("X") and len(words) >= 4 and words[3] == CAP_MODEL:
             values = dict(word.split("=", 1) for word in words[4:] if "=" in word)
             try:
-                devices.append(Cap(words[0][1:], words[1], words[2], _micro(values["w"]), _micro(values["l"]),
-                                   int(values.get("m", 1))))
+                devices.append(Cap(prefix + words[0][1:], net(words[1]), net(words[2]), _micro(values["w"]),
+                                   _micro(values["l"]), int(values.get("m", 1))))
             except (KeyError, ValueError) as error:
                 raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
+            continue
+        if words[0].upper().startswith("X") and words[-1].lower() in cells:
+            inner = cells[words[-1].lower()][1]
+            if len(words) - 2 != len(inner):
+                raise ValueError(f"{path}: '{line}' wires {len(words) - 2} nets to the {len(inner)} ports of "
+                                 f"{words[-1]}")
+            mapping = {port: net(word) for port, word in zip(inner, words[1:-1])}
+            devices += _flatten(path, cells, words[-1].lower(), f"{prefix}{words[0]}.", mapping, within + [cell])
             continue
         if not words[0].upper().startswith("M") or len(words) < 6 or words[5] not in _KINDS:
             raise ValueError(f"{path}: cannot read device line '{line}'")
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         try:
-            devices.append(Mos(words[0], _KINDS[words[5]], *words[1:5], _micro(values["w"]), _micro(values["l"]),
-                               int(values.get("ng", 1))))
+            devices.append(Mos(prefix + words[0], _KINDS[words[5]], *(net(word) for word in words[1:5]),
+                               _micro(values["w"]), _micro(values["l"]), int(values.get("ng", 1))))
         except (KeyError, ValueError) as error:
             raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
-    return Subckt(head.group(1), head.group(2).split(), devices, groups, rings)
+    return devices
 
 
 def _micro(text):

@@ -11,10 +11,11 @@ NETS = {
 }
 
 
-def quad(layout, name, kind="nmos", width=10.0, length=5.0, fingers=2, rail=None, widths=None):
+def quad(layout, name, kind="nmos", width=10.0, length=5.0, fingers=2, rail=None, widths=None, spaced=False):
     """M1 M2 M3 M4 M4 M3 M2 M1, so both pairs share one centre.
 
-    widths gives a device its own total width (um), which is netlisted but not drawn yet.
+    widths gives a device its own total width (um), drawn as narrower or wider fingers at the same pitch.
+    spaced leaves a free track under each drain bus, which lowers the drains' wiring capacitance.
     """
     if fingers < 2 or fingers % 2:
         raise ValueError(f"a quad needs an even number of fingers a device, not {fingers}")
@@ -27,4 +28,5 @@ def quad(layout, name, kind="nmos", width=10.0, length=5.0, fingers=2, rail=None
     unknown = set(own) - set(NETS)
     if unknown:
         raise ValueError(f"a quad has no device {', '.join(sorted(unknown))}")
-    return matched_row(layout, name, kind, NETS, sequence, width / fingers, length, rail, groups, own)
+    return matched_row(layout, name, kind, NETS, sequence, width / fingers, length, rail, groups, own,
+                       ("DA", "DB") if spaced else ())

@@ -1,0 +1,57 @@
+"""Reading netlists: a hierarchical netlist read flattened, as the layout checks read the comparator"""
+
+from pathlib import Path
+
+import pytest
+
+from crosstrip.layout.netlist import read_subckt
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_instances_are_flattened_by_path():
+    subckt = read_subckt(CASES / "hier.spice")
+    assert subckt.name == "top"
+    assert subckt.ports == ["VDD", "VSS", "IN", "OUT"]
+    nets = {device.name: (device.drain, device.gate, device.source, device.bulk) for device in subckt.devices}
+    # Ports of part take the instance's nets; its inner net MID is named by the instance path
+    assert nets == {
+        "XP.MA": ("OUT", "IN", "XP.MID", "VSS"),
+        "XP.MB": ("N1", "IN", "XP.MID", "VSS"),
+        "XP.MC": ("XP.MID", "IN", "VSS", "VSS"),
+        "MT": ("N1", "IN", "VDD", "VDD"),
+    }
+    assert subckt.groups == [["XP.MA", "XP.MB"]]
+    assert subckt.device("MT").fingers == 2 and subckt.device("XP.MC").width == 0.5
+
+
+@pytest.mark.parametrize("case, words", [
+    ("hier_ports.spice", "wires 3 nets to the 4 ports of part"),
+    ("hier_loop.spice", "subcircuit part instantiates itself"),
+    ("hier_twice.spice", "subcircuit part is defined twice"),
+    ("hier_unknown.spice", "cannot read device line 'XP A B elsewhere'"),
+    ("garbled.spice", "cannot read device line .MA DA GA S VSS."),
+])
+def test_broken_hierarchy_fails(case, words):
+    with pytest.raises(ValueError, match=words):
+        read_subckt(CASES / case)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_subckt(tmp_path / "absent.spice")
+
+
+def test_comparator_schematic_reads_flat():
+    """netlists/comparator.spice flattens to the devices of its four library cells and its single devices."""
+    subckt = read_subckt(Path(__file__).resolve().parents[1] / "netlists" / "comparator.spice")
+    assert subckt.name == "comparator"
+    names = [device.name for device in subckt.devices]
+    assert len(names) == len(set(names))
+    assert {name.split(".")[0] for name in names if "." in name} == {"XQUAD", "XTAILS", "XSOURCES", "XMIRROR"}
+    quad = {device.name: device for device in subckt.devices if device.name.startswith("XQUAD.")}
+    assert (quad["XQUAD.M1"].drain, quad["XQUAD.M1"].gate, quad["XQUAD.M1"].source) == ("FA", "IN1", "S12")
+    assert (quad["XQUAD.M4"].drain, quad["XQUAD.M4"].gate, quad["XQUAD.M4"].source) == ("FB", "IN4", "S34")
+    # Every net is a net of the comparator: no instance path survives in a net name
+    assert not [device.name for device in subckt.devices
+                if any("." in net for net in (device.drain, device.gate, device.source, device.bulk))]

@@ -1,6 +1,6 @@
 # crosstrip
 
-crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, written as a schematic from the library's primitives, and measured on that schematic at nine corners until it is drawn.
+crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, drawn whole from the library's primitives with the same sizes file as its schematic, and measured on its extracted netlist at nine corners.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ Two commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make check` | runs every test (pytest, and the centroid, ring, capacitance and saturation checks), then `make signoff`; this is what CI calls |
+| `make check` | runs every test (pytest, and the centroid, ring, capacitance and saturation checks), then `make signoff`, printing the time of each; this is what CI calls |
 
 `signoff` is the project's sign-off. It judges DRC, LVS, extraction, the specification rows, the committed views and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which CI prints at the end of every run.
 
@@ -24,10 +24,10 @@ Other targets:
 | `make centroid` | runs the centroid check on every built cell that declares matched groups |
 | `make rings` | runs the ring check on every built cell that declares guard rings |
 | `make capacitance` | extracts each cap array with `signoff extract` and holds its capacitance against the kit model's area and perimeter terms |
-| `make pictures` | draws the pictures of the primitives in `doc/pictures` from the built GDS |
+| `make pictures` | draws the pictures of the primitives and of the comparator in `doc/pictures` from the built GDS |
 | `make kit` | fits the kit's lv MOS models at the nine corners into `build/design/kit.toml` |
 | `make design` | runs the comparator's sizing script on `design/kit.toml` and writes `build/design/comparator.toml` |
-| `make schematics` | rewrites the comparator's schematic from `design/comparator.toml` into `netlists/` |
+| `make comparator` | draws the comparator and rewrites its schematic from `design/comparator.toml`, copying the schematic into `netlists/` |
 | `make saturation` | checks the saturation margin of every comparator device at its trip point |
 | `make test` | pytest alone |
 
@@ -46,19 +46,20 @@ print(subckt.text("my script"))
 
 | Primitive | Function | Drawn |
 |---|---|---|
-| Device layer | `draw_row`, `draw_rows` | one or two lines of single-gate PCell fingers, each finger in its own cell with a gate contact row and Metal1 straps to a bank of Metal2 buses, one bus a net. A single line gets a tap strip under the rail bus |
+| Device layer | `draw_row`, `draw_rows` | one or two lines of single-gate PCell fingers, each finger in its own cell with a gate contact row and Metal1 straps to a bank of Metal2 buses, one bus a net. A single line gets a tap strip under the rail bus. A finger may take a width of its own on the line's baseline and pitch, and a bus list may leave a track free (None) |
 | Pair | `pair` | two devices as ABBA fingers (ABBAABBA for four fingers a device) with a dummy at each end |
-| Quad | `quad` | the input pairs of the four-input stage as M1 M2 M3 M4 M4 M3 M2 M1, so both pairs share one centre |
+| Quad | `quad` | the input pairs of the four-input stage as M1 M2 M3 M4 M4 M3 M2 M1, so both pairs share one centre; each device may take its own width (`widths`), and `spaced=True` leaves a free track under each drain bus |
 | Cascode mirror | `cascode_mirror` | the NMOS low-voltage cascode mirror, its cascodes above the bank and its mirror devices below it, each line common-centroid |
 | Source pair | `source_pair` | the PMOS folding sources above the bank and their cascodes below it, each line common-centroid |
 | Substrate ring | `substrate_ring` | a closed p+ ring in pSD around everything a cell holds, tied to its VSS bus |
 | N-well ring | `nwell_ring` | a closed n+ ring in n-well around everything a cell holds, tied to its VDD bus |
 | Short-gate style | `short_row`, `short_cell` | devices of 0.13 to 0.5 um gate length, each finger a PCell on its own diffusion with its gate run past the diffusion's top end to a contacted poly head, a Metal1 riser up to a bank of gate buses above the fingers, and drain and source straps down to a bank below. One row, or a PMOS row above an NMOS row turned over so the two taps face each other |
+| Routing | `Router`, `buses`, `strip_labels` (`crosstrip/layout/route.py`) | Metal3 columns that drop a Via2 onto each Metal2 bus of a net, and Metal4 trunks with a Via3 on each column where no one column reaches every bus, on vertical and horizontal tracks at 0.6 um pitch; Metal3 that a cell already holds is kept clear of, and a port gets a Metal4 pin where its trunk meets the cell's edge |
 | Cap array | `cap_array` | two capacitors A and B of cap_cmim units in a given unit ratio, common-centroid in rows, inside a ring of dummy units, over one shared bottom plate |
 
 Each finger has a diffusion of its own, and the fingers of the second half of a line are mirrored, so every device sees the same drain and source sides. A dummy has its own diffusion with gate, drain and source on the rail, and LVS drops it. No dummy shares a diffusion with a device, so no off channel leaks into a drain node. The build extracts every cell it draws and stops on any finger outside the subcircuit whose two diffusions sit on different nets.
 
-In a two-line cell the upper line stands above the bank and the lower line is flipped below it. The bank holds the upper line's buses on top, the rail in the middle and the lower line's buses at the bottom, so the straps of the two lines never run past each other. A net that both lines use (other than the rail) gets a bus in each half, joined by Metal1 jumpers beyond both ends of the fingers, and only the upper bus carries its label. Two-line cells have no tap strip and are wrapped in a ring.
+In a two-line cell the upper line stands above the bank and the lower line is flipped below it. The bank holds the upper line's buses on top, the rail in the middle and the lower line's buses at the bottom, so the straps of the two lines never run past each other. A net that both lines use (other than the rail) gets a bus in each half, joined by Metal1 jumpers beyond both ends of the fingers, and only the upper bus carries its label. A net of one line only has a bus across that line alone, 1.5 um past its end fingers, so the cascodes' nets of the mirrors are no longer than the cascode line. Two-line cells have no tap strip and are wrapped in a ring.
 
 A ring sits 0.4 um outside the outline of the cell it wraps, which covers pSD.j (0.30 um from pSD to an NFET gate) with the ring's 0.03 um of pSD. Its Activ, Cont and Metal1 are 0.4 um wide, drawn as four sides each, with contacts on the centre line at no less than 0.345 um pitch. The substrate ring carries pSD 0.03 um beyond its Activ. The n-well ring sits in one NWell box 0.24 um beyond its Activ (NW.e), which also covers the wrapped cell. The ring's net bus is run out over the left and right sides, with two Via1 a side. The ring functions return a `Ring` with its own cell and the inner and outer outlines of its Activ in um.
 
@@ -152,6 +153,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Cap array, smallest (cap_min) | ![cap_min](doc/pictures/cap_min.png) |
 | Short-gate cell: the comparator's INV1 (comparator_inv1) | ![comparator_inv1](doc/pictures/comparator_inv1.png) |
 | Short-gate cell: the comparator's power-down switches (comparator_switches) | ![comparator_switches](doc/pictures/comparator_switches.png) |
+| The comparator drawn whole (comparator) | ![comparator](doc/pictures/comparator.png) |
 
 ## Comparator
 
@@ -169,7 +171,7 @@ In power-down a PMOS switch pulls VB to VDD and an NMOS switch pulls IB to VSS. 
 
 ### Sizes
 
-`crosstrip/sizing.py` (`make design`) chooses the sizes from the plan's targets and writes `design/comparator.toml`, which `crosstrip/cells/comparator.py` turns into `netlists/comparator.spice` from the library's quad, pair, cascode mirror and folding-source subcircuits and single devices. The table is that file.
+`crosstrip/sizing.py` (`make design`) chooses the sizes from the plan's targets and writes `design/comparator.toml`, which `crosstrip/cells/comparator.py` turns into `netlists/comparator.spice` from the library's quad, pair, cascode mirror and folding-source subcircuits and single devices, and into the layout below. The table is that file.
 
 | Devices | W/L (um) | Fingers, series | Rule |
 |---|---|---|---|
@@ -205,6 +207,27 @@ The script prints its predictions as it goes. The table compares the output of `
 
 The hand figures leave out INV1, which at ff_1v32_85c passes about 0.9 uA with the output node resting 0.39 V under VDD, and the input gm is low because the kit gives the inputs' 10 um fingers more current a micron than the 5 um fingers of the fit. The hand trip error holds only where every device is saturated, and at the 1.08 V, 85 °C corners the output stack lacks that headroom (the script prints the margins), which is where the trip bench finds its largest error. Every bias line slews and settles within 1 us at 0.724 uA by C·ΔV/I and C/gm taken apart (VB 0.74 us and 0.15 us, the mirror gate 0.65 us and 0.14 us), so no fast start is sized, although slewing plus three time constants comes to 1.19 us on the VB line in the script's figures. The script misses three of the plan's targets, which stand in `signoff/pending`: the supply of 8 uA at every corner and 6 uA at typical (`crosstrip:miss:comparator_supply`, with a detector estimate of 21.0 uA against the 20 uA stretch row), and the saturation margin of the NMOS cascodes at ff_1v32_85c (`crosstrip:miss:saturation_ff_1v32_85c`).
 
+### Layout
+
+`crosstrip/cells/comparator.py` draws the comparator from the same `design/comparator.toml` as its schematic, with the library's primitives only, and writes `build/gds/comparator.gds` and `build/netlists/comparator.spice` (`make layout`, or `make comparator` for the comparator alone, which also copies the schematic into `netlists/`). The floorplan is the plan's, with x to the right and the quad's centre at x = 0:
+
+| Place | Content |
+|---|---|
+| centre | the quad, 16 fingers of 10/10 um and two dummies in one line, 200 um wide, with a free track under each of its drain buses |
+| above | an n-well ring around the PMOS folding sources and cascodes (`source_pair`), centred on the quad, and a row of the PMOS bias devices MDB, MDC1, MDC2 and MLN to their left, its VDD bus level with theirs |
+| below | a substrate ring around the NMOS cascode mirror (`cascode_mirror`), centred on the quad, with the tails (`pair`) and a row of the NMOS bias devices MREF, MLB, MLC and MDN1 to MDN3 side by side above it |
+| right, the output side | INV1 and the power-down switches, the short-gate cells comparator_inv1 and comparator_switches, beside the upper ring, their buses run 4 um further left on Metal2 for the columns that land on them |
+
+![comparator](doc/pictures/comparator.png)
+
+The bias rows are the device layer's `draw_row`, each finger at its device's width. The nets between the cells run on Metal3 columns and Metal4 trunks (`crosstrip/layout/route.py`). The folding nodes FA and FB come first, as two columns mirrored about x = 0, each from the quad's drain buses to the sources' buses and both as long as the longer, with a via only on their own buses. The cascode outputs OA and OB follow as a second mirrored pair down to the mirror, and OB runs on from the sources' OB bus to INV1. IN1 to IN4, IB, VDD and VSS end in Metal4 pins on the left edge, and PD and OUT on the right edge. Every other net is labelled on one of its wires in the top cell, for the centroid and ring checks, which read nets from labels, and the cells below the top keep no label or pin of their own. The netlist names the matched groups and the rings' devices by instance path (XQUAD.M1), and the checks read it flattened. Each dummy has all three terminals on its rail, and no off device touches a high-impedance node: `tests/test_comparator_layout.py` extracts the built comparator and checks that every gate on FA, FB or OB belongs to a device that is on while the comparator is enabled.
+
+Under the m4_half_width fault's sizes the quad draws M4's four fingers 5 um wide on the same baseline and pitch as the others, so the fault rebuilds the layout as well as the schematic.
+
+The signoff run in `make check` at the commit that drew the comparator matched it in LVS (37 devices and 9 ports), found it DRC clean on the kit's deck, and extracted 1392 fF of wiring and 1026 resistors with parasitics "rc". Its bounding box is 12561 um², over the 10000 um² stretch row: the quad alone is 200 um wide and the mirror 157 um, each a single line of fingers of L = 10 um, and the stretch row stands as the listed miss `crosstrip:miss:comparator_area`. `make centroid` and `make rings` pass on the built comparator: eleven matched groups coincide, and both rings close around the devices they guard.
+
+The configuration runs ngspice with its KLU solver (`[spice] options = "klu"` in `signoff/detector.toml`). In a `signoff sim` run of the trip bench made while the comparator was drawn, Magic's resistance network of the extracted comparator held branches from 0.005 ohm to about 1e14 ohm, parallel branches of its network reduction, and ngspice's default solver could not find the operating point at the start of a fine trip sweep in 4 of 40 mismatch samples at typical, and took 20 s a trip run. With KLU every sample converged, a trip run took 4 s, and the typical trip points came out the same to 0.1 uV. With KLU the schematic's trip, offset, delay, supply and standby figures are the same as before to the digits printed below. The trip and delay benches also seed IB at 0.45 V with a nodeset: with KLU but from 0 V, 2 of 200 mismatch samples at typical on the schematic (seeds 123 and 184 of `signoff sim ... trip --samples 200 --schematic`) still failed to converge at the start of EN2's fine sweep. `tests/test_delay.py` runs the deck that signoff wrote for seed 123 both ways: it fails from 0 V and gives both trip points with the nodeset. A nodeset only seeds the operating point, so it moves no figure that converged without it.
+
 ### Saturation check
 
 `make saturation` runs `crosstrip/checks/saturation.py`, which finds both trip points as the trip bench does, then prints PSP's VDS and VDSAT of every device of both comparators at each trip point. An amplifying device needs VDS − VDSAT ≥ 50 mV and an enabled switch VDS ≤ 10 mV. The lower devices of a series stack are in triode by nature and are reported but not judged, because the top device's margin is the stack's. INV1 sits on its own threshold at the trip point, so its devices are reported but not judged either, and the power-down devices that are off while enabled are reported only. The netlist names each device's role in comment lines, from the generator.
@@ -218,42 +241,77 @@ Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own
 | Bench | Figures | Method |
 |---|---|---|
 | `benches/trip.sp` | en1_mv, en2_mv, wrong_decisions | VFB from 0.3 V to 0.9 V in 1 mV steps, then 0.05 mV steps within 2 mV of each crossing |
-| `benches/delay.sp` | en1_ns, en2_ns at 10 mV of overdrive; en1_od0p5_ns to en1_od20_ns and en2_od0p5_ns to en2_od20_ns at 0.5, 1, 2, 4 and 20 mV; en1_trip_mv, en2_trip_mv | the trip bench's sweeps find both trip points of the same corner and sample, then for each comparator and overdrive a transient steps VFB from VREF at 500 ns with a 1 ns edge to the trip point plus (EN1) or minus (EN2) the overdrive, and times the output from the middle of the edge to its rise through VDD/2. Each run lasts 5 us with a 5 ns step limit |
+| `benches/delay.sp` | en1_ns, en2_ns at 10 mV of overdrive; en1_od0p5_ns to en1_od20_ns and en2_od0p5_ns to en2_od20_ns at 0.5, 1, 2, 4 and 20 mV; en1_trip_mv, en2_trip_mv | the trip bench's sweeps find both trip points of the same corner and sample, then for each comparator and overdrive a transient steps VFB from VREF at 500 ns with a 1 ns edge to the trip point plus (EN1) or minus (EN2) the overdrive, and times the output from the middle of the edge to its rise through VDD/2. Each run lasts 5 us (10 us at 0.5 mV and 1 mV) with a 5 ns step limit |
 | `benches/supply.sp` | en1_ua, en2_ua | operating point with PD low and VFB = VREF |
 | `benches/standby.sp` | en1_na, en2_na | the same with PD high and no reference current, as the bias generator is off |
 
-### Results on the schematic
+### Results after extraction
 
-The figures come from `signoff run signoff/detector.toml` in `make check` at the commit that added the comparator schematic, where the comparator has no layout yet and every row is judged as ROW/schematic.
+The figures come from `signoff run signoff/detector.toml` in `make check` at the commit that drew the comparator, on its netlist extracted with parasitics "rc". Every row of the comparator is met at all nine corners, and each has left `signoff/pending`.
 
 | Row | Limit | Worst | Corner | Least |
 |---|---|---|---|---|
-| trip_en1 | 7 mV to 13 mV | 10.39 mV | ff_1v08_85c | 9.94 mV at ss_1v32_m40c |
-| trip_en2 | 7 mV to 13 mV | 10.37 mV | ff_1v08_85c | 9.94 mV at ss_1v32_m40c |
+| trip_en1 | 7 mV to 13 mV | 10.40 mV | ff_1v08_85c | 9.94 mV at ss_1v32_m40c |
+| trip_en2 | 7 mV to 13 mV | 10.38 mV | ff_1v08_85c | 9.94 mV at ss_1v32_m40c |
 | decision_range | 0 | 0 | all | 0 |
-| offset_en1 | at most 2 mV | 0.744 mV | 40 samples at typical | |
-| offset_en2 | at most 2 mV | 0.703 mV | 40 samples at typical | |
+| offset_en1 | at most 2 mV | 0.779 mV | 40 samples at typical | |
+| offset_en2 | at most 2 mV | 0.911 mV | 40 samples at typical | |
+| delay_en1 | at most 1000 ns | 500.9 ns | ss_1v32_m40c | 373.7 ns at ff_1v08_85c |
+| delay_en2 | at most 1000 ns | 509.1 ns | ss_1v32_m40c | 379.3 ns at ff_1v08_85c |
 | supply_en1 | at most 20 uA | 9.78 uA | ff_1v32_85c | 4.59 uA at ss_1v08_m40c |
 | supply_en2 | at most 20 uA | 9.77 uA | ff_1v32_85c | 4.59 uA at ss_1v08_m40c |
-| standby_en1 | at most 100 nA | 8.48 nA | ff_1v32_85c | 0.0011 nA at ss_1v08_m40c |
-| standby_en2 | at most 100 nA | 8.48 nA | ff_1v32_85c | 0.0011 nA at ss_1v08_m40c |
-| delay_en1 | at most 1000 ns | 257.7 ns | ss_1v32_m40c | 204.7 ns at ff_1v08_85c |
-| delay_en2 | at most 1000 ns | 260.5 ns | ss_1v32_m40c | 205.3 ns at ff_1v08_85c |
-| delay_en1_fast (stretch) | at most 300 ns | 257.7 ns | ss_1v32_m40c | |
-| delay_en2_fast (stretch) | at most 300 ns | 260.5 ns | ss_1v32_m40c | |
+| standby_en1 | at most 100 nA | 8.45 nA | ff_1v32_85c | 0.0010 nA at ss_1v08_m40c |
+| standby_en2 | at most 100 nA | 8.45 nA | ff_1v32_85c | 0.0010 nA at ss_1v08_m40c |
+| area (stretch) | at most 10000 um² | 12561 um² | bounding box | missed, `crosstrip:miss:comparator_area` |
+| delay_en1_fast (stretch) | at most 300 ns | 500.9 ns | ss_1v32_m40c | missed, `crosstrip:miss:comparator_delay_fast` |
+| delay_en2_fast (stretch) | at most 300 ns | 509.1 ns | ss_1v32_m40c | missed, `crosstrip:miss:comparator_delay_fast` |
 
-Every row is met on the schematic and stays on `signoff/pending` until the comparator is drawn and measured after extraction. The delay rows come from the `signoff run` in `make check` at the commit that added the delay bench, and so does the table below, read from the delay bench's logs of that run (build/signoff/detector/spec/delay/CORNER/run.log).
+The schematic's figures beside them come from `signoff sim signoff/detector.toml BENCH --schematic` for the four benches at the same commit, which runs the same decks on `netlists/comparator.spice`. The table takes typical and the corner where the extracted row is worst, and the trip points at ff_1v32_85c, where review R3 expected leaking dummies to move the trip.
+
+| Row | Corner | Schematic | Extracted | Difference |
+|---|---|---|---|---|
+| trip_en1 | tt_1v20_27c | 9.993 mV | 9.981 mV | −0.1 % |
+| trip_en1 | ff_1v08_85c | 10.395 mV | 10.404 mV | +0.1 % |
+| trip_en1 | ff_1v32_85c | 9.977 mV | 9.973 mV | −0.0 % |
+| trip_en2 | tt_1v20_27c | 9.995 mV | 9.981 mV | −0.1 % |
+| trip_en2 | ff_1v08_85c | 10.371 mV | 10.379 mV | +0.1 % |
+| trip_en2 | ff_1v32_85c | 9.980 mV | 9.974 mV | −0.1 % |
+| decision_range | all nine | 0 | 0 | |
+| offset_en1 | 40 samples at typical | 0.744 mV | 0.779 mV | +4.8 % |
+| offset_en2 | 40 samples at typical | 0.703 mV | 0.911 mV | +29.6 % |
+| delay_en1 | tt_1v20_27c | 228.4 ns | 426.0 ns | +86.5 % |
+| delay_en1 | ss_1v32_m40c | 257.7 ns | 500.9 ns | +94.4 % |
+| delay_en2 | tt_1v20_27c | 230.9 ns | 432.4 ns | +87.2 % |
+| delay_en2 | ss_1v32_m40c | 260.5 ns | 509.1 ns | +95.4 % |
+| supply_en1 | tt_1v20_27c | 6.657 uA | 6.657 uA | 0.0 % |
+| supply_en1 | ff_1v32_85c | 9.777 uA | 9.777 uA | +0.0 % |
+| supply_en2 | tt_1v20_27c | 6.657 uA | 6.657 uA | 0.0 % |
+| supply_en2 | ff_1v32_85c | 9.771 uA | 9.772 uA | +0.0 % |
+| standby_en1 | tt_1v20_27c | 0.1165 nA | 0.1131 nA | −2.9 % |
+| standby_en1 | ff_1v32_85c | 8.479 nA | 8.452 nA | −0.3 % |
+| standby_en2 | tt_1v20_27c | 0.1166 nA | 0.1132 nA | −2.9 % |
+| standby_en2 | ff_1v32_85c | 8.480 nA | 8.454 nA | −0.3 % |
+
+The trip points move by less than 0.02 mV anywhere. At ff_1v32_85c they stay at 9.97 mV, so no dummy or off device leaks into a folding node there (review R3).
+
+The delay nearly doubles. Before the step the output node rests near VDD with its PMOS cascode out of saturation (0.897 V on OB against 0.906 V on FB at ss_1v08_m40c in a transient of the extracted deck), so the step must swing the folding node with the output node. Magic gives FA 88.6 fF, FB 84.8 fF and OB 28.3 fF of wiring, most of it the quad's 200 um drain buses and their coupling to each other and to the gate buses, where the schematic has only the devices' own capacitance on those nodes. The free tracks under the quad's drain buses took FB from 124.5 fF to 84.8 fF and the delay at ss_1v08_m40c from 494 ns to 455 ns (two `signoff sim` runs of the delay bench on the extracted comparator, made while it was drawn); before the buses of the mirrors' cascode nets were cut to their line, OB carried 75 fF and that delay was 678 ns. The delay rows keep half their 1000 ns limit spare, and the 300 ns stretch rows stand as the listed miss `crosstrip:miss:comparator_delay_fast`.
+
+The offset sigma of EN2 rises from 0.703 mV to 0.911 mV (+29.6 %) and that of EN1 by 4.8 %. A sigma from 40 samples scatters by about 11 %, so this was run again with 200 samples at typical (`signoff sim ... trip --samples 200`, with and without `--schematic`, at the same commit): 0.670 and 0.711 mV on the schematic, 0.757 and 0.850 mV on the extracted comparator, so a rise of 13 % to 20 % remains at 200 samples. The wiring is not its cause: with every extracted resistor set to 0.01 ohm and every wiring capacitor removed, 120 seeds gave the same trip points to 0.02 mV. Nor is the split of each device into fingers, as far as three scratch runs of single diode-connected devices went: one 40/10 um NMOS of four fingers and four 10/10 um devices gave VGS sigmas of 0.196 and 0.192 mV at 1 uA over 200 seeds, one 2.5/10 um NMOS of two fingers and two 1.25/10 um devices 0.808 and 0.805 mV, and one 4/10 um PMOS of two fingers and two 2/10 um devices 0.406 and 0.434 mV at 2 uA, within the scatter of that many seeds. The cause was not found; both rows keep more than half of their 2 mV limit.
+
+The supply and standby figures follow the devices alone, and the wiring changes them by at most 3 %.
+
+The delay against overdrive on the extracted comparator, read from the delay bench's logs of the same run (build/signoff/detector/spec/delay/CORNER/run.log):
 
 | Overdrive | EN1 at tt_1v20_27c | EN2 at tt_1v20_27c | EN1 at ss_1v08_m40c | EN2 at ss_1v08_m40c | EN1 at ss_1v32_m40c | EN2 at ss_1v32_m40c |
 |---|---|---|---|---|---|---|
-| 0.5 mV | 641.5 ns | 651.2 ns | 801.8 ns | 812.0 ns | 1055.5 ns | 1066.0 ns |
-| 1 mV | 538.3 ns | 545.3 ns | 634.5 ns | 641.3 ns | 755.6 ns | 762.2 ns |
-| 2 mV | 439.2 ns | 444.2 ns | 497.7 ns | 502.6 ns | 559.5 ns | 564.1 ns |
-| 4 mV | 343.2 ns | 346.9 ns | 377.5 ns | 381.2 ns | 410.0 ns | 413.4 ns |
-| 10 mV | 228.4 ns | 230.9 ns | 244.0 ns | 246.8 ns | 257.7 ns | 260.5 ns |
-| 20 mV | 159.4 ns | 161.1 ns | 168.6 ns | 171.1 ns | 175.8 ns | 178.0 ns |
+| 0.5 mV | 2444.4 ns | 2477.3 ns | 2892.8 ns | 2908.1 ns | 3844.2 ns | 3873.8 ns |
+| 1 mV | 1590.6 ns | 1614.1 ns | 1834.9 ns | 1852.9 ns | 2342.1 ns | 2364.3 ns |
+| 2 mV | 1046.6 ns | 1062.8 ns | 1176.7 ns | 1191.7 ns | 1436.9 ns | 1453.2 ns |
+| 4 mV | 706.8 ns | 717.3 ns | 773.4 ns | 784.3 ns | 897.4 ns | 909.1 ns |
+| 10 mV | 426.0 ns | 432.4 ns | 454.6 ns | 462.4 ns | 500.9 ns | 509.1 ns |
+| 20 mV | 287.3 ns | 293.2 ns | 305.6 ns | 313.8 ns | 329.2 ns | 337.8 ns |
 
-ss_1v32_m40c, the slowest corner at every overdrive, is not the corner the plan's delay target names (ss_1v08_m40c): the higher supply at −40 °C is about 14 ns slower there at 10 mV. The delay grows about threefold from 10 mV down to 0.5 mV at typical and fourfold at ss_1v32_m40c, far less than 1/overdrive, so the threshold script must read small overdrives from this curve and not scale the 10 mV figure. The sizing script's delay model scales about as 1/overdrive: `sizing.delay(design, kit, "ss_1v08_m40c", overdrive)` called at those overdrives at the same commit gives 2791, 1470, 790, 436, 210 and 128 ns at 0.5, 1, 2, 4, 10 and 20 mV against the bench's 802, 635, 498, 378, 244 and 169 ns, so it is held against the bench at 10 mV only (`tests/test_sizing.py`). The slowest crossing of all, 1.07 us for EN2 at 0.5 mV, leaves more than four times its length within the 4.5 us after the step.
+On the schematic, in the `signoff run` at the commit that added the delay bench, the same overdrives gave 642, 538, 439, 343, 228 and 159 ns for EN1 at typical, and 1056, 756, 560, 410, 258 and 176 ns for EN1 at ss_1v32_m40c. After extraction the delay grows more than fivefold from 10 mV down to 0.5 mV at typical and sevenfold at ss_1v32_m40c, against three- and fourfold on the schematic, because at small overdrive the swing of the folding node is driven by an ever smaller current. ss_1v32_m40c is still the slowest corner, not the ss_1v08_m40c that the plan's delay target names. The runs at 0.5 mV and 1 mV now last 10 us, since the slowest crossing, 3.87 us for EN2 at 0.5 mV, would have left less than 0.7 us of the old 5 us run. The sizing script's delay model, which scales about as 1/overdrive and leaves out the wiring, is held against the schematic's delay bench at 10 mV only (`tests/test_sizing.py`).
 
 ## Centroid check
 
@@ -293,8 +351,8 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | pair_nmos | clean | 2 devices, 6 ports match | 384.85 | 53.94 |
 | pair_pmos | clean | 2 devices, 6 ports match | 415.46 | 56.39 |
 | quad_nmos | clean | 4 devices, 9 ports match | 735.71 | 127.18 |
-| mirror_nmos | clean | 6 devices, 8 ports match | 1385.39 | 236.83 |
-| mirror_pmos | clean | 4 devices, 7 ports match | 1023.16 | 129.15 |
+| mirror_nmos | clean | 6 devices, 8 ports match | 1385.39 | 204.46 |
+| mirror_pmos | clean | 4 devices, 7 ports match | 1023.16 | 102.70 |
 | cap_bias | clean | 3 devices, 3 ports match | 6111.24 | 110.46 |
 | pair_nmos_min | clean | 2 devices, 6 ports match | 61.23 | 15.36 |
 | pair_nmos_max | clean | 2 devices, 6 ports match | 1683.90 | 206.22 |
@@ -302,8 +360,8 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | pair_pmos_max | clean | 2 devices, 6 ports match | 1761.82 | 214.31 |
 | quad_nmos_min | clean | 4 devices, 9 ports match | 123.97 | 35.98 |
 | quad_nmos_max | clean | 4 devices, 9 ports match | 3358.70 | 492.46 |
-| mirror_nmos_min | clean | 4 devices, 6 ports match | 130.56 | 28.26 |
-| mirror_nmos_max | clean | 8 devices, 10 ports match | 9068.16 | 1035.78 |
+| mirror_nmos_min | clean | 4 devices, 6 ports match | 130.56 | 28.05 |
+| mirror_nmos_max | clean | 8 devices, 10 ports match | 9068.16 | 978.09 |
 | mirror_pmos_min | clean | 4 devices, 7 ports match | 140.42 | 27.35 |
 | mirror_pmos_max | clean | 4 devices, 7 ports match | 3400.73 | 372.11 |
 | cap_min | clean | 3 devices, 3 ports match | 676.78 | 20.02 |
@@ -314,8 +372,9 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | short_pmos_max | clean | 1 device, 4 ports match | 134.89 | 15.18 |
 | comparator_inv1 | clean | 4 devices, 6 ports match | 100.15 | 13.57 |
 | comparator_switches | clean | 5 devices, 7 ports match | 104.33 | 16.64 |
+| comparator | clean | 37 devices, 9 ports match | 12561.32 | 1391.98 |
 
-The last six rows, the short-gate cells, come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above.
+The short-gate cells' six rows come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above. The comparator's row and the four mirror rows come from the `signoff run` in `make check` at the commit that drew the comparator, where the nets of a two-line cell's narrower line were cut to that line (the cascodes' nets of the mirrors), which took mirror_nmos from 236.83 fF to 204.46 fF, mirror_pmos from 129.15 fF to 102.70 fF, mirror_nmos_min from 28.26 fF and mirror_nmos_max from 1035.78 fF; every other cell gave the same figures there.
 
 mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the commit before, from the Metal1 bars that now join a dummy's pads on the rail bus. The same run catches the planted aabb_pair, ring_gap and cap_blocks faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
 
@@ -338,10 +397,10 @@ The wiring adds capacitance in proportion to perimeter and length, and the units
 | aabb_pair | `tests/faults/aabb_pair.patch` makes the pair generator draw AABB | `make centroid`, which prints `centroid: FAIL` |
 | ring_gap | `tests/faults/ring_gap.py` deletes the top side of mirror_nmos's substrate ring (Activ, pSD, Cont and Metal1) in the built GDS | the ring check on that GDS, which prints `ring: FAIL` |
 | cap_blocks | `tests/faults/cap_blocks.patch` makes the cap array deal every unit of A before every unit of B | `make centroid`, which prints `centroid: FAIL` on the cap arrays |
-| m4_half_width_en1 | `tests/faults/m4_half_width.patch` halves M4's width in `design/comparator.toml`, and `make schematics` rebuilds the schematic | spec:trip_en1 on the schematic, 45.4 mV to 60.3 mV over the nine corners (53.1 mV at typical) |
-| m4_half_width_en2 | the same patch | spec:trip_en2 on the schematic, 42.7 mV to 56.4 mV (49.8 mV at typical) |
+| m4_half_width_en1 | `tests/faults/m4_half_width.patch` halves M4's width in `design/comparator.toml`, and `make comparator` rebuilds the layout, with M4's four fingers 5 um wide, and the schematic | spec:trip_en1 on the extracted comparator, 45.4 mV to 60.3 mV over the nine corners |
+| m4_half_width_en2 | the same patch | spec:trip_en2 on the extracted comparator, 42.7 mV to 56.4 mV |
 
-The review of the plan expected the M4 faults near 30 mV to 45 mV. They land higher because the kit gives the halved M4's 5 um fingers about 22 % less current a micron than the 10 um fingers of the others at the same gate voltage, on top of the halved width. The figures are those of the faulted runs inside the same `signoff run`.
+The review of the plan expected the M4 faults near 30 mV to 45 mV. They land higher because the kit gives the halved M4's 5 um fingers about 22 % less current a micron than the 10 um fingers of the others at the same gate voltage, on top of the halved width. The figures are those of the faulted runs inside the `signoff run` at the commit that drew the comparator, which extracted the rebuilt layout; they equal the schematic's of the commit that added the comparator schematic to 0.1 mV.
 
 The tests also move fingers in copies of the built GDS: the pair redrawn as AABB (two finger pitches off, 11.96 um for these fingers in a hand calculation that `tests/test_centroid.py` holds the check's figure to), the quad reordered as M1 M3 M3 M4 M4 M2 M2 M1, a device deleted from a group, and one finger moved 8 nm and 12 nm, either side of the one-step limit. For the mirrors they move the diode and output fingers of mirror_nmos to AABB (MA1 and MB1 six pitches of 10.98 um apart, MA2 and MB2 two), the folding sources of mirror_pmos to AABB, and the cascodes of both to AABB. For the cap arrays they draw two 2-unit capacitors as A A B B (two column pitches of 6.68 um apart for 5 um units, held against a hand figure), and move cap_min's one unit of A by 4 nm and by 6 nm either way, either side of the one-step limit. For the rings they delete one side of a ring on Activ, Cont or Metal1 alone, draw one more device 5 um outside a ring that claims to guard it, and declare a PMOS device in a substrate ring.
 
@@ -349,16 +408,16 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 
 | Path | Content |
 |---|---|
-| crosstrip/layout | primitive library |
+| crosstrip/layout | primitive library, with the routing between drawn cells |
 | crosstrip/checks | centroid, ring, capacitance and saturation checks |
-| crosstrip/cells | the comparator's schematic generator |
+| crosstrip/cells | the comparator's schematic and layout generator |
 | crosstrip/kitfit.py | fit of the kit's MOS models for hand analysis (make kit) |
 | crosstrip/sizing.py | the comparator's sizing script (make design) |
 | crosstrip/spice.py, crosstrip/bench.py | the project's own ngspice runs and their two-comparator set-up |
 | design/ | kit.toml and comparator.toml, written by the two scripts and held equal to the build by `[[rebuilt]]` |
 | benches/ | ngspice decks of the specification's benches |
 | crosstrip/build.py | builds every cell of the detector configuration |
-| crosstrip/pictures.py | draws the pictures of the primitives (make pictures) |
+| crosstrip/pictures.py | draws the pictures of the primitives and of the comparator (make pictures) |
 | doc/pictures/ | the pictures, written by crosstrip/pictures.py |
 | netlists/ | subcircuits written by the generators, held equal to the build by `[[rebuilt]]` |
 | signoff/ | detector.toml, the locked limits and the open list |
