@@ -104,3 +104,17 @@ def test_labels_stay_only_in_the_kept_cell():
     assert [text.text.string for text in top.shapes(layer(layout, "Metal2.label")).each()] == ["B"]
     # The metal itself stays
     assert region(child, "Metal2").area() == 1000 * 300
+
+
+@pytest.mark.parametrize("near, expected", [(1300, 2), (-1300, -2), (100, 0), (-100, 0)])
+def test_column_nearest_the_asked_x_is_taken(near, expected):
+    _, _, router = fresh()
+    bus = Bus("A", -3000, 3000, 0)
+    assert router.free_k("A", bus, 0, 0, near) == expected
+
+
+def test_trunk_track_nearest_the_asked_height_is_taken():
+    for near, expected in ((1900, 1800), (-1900, -1800)):
+        layout, _, router = fresh()
+        y = router.connect("A", [Bus("A", 0, 2000, -3000), Bus("A", 8000, 10000, 3000)], near_y=near)
+        assert y == expected and layout.cells() == 1
