@@ -119,3 +119,22 @@ def test_half_width_m4_is_drawn_narrower(tmp_path):
     assert sorted(finger.width for finger in fingers["XQUAD.M4"]) == [5.0] * 4
     assert sorted(finger.width for finger in fingers["XQUAD.M3"]) == [10.0] * 4
     assert dummy_leaks(gds, subckt) == []
+
+
+def test_bias_row_of_mixed_lengths_is_refused():
+    sizes = comparator.load_sizes(comparator.SIZES)
+    sizes["device"]["MLB"]["length_um"] = 5.0
+    with pytest.raises(ValueError, match=r"the nmos bias devices have gate lengths \[5.0, 10.0\] um, not one"):
+        comparator.bias_row(new_layout(), sizes, "nmos")
+
+
+def test_bias_rows_hold_every_bias_device_at_its_width():
+    sizes = comparator.load_sizes(comparator.SIZES)
+    stacks = comparator.single_stacks(sizes)
+    for kind in ("nmos", "pmos"):
+        row = comparator.bias_row(new_layout(), sizes, kind)
+        expected = [device for name, devices in stacks.items() if name not in comparator.INV1 + comparator.PD_SWITCHES
+                    for device in devices if device.kind == kind]
+        assert len(row.instances) == sum(device.fingers for device in expected)
+        assert set(row.bus_y) == {net for device in expected for net in (device.drain, device.gate, device.source)} \
+            | {"VSS" if kind == "nmos" else "VDD"}
