@@ -220,7 +220,7 @@ The hand figures leave out INV1, which at ff_1v32_85c passes about 0.9 uA with t
 
 ![comparator](doc/pictures/comparator.png)
 
-The bias rows are the device layer's `draw_row`, each finger at its device's width. The nets between the cells run on Metal3 columns and Metal4 trunks (`crosstrip/layout/route.py`). The folding nodes FA and FB come first, as two columns mirrored about x = 0, each from the quad's drain buses to the sources' buses and both as long as the longer, with a via only on their own buses. The cascode outputs OA and OB follow as a second mirrored pair down to the mirror, and OB runs on from the sources' OB bus to INV1. IN1 to IN4, IB, VDD and VSS end in Metal4 pins on the left edge, and PD and OUT on the right edge. Every other net is labelled on one of its wires in the top cell, for the centroid and ring checks, which read nets from labels, and the cells below the top keep no label or pin of their own. The netlist names the matched groups and the rings' devices by instance path (XQUAD.M1), and the checks read it flattened. Each dummy has all three terminals on its rail, and no off device touches a high-impedance node: `tests/test_comparator_layout.py` extracts the built comparator and checks that every gate on FA, FB or OB belongs to a device that is on while the comparator is enabled.
+The bias rows are the device layer's `draw_row`, each finger at its device's width. The nets between the cells run on Metal3 columns and Metal4 trunks (`crosstrip/layout/route.py`). The folding nodes FA and FB come first, as two columns mirrored about x = 0, each from the quad's drain buses to the sources' buses and both as long as the longer, with a via only on their own buses. The cascode outputs OA and OB follow as a second mirrored pair down to the mirror, and OB runs on from the sources' OB bus to INV1. IN1 to IN4, IB, VDD and VSS end in Metal4 pins on the left edge, and PD and OUT on the right edge. Every other net is labelled in the top cell, on one of its wires or, for a net that stays inside one cell, on a short piece of Metal2 over its bus, for the centroid and ring checks, which read nets from labels. The cells below the top keep no label or pin of their own. The netlist names the matched groups and the rings' devices by instance path (XQUAD.M1), and the checks read it flattened. Each dummy has all three terminals on its rail, and no off device touches a high-impedance node: `tests/test_comparator_layout.py` extracts the built comparator and checks that every gate on FA, FB or OB belongs to a device that is on while the comparator is enabled.
 
 Under the m4_half_width fault's sizes the quad draws M4's four fingers 5 um wide on the same baseline and pitch as the others, so the fault rebuilds the layout as well as the schematic.
 
