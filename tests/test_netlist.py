@@ -55,3 +55,11 @@ def test_comparator_schematic_reads_flat():
     # Every net is a net of the comparator: no instance path survives in a net name
     assert not [device.name for device in subckt.devices
                 if any("." in net for net in (device.drain, device.gate, device.source, device.bulk))]
+
+
+def test_a_named_subcircuit_is_read_in_place_of_the_first():
+    part = read_subckt(CASES / "hier.spice", "part")
+    assert part.name == "part" and [device.name for device in part.devices] == ["MA", "MB", "MC"]
+    assert part.device("MA").source == "MID"
+    with pytest.raises(ValueError, match="no absent subcircuit"):
+        read_subckt(CASES / "hier.spice", "absent")

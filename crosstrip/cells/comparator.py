@@ -265,14 +265,18 @@ def centred(bbox, x=0):
     return (x - (bbox.left + bbox.right) // 2) // 5 * 5
 
 
-def landings(found, cell, trans, nets=None, reach=0):
+def landings(found, cell, trans, nets=None, reach=None):
     """Add the labelled buses of cell, placed by trans, to found under their comparator nets.
 
-    reach lengthens each bus to the left in the routed cell (the caller draws the Metal2).
+    reach, a (top cell, length) pair, lengthens every bus of cell to the left with Metal2 drawn in the top cell.
     """
     for net, each in buses(cell, trans).items():
+        if reach:
+            top, length = reach
+            for bus in each:
+                box(top, "Metal2", bus.left - length, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
         bus = each[0]
-        bus = Bus(bus.net, bus.left - reach, bus.right, bus.y, bus.cell)
+        bus = Bus(bus.net, bus.left - (reach[1] if reach else 0), bus.right, bus.y, bus.cell)
         found.setdefault((nets or {}).get(net, net), []).append(bus)
 
 
@@ -341,10 +345,7 @@ def draw(layout, sizes):
     landings(found, tail_row.cell, lower_at * tail_at, BLOCKS["XTAILS"])
     landings(found, nmos_row.cell, lower_at * nmos_at)
     for row, trans in ((inv_row, inv_at), (switch_row, switch_at)):
-        landings(found, row.cell, trans, reach=SHORT_REACH)
-        for each in buses(row.cell, trans).values():
-            for bus in each:
-                box(top, "Metal2", bus.left - SHORT_REACH, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
+        landings(found, row.cell, trans, reach=(top, SHORT_REACH))
     # The blocks' VDD and VSS buses join inside them, so one landing a block serves
     found = {net: merge(each) for net, each in found.items()}
 
@@ -416,6 +417,7 @@ def route(router, found, outline):
             box(router.cell, "Metal2", bus.left + 500, bus.y - BUS_WIDTH // 2, bus.left + 1500,
                 bus.y + BUS_WIDTH // 2)
             label(router.cell, "Metal2.label", net, bus.left + 1000, bus.y)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)

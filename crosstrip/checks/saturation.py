@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import bench, spice
+from ..layout.netlist import read_subckt
 
 MARGIN_V = 0.050
 SWITCH_VDS_V = 0.010
@@ -35,28 +36,11 @@ def devices(path):
     for role in ROLES:
         for line in re.findall(rf"(?m)^\* {role} (.*)$", text):
             roles.update({name: role for name in line.split()})
-    cells = {}
-    for name, body in re.findall(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b", text):
-        cells[name.lower()] = [line.split() for line in body.splitlines() if line.strip() and line[0] != "*"]
-    if "comparator" not in cells:
-        raise ValueError(f"{path}: no comparator subcircuit")
-
     found = []
-
-    def walk(cell, prefix):
-        for words in cells[cell]:
-            if words[0][0].upper() == "M" and len(words) >= 6:
-                kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(words[5])
-                if kind is None:
-                    raise ValueError(f"{path}: unknown model in '{' '.join(words)}'")
-                name = prefix + words[0]
-                found.append(Device(name, kind, roles.pop(name, "amplifier")))
-            elif words[0][0].upper() == "X" and words[-1].lower() in cells:
-                walk(words[-1].lower(), prefix + words[0] + ".")
-            else:
-                raise ValueError(f"{path}: cannot read '{' '.join(words)}'")
-
-    walk("comparator", "")
+    for device in read_subckt(path, "comparator").devices:
+        if device.kind == "cap":
+            raise ValueError(f"{path}: cannot read the capacitor {device.name} as a MOS device")
+        found.append(Device(device.name, device.kind, roles.pop(device.name, "amplifier")))
     if roles:
         raise ValueError(f"{path}: roles name devices that do not exist: {', '.join(sorted(roles))}")
     return found

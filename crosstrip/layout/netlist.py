@@ -65,8 +65,9 @@ class Subckt:
 _KINDS = {model: kind for kind, model in MODELS.items()}
 
 
-def read_subckt(path):
-    """The first subcircuit of a netlist written by Subckt.text, with its matched groups and rings.
+def read_subckt(path, name=None):
+    """The subcircuit name (default: the first) of a netlist written by Subckt.text, with its matched groups
+    and rings.
 
     An instance of another subcircuit of the same file is flattened into it: its devices are named by
     the instance path (XQUAD.M1) and its inner nets likewise (XQUAD.N), as the checks read them.
@@ -92,24 +93,27 @@ def read_subckt(path):
         end = re.search(r"(?im)^\.ends\b", body)
         if not end:
             raise ValueError(f"{path}: subcircuit {head.group(1)} has no .ends")
-        name = head.group(1)
-        if name.lower() in cells:
-            raise ValueError(f"{path}: subcircuit {name} is defined twice")
-        cells[name.lower()] = (name, head.group(2).split(), body[:end.start()].splitlines())
-        first = first or name.lower()
+        found = head.group(1)
+        if found.lower() in cells:
+            raise ValueError(f"{path}: subcircuit {found} is defined twice")
+        cells[found.lower()] = (found, head.group(2).split(), body[:end.start()].splitlines())
+        first = first or found.lower()
         rest = body[end.end():]
     if first is None:
         raise ValueError(f"{path}: no .subckt line")
-    name, ports, _ = cells[first]
-    devices = _flatten(path, cells, first, "", {port: port for port in ports}, [])
-    return Subckt(name, ports, devices, groups, rings)
+    top = first if name is None else name.lower()
+    if top not in cells:
+        raise ValueError(f"{path}: no {name} subcircuit")
+    found, ports, _ = cells[top]
+    devices = _flatten(path, cells, top, "", {port: port for port in ports}, [])
+    return Subckt(found, ports, devices, groups, rings)
 
 
 def _flatten(path, cells, cell, prefix, nets, within):
     """The devices of cell with its ports mapped by nets, under the instance path prefix."""
     if cell in within:
         raise ValueError(f"{path}: subcircuit {cell} instantiates itself")
-    _, ports, lines = cells[cell]
+    _, _, lines = cells[cell]
 
     def net(name):
         return nets.get(name, prefix + name)

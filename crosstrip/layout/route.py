@@ -88,17 +88,20 @@ class Router:
     def track_j(self, y):
         return round((y - self.origin_y) / PITCH)
 
+    @staticmethod
+    def _clear(wires, low, high, net):
+        """No wire of another net on the track comes within a pitch of low to high."""
+        return all(wire.net == net or not (wire.low - PITCH < high and low < wire.high + PITCH) for wire in wires)
+
     def column_free(self, k, low, high, net):
-        for wire in self.columns.get(k, []):
-            if wire.net != net and wire.low - PITCH < high and low < wire.high + PITCH:
-                return False
+        if not self._clear(self.columns.get(k, []), low, high, net):
+            return False
         x = self.x(k)
         shape = db.Region(db.Box(x - WIRE // 2 - CLEAR, low - END - CLEAR, x + WIRE // 2 + CLEAR, high + END + CLEAR))
         return (shape & self.keep_clear).is_empty()
 
     def trunk_free(self, j, low, high, net):
-        return all(wire.net == net or not (wire.low - PITCH < high and low < wire.high + PITCH)
-                   for wire in self.trunks.get(j, []))
+        return self._clear(self.trunks.get(j, []), low, high, net)
 
     def column(self, net, k, ys, low=None, high=None):
         """A Metal3 column of net on track k with a Via2 at each bus height in ys, from low to high."""
@@ -178,8 +181,8 @@ class Router:
                 return y
         raise ValueError(f"{net}: no free trunk track within 400 tracks of y = {near_y} nm")
 
-    def name(self, net, port=False):
-        """Label net on the first wire drawn for it; a port also gets a pin at the trunk's end at an edge."""
+    def name(self, net):
+        """Label net on the first wire drawn for it; returns that wire's metal."""
         if net not in self.drawn:
             raise ValueError(f"{net}: nothing drawn to label")
         metal, x, y = self.drawn[net][0]
