@@ -3,7 +3,7 @@ Design review findings
 
 The detector plan went through a design review with nine findings, and a second review of the plan added three cases. This page keeps each of them with its failing case, its severity, the fix that the plan took and the test or run that covers it in this repository. Where that test does not exist yet, the entry says so and names the row of ``signoff/pending`` that keeps it open. The figures in the failing cases are those of the reviews' hand analysis and the plan's model sweeps. None of them was measured in this repository.
 
-The review of the changed plan added five findings, T1 to T5, listed in the last table. The comparator's schematic and its sizing script now exist, so the entries that concern them name the tests and runs of this repository, with figures from ``make check`` at the commit that added the comparator schematic. The comparator is now drawn whole and its rows are measured on its extracted netlist; R3, R5 and R6 name the figures of the ``signoff run`` in ``make check`` at the commit that drew it.
+The review of the changed plan added five findings, T1 to T5, listed in the last table. The comparator's schematic and its sizing script now exist, so the entries that concern them name the tests and runs of this repository, with figures from ``make check`` at the commit that added the comparator schematic. The comparator is now drawn whole and its rows are measured on its extracted netlist; R3, R5, R6, R7 and R9 name the figures of the ``signoff run`` in ``make check`` at the commit that drew it.
 
 The second review's cases were found by reading the plan and the specification. Nothing was simulated for them here, because the blocks they concern (the enable and blanking logic, the bias generator and the threshold script) are not built yet. Each of them holds for the plan as written, and each rule is carried by a pending row until its part is built.
 

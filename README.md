@@ -294,7 +294,7 @@ The schematic's figures beside them come from `signoff sim signoff/detector.toml
 
 The trip points move by less than 0.02 mV anywhere. At ff_1v32_85c they stay at 9.97 mV, so no dummy or off device leaks into a folding node there (review R3).
 
-The delay nearly doubles. Before the step the output node rests near VDD with its PMOS cascode out of saturation (0.897 V on OB against 0.906 V on FB at ss_1v08_m40c in a transient of the extracted deck), so the step must swing the folding node with the output node. Magic gives FA 88.6 fF, FB 84.8 fF and OB 28.3 fF of wiring, most of it the quad's 200 um drain buses and their coupling to each other and to the gate buses, where the schematic has only the devices' own capacitance on those nodes. The free tracks under the quad's drain buses took FB from 124.5 fF to 84.8 fF and the delay at ss_1v08_m40c from 494 ns to 455 ns (two `signoff sim` runs of the delay bench on the extracted comparator, made while it was drawn); before the buses of the mirrors' cascode nets were cut to their line, OB carried 75 fF and that delay was 678 ns. The delay rows keep half their 1000 ns limit spare, and the 300 ns stretch rows stand as the listed miss `crosstrip:miss:comparator_delay_fast`.
+The delay nearly doubles. Before the step the output node rests near VDD with its PMOS cascode out of saturation (0.897 V on OB against 0.906 V on FB at ss_1v08_m40c in a transient of the extracted deck), so the step must swing the folding node with the output node. The extracted netlist of the signoff run in `make check` at the commit that drew the comparator gives FA 88.6 fF, FB 84.8 fF and OB 28.5 fF of wiring (its capacitors summed by net), most of it the quad's 200 um drain buses and their coupling to each other and to the gate buses, where the schematic has only the devices' own capacitance on those nodes. The free tracks under the quad's drain buses took FB from 124.5 fF to 84.8 fF and the delay at ss_1v08_m40c from 494 ns to 455 ns (two `signoff sim` runs of the delay bench on the extracted comparator, made while it was drawn); in a first `signoff run` made before the buses of the mirrors' cascode nets were cut to their line, OB carried 75 fF and that delay was 678 ns. The delay rows keep half their 1000 ns limit spare, and the 300 ns stretch rows stand as the listed miss `crosstrip:miss:comparator_delay_fast`.
 
 The offset sigma of EN2 rises from 0.703 mV to 0.911 mV (+29.6 %) and that of EN1 by 4.8 %. A sigma from 40 samples scatters by about 11 %, so this was run again with 200 samples at typical (`signoff sim ... trip --samples 200`, with and without `--schematic`, at the same commit): 0.670 and 0.711 mV on the schematic, 0.757 and 0.850 mV on the extracted comparator, so a rise of 13 % to 20 % remains at 200 samples. The wiring is not its cause: with every extracted resistor set to 0.01 ohm and every wiring capacitor removed, 120 seeds gave the same trip points to 0.02 mV. Nor is the split of each device into fingers, as far as three scratch runs of single diode-connected devices went: one 40/10 um NMOS of four fingers and four 10/10 um devices gave VGS sigmas of 0.196 and 0.192 mV at 1 uA over 200 seeds, one 2.5/10 um NMOS of two fingers and two 1.25/10 um devices 0.808 and 0.805 mV, and one 4/10 um PMOS of two fingers and two 2/10 um devices 0.406 and 0.434 mV at 2 uA, within the scatter of that many seeds. The cause was not found; both rows keep more than half of their 2 mV limit.
 
