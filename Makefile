@@ -22,7 +22,7 @@ kit: install
 	$(PYTHON) -m crosstrip.kitfit --out build/design/kit.toml
 
 design: install
-	$(PYTHON) -m crosstrip.sizing --kit design/kit.toml --out build/design/comparator.toml
+	$(PYTHON) -m crosstrip.sizing --kit design/kit.toml --out build/design/comparator.toml --bias-out build/design/bias.toml
 
 layout: install
 	$(PYTHON) -m crosstrip.build

@@ -1,4 +1,4 @@
-* Power-down supply current of each comparator
+* Power-down supply current of each comparator and of the whole detector
 * The bias generator is off in power-down, so IB gets no bench current and is held by the comparator's own pull-down.
 * EN1 and EN2 are the comparator outputs until the enable logic exists.
 Vdda vdda 0 {vdd}
@@ -14,11 +14,19 @@ XB vddb 0 vfb vref vref vl ibb pd en2 comparator
 Cen1 en1 0 50f
 Cen2 en2 0 50f
 
+* The whole detector, its bias generator and both comparators, on a supply of its own (review T4)
+Vddd vddd 0 {vdd}
+XDET vddd 0 vfb vref vh vl pd den1 den2 detector
+Cden1 den1 0 50f
+Cden2 den2 0 50f
+
 .control
 op
 let en1_na = -i(Vdda) * 1e9
 let en2_na = -i(Vddb) * 1e9
 echo "en1_na = $&en1_na"
 echo "en2_na = $&en2_na"
+let detector_na = -i(Vddd) * 1e9
+echo "detector_na = $&detector_na"
 .endc
 .end

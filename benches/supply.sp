@@ -1,4 +1,4 @@
-* Enabled supply current of each comparator
+* Enabled supply current of each comparator and of the whole detector
 * Each comparator has its own supply source, and its bench reference current is drawn from that source.
 * EN1 and EN2 are the comparator outputs until the enable logic exists.
 Vdda vdda 0 {vdd}
@@ -21,11 +21,19 @@ XB vddb 0 vfb vref vref vl ibb pd en2 comparator
 Cen1 en1 0 50f
 Cen2 en2 0 50f
 
+* The whole detector, its bias generator and both comparators, on a supply of its own (review T4)
+Vddd vddd 0 {vdd}
+XDET vddd 0 vfb vref vh vl pd den1 den2 detector
+Cden1 den1 0 50f
+Cden2 den2 0 50f
+
 .control
 op
 let en1_ua = -i(Vdda) * 1e6
 let en2_ua = -i(Vddb) * 1e6
 echo "en1_ua = $&en1_ua"
 echo "en2_ua = $&en2_ua"
+let detector_ua = -i(Vddd) * 1e6
+echo "detector_ua = $&detector_ua"
 .endc
 .end

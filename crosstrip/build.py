@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import comparator
+from .cells import bias, comparator, detector
 from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
 from .layout.extract import dummy_leaks
 from .layout.netlist import read_subckt
@@ -100,7 +100,19 @@ BLOCKS = {
 }
 
 
+# Cells brought up on their schematics, with no layout yet
+SCHEMATICS = {
+    "bias": lambda: bias.netlist(bias.load_sizes(bias.SIZES)),
+    "detector": detector.netlist,
+}
+
+
 def build(name, out):
+    if name in SCHEMATICS:
+        spice = out / "netlists" / f"{name}.spice"
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        spice.write_text(SCHEMATICS[name]())
+        return None, spice
     layout = new_layout()
     gds = out / "gds" / f"{name}.gds"
     spice = out / "netlists" / f"{name}.spice"
@@ -124,15 +136,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
-    unknown = set(args.cells) - set(CELLS) - set(BLOCKS)
+    unknown = set(args.cells) - set(CELLS) - set(BLOCKS) - set(SCHEMATICS)
     if unknown:
         parser.error(f"no cell {', '.join(sorted(unknown))}")
-    for name in args.cells or list(CELLS) + list(BLOCKS):
+    for name in args.cells or list(CELLS) + list(BLOCKS) + list(SCHEMATICS):
         try:
             gds, spice = build(name, args.out)
         except ValueError as error:
             raise SystemExit(f"build: {name}: {error}") from None
-        print(f"build: {name}: {gds} {spice}", flush=True)
+        print(f"build: {name}: {gds or 'no layout yet'} {spice}", flush=True)
     return 0
 
 

@@ -23,7 +23,7 @@ GENERATOR = "crosstrip.kitfit (make kit)"
 
 # Devices and bias of the fit
 KINDS = ("nmos", "pmos")
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = spice.PROCESSES
 LENGTHS_UM = (1, 2, 5, 10)
 WIDTH_UM = 10.0
 FINGERS = 2
@@ -51,7 +51,7 @@ MAX_REL_ERROR_LIMIT = 0.25
 NARROWER_IC_RANGES = ((0.01, 10.0), (0.01, 3.0), (0.03, 1.0))
 
 # Bench resistor and reference
-PASSIVES = ("typ", "wcs", "bcs")
+PASSIVES = spice.PASSIVES
 BENCH_WIDTH_UM = 1.0
 BENCH_LENGTH_UM = 180.0
 BENCH_V = 0.047
@@ -267,32 +267,11 @@ def at_current(vgs, current, target, values):
 # Corners
 
 def read_corners(path=LIMITS):
-    """The [[corner]] tables of a limits file: name, process, vdd, temp and the passive corner res, typ if the
-    table gives none."""
-    path = Path(path)
+    """The specification's corners, as spice.read_corners reads them, with its errors as KitError."""
     try:
-        with open(path, "rb") as handle:
-            tables = tomllib.load(handle).get("corner")
-    except OSError as error:
-        raise KitError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: {error}") from None
-    if not tables:
-        raise KitError(f"{path} has no [[corner]] tables")
-    corners = []
-    for table in tables:
-        name = table.get("name")
-        if not isinstance(name, str) or table.get("process") not in PROCESSES:
-            raise KitError(f"{path}: corner {name} needs a name and a process among {', '.join(PROCESSES)}")
-        for key in ("vdd", "temp"):
-            if not is_number(table.get(key)):
-                raise KitError(f"{path}: corner {name} has no number {key}")
-        passive = table.get("res", "typ")
-        if passive not in PASSIVES:
-            raise KitError(f"{path}: corner {name} has res = {passive!r}, not one of {', '.join(PASSIVES)}")
-        corners.append(dict(name=name, process=table["process"], vdd=float(table["vdd"]),
-                            temp=float(table["temp"]), res=passive))
-    return corners
+        return spice.read_corners(path)
+    except spice.SpiceError as error:
+        raise KitError(str(error)) from None
 
 
 # ngspice runs

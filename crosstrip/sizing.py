@@ -12,6 +12,7 @@ from .cells import comparator
 
 GENERATOR = "crosstrip.sizing (make design)"
 OUT = Path("design/comparator.toml")
+BIAS_OUT = Path("design/bias.toml")
 SLOW = "ss_1v08_m40c"
 FAST = "ff_1v32_85c"
 TYPICAL = "tt_1v20_27c"
@@ -721,17 +722,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kit", default=Path("design/kit.toml"), type=Path)
     parser.add_argument("--out", default=OUT, type=Path)
+    parser.add_argument("--bias-out", default=BIAS_OUT, type=Path)
     args = parser.parse_args(argv)
+    from . import sizing_bias
+
     try:
         kit = kitfit.load(args.kit)
         design = choose(kit)
         predict(design, kit)
+        print("\nbias generator:")
+        bias = sizing_bias.choose(kit)
+        misses = sizing_bias.predict(bias, kit)
     except (ValueError, KeyError, spice.SpiceError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(render(design))
-    print(f"sizing: wrote {args.out}")
+    print("\nmisses of the bias generator against its targets:" if misses else "\nthe bias generator meets every target")
+    for miss in misses:
+        print(f"  {miss}")
+    for path, text in ((args.out, render(design)), (args.bias_out, sizing_bias.render(bias, GENERATOR))):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"sizing: wrote {path}")
     return 0
 
 

@@ -1,9 +1,11 @@
 """ngspice runs on the kit's models"""
 
+import math
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .layout import kit as layout_kit
@@ -12,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "detector.limits.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TIMEOUT_S = 300
+PROCESSES = ("tt", "ss", "ff")
+PASSIVES = ("typ", "wcs", "bcs")
 
 
 class SpiceError(Exception):
@@ -25,14 +29,39 @@ def kit_root():
         raise SpiceError(str(error)) from None
 
 
-def corners(limits=LIMITS):
-    """The specification's corners by name, as the kit fit reads them."""
-    from .kitfit import KitError, read_corners
-
+def read_corners(path=LIMITS):
+    """The [[corner]] tables of a limits file: name, process, vdd, temp and the passive corner res, typ if the
+    table gives none."""
+    path = Path(path)
     try:
-        return {corner["name"]: corner for corner in read_corners(limits)}
-    except KitError as error:
-        raise SpiceError(str(error)) from None
+        with open(path, "rb") as handle:
+            tables = tomllib.load(handle).get("corner")
+    except OSError as error:
+        raise SpiceError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    if not tables:
+        raise SpiceError(f"{path} has no [[corner]] tables")
+    corners = []
+    for table in tables:
+        name = table.get("name")
+        if not isinstance(name, str) or table.get("process") not in PROCESSES:
+            raise SpiceError(f"{path}: corner {name} needs a name and a process among {', '.join(PROCESSES)}")
+        for key in ("vdd", "temp"):
+            value = table.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpiceError(f"{path}: corner {name} has no number {key}")
+        passive = table.get("res", "typ")
+        if passive not in PASSIVES:
+            raise SpiceError(f"{path}: corner {name} has res = {passive!r}, not one of {', '.join(PASSIVES)}")
+        corners.append(dict(name=name, process=table["process"], vdd=float(table["vdd"]),
+                            temp=float(table["temp"]), res=passive))
+    return corners
+
+
+def corners(limits=LIMITS):
+    """The specification's corners by name."""
+    return {corner["name"]: corner for corner in read_corners(limits)}
 
 
 def header(corner, mismatch=False):

@@ -1,0 +1,94 @@
+* Wake-up of the detector from power-down
+* The detector on one supply with its own bias generator. PD falls at 100 ns with VFB at VREF, then 10 mV past
+* the EN1 trip point and 10 mV past the EN2 trip point, each trip point found first at the same corner and
+* sample as in the trip bench. en1_us and en2_us are the times from PD release to the last change of EN1 or EN2
+* after which it stays at its correct value, the latest of the three cases; a case whose output is wrong at
+* the end of the run gives the whole run. EN1 and EN2 are the comparator outputs until the logic exists, and
+* CK is not an input yet, so it is low throughout.
+Vdd vdd 0 {vdd}
+Vpd pd 0 DC 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+Vref vref 0 0.6
+Vh vh 0 0.61
+Vl vl 0 0.59
+Vfb vfb 0 0.6
+
+XDET vdd 0 vfb vref vh vl pd en1 en2 detector
+Cen1 en1 0 50f
+Cen2 en2 0 50f
+
+.control
+* trip points, as in the trip bench: a coarse sweep, then 0.05 mV steps within 2 mV of each crossing
+dc Vfb 0.3 0.9 0.001
+meas dc coarse1 when v(en1)=v(vdd)/2 cross=1
+meas dc coarse2 when v(en2)=v(vdd)/2 cross=1
+let low1 = coarse1 - 0.002
+let top1 = coarse1 + 0.002
+let low2 = coarse2 - 0.002
+let top2 = coarse2 + 0.002
+set low1 = $&low1
+set top1 = $&top1
+set low2 = $&low2
+set top2 = $&top2
+dc Vfb $low1 $top1 0.00005
+meas dc fine1 when v(en1)=v(vdd)/2 cross=1
+let above = fine1 + 0.010
+set above = $&above
+dc Vfb $low2 $top2 0.00005
+meas dc fine2 when v(en2)=v(vdd)/2 cross=1
+let below = fine2 - 0.010
+set below = $&below
+
+* each case: VFB, then the value EN1 and EN2 must end at
+set release = 100e-9
+alter Vfb = 0.6
+tran 2n 5.1u
+let wrong1 = time * abs((v(en1) gt v(vdd)/2) - 0)
+let wrong2 = time * abs((v(en2) gt v(vdd)/2) - 0)
+let last1 = (vecmax(wrong1) - $release) * 1e6
+let last2 = (vecmax(wrong2) - $release) * 1e6
+set a1 = $&last1
+set a2 = $&last2
+alter Vfb = $above
+tran 2n 5.1u
+let wrong1 = time * abs((v(en1) gt v(vdd)/2) - 1)
+let wrong2 = time * abs((v(en2) gt v(vdd)/2) - 0)
+let last1 = (vecmax(wrong1) - $release) * 1e6
+let last2 = (vecmax(wrong2) - $release) * 1e6
+set b1 = $&last1
+set b2 = $&last2
+alter Vfb = $below
+tran 2n 5.1u
+let wrong1 = time * abs((v(en1) gt v(vdd)/2) - 0)
+let wrong2 = time * abs((v(en2) gt v(vdd)/2) - 1)
+let last1 = (vecmax(wrong1) - $release) * 1e6
+let last2 = (vecmax(wrong2) - $release) * 1e6
+set c1 = $&last1
+set c2 = $&last2
+
+* the latest of the three cases, and never before the release
+let cases1 = vector(3)
+let cases2 = vector(3)
+let cases1[0] = $a1
+let cases1[1] = $b1
+let cases1[2] = $c1
+let cases2[0] = $a2
+let cases2[1] = $b2
+let cases2[2] = $c2
+let en1_us = vecmax(cases1)
+let en2_us = vecmax(cases2)
+if en1_us < 0
+  let en1_us = 0
+end
+if en2_us < 0
+  let en2_us = 0
+end
+echo "vref_en1_us = $a1"
+echo "above_en1_us = $b1"
+echo "below_en1_us = $c1"
+echo "vref_en2_us = $a2"
+echo "above_en2_us = $b2"
+echo "below_en2_us = $c2"
+echo "en1_us = $&en1_us"
+echo "en2_us = $&en2_us"
+.endc
+.end

@@ -1,0 +1,157 @@
+"""Bias generator: schematic from design/bias.toml
+
+A constant-gm reference: the NMOS pair MN1 (one unit) and MN2 (ratio units) in weak inversion with the rppd
+resistor R under MN2, each under an NMOS cascode in the same ratio (MN3 over MN1, diode-connected, and MN4
+over MN2), so that both pair devices see nearly the same drain voltage, and a PMOS mirror MP1 (diode) and MP2.
+MPA and MPB copy the reference current into the comparators' IB inputs. NG (the pair's gates) and NP (the
+PMOS gates) are the reference gate lines, each decoupled to VSS by one side of a cap_cmim array.
+
+Start-up: SX is held at VDD in power-down (MS5). At PD release MS3 pulls NP down through MSS until the
+reference conducts and MS2, on NG, pulls SX low; the weak PMOS stack MS1 then holds SX up only while the
+reference is off, and its current is all the start-up draws afterwards. MSS takes MS2 and MS3 off VSS in
+power-down, and MS1's gates are on PD, so that in power-down the stack is off and holds no gate voltage across
+its 13 gates (with them on VSS their gate leakage alone drew 13 nA at ff_1v32_85c).
+
+Power-down: PD high pulls NP to VDD (MPU), which turns every PMOS of the reference and both outputs off, pulls
+NG to VSS (MND), and opens MSP in the MN4 branch and MSS under the start-up, the only branches that would
+otherwise hold VDD across an NMOS stack.
+"""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from ..layout import cap_array, new_layout
+from ..layout.netlist import Mos
+from .comparator import _require, stack
+
+GENERATOR = "crosstrip.cells.bias (make layout) from design/bias.toml"
+SIZES = Path(__file__).resolve().parents[2] / "design" / "bias.toml"
+PORTS = ["VDD", "VSS", "PD", "IBA", "IBB"]
+DECAP = "bias_decap"
+
+# The reference: kind, drain, gate, source, bulk, and the sizes table it takes
+CORE = {
+    "MP1": ("pmos", "NP", "NP", "VDD", "VDD", "mirror"),
+    "MP2": ("pmos", "NC", "NP", "VDD", "VDD", "mirror"),
+    "MPA": ("pmos", "IBA", "NP", "VDD", "VDD", "mirror"),
+    "MPB": ("pmos", "IBB", "NP", "VDD", "VDD", "mirror"),
+    "MN3": ("nmos", "NC", "NC", "NG", "VSS", "cascode"),
+    "MN1": ("nmos", "NG", "NG", "VSS", "VSS", "pair"),
+    "MN4": ("nmos", "ND", "NC", "Y", "VSS", "cascode"),
+    "MN2": ("nmos", "Y", "NG", "NR", "VSS", "pair"),
+}
+# Devices in the ratio of the pair: the second of each pair and cascode
+RATIOED = ("MN2", "MN4")
+
+# Single devices of the start-up and power-down: kind, drain, gate, source, bulk
+SINGLES = {
+    "MS1": ("pmos", "SX", "PD", "VDD", "VDD"),
+    "MS2": ("nmos", "SX", "NG", "VST", "VSS"),
+    "MS3": ("nmos", "NP", "SX", "VST", "VSS"),
+    "MSS": ("nmos", "VST", "PDB", "VSS", "VSS"),
+    "MS5": ("pmos", "SX", "PDB", "VDD", "VDD"),
+    "MSP": ("nmos", "NP", "PDB", "ND", "VSS"),
+    "MPU": ("pmos", "NP", "PDB", "VDD", "VDD"),
+    "MND": ("nmos", "NG", "PD", "VSS", "VSS"),
+    "MPI": ("pmos", "PDB", "PD", "VDD", "VDD"),
+    "MNI": ("nmos", "PDB", "PD", "VSS", "VSS"),
+}
+
+SIZE_KEYS = ("width_um", "length_um", "fingers")
+TABLES = {
+    "pair": ("finger_width_um", "length_um", "fingers", "ratio"),
+    "cascode": ("finger_width_um", "length_um", "fingers"),
+    "mirror": SIZE_KEYS,
+    "resistor": ("width_um", "length_um"),
+    "decap": ("units", "unit_um"),
+}
+
+
+def load_sizes(path):
+    """The sizes file, with every table and key the schematic needs, each a positive number."""
+    path = Path(path)
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such sizes file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    for table, keys in TABLES.items():
+        _require(path, sizes, table, keys, table)
+    for name in SINGLES:
+        _require(path, sizes.get("device", {}), name, SIZE_KEYS + ("series",), f"device.{name}")
+    for label, value in (("pair.ratio", sizes["pair"]["ratio"]), ("decap.units", sizes["decap"]["units"])):
+        if not float(value).is_integer():
+            raise ValueError(f"{path}: {label} is not a whole number ({value!r})")
+    return sizes
+
+
+def core_devices(sizes):
+    """The reference's devices, the second of the pair and of the cascodes ratio times the first."""
+    ratio = int(sizes["pair"]["ratio"])
+    devices = []
+    for name, (kind, drain, gate, source, bulk, table) in CORE.items():
+        size = sizes[table]
+        if table == "mirror":
+            width, fingers = size["width_um"], int(size["fingers"])
+        else:
+            fingers = int(size["fingers"]) * (ratio if name in RATIOED else 1)
+            width = size["finger_width_um"] * fingers
+        devices.append(Mos(name, kind, drain, gate, source, bulk, width, size["length_um"], fingers))
+    return devices
+
+
+def single_devices(sizes):
+    return [device for name, (kind, drain, gate, source, bulk) in SINGLES.items()
+            for device in stack(name, kind, drain, gate, source, bulk, sizes["device"][name])]
+
+
+def decap(sizes):
+    """The decoupling array, drawn by the library's cap array: NG on A, NP on B, both over VSS."""
+    units = int(sizes["decap"]["units"])
+    side = float(sizes["decap"]["unit_um"])
+    _, subckt = cap_array(new_layout(), DECAP, units=(units, units), unit=(side, side), rows=1)
+    return subckt
+
+
+def resistor_line(sizes):
+    size = sizes["resistor"]
+    return f"XR NR VSS VSS rppd w={size['width_um']:g}u l={size['length_um']:g}u"
+
+
+def netlist(sizes):
+    """The bias generator's schematic as SPICE text, the generator first, then its decoupling array."""
+    array = decap(sizes)
+    lines = [f"* bias, written by {GENERATOR}",
+             f".subckt bias {' '.join(PORTS)}"]
+    lines += [device.line() for device in core_devices(sizes)]
+    lines.append(resistor_line(sizes))
+    lines += [device.line() for device in single_devices(sizes)]
+    lines.append(f"XDECAP NG NP VSS {DECAP}")
+    lines.append(".ends bias")
+    lines.append(f".subckt {array.name} {' '.join(array.ports)}")
+    lines += [device.line() for device in array.devices]
+    lines.append(f".ends {array.name}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--sizes", default=SIZES, type=Path)
+    parser.add_argument("--out", default="build/netlists/bias.spice", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        text = netlist(load_sizes(args.sizes))
+    except ValueError as error:
+        print(f"bias: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"bias: {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
