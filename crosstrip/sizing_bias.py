@@ -2,7 +2,8 @@
 
 Every quantity comes from the fitted kit file (design/kit.toml) through the hand equations of crosstrip.sizing.
 The reference current is the solution of VGS(MN1, I) = I R + VGS(MN2, I) with MN2's source I R above its bulk
-(VSS), which in weak inversion is the plan's IREF = n UT ln K / R.
+(VSS), which in weak inversion is the plan's IREF = n UT ln K / R, with the PMOS mirror's channel-length
+modulation and the pair's weak-inversion drain factors added (loop and reference below).
 """
 
 import math
@@ -12,13 +13,19 @@ from . import kitfit
 from .checks.capacitance import unit_ff
 from .sizing import FAST, SLOW, TYPICAL, Device, Model, log, mismatch
 
-OUT_NAME = "bias.toml"
 RATIO = 4
 FINGER_WIDTH = 10.0
 PAIR_LENGTHS = (1.0, 2.0, 5.0)
 CASCODE_LENGTH = 1.0
-MIRROR_LENGTH = 10.0
+MIRROR_LENGTHS = (10.0, 5.0, 2.0, 1.0)
 MIRROR_WIDTHS = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0)
+TIE = 0.01
+# The plan's IREF at ss_1v08_m40c (architecture, Bias generator), before the resistor is chosen
+PLAN_SLOW_IREF = 0.71e-6
+PLAN_FAST_IREF = 1.31e-6
+# The comparators' IB line, the VGS of their diode MREF near 1 uA: 0.45 V to 0.47 V at the corners probed in the
+# ngspice runs made while the generator was designed
+OUTPUT_NODE_V = 0.45
 RESISTOR_WIDTH = 1.0
 LEAKER = (0.3, 10.0)
 SWITCH = (0.3, 0.13)
@@ -26,8 +33,6 @@ INJECTOR = (1.0, 0.13)
 SWITCH_WIDTHS = tuple(round(0.3 + 0.1 * step, 1) for step in range(38))
 SWITCH_AIM = 0.8
 DECAP_UNIT = 10.0
-SETTLED_TAUS = 3
-KELVIN = 273.15
 
 
 @dataclass(frozen=True)
@@ -38,7 +43,7 @@ class Targets:
     ratio: int = RATIO
     pair_ic: float = 0.25
     pair_sigma_pct: float = 2.0
-    load_gm_id: float = 8.0
+    line_tau_us: float = 0.1
     startup_ua: float = 0.2
     decap_pf: float = 0.5
     power_down_na: float = 20.0
@@ -60,7 +65,10 @@ class Targets:
             problems.append(f"power_down_na {self.power_down_na:g} is over the generator's 20 nA budget")
         if self.settle_us > 0.5:
             problems.append(f"settle_us {self.settle_us:g} is over the generator's 0.5 us wake-up budget")
-        for name in ("iref_ua", "pair_ic", "pair_sigma_pct", "load_gm_id", "startup_ua", "switch_vds_v"):
+        if self.line_tau_us > self.settle_us / 3:
+            problems.append(f"line_tau_us {self.line_tau_us:g} leaves under three time constants in the "
+                            f"{self.settle_us:g} us budget")
+        for name in ("iref_ua", "pair_ic", "pair_sigma_pct", "line_tau_us", "startup_ua", "switch_vds_v"):
             if not getattr(self, name) > 0:
                 problems.append(f"{name} must be positive")
         if problems:
@@ -95,30 +103,88 @@ SINGLE_KINDS = {"MS1": ("pmos",), "MS2": ("nmos",), "MS3": ("nmos",), "MSS": ("n
 
 
 def resistance(sizes, kit, corner):
-    """The rppd resistor in ohm at the corner's passive corner, from the kit file's sheet resistance."""
+    """The rppd resistor in ohm at the corner's passive corner, from the kit file's sheet resistance, with the
+    on-resistance of MSP under it."""
     size = sizes["resistor"]
-    return kit["rppd"][corner]["sheet_ohm"] * size["length_um"] / size["width_um"]
+    switch = sizes["device"]["MSP"]
+    model = Model(kit, corner)
+    device = Device("nmos", switch["width_um"], switch["length_um"])
+    return kit["rppd"][corner]["sheet_ohm"] * size["length_um"] / size["width_um"] + model.ron(device)
+
+
+def loop(sizes, kit, corner, current):
+    """The node voltages of the reference at a current I of the MN2 branch (MP1's current), and the current that
+    MN1 then carries, with the second-order terms that move IREF by a few per cent in ngspice: the PMOS mirror's
+    channel-length modulation (MP2's VSD against MP1's) and the weak-inversion drain factor 1 - exp(-VDS/UT) of
+    MN1, whose VDS is its own small VGS, and of MN2."""
+    model = Model(kit, corner)
+    d = devices(sizes)
+    early = model.early(d["MP1"])
+    vsd1 = model.vgs(d["MP1"], current)
+    share = 1.0
+    ng = model.vgs(d["MN1"], current)
+    for _ in range(6):
+        mn1 = current * share
+        for _ in range(6):
+            ng = model.vgs(d["MN1"], mn1 / _drain_factor(model, ng))
+        nc = ng + model.vgs(d["MN3"], mn1, ng)
+        share = (1 + (model.vdd - nc) / early) / (1 + vsd1 / early)
+    return dict(mn1=current * share, ng=ng, nc=nc, np=model.vdd - vsd1, vsd1=vsd1, early=early)
+
+
+def _drain_factor(model, vds):
+    return -math.expm1(-max(vds, 1e-4) / model.ut)
+
+
+_SOLVED = {}
 
 
 def reference(sizes, kit, corner):
-    """IREF in A: VGS(MN1, I) = I R + VGS(MN2, I, VSB = I R), solved by bisection in log I."""
+    """IREF in A, the MN2 branch current: VGS(MN1) = I R + VGS(MN2, VSB = I R) with MN1 at the current loop()
+    gives it and both pair devices' weak-inversion drain factors, solved by bisection in log I. Solutions are kept
+    by the sizes, the kit and the corner, since the predictions ask for each several times."""
+    key = (repr(sizes), id(kit), corner)
+    if key not in _SOLVED:
+        # the kit is kept with its solution, so that its id cannot be reused by another kit
+        _SOLVED[key] = (kit, _solve(sizes, kit, corner))
+    return _SOLVED[key][1]
+
+
+def _solve(sizes, kit, corner):
     model = Model(kit, corner)
     d = devices(sizes)
     ohm = resistance(sizes, kit, corner)
 
     def excess(current):
-        return model.vgs(d["MN1"], current) - current * ohm - model.vgs(d["MN2"], current, current * ohm)
+        point = loop(sizes, kit, corner, current)
+        source = current * ohm
+        drain = point["nc"] - model.vgs(d["MN4"], current, point["nc"])
+        factor = _drain_factor(model, drain - source)
+        return point["ng"] - source - model.vgs(d["MN2"], current / factor, source)
 
-    low, high = 1e-10, 1e-4
-    if not (excess(low) > 0 > excess(high)):
-        raise ValueError(f"the reference has no operating point between {low:g} A and {high:g} A at {corner}")
-    for _ in range(100):
+    # The operating point is the highest crossing from above to below zero on a grid of currents; at a few nA
+    # the weak-inversion terms make no sense (NG below VSS at 85 C), so the grid starts where they do
+    grid = [10 ** (-8 + step / 5) for step in range(21)]
+    signs = [excess(current) > 0 for current in grid]
+    crossings = [index for index in range(len(grid) - 1) if signs[index] and not signs[index + 1]]
+    if not crossings:
+        raise ValueError(f"the reference has no operating point between {grid[0]:g} A and {grid[-1]:g} A at {corner}")
+    low, high = grid[crossings[-1]], grid[crossings[-1] + 1]
+    for _ in range(40):
         middle = math.sqrt(low * high)
         if excess(middle) > 0:
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def output(sizes, kit, corner, load_vgs=OUTPUT_NODE_V):
+    """The current MPA and MPB give an IB line at load_vgs, in A: IREF scaled by their VSD against MP1's."""
+    model = Model(kit, corner)
+    current = reference(sizes, kit, corner)
+    point = loop(sizes, kit, corner, current)
+    return current * (1 + (model.vdd - load_vgs) / point["early"]) / (1 + point["vsd1"] / point["early"])
 
 
 def formula(sizes, kit, corner=TYPICAL):
@@ -160,8 +226,14 @@ def decap_ff(sizes):
 
 
 def lines(sizes, kit, corner=SLOW):
-    """Each reference gate line after PD release at the corner's reference current: capacitance, swing from its
-    power-down rail, slewing C dV / I and time constant C / gm."""
+    """Each reference gate line after PD release: capacitance, swing from its power-down rail, the current the
+    start-up drives it with, slewing C dV / I on that current, time constant C / gm at the reference current, and
+    the settling to within a tenth of the swing, the slewing plus ln 10 time constants.
+
+    MS3 pulls NP down with its whole current at once, and MP2, with NP pulled low, charges NG with its current at
+    |VGS| = VDD. Both lines then land within a few C/gm; the reference loop's own gain (about 0.4 in weak
+    inversion with the pair's bulk on VSS) does not slow the landing noticeably in ngspice, so it is left out.
+    """
     model = Model(kit, corner)
     d = devices(sizes)
     point = points(sizes, kit, corner)
@@ -169,24 +241,26 @@ def lines(sizes, kit, corner=SLOW):
     decap = decap_ff(sizes) * 1e-15
     ng_gates = model.cgg(d["MN1"]) + model.cgg(d["MN2"]) + model.cgg(d["MS2"])
     np_gates = 4 * model.cgg(d["MP1"])
+    injector = float(kitfit.ekv_current(model.params(d["MS3"]), d["MS3"].ratio, model.vdd))
+    charger = float(kitfit.ekv_current(model.params(d["MP1"]), d["MP1"].ratio, model.vdd))
     found = {
-        "NG": (decap + ng_gates, point["ng"], model.gm(d["MN1"], current)),
-        "NP": (decap + np_gates, model.vdd - point["np"], model.gm(d["MP1"], current)),
+        "NG": (decap + ng_gates, point["ng"], charger, model.gm(d["MN1"], current)),
+        "NP": (decap + np_gates, model.vdd - point["np"], injector, model.gm(d["MP1"], current)),
     }
     result = {}
-    for name, (capacitance, swing, gm) in found.items():
-        slew = capacitance * swing / current
+    for name, (capacitance, swing, drive, gm) in found.items():
+        slew = capacitance * swing / drive
         tau = capacitance / gm
-        result[name] = dict(capacitance=capacitance, swing=swing, slew=slew, tau=tau,
-                            settle=slew + SETTLED_TAUS * tau)
+        result[name] = dict(capacitance=capacitance, swing=swing, drive=drive, slew=slew, tau=tau,
+                            settle=slew + math.log(10) * tau)
     return result
 
 
 def power_down(sizes, kit, corner=FAST):
     """Power-down current in A: the off current of each short switch that holds VDD across it with PD high.
 
-    MSP (NP at VDD over the MN4 branch), MSS (VST pulled up by MS3 over the start-up) and the PD inverter's
-    PMOS MPI. The long PMOS of the reference and of MS1 are off with their gates at VDD and are not counted:
+    MSP (under R, counted with VDD across it, although MN4 and MN2 are off above it), MSS (VST pulled up by MS3
+    over the start-up) and the PD inverter's PMOS MPI. The long PMOS of the reference and of MS1 are off with their gates at VDD and are not counted:
     the kit file fits no off current at L = 10 um.
     """
     model = Model(kit, corner)
@@ -244,21 +318,31 @@ def choose(kit, targets=TARGETS, report=print):
     log(report, f"pair: MN1 {fingers} x {FINGER_WIDTH:g}/{length:g} um, MN2 {targets.ratio} times, IC of MN1 "
                 f"{tt.inversion(unit, iref):.2f} at {targets.iref_ua:g} uA, VT mismatch {spread:.1f} % of IREF (sigma)")
 
-    # PMOS mirror: the widest at L = 10 um still in strong inversion, for matched outputs
+    # PMOS mirror: NP carries its decoupling and four PMOS gates, and its pole C/gm sets how fast the loop
+    # recovers from the start-up's overshoot (the generator's slow mode). The longest L at which some width keeps
+    # that time constant under the target at the slow corner, for the most output resistance, at the width of the
+    # least time constant (the narrower of any within 1 %)
+    slow = Model(kit, SLOW)
     mirror = None
-    for width in MIRROR_WIDTHS:
-        device = Device("pmos", width, MIRROR_LENGTH, 1)
-        if tt.gm(device, iref) / iref <= targets.load_gm_id:
-            mirror = device
+    for mirror_length in MIRROR_LENGTHS:
+        found = []
+        for width in MIRROR_WIDTHS:
+            device = Device("pmos", width, mirror_length, 1)
+            found.append((np_tau(slow, device, PLAN_SLOW_IREF, targets), width, device))
+        least = min(tau for tau, _, _ in found)
+        if least <= targets.line_tau_us * 1e-6:
+            mirror = min((each for each in found if each[0] <= least * (1 + TIE)), key=lambda each: each[1])[2]
+            break
     if mirror is None:
-        raise ValueError(f"no PMOS mirror width keeps gm/ID at or under {targets.load_gm_id:g} /V")
-    log(report, f"PMOS mirror (MP1, MP2, MPA, MPB): {mirror.width:g}/{MIRROR_LENGTH:g} um, gm/ID "
-                f"{tt.gm(mirror, iref) / iref:.1f} /V")
+        raise ValueError(f"no PMOS mirror keeps the NP line's C/gm under {targets.line_tau_us:g} us")
+    log(report, f"PMOS mirror (MP1, MP2, MPA, MPB): {mirror.width:g}/{mirror.length:g} um, NP line C/gm "
+                f"{np_tau(slow, mirror, PLAN_SLOW_IREF, targets) * 1e9:.0f} ns at {SLOW} and 0.71 uA, gm/ID "
+                f"{tt.gm(mirror, iref) / iref:.1f} /V at typical")
 
     sizes = {
         "pair": dict(finger_width_um=FINGER_WIDTH, length_um=length, fingers=fingers, ratio=targets.ratio),
         "cascode": dict(finger_width_um=FINGER_WIDTH, length_um=CASCODE_LENGTH, fingers=fingers),
-        "mirror": dict(width_um=mirror.width, length_um=MIRROR_LENGTH, fingers=1),
+        "mirror": dict(width_um=mirror.width, length_um=mirror.length, fingers=1),
         "resistor": dict(width_um=RESISTOR_WIDTH, length_um=100.0),
         "decap": dict(units=0, unit_um=DECAP_UNIT),
         "device": {name: dict(width_um=SWITCH[0], length_um=SWITCH[1], fingers=1, series=1)
@@ -268,19 +352,26 @@ def choose(kit, targets=TARGETS, report=print):
     sizes["device"]["MS2"] = dict(width_um=FINGER_WIDTH * fingers / 2, length_um=length,
                                   fingers=max(1, math.ceil(fingers / 2)), series=1)
 
-    # Resistor: the squares that give the target at typical, to the micrometre
-    low, high = 1.0, 2000.0
-    for _ in range(60):
+    # MSP under R: the narrowest that passes the plan's largest IREF, 1.31 uA, with VDS under the aim, its gate at
+    # VDD over VSS
+    msp = narrowest(kit, "nmos", lambda corner: PLAN_FAST_IREF, lambda corner: Model(kit, corner).vdd, targets)
+    sizes["device"]["MSP"] = dict(width_um=msp.width, length_um=SWITCH[1], fingers=1, series=1)
+    log(report, f"power-down: MSP {msp.width:g}/{SWITCH[1]:g} um under R, its on-resistance counted with R; MPU, "
+                f"MND, MS5 and the PD inverter {SWITCH[0]:g}/{SWITCH[1]:g} um")
+
+    # Resistor: the squares that give the target into the comparators' IB at typical, to the micrometre
+    low, high = 20.0, 2000.0
+    for _ in range(30):
         middle = (low + high) / 2
         sizes["resistor"]["length_um"] = middle
-        if reference(sizes, kit, TYPICAL) > iref:
+        if output(sizes, kit, TYPICAL) > iref:
             low = middle
         else:
             high = middle
     sizes["resistor"]["length_um"] = float(round((low + high) / 2))
     squares = sizes["resistor"]["length_um"] / RESISTOR_WIDTH
     log(report, f"rppd: {RESISTOR_WIDTH:g} x {sizes['resistor']['length_um']:g} um, {squares:g} squares, "
-                f"{resistance(sizes, kit, TYPICAL) / 1e3:.1f} kohm at {TYPICAL}")
+                f"{resistance(sizes, kit, TYPICAL) / 1e3:.1f} kohm with MSP at {TYPICAL}")
 
     # Decoupling: whole units of the array until each line has the target
     units = 1
@@ -307,13 +398,15 @@ def choose(kit, targets=TARGETS, report=print):
     for name in ("MS3", "MSS"):
         sizes["device"][name] = dict(width_um=INJECTOR[0], length_um=INJECTOR[1], fingers=1, series=1)
 
-    # MSP: the narrowest that passes the reference with VDS under the limit, its gate at VDD over NP
-    msp = narrowest(kit, "nmos", lambda corner: reference(sizes, kit, corner),
-                    lambda corner: Model(kit, corner).vdd - points(sizes, kit, corner)["np"], targets)
-    sizes["device"]["MSP"] = dict(width_um=msp.width, length_um=SWITCH[1], fingers=1, series=1)
-    log(report, f"power-down: MSP {msp.width:g}/{SWITCH[1]:g} um in the MN4 branch; MPU, MND, MS5 and the PD inverter"
-                f" {SWITCH[0]:g}/{SWITCH[1]:g} um")
     return sizes
+
+
+def np_tau(model, mirror, current, targets):
+    """C/gm of the NP line: the decoupling of the target and the gates of the four PMOS, over MP1's gm."""
+    units = math.ceil(targets.decap_pf * 1e3 / unit_ff(DECAP_UNIT, DECAP_UNIT))
+    units += units % 2
+    capacitance = units * unit_ff(DECAP_UNIT, DECAP_UNIT) * 1e-15 + 4 * model.cgg(mirror)
+    return capacitance / model.gm(mirror, current)
 
 
 def mismatch_nmos():
@@ -323,29 +416,30 @@ def mismatch_nmos():
 def predict(sizes, kit, targets=TARGETS, report=print):
     """Print every prediction of the bias generator and return the targets it misses."""
     misses = []
-    log(report, "\nbias generator per corner: IREF (uA), the plan's n UT ln K / R (uA), start-up current after "
-                "release (uA), what MS2 can sink on NG (uA), generator supply with both outputs (uA)")
+    log(report, "\nbias generator per corner: IREF into each IB (uA), the MN2 branch (uA), the plan's n UT ln K / R "
+                "(uA), start-up current after release (uA), what MS2 can sink on NG (uA), generator supply with both "
+                "outputs (uA)")
     for corner in kit["corner"]:
         current = reference(sizes, kit, corner)
+        into = output(sizes, kit, corner)
         start = startup_current(sizes, kit, corner)
         sensor = sensor_current(sizes, kit, corner)
-        supply = 4 * current + start
-        log(report, f"  {corner:13s} {current * 1e6:6.3f} {formula(sizes, kit, corner) * 1e6:6.3f} "
+        supply = 2 * current + 2 * into + start
+        log(report, f"  {corner:13s} {into * 1e6:6.3f} {current * 1e6:6.3f} {formula(sizes, kit, corner) * 1e6:6.3f} "
                     f"{start * 1e6:6.3f} {sensor * 1e6:6.3f} {supply * 1e6:6.2f}")
         if start > targets.startup_ua * 1e-6:
             misses.append(f"start-up current {start * 1e6:.3f} uA at {corner} is over {targets.startup_ua:g} uA")
         if sensor < 2 * start:
             misses.append(f"MS2 sinks {sensor * 1e6:.3f} uA at {corner}, under twice the start-up's "
                           f"{start * 1e6:.3f} uA, so SX may not fall")
-    log(report, f"\nreference lines after PD release at {SLOW}: C (pF), swing (V), slewing C dV/I (us), C/gm (us), "
-                f"slewing + {SETTLED_TAUS} C/gm (us)")
+    log(report, f"\nreference lines after PD release at {SLOW}: C (pF), swing (V), start-up drive (uA), slewing "
+                "C dV/I (us), C/gm (us), settling to a tenth of the swing, slewing + ln 10 C/gm (us)")
     for name, line in lines(sizes, kit, SLOW).items():
-        log(report, f"  {name:3s} {line['capacitance'] * 1e12:5.3f} {line['swing']:5.3f} {line['slew'] * 1e6:5.3f} "
-                    f"{line['tau'] * 1e6:5.3f} {line['settle'] * 1e6:5.3f}")
+        log(report, f"  {name:3s} {line['capacitance'] * 1e12:5.3f} {line['swing']:5.3f} {line['drive'] * 1e6:6.2f} "
+                    f"{line['slew'] * 1e6:5.3f} {line['tau'] * 1e6:5.3f} {line['settle'] * 1e6:5.3f}")
         if line["settle"] > targets.settle_us * 1e-6:
-            misses.append(f"reference line {name} settles in {line['settle'] * 1e6:.2f} us at {SLOW} on the "
-                          f"reference current alone, over the {targets.settle_us:g} us budget; the start-up's "
-                          "overdrive must make it up")
+            misses.append(f"reference line {name} settles in {line['settle'] * 1e6:.2f} us at {SLOW}, over the "
+                          f"{targets.settle_us:g} us budget")
     if decap_ff(sizes) < targets.decap_pf * 1e3:
         misses.append(f"decoupling {decap_ff(sizes):.0f} fF a line is under {targets.decap_pf:g} pF")
     leak = power_down(sizes, kit, FAST)

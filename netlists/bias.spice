@@ -1,14 +1,14 @@
 * bias, written by crosstrip.cells.bias (make layout) from design/bias.toml
 .subckt bias VDD VSS PD IBA IBB
-MP1 NP NP VDD VDD sg13_lv_pmos w=4u l=10u ng=1
-MP2 NC NP VDD VDD sg13_lv_pmos w=4u l=10u ng=1
-MPA IBA NP VDD VDD sg13_lv_pmos w=4u l=10u ng=1
-MPB IBB NP VDD VDD sg13_lv_pmos w=4u l=10u ng=1
+MP1 NP NP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+MP2 NC NP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+MPA IBA NP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+MPB IBB NP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 MN3 NC NC NG VSS sg13_lv_nmos w=40u l=1u ng=4
 MN1 NG NG VSS VSS sg13_lv_nmos w=40u l=1u ng=4
-MN4 ND NC Y VSS sg13_lv_nmos w=160u l=1u ng=16
+MN4 NP NC Y VSS sg13_lv_nmos w=160u l=1u ng=16
 MN2 Y NG NR VSS sg13_lv_nmos w=160u l=1u ng=16
-XR NR VSS VSS rppd w=1u l=149u
+XR NR NRB VSS rppd w=1u l=147u
 MS11 SX PD MS1_1 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 MS12 MS1_1 PD MS1_2 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 MS13 MS1_2 PD MS1_3 VDD sg13_lv_pmos w=0.3u l=10u ng=1
@@ -26,7 +26,7 @@ MS2 SX NG VST VSS sg13_lv_nmos w=20u l=1u ng=2
 MS3 NP SX VST VSS sg13_lv_nmos w=1u l=0.13u ng=1
 MSS VST PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 MS5 SX PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-MSP NP PDB ND VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+MSP NRB PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPU NP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 MND NG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPI PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -51,10 +51,12 @@ def test_iref_at_typical_against_the_plan_formula_by_hand(kit, sizes):
     """n UT ln K / R at typical, worked by hand from the kit file's figures, against the script and ngspice."""
     n = kit["nmos"][TYPICAL]["l1"]["n"]                      # the pair's length, 1 um
     ut = 8.617333262e-5 * (27 + 273.15)                       # 25.87 mV
-    ohm = kit["rppd"][TYPICAL]["sheet_ohm"] * 149.0 / 1.0     # 149 squares of rppd
+    ohm = kit["rppd"][TYPICAL]["sheet_ohm"] * 147.0 / 1.0     # 147 squares of rppd
+    ohm += kit["nmos"][TYPICAL]["l0p13"]["ron_kohm_um"] * 1e3 / 0.3   # MSP, 0.3/0.13 um, under R
     by_hand = n * ut * math.log(4) / ohm
-    assert sizes["resistor"]["length_um"] == 149.0 and sizes["pair"]["length_um"] == 1.0
-    assert by_hand == pytest.approx(1.03e-6, rel=0.01)
+    assert sizes["resistor"]["length_um"] == 147.0 and sizes["pair"]["length_um"] == 1.0
+    assert sizes["device"]["MSP"]["width_um"] == 0.3
+    assert by_hand == pytest.approx(0.983e-6, rel=0.01)
     assert sizing_bias.formula(sizes, kit, TYPICAL) == pytest.approx(by_hand, rel=1e-6)
     output, _ = deck(TYPICAL, "op\nlet iref = i(Vma) * 1e6\necho \"iref = $&iref\"")
     simulated = spice.values(output)["iref"] * 1e-6
@@ -64,7 +66,7 @@ def test_iref_at_typical_against_the_plan_formula_by_hand(kit, sizes):
 def test_iref_prediction_against_ngspice_at_the_slow_corner(kit, sizes):
     output, _ = deck(SLOW, "op\nlet iref = i(Vma) * 1e6\necho \"iref = $&iref\"")
     simulated = spice.values(output)["iref"] * 1e-6
-    assert sizing_bias.reference(sizes, kit, SLOW) == pytest.approx(simulated, rel=0.10)
+    assert sizing_bias.output(sizes, kit, SLOW) == pytest.approx(simulated, rel=0.10)
 
 
 def test_startup_current_against_ngspice(kit, sizes):
@@ -96,9 +98,6 @@ def settle_times(folder):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="crosstrip:miss:bias_line_settling: the script's settling of each "
-                   "reference line, slewing on the reference current plus three C/gm, is over twice the "
-                   "simulated settling, which the start-up's injection shortens")
 def test_line_settling_against_ngspice(kit, sizes):
     _, folder = deck(SLOW, "tran 1n 4u 0 1n\nwrdata lines.txt v(xbias.ng) v(xbias.np)",
                      pd="DC 0 PWL(0 VDD 100n VDD 101n 0)")
@@ -112,7 +111,7 @@ def test_line_settling_against_ngspice(kit, sizes):
 # Targets just past each limit
 @pytest.mark.parametrize("change", [
     dict(ratio=5), dict(pair_ic=1.01), dict(startup_ua=0.201), dict(decap_pf=0.499), dict(power_down_na=20.1),
-    dict(settle_us=0.501), dict(iref_ua=0.0), dict(switch_vds_v=-0.01),
+    dict(settle_us=0.501), dict(iref_ua=0.0), dict(switch_vds_v=-0.01), dict(line_tau_us=0.1668),
 ])
 def test_target_past_a_limit_is_refused(change):
     with pytest.raises(ValueError):
@@ -137,6 +136,14 @@ def test_predictions_flag_a_power_down_budget_just_under_the_prediction(kit, siz
     assert not any("power-down" in miss for miss in sizing_bias.predict(sizes, kit, over, report=None))
 
 
+def test_predictions_flag_a_line_settling_just_over_its_budget(kit, sizes):
+    slowest = max(line["settle"] for line in sizing_bias.lines(sizes, kit, SLOW).values()) * 1e6
+    under = dataclasses.replace(sizing_bias.Targets(), settle_us=slowest * 0.99)
+    over = dataclasses.replace(sizing_bias.Targets(), settle_us=slowest * 1.01)
+    assert any("settles" in miss for miss in sizing_bias.predict(sizes, kit, under, report=None))
+    assert not any("settles" in miss for miss in sizing_bias.predict(sizes, kit, over, report=None))
+
+
 def test_sizes_file_is_what_the_script_writes(kit):
     text = sizing_bias.render(sizing_bias.choose(kit, report=None), sizing.GENERATOR)
     assert text == Path(SIZES).read_text()
@@ -159,7 +166,7 @@ def test_garbled_sizes_file_fails(tmp_path):
 @pytest.mark.parametrize("edit", [
     ("[decap]\nunits = 4", "[decap]\nunits = 0"),
     ("ratio = 4", "ratio = 4.5"),
-    ("[device.MSP]\nwidth_um = 0.5", "[device.MSP]\nwidth_um = -0.5"),
+    ("[device.MSP]\nwidth_um = 0.3", "[device.MSP]\nwidth_um = -0.3"),
     ("[resistor]\n", "[resistance]\n"),
 ])
 def test_sizes_file_with_a_bad_entry_fails(tmp_path, edit):

@@ -13,8 +13,9 @@ power-down, and MS1's gates are on PD, so that in power-down the stack is off an
 its 13 gates (with them on VSS their gate leakage alone drew 13 nA at ff_1v32_85c).
 
 Power-down: PD high pulls NP to VDD (MPU), which turns every PMOS of the reference and both outputs off, pulls
-NG to VSS (MND), and opens MSP in the MN4 branch and MSS under the start-up, the only branches that would
-otherwise hold VDD across an NMOS stack.
+NG to VSS (MND), and opens MSP under R and MSS under the start-up, the only branches that would otherwise hold
+VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate would see only VDD less NP, and
+its on-resistance counts with R in the sizing script.
 """
 
 import argparse
@@ -39,7 +40,7 @@ CORE = {
     "MPB": ("pmos", "IBB", "NP", "VDD", "VDD", "mirror"),
     "MN3": ("nmos", "NC", "NC", "NG", "VSS", "cascode"),
     "MN1": ("nmos", "NG", "NG", "VSS", "VSS", "pair"),
-    "MN4": ("nmos", "ND", "NC", "Y", "VSS", "cascode"),
+    "MN4": ("nmos", "NP", "NC", "Y", "VSS", "cascode"),
     "MN2": ("nmos", "Y", "NG", "NR", "VSS", "pair"),
 }
 # Devices in the ratio of the pair: the second of each pair and cascode
@@ -52,7 +53,7 @@ SINGLES = {
     "MS3": ("nmos", "NP", "SX", "VST", "VSS"),
     "MSS": ("nmos", "VST", "PDB", "VSS", "VSS"),
     "MS5": ("pmos", "SX", "PDB", "VDD", "VDD"),
-    "MSP": ("nmos", "NP", "PDB", "ND", "VSS"),
+    "MSP": ("nmos", "NRB", "PDB", "VSS", "VSS"),
     "MPU": ("pmos", "NP", "PDB", "VDD", "VDD"),
     "MND": ("nmos", "NG", "PD", "VSS", "VSS"),
     "MPI": ("pmos", "PDB", "PD", "VDD", "VDD"),
@@ -118,7 +119,7 @@ def decap(sizes):
 
 def resistor_line(sizes):
     size = sizes["resistor"]
-    return f"XR NR VSS VSS rppd w={size['width_um']:g}u l={size['length_um']:g}u"
+    return f"XR NR NRB VSS rppd w={size['width_um']:g}u l={size['length_um']:g}u"
 
 
 def netlist(sizes):

@@ -317,11 +317,14 @@ On the schematic, in the `signoff run` at the commit that added the delay bench,
 
 The bias generator (`crosstrip/cells/bias.py`, ports VDD, VSS, PD, IBA, IBB) is a constant-gm reference. The NMOS pair MN1 (one unit) and MN2 (four units) runs in weak inversion with the rppd resistor R under MN2, whose bulk is on VSS, so that IREF = n·UT·ln K / R with K = 4. Each pair device sits under an NMOS cascode in the same ratio, MN3 (diode-connected) over MN1 and MN4 over MN2, so both see nearly the same drain voltage, and a PMOS mirror (MP1, the diode, and MP2) closes the loop. MPA and MPB copy the reference into the IB inputs of comparators A and B. NG, the pair's gates, and NP, the PMOS gates, are the reference gate lines; each is decoupled to VSS by one side of the library's cap array (`bias_decap`, four 10 by 10 um cap_cmim units a line and a ring of dummies).
 
-In prototype runs made while the generator was sized, a plain beta multiplier without the cascodes moved its current by 8 % to 12 % between 1.08 V and 1.32 V, because the kit's long devices in weak inversion still gain 17 % of drain current from 0.16 V to 0.55 V of VDS. The cascodes brought that to 1.2 % at ss, −40 °C, and put the current within 1 % of n·UT·ln K / R at typical.
-
-Start-up: in power-down MS5 holds the node SX at VDD. At PD release MS3 pulls NP down through MSS at once, the reference conducts, and MS2, a half-width copy of MN1 on NG, pulls SX low. From then on only the weak stack MS1 (13 PMOS of 0.3/10 um in series, gates on PD) holds SX up, which it does while the reference is off, and its current is all the start-up draws. Power-down: PD high pulls NP to VDD (MPU), which turns off every PMOS of the reference and both outputs, pulls NG to VSS (MND), and opens MSP in the MN4 branch and MSS under the start-up, the only branches that would otherwise hold VDD across an NMOS stack. With MS1's gates on VSS, their gate leakage alone drew 13 nA at ff_1v32_85c in power-down, so they are on PD.
+Start-up: in power-down MS5 holds the node SX at VDD. At PD release MS3 pulls NP down through MSS at once, the reference conducts, and MS2, a half-width copy of MN1 on NG, pulls SX low. From then on only the weak stack MS1 (13 PMOS of 0.3/10 um in series, gates on PD) holds SX up, which it does while the reference is off, and its current is all the start-up draws. Power-down: PD high pulls NP to VDD (MPU), which turns off every PMOS of the reference and both outputs, pulls NG to VSS (MND), and opens MSP under R and MSS under the start-up, the only branches that would otherwise hold VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate would see only VDD less NP, and the sizing script counts its on-resistance with R.
 
 The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, EN1, EN2) holds the bias generator and comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) on one VDD, with EN1 and EN2 taken at the comparator outputs until the logic exists. Both are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
+
+Three choices came from ngspice runs made while the generator was designed, with the scratch decks of that work, not from the committed benches:
+- Without the cascodes, a plain beta multiplier moved its current by 8 % to 12 % between 1.08 V and 1.32 V, because the kit's devices in weak inversion still gain about 17 % of drain current from 0.16 V to 0.55 V of VDS. With them and a 4/10 um PMOS mirror it moved by 1 % to 4 %. The 4/2 um mirror chosen below raises that to 4 % to 5 % between the 1.08 V and 1.32 V corners of the bias bench, through its channel-length modulation.
+- With the PMOS mirror at 4/10 um, NP's C/gm was about 0.25 us at ss_1v08_m40c. After the start-up's overshoot the reference then relaxed with a time constant near 0.5 us, and IB stayed high long enough to push the comparators' VB line far from its final value. At ss_1v32_85c EN1 and EN2 went high for a while with VFB at VREF, and the last wrong output came 1.63 us after release. The script now takes the longest mirror length at which NP's C/gm stays under 0.1 us, which is 4/2 um, and the same case settles in 0.22 us.
+- With MS1's gates on VSS, their gate leakage alone drew 13 nA at ff_1v32_85c in power-down, so they are on PD.
 
 ### Sizes of the bias generator
 
@@ -331,40 +334,46 @@ The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, 
 |---|---|---|---|
 | MN1, MN2 (pair) | 40/1 and 160/1 | 4 and 16 | the least gate area with MN1 at IC ≤ 0.25 at 1 uA at typical (it is 0.05) and the pair's VT mismatch under 2 % of IREF (1.7 %) |
 | MN3, MN4 (cascodes) | 40/1 and 160/1 | 4 and 16 | the pair's ratio at L = 1 um |
-| MP1, MP2, MPA, MPB | 4/10 | 1 | the widest with gm/ID at most 8 /V at 1 uA (7.6 /V) |
-| R (rppd) | 1/149 | 1 | the squares that give 1 uA at typical in the hand solution |
+| MP1, MP2, MPA, MPB | 4/2 | 1 | the longest L at which NP's C/gm stays under 0.1 us at ss_1v08_m40c and 0.71 uA (59 ns), at the width of the least C/gm |
+| R (rppd) | 1/147 | 1 | the squares that give 1 uA into each IB at typical in the hand solution, with MSP's on-resistance |
 | decoupling | 4 units of 10/10 um a line | | whole units to 0.5 pF a line: 606 fF by the kit model's area and perimeter terms |
 | MS1 | 0.3/10 | 13 in series | the fewest in series that keep the start-up current under 0.16 uA at every corner |
 | MS2 | 20/1 | 2 | half of MN1 |
-| MS3, MSS | 1/0.13 | 1 | wide enough to pull NP down at once at the 1.08 V corners (0.3 um left the reference at 0.54 of its current 1 us after release at ss_1v08_85c) |
-| MSP | 0.5/0.13 | 1 | the narrowest that passes IREF with VDS under 8 mV, its on-resistance scaled to its overdrive over NP |
+| MS3, MSS | 1/0.13 | 1 | wider than the least size so that the injection stays strong at the 1.08 V corners; not sized from a target |
+| MSP | 0.3/0.13 | 1 | the narrowest that passes 1.31 uA with VDS under 8 mV |
 | MPU, MND, MS5, MPI, MNI | 0.3/0.13 | 1 | minimum size |
 
-The script solves VGS(MN1, I) = I·R + VGS(MN2, I, VSB = I·R) on the fitted kit file at each corner. `tests/test_bias.py` holds its predictions against ngspice runs of the generator with a diode-connected NMOS of the comparator's reference size on each output, at the commit that added the generator:
+The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file at each corner. It adds the PMOS mirror's channel-length modulation, MP2's and the outputs' VSD against MP1's, and the weak-inversion drain factor 1 − exp(−VDS/UT) of MN1 and MN2. MN1's VDS is its own VGS, 0.06 V at ff_1v32_85c. Without these terms the solution lay 6 % under ngspice at typical and 13 % under at ff_1v32_85c. `tests/test_bias.py` holds the predictions against ngspice runs of the generator, with a diode-connected NMOS of the comparator's reference size on each output, at the commit that added the generator:
 
 | Prediction | Hand analysis | ngspice |
 |---|---|---|
-| IREF at typical | 1.002 uA, and n·UT·ln K / R = 1.030 uA by hand (n = 1.101 of the L = 1 um fit, 149 squares at 257.3 ohm) | 1.036 uA |
-| IREF at ss_1v08_m40c | 0.707 uA | 0.730 uA |
+| IREF into IB at typical | 0.999 uA; n·UT·ln K / R = 0.983 uA by hand (n = 1.101 of the L = 1 um fit, 147 squares at 257.3 ohm and MSP's 2.35 kohm) | 1.016 uA |
+| IREF into IB at ss_1v08_m40c | 0.681 uA | 0.700 uA |
 | start-up current after release, ff_1v32_85c | 0.110 uA | 0.101 uA |
-| power-down current, ff_1v32_85c | 4.10 nA (off currents of MSP, MSS and MPI) | 4.89 nA |
-| NG and NP settling after release, ss_1v08_m40c | 0.87 us and 2.27 us (slewing on IREF plus three C/gm) | 0.44 us and 0.63 us to within 10 % of the swing |
+| power-down current, ff_1v32_85c | 3.72 nA (off currents of MSP, MSS and MPI) | 6.64 nA |
+| NG and NP after release at ss_1v08_m40c, to within a tenth of the swing | 0.175 us and 0.143 us (slewing on the start-up's drive and ln 10 time constants C/gm) | 0.175 us and 0.162 us |
 
-The settling prediction leaves out the start-up's injection, which drives both lines far harder than IREF, and it is over twice the simulated NP figure; the test stays in as the listed miss `crosstrip:miss:bias_line_settling`.
+The script's IREF at ff_1v32_85c is 1.357 uA against 1.444 uA in the bias bench. The hand figures of the power-down current leave out gate leakage and the long devices' off currents, which the kit file does not fit.
 
 ### Detector figures on the schematic
 
-From `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that added the bias generator, with the comparator's schematic:
+These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that added the bias generator, with the comparator's schematic:
 
 | Figure | Range over the nine corners | Worst corner |
 |---|---|---|
-| bias.iref_a_ua, bias.iref_b_ua | 0.730 to 1.456 uA | 1.456 uA at ff_1v32_85c |
-| bias.startup_ratio | 1.08 to 1.29 | 1.08 at ff_1v08_85c (row: at least 0.9) |
-| wakeup.en1_us, wakeup.en2_us | 0.61 to 1.63 us | 1.63 us at ss_1v32_85c (limit 2 us) |
-| supply.detector_ua | 10.77 to 24.65 uA | 24.65 uA at ff_1v32_85c (stretch row 20 uA, missed) |
-| standby.detector_na | 0.007 to 21.85 nA | 21.85 nA at ff_1v32_85c (stretch row 100 nA) |
+| bias.iref_a_ua, bias.iref_b_ua | 0.700 to 1.444 uA | 1.444 uA at ff_1v32_85c (own rows: 0.6 to 1.5 uA) |
+| bias.startup_ratio | 1.000 to 1.006 | 1.000 at ff_1v32_85c (own row: at least 0.9) |
+| wakeup.en1_us, wakeup.en2_us | 0.58 to 1.14 us | 1.14 us and 1.13 us at ss_1v08_85c (limit 2 us) |
+| supply.detector_ua | 10.33 to 24.40 uA | 24.40 uA at ff_1v32_85c (stretch row 20 uA, missed; 22.39 uA at ff_1v08_85c) |
+| standby.detector_na | 0.02 to 23.61 nA | 23.61 nA at ff_1v32_85c (stretch row 100 nA), of which the generator takes 6.6 nA beside the comparators' 8.48 nA each |
 
-The wakeup bench (`benches/wakeup.sp`) finds both trip points first, as the trip bench does, then releases PD at 100 ns in three transients with VFB at VREF, 10 mV above the EN1 trip point and 10 mV below the EN2 trip point, and prints the time from release to the last change of EN1 and EN2 after which each stays at its correct value, the latest of the three cases. At the 1.32 V corners and typical the latest change comes with VFB at VREF, where both outputs go high for a while as IB overshoots after the start-up. The bias bench (`benches/bias.sp`) wires the generator to both comparators as the detector does, with an ammeter in each IB line; startup_ratio is the smaller of the two currents, averaged from 0.95 us to 1.05 us after release, over its operating-point value. The average is needed because the trapezoidal rule leaves the ammeters' branch currents alternating between two values from one step to the next. Since en1_us and en2_us exceed 1.5 us at ss_1v32_85c, the plan asks for its fast start, which is not built (`crosstrip:bias:fast_start` in `signoff/pending`). The supply and standby benches now also hold a detector on its own supply, so the comparators' supply and standby rows, whose figures are unchanged, wait in `signoff/pending` until the detector is drawn.
+The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c and ff_1v32_m40c (1.10 us and 0.93 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle.
+
+No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the generator, 1.0 us for the comparators), so no fast start is added.
+
+The bias bench (`benches/bias.sp`) wires the generator to both comparators as the detector does, with an ammeter in each IB line. startup_ratio is the smaller of the two currents, averaged from 0.95 us to 1.05 us after release, over its operating-point value. The average is needed because the trapezoidal rule leaves an ammeter's branch current alternating between two values from one step to the next. In one run these were 0.61 and 0.85 uA about 0.73 uA, while every node voltage stood still.
+
+The supply and standby benches now also hold a detector on its own supply. The comparators' supply and standby rows therefore wait in `signoff/pending` until the detector is drawn, although their figures are unchanged.
 
 ## Centroid check
 
