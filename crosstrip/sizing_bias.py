@@ -10,6 +10,7 @@ import math
 from dataclasses import dataclass
 
 from . import kitfit
+from .cells import bias
 from .checks.capacitance import unit_ff
 from .sizing import FAST, SLOW, TYPICAL, Device, Model, log, mismatch
 
@@ -80,26 +81,12 @@ TARGETS = Targets()
 
 
 def devices(sizes):
-    """The hand model's devices of a sizes table (as crosstrip.cells.bias reads it), by schematic name."""
-    pair, cascode, mirror = sizes["pair"], sizes["cascode"], sizes["mirror"]
-    ratio = int(pair["ratio"])
-    width = pair["finger_width_um"] * pair["fingers"]
-    d = {
-        "MN1": Device("nmos", width, pair["length_um"], int(pair["fingers"])),
-        "MN2": Device("nmos", width * ratio, pair["length_um"], int(pair["fingers"]) * ratio),
-        "MN3": Device("nmos", cascode["finger_width_um"] * cascode["fingers"], cascode["length_um"],
-                      int(cascode["fingers"])),
-        "MP1": Device("pmos", mirror["width_um"], mirror["length_um"], int(mirror["fingers"])),
-    }
-    d["MN4"] = Device("nmos", d["MN3"].width * ratio, cascode["length_um"], d["MN3"].fingers * ratio)
-    for name, (kind, *_nets) in SINGLE_KINDS.items():
+    """The hand model's devices of a sizes table, by schematic name, from the generator's own device lists."""
+    d = {mos.name: Device(mos.kind, mos.width, mos.length, mos.fingers) for mos in bias.core_devices(sizes)}
+    for name, (kind, *_nets) in bias.SINGLES.items():
         size = sizes["device"][name]
         d[name] = Device(kind, size["width_um"], size["length_um"], int(size["fingers"]), int(size["series"]))
     return d
-
-
-SINGLE_KINDS = {"MS1": ("pmos",), "MS2": ("nmos",), "MS3": ("nmos",), "MSS": ("nmos",), "MS5": ("pmos",),
-                "MSP": ("nmos",), "MPU": ("pmos",), "MND": ("nmos",), "MPI": ("pmos",), "MNI": ("nmos",)}
 
 
 def resistance(sizes, kit, corner):
@@ -209,14 +196,10 @@ def sensor_current(sizes, kit, corner):
 
 
 def points(sizes, kit, corner):
-    """Voltages of the reference lines at the operating point: NG, NC and NP."""
-    model = Model(kit, corner)
-    d = devices(sizes)
+    """Voltages of the reference lines at the operating point, NG, NC and NP, as the solution found them."""
     current = reference(sizes, kit, corner)
-    ng = model.vgs(d["MN1"], current)
-    nc = ng + model.vgs(d["MN3"], current, ng)
-    np_line = model.vdd - model.vgs(d["MP1"], current)
-    return dict(current=current, ng=ng, nc=nc, np=np_line)
+    point = loop(sizes, kit, corner, current)
+    return dict(current=current, ng=point["ng"], nc=point["nc"], np=point["np"])
 
 
 def decap_ff(sizes):
@@ -346,7 +329,7 @@ def choose(kit, targets=TARGETS, report=print):
         "resistor": dict(width_um=RESISTOR_WIDTH, length_um=100.0),
         "decap": dict(units=0, unit_um=DECAP_UNIT),
         "device": {name: dict(width_um=SWITCH[0], length_um=SWITCH[1], fingers=1, series=1)
-                   for name in SINGLE_KINDS},
+                   for name in bias.SINGLES},
     }
     # MS2 senses NG with half MN1's width at MN1's length
     sizes["device"]["MS2"] = dict(width_um=FINGER_WIDTH * fingers / 2, length_um=length,

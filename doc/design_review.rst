@@ -109,7 +109,7 @@ Findings of the review of the changed plan
      - Loads sized at the inputs' inversion level need about 4.65/18.6 um each and put about 1.8 pF on the folding-source gate line. Pulled from VDD by 0.71 uA at ss_1v08_m40c it reaches 90 % of its final current after 1.56 us, so EN is valid 2 us to 3 us after PD release.
      - high
      - The loads run in strong inversion. The sizing script holds C·ΔV/I and C/gm of every bias line within 1.0 us at the slow reference current and sizes a fast start where it cannot. The schematic benches feed IB from a PTAT voltage over the planned rppd resistor.
-     - The sizing script prints every line at ss_1v08_m40c (0.724 uA). The largest are the VB line, 0.779 pF slewed in 0.74 us with C/gm 0.15 us, and the mirror gate, 1.03 pF in 0.65 us with 0.14 us, so no fast start is sized. ``tests/test_sizing.py`` releases PD in a transient there: the VB line moves 90 % of its swing in 0.46 us and 95 % in 0.57 us. The benches' reference current is 0.724 uA at ss_1v08_m40c, 1.015 uA at typical and 1.331 uA at ff_1v32_85c. The wakeup bench (``benches/wakeup.sp``) runs on the detector's schematic with its own bias generator: en1_us and en2_us are at most 1.14 us, at ss_1v08_85c, in ``signoff sim`` runs at the commit that added the bias generator, so the rows are met on the schematic and no fast start is needed. The generator's sizing script predicts NG and NP landing within a tenth of their swing 0.175 us and 0.143 us after release at ss_1v08_m40c, which ``tests/test_bias.py`` holds against a transient (0.175 us and 0.162 us).
+     - The sizing script prints every line at ss_1v08_m40c (0.724 uA). The largest are the VB line, 0.779 pF slewed in 0.74 us with C/gm 0.15 us, and the mirror gate, 1.03 pF in 0.65 us with 0.14 us, so no fast start is sized. ``tests/test_sizing.py`` releases PD in a transient there: the VB line moves 90 % of its swing in 0.46 us and 95 % in 0.57 us. The benches' reference current is 0.724 uA at ss_1v08_m40c, 1.015 uA at typical and 1.331 uA at ff_1v32_85c. The wakeup bench (``benches/wakeup.sp``) runs on the detector's schematic with its own bias generator: en1_us and en2_us are at most 1.14 us, at ss_1v08_85c, in ``signoff sim`` runs at the commit that gave the bias generator its 4/2 um PMOS mirror, so the rows are met on the schematic and no fast start is needed. The generator's sizing script predicts NG and NP landing within a tenth of their swing 0.175 us and 0.143 us after release at ss_1v08_m40c, which ``tests/test_bias.py`` holds against a transient (0.175 us and 0.162 us).
    * - T2
      - A replica of the input stack with I_F = 2·I_T has its folding node at VDD and its source in triode at every VDD, so BIAS_OK never rises, and with the ratio reversed it releases near 0.7 V. The limit is the output path, the mirror diode's VGS with the PMOS cascode and folding-source saturation voltages.
      - high
@@ -124,7 +124,7 @@ Findings of the review of the changed plan
      - The detector has one VDD and IB comes from the bias generator's supply, so en1_ua and en2_ua cannot be taken on the detector.
      - medium
      - The per-comparator supply and power-down rows are taken on the comparator cell, each on its own supply source with IB drawn from that source.
-     - ``benches/supply.sp`` and ``benches/standby.sp`` give each comparator its own supply source and draw its reference current from it. ``tests/test_sizing.py`` holds the sizing script's supply prediction against that set-up at typical and ff_1v32_85c. The same benches now print detector_ua and detector_na from a detector on its own supply (24.40 uA and 23.61 nA at ff_1v32_85c on the schematic, ``signoff sim`` at the commit that added the bias generator). The sum of the comparators' and the generator's figures is not held against detector_ua yet: the comparator benches feed IB at the bench's PTAT current (1.331 uA at ff_1v32_85c), not the generator's (1.444 uA).
+     - ``benches/supply.sp`` and ``benches/standby.sp`` give each comparator its own supply source and draw its reference current from it. ``tests/test_sizing.py`` holds the sizing script's supply prediction against that set-up at typical and ff_1v32_85c. The same benches now print detector_ua and detector_na from a detector on its own supply (24.40 uA and 23.61 nA at ff_1v32_85c on the schematic, ``signoff sim`` at the commit that gave the bias generator its 4/2 um PMOS mirror). The sum of the comparators' and the generator's figures is not held against detector_ua yet: the comparator benches feed IB at the bench's PTAT current (1.331 uA at ff_1v32_85c), not the generator's (1.444 uA).
    * - T5
      - A counter that wraps from 7 to 0, or decodes count < 7 wrongly at one count, passes a logic bench that tries only EN1, EN2 and CK and a wakeup bench that sees the first BLANK fall.
      - medium

@@ -47,8 +47,9 @@ def deck(corner_name, control, pd="DC 0"):
     return spice.run(text, folder), folder
 
 
-def test_iref_at_typical_against_the_plan_formula_by_hand(kit, sizes):
-    """n UT ln K / R at typical, worked by hand from the kit file's figures, against the script and ngspice."""
+def test_iref_at_typical_against_the_plan_formula_written_out(kit, sizes):
+    """n UT ln K / R at typical, written out here term by term from the kit file's figures, against the script's
+    formula and ngspice."""
     n = kit["nmos"][TYPICAL]["l1"]["n"]                      # the pair's length, 1 um
     ut = 8.617333262e-5 * (27 + 273.15)                       # 25.87 mV
     ohm = kit["rppd"][TYPICAL]["sheet_ohm"] * 147.0 / 1.0     # 147 squares of rppd

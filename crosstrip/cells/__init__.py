@@ -1,1 +1,22 @@
 """Block generators"""
+
+import argparse
+import sys
+from pathlib import Path
+
+
+def netlist_main(name, description, sizes, load_sizes, netlist, argv=None):
+    """The command line of a generator: read a sizes file, write the schematic, and exit 1 on a bad sizes file."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--sizes", default=sizes, type=Path)
+    parser.add_argument("--out", default=f"build/netlists/{name}.spice", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        text = netlist(load_sizes(args.sizes))
+    except ValueError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"{name}: {args.out}")
+    return 0

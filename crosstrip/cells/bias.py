@@ -18,13 +18,13 @@ VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate 
 its on-resistance counts with R in the sizing script.
 """
 
-import argparse
 import sys
 import tomllib
 from pathlib import Path
 
 from ..layout import cap_array, new_layout
 from ..layout.netlist import Mos
+from . import netlist_main
 from .comparator import _require, stack
 
 GENERATOR = "crosstrip.cells.bias (make layout) from design/bias.toml"
@@ -139,19 +139,7 @@ def netlist(sizes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--sizes", default=SIZES, type=Path)
-    parser.add_argument("--out", default="build/netlists/bias.spice", type=Path)
-    args = parser.parse_args(argv)
-    try:
-        text = netlist(load_sizes(args.sizes))
-    except ValueError as error:
-        print(f"bias: {error}", file=sys.stderr)
-        return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(f"bias: {args.out}")
-    return 0
+    return netlist_main("bias", __doc__.splitlines()[0], SIZES, load_sizes, netlist, argv)
 
 
 if __name__ == "__main__":

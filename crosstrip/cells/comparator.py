@@ -1,6 +1,5 @@
 """Comparator: schematic and layout, both from design/comparator.toml"""
 
-import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -13,6 +12,7 @@ from ..layout.kit import layer, um
 from ..layout.netlist import Mos
 from ..layout.route import Bus, Router, buses, strip_labels
 from ..layout.short import RAILS, ShortMos, short_cell
+from . import netlist_main
 
 GENERATOR = "crosstrip.cells.comparator (make layout) from design/comparator.toml"
 SIZES = Path(__file__).resolve().parents[2] / "design" / "comparator.toml"
@@ -420,19 +420,7 @@ def route(router, found, outline):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sizes", default=SIZES, type=Path)
-    parser.add_argument("--out", default="build/netlists/comparator.spice", type=Path)
-    args = parser.parse_args(argv)
-    try:
-        text = netlist(load_sizes(args.sizes))
-    except ValueError as error:
-        print(f"comparator: {error}", file=sys.stderr)
-        return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(f"comparator: {args.out}")
-    return 0
+    return netlist_main("comparator", __doc__, SIZES, load_sizes, netlist, argv)
 
 
 if __name__ == "__main__":

@@ -343,11 +343,11 @@ Three choices came from ngspice runs made while the generator was designed, with
 | MSP | 0.3/0.13 | 1 | the narrowest that passes 1.31 uA with VDS under 8 mV |
 | MPU, MND, MS5, MPI, MNI | 0.3/0.13 | 1 | minimum size |
 
-The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file at each corner. It adds the PMOS mirror's channel-length modulation, MP2's and the outputs' VSD against MP1's, and the weak-inversion drain factor 1 − exp(−VDS/UT) of MN1 and MN2. MN1's VDS is its own VGS, 0.06 V at ff_1v32_85c. Without these terms the solution lay 6 % under ngspice at typical and 13 % under at ff_1v32_85c. `tests/test_bias.py` holds the predictions against ngspice runs of the generator, with a diode-connected NMOS of the comparator's reference size on each output, at the commit that added the generator:
+The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file at each corner. It adds the PMOS mirror's channel-length modulation, MP2's and the outputs' VSD against MP1's, and the weak-inversion drain factor 1 − exp(−VDS/UT) of MN1 and MN2. MN1's VDS is its own VGS, 0.06 V at ff_1v32_85c. Without these terms the solution lay 6 % under ngspice at typical and 13 % under at ff_1v32_85c. `tests/test_bias.py` holds the predictions against ngspice runs of the generator, with a diode-connected NMOS of the comparator's reference size on each output, at the commit that gave the bias generator its 4/2 um PMOS mirror:
 
 | Prediction | Hand analysis | ngspice |
 |---|---|---|
-| IREF into IB at typical | 0.999 uA; n·UT·ln K / R = 0.983 uA by hand (n = 1.101 of the L = 1 um fit, 147 squares at 257.3 ohm and MSP's 2.35 kohm) | 1.016 uA |
+| IREF into IB at typical | 0.999 uA; n·UT·ln K / R = 0.983 uA, written out term by term in the test (n = 1.101 of the L = 1 um fit, 147 squares at 257.3 ohm and MSP's 2.35 kohm) | 1.016 uA |
 | IREF into IB at ss_1v08_m40c | 0.681 uA | 0.700 uA |
 | start-up current after release, ff_1v32_85c | 0.110 uA | 0.101 uA |
 | power-down current, ff_1v32_85c | 3.72 nA (off currents of MSP, MSS and MPI) | 6.64 nA |
@@ -357,7 +357,7 @@ The script's IREF at ff_1v32_85c is 1.357 uA against 1.444 uA in the bias bench.
 
 ### Detector figures on the schematic
 
-These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that added the bias generator, with the comparator's schematic:
+These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that gave the bias generator its 4/2 um PMOS mirror, with the comparator's schematic:
 
 | Figure | Range over the nine corners | Worst corner |
 |---|---|---|
@@ -371,7 +371,7 @@ The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip
 
 No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the generator, 1.0 us for the comparators), so no fast start is added.
 
-The bias bench (`benches/bias.sp`) wires the generator to both comparators as the detector does, with an ammeter in each IB line. startup_ratio is the smaller of the two currents, averaged from 0.95 us to 1.05 us after release, over its operating-point value. The average is needed because the trapezoidal rule leaves an ammeter's branch current alternating between two values from one step to the next. In one run these were 0.61 and 0.85 uA about 0.73 uA, while every node voltage stood still.
+The bias bench (`benches/bias.sp`) wires the generator to both comparators as the detector does, with an ammeter in each IB line. startup_ratio is the smaller of the two currents, averaged from 0.95 us to 1.05 us after release, over its operating-point value. The average is needed because the trapezoidal rule leaves an ammeter's branch current alternating between two values from one step to the next. In a scratch run of the earlier 4/10 um mirror at ss_1v08_m40c, with steps of 0.5 ns, these were 0.61 and 0.85 uA about 0.73 uA, while every node voltage stood still.
 
 The supply and standby benches now also hold a detector on its own supply. The comparators' supply and standby rows therefore wait in `signoff/pending` until the detector is drawn, although their figures are unchanged.
 
