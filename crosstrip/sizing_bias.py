@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from . import kitfit
 from .cells import bias
 from .checks.capacitance import unit_ff
-from .sizing import FAST, SLOW, TYPICAL, Device, Model, log, mismatch
+from .handmodel import FAST, SLOW, SWITCH_AIM, SWITCH_WIDTHS, TYPICAL, Device, Model, log, mismatch, number
 
 RATIO = 4
 FINGER_WIDTH = 10.0
@@ -31,8 +31,6 @@ RESISTOR_WIDTH = 1.0
 LEAKER = (0.3, 10.0)
 SWITCH = (0.3, 0.13)
 INJECTOR = (1.0, 0.13)
-SWITCH_WIDTHS = tuple(round(0.3 + 0.1 * step, 1) for step in range(38))
-SWITCH_AIM = 0.8
 DECAP_UNIT = 10.0
 
 
@@ -431,10 +429,6 @@ def predict(sizes, kit, targets=TARGETS, report=print):
     if leak > targets.power_down_na * 1e-9:
         misses.append(f"power-down current {leak * 1e9:.1f} nA at {FAST} is over {targets.power_down_na:g} nA")
     return misses
-
-
-def number(value):
-    return f"{value:.4g}" if not float(value).is_integer() else f"{float(value):.1f}"
 
 
 def render(sizes, generator):

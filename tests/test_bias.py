@@ -217,6 +217,13 @@ def test_corner_reader_has_one_home():
     assert kitfit.read_corners() == spice.read_corners()
 
 
+def test_sizing_modules_import_in_one_direction():
+    """The comparator's sizing script calls the bias generator's, and both take the hand model from one module."""
+    assert "from .sizing " not in Path("crosstrip/sizing_bias.py").read_text()
+    assert "from .sizing import" not in Path("crosstrip/handmodel.py").read_text()
+    assert "from . import kitfit, sizing_bias, spice" in Path("crosstrip/sizing.py").read_text()
+
+
 def test_garbled_limits_fail_in_both_readers(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[corner]]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 1.2\ntemp = 27\n")

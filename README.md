@@ -476,7 +476,7 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 | crosstrip/checks | centroid, ring, capacitance and saturation checks |
 | crosstrip/cells | the comparator's schematic and layout generator, and the bias generator's and detector's schematic generators |
 | crosstrip/kitfit.py | fit of the kit's MOS models for hand analysis (make kit) |
-| crosstrip/sizing.py, crosstrip/sizing_bias.py | the sizing script of the comparator and the bias generator (make design) |
+| crosstrip/sizing.py, crosstrip/sizing_bias.py, crosstrip/handmodel.py | the sizing script of the comparator and the bias generator (make design), and the hand equations on the kit file that both use |
 | crosstrip/spice.py, crosstrip/bench.py | the project's own ngspice runs and their two-comparator set-up |
 | design/ | kit.toml, comparator.toml and bias.toml, written by the two scripts and held equal to the build by `[[rebuilt]]` |
 | benches/ | ngspice decks of the specification's benches |
