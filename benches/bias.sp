@@ -9,13 +9,19 @@ Vh vh 0 0.61
 Vl vl 0 0.59
 Vfb vfb 0 0.6
 
-XBIAS vdd 0 pd iba ibb bias
+XBIAS vdd 0 pd vref iba ibb bias_ok bias
 Vma iba ia 0
 Vmb ibb ib 0
 XA vdd 0 vh vref vref vfb ia pd en1 comparator
 XB vdd 0 vfb vref vref vl ib pd en2 comparator
 Cen1 en1 0 50f
 Cen2 en2 0 50f
+
+* Tighter than ngspice's default reltol of 1e-3: with it the transient at typical stopped 0.6 ns into the PD
+* release edge with its time step too small at NP, once BIAS_OK's half-current detector loaded NP and NC (signoff
+* sim runs made while BIAS_OK was designed); at 5e-4 every corner runs, and the wakeup bench's figures moved by
+* at most 0.4 % at the other corners
+.option reltol=5e-4
 
 .control
 op

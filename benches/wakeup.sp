@@ -3,8 +3,9 @@
 * the EN1 trip point and 10 mV past the EN2 trip point, each trip point found first at the same corner and
 * sample as in the trip bench. en1_us and en2_us are the times from PD release to the last change of EN1 or EN2
 * after which it stays at its correct value, the latest of the three cases; a case whose output is wrong at
-* the end of the run gives the whole run. EN1 and EN2 are the comparator outputs until the logic exists, and
-* CK is not an input yet, so it is low throughout.
+* the end of the run gives the whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in
+* the first case, and bias_ok_edges the number of its rising crossings there. EN1 and EN2 are the comparator
+* outputs until the logic exists, and CK is not an input yet, so it is low throughout.
 Vdd vdd 0 {vdd}
 Vpd pd 0 DC 0 PWL(0 {vdd} 100n {vdd} 101n 0)
 Vref vref 0 0.6
@@ -15,6 +16,18 @@ Vfb vfb 0 0.6
 XDET vdd 0 vfb vref vh vl pd en1 en2 detector
 Cen1 en1 0 50f
 Cen2 en2 0 50f
+
+* BIAS_OK's hysteresis is a latch, so ngspice's gmin and source stepping failed at some operating points, which
+* then converged only by its transient fallback (the wakeup bench at ss_1v32_m40c and the ramp bench at ss_1v08_m40c,
+* in signoff sim runs made while BIAS_OK was designed); seeding the latch's node at its released state lets them
+* converge directly
+.nodeset v(xdet.xbias.sb)=0
+
+* Tighter than ngspice's default reltol of 1e-3: with it the transient at typical stopped 0.6 ns into the PD
+* release edge with its time step too small at NP, once BIAS_OK's half-current detector loaded NP and NC (signoff
+* sim runs made while BIAS_OK was designed); at 5e-4 every corner runs, and the wakeup bench's figures moved by
+* at most 0.4 % at the other corners
+.option reltol=5e-4
 
 .control
 * trip points, as in the trip bench: a coarse sweep, then 0.05 mV steps within 2 mV of each crossing
@@ -48,6 +61,17 @@ let last1 = (vecmax(wrong1) - $release) * 1e6
 let last2 = (vecmax(wrong2) - $release) * 1e6
 set a1 = $&last1
 set a2 = $&last2
+let okv = v(xdet.bias_ok) - v(vdd) / 2
+meas tran ok_at when okv=0 rise=1
+let ok_us = (ok_at - $release) * 1e6
+set ok_us = $&ok_us
+let high = okv gt 0
+let count = length(high)
+let after = high[1, count - 1]
+let before = high[0, count - 2]
+let edges = after gt before
+let ok_edges = mean(edges) * length(edges)
+set ok_edges = $&ok_edges
 alter Vfb = $above
 tran 2n 5.1u
 let wrong1 = time * abs((v(en1) gt v(vdd)/2) - 1)
@@ -88,6 +112,8 @@ echo "below_en1_us = $c1"
 echo "vref_en2_us = $a2"
 echo "above_en2_us = $b2"
 echo "below_en2_us = $c2"
+echo "bias_ok_us = $ok_us"
+echo "bias_ok_edges = $ok_edges"
 echo "en1_us = $&en1_us"
 echo "en2_us = $&en2_us"
 .endc

@@ -618,8 +618,8 @@ def main(argv=None):
         design = choose(kit)
         predict(design, kit)
         print("\nbias generator:")
-        bias = sizing_bias.choose(kit)
-        misses = sizing_bias.predict(bias, kit)
+        bias = sizing_bias.choose(kit, design)
+        misses = sizing_bias.predict(bias, kit, design)
     except (ValueError, KeyError, spice.SpiceError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

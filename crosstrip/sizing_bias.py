@@ -32,6 +32,14 @@ LEAKER = (0.3, 10.0)
 SWITCH = (0.3, 0.13)
 INJECTOR = (1.0, 0.13)
 DECAP_UNIT = 10.0
+# BIAS_OK: the comparison of FR with VREF, and the lowest specified supply, which both release levels must stay under
+VREF = 0.6
+LOWEST_SUPPLY = 1.08
+LOGIC_N = (0.3, 0.13)
+LOGIC_P = (0.3, 0.5)
+SENSE_WIDTHS = tuple(round(0.1 * step, 1) for step in range(2, 101))
+# Devices of BIAS_OK that copy the comparator's cascode bias exactly, by the comparator's name
+REPLICA = {"MRL": "MLC", "MRD": "MDC"}
 
 
 @dataclass(frozen=True)
@@ -48,6 +56,15 @@ class Targets:
     power_down_na: float = 20.0
     switch_vds_v: float = 0.010
     settle_us: float = 0.5
+    # BIAS_OK's rising level under the lowest supply, and its hysteresis, by hand at the fast corner. The hand
+    # levels lie from 3 mV over to 29 mV under the ramp bench's DC sweeps, most under at the hot fast corners, so
+    # 55 mV by hand leaves about 30 mV in simulation inside the narrow window of ff_1v08_85c (0.99 V to 1.08 V),
+    # in signoff sim runs at the commit that added BIAS_OK
+    release_room_mv: float = 55.0
+    sense_hysteresis_mv: float = 25.0
+    half_fraction: float = 0.5
+    half_copy: float = 0.25
+    half_width: float = 0.5
 
     def check(self):
         """Refuse targets that contradict the plan."""
@@ -67,7 +84,15 @@ class Targets:
         if self.line_tau_us > self.settle_us / 3:
             problems.append(f"line_tau_us {self.line_tau_us:g} leaves under three time constants in the "
                             f"{self.settle_us:g} us budget")
-        for name in ("iref_ua", "pair_ic", "pair_sigma_pct", "line_tau_us", "startup_ua", "switch_vds_v"):
+        if not 0 < self.half_copy <= 1 or not (1 / self.half_copy).is_integer():
+            problems.append(f"half_copy {self.half_copy:g} is not one over a whole number of MP1 in series")
+        if not 0 < self.half_fraction < 1:
+            problems.append(f"half_fraction {self.half_fraction:g} is not a share of the final current")
+        if self.half_width <= self.half_copy:
+            problems.append(f"half_width {self.half_width:g} must exceed half_copy {self.half_copy:g}, or MHN never "
+                            "sinks the copy")
+        for name in ("iref_ua", "pair_ic", "pair_sigma_pct", "line_tau_us", "startup_ua", "switch_vds_v",
+                     "release_room_mv", "sense_hysteresis_mv", "half_copy"):
             if not getattr(self, name) > 0:
                 problems.append(f"{name} must be positive")
         if problems:
@@ -81,7 +106,7 @@ TARGETS = Targets()
 def devices(sizes):
     """The hand model's devices of a sizes table, by schematic name, from the generator's own device lists."""
     d = {mos.name: Device(mos.kind, mos.width, mos.length, mos.fingers) for mos in bias.core_devices(sizes)}
-    for name, (kind, *_nets) in bias.SINGLES.items():
+    for name, (kind, *_nets) in {**bias.SINGLES, **bias.SENSE}.items():
         size = sizes["device"][name]
         d[name] = Device(kind, size["width_um"], size["length_um"], int(size["fingers"]), int(size["series"]))
     return d
@@ -241,13 +266,14 @@ def power_down(sizes, kit, corner=FAST):
     """Power-down current in A: the off current of each short switch that holds VDD across it with PD high.
 
     MSP (under R, counted with VDD across it, although MN4 and MN2 are off above it), MSS (VST pulled up by MS3
-    over the start-up) and the PD inverter's PMOS MPI. The long PMOS of the reference and of MS1 are off with their gates at VDD and are not counted:
-    the kit file fits no off current at L = 10 um.
+    over the start-up), the PD inverter's PMOS MPI, and in BIAS_OK the switch MSR and the inverters' devices that
+    are off with VDD across them (MIN1, MIP2, MIN3). The long PMOS of the reference and of MS1 are off with their
+    gates at VDD and are not counted: the kit file fits no off current at L = 10 um.
     """
     model = Model(kit, corner)
     d = devices(sizes)
     total = 0.0
-    for name in ("MSP", "MSS", "MPI"):
+    for name in ("MSP", "MSS", "MPI", "MSR", "MIN1", "MIP2", "MIN3"):
         device = d[name]
         total += kitfit.switch(model.params(device), device.width)[1]
     return total
@@ -271,8 +297,9 @@ def narrowest(kit, kind, current_at, overdrive_at, targets):
     raise ValueError(f"no {kind} switch up to {SWITCH_WIDTHS[-1]:g} um keeps VDS under the limit")
 
 
-def choose(kit, targets=TARGETS, report=print):
-    """Every size of the bias generator, from the targets."""
+def choose(kit, comparator, targets=TARGETS, report=print):
+    """Every size of the bias generator, from the targets and the comparator's design, whose cascode bias BIAS_OK
+    copies."""
     targets.check()
     tt = Model(kit, TYPICAL)
     iref = targets.iref_ua * 1e-6
@@ -327,7 +354,7 @@ def choose(kit, targets=TARGETS, report=print):
         "resistor": dict(width_um=RESISTOR_WIDTH, length_um=100.0),
         "decap": dict(units=0, unit_um=DECAP_UNIT),
         "device": {name: dict(width_um=SWITCH[0], length_um=SWITCH[1], fingers=1, series=1)
-                   for name in bias.SINGLES},
+                   for name in {**bias.SINGLES, **bias.SENSE}},
     }
     # MS2 senses NG with half MN1's width at MN1's length
     sizes["device"]["MS2"] = dict(width_um=FINGER_WIDTH * fingers / 2, length_um=length,
@@ -379,7 +406,173 @@ def choose(kit, targets=TARGETS, report=print):
     for name in ("MS3", "MSS"):
         sizes["device"][name] = dict(width_um=INJECTOR[0], length_um=INJECTOR[1], fingers=1, series=1)
 
+    choose_sense(sizes, kit, comparator, targets, report)
     return sizes
+
+
+def size_of(device):
+    return dict(width_um=device.width, length_um=device.length, fingers=device.fingers, series=device.series)
+
+
+def choose_sense(sizes, kit, comparator, targets, report):
+    """The sizes of BIAS_OK: the replica of the comparator's folding node, its comparison with VREF, the
+    half-current detector, the gates and the switches."""
+    d = devices_of_sizes(sizes)
+    mirror, unit = d["MP1"], d["MN1"]
+
+    # Replica: MLC and MDC as the comparator has them, and one finger of its PMOS cascode
+    for name, original in REPLICA.items():
+        sizes["device"][name] = size_of(comparator[original])
+    cascode = comparator["MCA"]
+    finger = Device("pmos", cascode.width / cascode.fingers, cascode.length, 1)
+    sizes["device"]["MRC"] = size_of(finger)
+
+    # MRS: the narrowest whose rising level at the fast corner keeps the room target under the lowest supply;
+    # MRH: the narrowest that then opens the hysteresis target between the two levels there
+    def level(name, width, released=False):
+        sizes["device"][name] = dict(width_um=width, length_um=mirror.length, fingers=1, series=1)
+        return release(sizes, kit, FAST, comparator, released)
+
+    sizes["device"]["MRH"] = dict(width_um=SENSE_WIDTHS[0], length_um=mirror.length, fingers=1, series=1)
+    source = next((width for width in SENSE_WIDTHS
+                   if level("MRS", width) <= LOWEST_SUPPLY - targets.release_room_mv * 1e-3), None)
+    if source is None:
+        raise ValueError(f"no MRS up to {SENSE_WIDTHS[-1]:g} um releases {targets.release_room_mv:g} mV under "
+                         f"{LOWEST_SUPPLY:g} V at {FAST}")
+    level("MRS", source)
+    rise = release(sizes, kit, FAST, comparator)
+    step = next((width for width in SENSE_WIDTHS
+                 if rise - level("MRH", width, True) >= targets.sense_hysteresis_mv * 1e-3), None)
+    if step is None:
+        raise ValueError(f"no MRH up to {SENSE_WIDTHS[-1]:g} um opens {targets.sense_hysteresis_mv:g} mV of "
+                         f"hysteresis at {FAST}")
+    fall = level("MRH", step, True)
+
+    # Comparison of FR with VREF: a pair of 10/2 um, a quarter of MN1's current in its tail, an eighth in the
+    # second stage
+    for name, device in (("MCP", Device("nmos", 10.0, 2.0)), ("MCN", Device("nmos", 10.0, 2.0)),
+                         ("MCT", Device("nmos", unit.width / 4, unit.length)),
+                         ("MCS", Device("nmos", unit.width / 8, unit.length)),
+                         ("MCD", Device("pmos", 1.0, mirror.length)), ("MCM", Device("pmos", 1.0, mirror.length)),
+                         ("MCO", Device("pmos", 1.0, mirror.length))):
+        sizes["device"][name] = size_of(device)
+
+    # Half-current detector: a copy of the reference against part of MN1 over a resistor of whole segments of
+    # R, so that MHN stops sinking the copy when the reference passes the target share of its final value
+    # The copy is MP1's size in series, because a narrower PMOS copies the reference 15 % to 20 % high in ngspice
+    # (1/2 um against 4/2 um at typical and the corners), which moved the threshold to 37 % of the final current
+    series = round(1 / targets.half_copy)
+    copy = Device("pmos", mirror.width, mirror.length, 1, series)
+    sink = Device("nmos", unit.width * targets.half_width, unit.length,
+                  max(1, round(unit.fingers * targets.half_width)))
+    ratio = math.log(targets.half_width / targets.half_copy) / (
+        targets.half_copy * targets.half_fraction * math.log(targets.ratio))
+    sizes["device"]["MHP"] = size_of(copy)
+    sizes["device"]["MHN"] = size_of(sink)
+    sizes["device"]["MHC"] = size_of(Device("nmos", sink.width, CASCODE_LENGTH, sink.fingers))
+    sizes["half"] = dict(width_um=sizes["resistor"]["width_um"], length_um=sizes["resistor"]["length_um"],
+                         segments=max(1, round(ratio)))
+
+    # Gates, switches and the supply switch of the BIAS_OK branches
+    for name, (kind, *_nets) in bias.SENSE.items():
+        if name in sizes["device"]:
+            continue
+        width, length = LOGIC_P if kind == "pmos" else LOGIC_N
+        sizes["device"][name] = dict(width_um=width, length_um=length, fingers=1, series=1)
+    legs = (sizes["device"]["MRL"]["width_um"] / comparator["MREF"].width + 0.25 + 0.125)
+    switch = narrowest(kit, "nmos", lambda corner: legs * PLAN_FAST_IREF, lambda corner: Model(kit, corner).vdd,
+                       targets)
+    sizes["device"]["MSR"] = dict(width_um=switch.width, length_um=SWITCH[1], fingers=1, series=1)
+    for name in ("MRW", "MCU", "MCZ", "MHZ"):
+        sizes["device"][name] = dict(width_um=SWITCH[0], length_um=SWITCH[1], fingers=1, series=1)
+
+    log(report, f"BIAS_OK: replica MRL {comparator['MLC'].width:g}/{comparator['MLC'].length:g} um, MRD "
+                f"{comparator['MDC'].series} x {comparator['MDC'].width:g}/{comparator['MDC'].length:g} um, MRC "
+                f"{finger.width:g}/{finger.length:g} um; MRS {source:g}/{mirror.length:g} um releases at "
+                f"{rise:.3f} V at {FAST}, and MRH {step:g}/{mirror.length:g} um falls back at {fall:.3f} V")
+    log(report, f"BIAS_OK: half-current detector MHP {series} x {copy.width:g}/{copy.length:g} um, MHN {sink.width:g}/"
+                f"{sink.length:g} um over {sizes['half']['segments']} segments of R ({ratio:.2f} R by "
+                f"ln(w/p) / (p h ln K)), MSR {switch.width:g}/{SWITCH[1]:g} um")
+
+
+def devices_of_sizes(sizes):
+    """The hand model's devices of the reference core alone, for sizing BIAS_OK before its own sizes exist."""
+    return {mos.name: Device(mos.kind, mos.width, mos.length, mos.fingers) for mos in bias.core_devices(sizes)}
+
+
+def release(sizes, kit, corner, comparator, released=False):
+    """The VDD in V at which FR reaches VREF, with MRH's current added once released.
+
+    FR is VCR plus the VSG of MRC at MRS's copy of the reference. VCR is VDD less the VSG of the MDC copy at
+    MRL's current, and MRL, gated by IB's line at the VGS of the comparator's MREF, leaves saturation at the hot
+    corners, so its current is taken with its drain at VCR (the EKV forward and reverse terms), which makes VCR
+    and FR move by less than VDD there.
+    """
+    model = Model(kit, corner)
+    d = devices(sizes)
+    current = reference(sizes, kit, corner)
+    gate = model.vgs(comparator["MREF"], output(sizes, kit, corner))
+    width = d["MRS"].width + (d["MRH"].width if released else 0.0)
+    source = current * width / d["MP1"].width
+    leg = triode(model, d["MRL"], gate)
+
+    def folding(supply):
+        low, high = 1e-4, supply
+        for _ in range(50):
+            middle = (low + high) / 2
+            if supply - model.vgs(d["MRD"], leg(middle)) > middle:
+                low = middle
+            else:
+                high = middle
+        return low + model.vgs(d["MRC"], source, supply - VREF)
+
+    low, high = 0.3, 1.6
+    for _ in range(40):
+        middle = (low + high) / 2
+        if folding(middle) < VREF:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def triode(model, device, vgs):
+    """The current of an NMOS with its source on VSS and its gate at vgs, as a function of its drain voltage."""
+    params = model.params(device)
+    slope = 2 * params["n"] * model.ut
+
+    def current(vds):
+        forward = math.log1p(math.exp((vgs - params["vt0_v"]) / slope)) ** 2
+        reverse = math.log1p(math.exp((vgs - params["vt0_v"] - params["n"] * vds) / slope)) ** 2
+        return params["ispec_na"] * 1e-9 * device.ratio * (forward - reverse)
+
+    return current
+
+
+def half_share(sizes, kit, corner):
+    """The share of the final reference current at which MHN stops sinking MHP's copy: the current I at which
+    VGS(MN1, I) - p I RH equals VGS(MHN, p I) with its source p I RH above its bulk, by bisection."""
+    model = Model(kit, corner)
+    d = devices(sizes)
+    final = reference(sizes, kit, corner)
+    copy = d["MHP"].ratio / d["MP1"].ratio
+    size = sizes["half"]
+    ohm = kit["rppd"][corner]["sheet_ohm"] * size["length_um"] * size["segments"] / size["width_um"]
+
+    def excess(current):
+        drop = copy * current * ohm
+        return model.vgs(d["MN1"], current) - drop - model.vgs(d["MHN"], copy * current, drop)
+
+    low, high = 0.02 * final, 2 * final
+    if not (excess(low) > 0 > excess(high)):
+        raise ValueError(f"the half-current detector has no threshold between 0.02 and 2 times IREF at {corner}")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high) / final
 
 
 def np_tau(model, mirror, current, targets):
@@ -394,9 +587,18 @@ def mismatch_nmos():
     return mismatch()[("nmos", "vt_mv_um")]
 
 
-def predict(sizes, kit, targets=TARGETS, report=print):
+def predict(sizes, kit, comparator, targets=TARGETS, report=print):
     """Print every prediction of the bias generator and return the targets it misses."""
     misses = []
+    log(report, "\nBIAS_OK per corner: rising and falling release levels (V), their hysteresis (mV), and the share of "
+                "the final reference current at which the half-current detector releases")
+    for corner in kit["corner"]:
+        rise = release(sizes, kit, corner, comparator)
+        fall = release(sizes, kit, corner, comparator, released=True)
+        share = half_share(sizes, kit, corner)
+        log(report, f"  {corner:13s} {rise:6.3f} {fall:6.3f} {(rise - fall) * 1e3:5.1f} {share:5.2f}")
+        if rise >= LOWEST_SUPPLY:
+            misses.append(f"BIAS_OK releases at {rise:.3f} V at {corner}, not under {LOWEST_SUPPLY:g} V")
     log(report, "\nbias generator per corner: IREF into each IB (uA), the MN2 branch (uA), the plan's n UT ln K / R "
                 "(uA), start-up current after release (uA), what MS2 can sink on NG (uA), generator supply with both "
                 "outputs (uA)")
@@ -424,8 +626,8 @@ def predict(sizes, kit, targets=TARGETS, report=print):
     if decap_ff(sizes) < targets.decap_pf * 1e3:
         misses.append(f"decoupling {decap_ff(sizes):.0f} fF a line is under {targets.decap_pf:g} pF")
     leak = power_down(sizes, kit, FAST)
-    log(report, f"\npower-down current at {FAST}: {leak * 1e9:.2f} nA from MSP, MSS and MPI (budget "
-                f"{targets.power_down_na:g} nA)")
+    log(report, f"\npower-down current at {FAST}: {leak * 1e9:.2f} nA from MSP, MSS, MPI, MSR, MIN1, MIP2 and MIN3 "
+                f"(budget {targets.power_down_na:g} nA)")
     if leak > targets.power_down_na * 1e-9:
         misses.append(f"power-down current {leak * 1e9:.1f} nA at {FAST} is over {targets.power_down_na:g} nA")
     return misses
@@ -435,12 +637,13 @@ def render(sizes, generator):
     """The sizes file as text."""
     lines_out = [f"# design/bias.toml, written by {generator} from design/kit.toml; do not edit",
                  "# Widths and lengths in um. MN2 and MN4 take ratio times the fingers of MN1 and MN3."]
-    for table in ("pair", "cascode", "mirror", "resistor", "decap"):
+    for table in ("pair", "cascode", "mirror", "resistor", "decap", "half"):
         lines_out += ["", f"[{table}]"]
         for key, value in sizes[table].items():
-            integer = key in ("fingers", "ratio", "units", "series")
+            integer = key in ("fingers", "ratio", "units", "series", "segments")
             lines_out.append(f"{key} = {int(value) if integer else number(value)}")
-    for name, size in sizes["device"].items():
+    for name in {**bias.SINGLES, **bias.SENSE}:
+        size = sizes["device"][name]
         lines_out += ["", f"[device.{name}]"]
         lines_out += [f"{key} = {int(value) if key in ('fingers', 'series') else number(value)}"
                       for key, value in size.items()]

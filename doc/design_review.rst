@@ -86,7 +86,7 @@ Cases of the second review
      - With VDD ramping in 1 ms, a constant-gm reference passes half current near 0.7 V, so BIAS_OK rises and BLANK falls at most 2.67 us later, about 300 us before VDD reaches 1.08 V. The folded cascode lacks headroom there and EN1 and EN2 can be wrong while the compensation is armed.
      - high
      - BIAS_OK must also stay low until VDD can run the comparators, through a supply-level or replica-headroom detector that releases below 1.08 V at every corner.
-     - Not built yet: ``crosstrip:bias:generator:supply_ramp``, with a 1 ms ramp in the power-up run of the wakeup bench.
+     - BIAS_OK waits for a supply-level detector, a replica of the comparator's folding node compared with VREF (README, BIAS_OK and the supply ramp). ``benches/ramp.sp`` finds the lowest VDD at which both trip points stay within 7 mV to 13 mV with no wrong decision over the trip bench's sweep, and BIAS_OK's rising and falling release levels from DC sweeps of VDD up and down, at nine corners. The own row ``ramp_margin`` is met on the schematic at every corner, least 22.5 mV at ff_1v08_85c and ff_1v32_85c (rising at 1.0475 V, falling at 1.0125 V, lowest working VDD 0.99 V). On the 1 ms ramp at typical (``benches/powerup.sp``, own row ``ramp_edges``) BIAS_OK rises once, at 0.941 V. Both figures come from ``signoff sim`` runs on the schematic at the commit that added BIAS_OK, and both rows stay on ``signoff/pending`` until the detector is drawn. BLANK itself waits for the logic (``detector:spec:blanking``).
    * - Delay at the real overdrive
      - At the least safe k of 0.79 the step at VFB is 16.9 mV, so a comparator tripping at 13 mV gets only 3.9 mV of overdrive. Delay rises roughly as 1/overdrive, so the 300 ns figure at 10 mV becomes about 770 ns, and the delay bound, equation (13) of *Single-event hardening design method for DC-DC converters using load transient detection* (Section 2.4, comparator delay), can pass a converter whose VC moves by Vt before EN rises.
      - high
@@ -114,7 +114,7 @@ Findings of the review of the changed plan
      - A replica of the input stack with I_F = 2·I_T has its folding node at VDD and its source in triode at every VDD, so BIAS_OK never rises, and with the ratio reversed it releases near 0.7 V. The limit is the output path, the mirror diode's VGS with the PMOS cascode and folding-source saturation voltages.
      - high
      - The replica is the output path on the cell's own bias lines, and VDD is swept up and down at nine corners.
-     - Not built yet: ``crosstrip:bias:generator:supply_ramp``. The saturation check (``make saturation``) reports the output path's margins at the trip point, which the replica will have to track.
+     - The comparators' headroom runs out first at ff, 85 °C, where the input pair's drains sit about 130 mV over its common source at 1.08 V, so the replica copies the path that sets the folding node: the comparator's MLC and MDC at their sizes on IBA, and one finger of its PMOS cascode on a copy of the reference, compared with VREF. The ramp bench sweeps VDD up and down at nine corners, and both levels lie between the lowest working VDD and 1.08 V at every corner on the schematic (``ramp_margin``, least 22.5 mV). The sizing script predicts both levels at the nine corners, from 3 mV over to 29 mV under the sweeps, and ``tests/test_ramp.py`` holds them at typical within 15 mV and against a slow ramp transient within 10 mV. The hysteresis is 13 mV to 35 mV, under some tens of mV at the −40 °C corners: ``crosstrip:miss:bias_ok_hysteresis``.
    * - T3
      - At the paper's least safe k the overdrive V_OD = 21.34·k − (13 + 3.9) mV is −0.04 mV at k = 0.79, not 3.9 mV, and below 2 mV for every k under 0.886, under the bench's lowest point.
      - medium

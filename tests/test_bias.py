@@ -30,6 +30,11 @@ def sizes():
     return bias.load_sizes(SIZES)
 
 
+@pytest.fixture(scope="module")
+def comparator():
+    return sizing.load_design("design/comparator.toml")
+
+
 def deck(corner_name, control, pd="DC 0"):
     """The bias generator with a diode-connected NMOS of the comparator's reference size on each output."""
     corner = spice.corners()[corner_name]
@@ -41,7 +46,7 @@ def deck(corner_name, control, pd="DC 0"):
         f"* bias generator at {corner_name}", spice.header(corner), f".lib {models / 'cornerCAP.lib'} cap_{cap}",
         ".include bias.spice",
         f"Vdd vdd 0 {corner['vdd']:g}", "Vpd pd 0 " + pd.replace("VDD", f"{corner['vdd']:g}"),
-        "XBIAS vdd 0 pd iba ibb bias", "Vma iba ia 0", "Vmb ibb ib 0",
+        "Vref vref 0 0.6", "XBIAS vdd 0 pd vref iba ibb bias_ok bias", "Vma iba ia 0", "Vmb ibb ib 0",
         "XLA ia ia 0 0 sg13_lv_nmos w=1u l=10u ng=2", "XLB ib ib 0 0 sg13_lv_nmos w=1u l=10u ng=2",
         ".control", control, ".endc", ".end", ""])
     return spice.run(text, folder), folder
@@ -123,30 +128,30 @@ def test_plan_targets_are_accepted():
     sizing_bias.Targets().check()
 
 
-def test_predictions_flag_a_start_up_over_its_target(kit, sizes):
+def test_predictions_flag_a_start_up_over_its_target(kit, sizes, comparator):
     tight = dataclasses.replace(sizing_bias.Targets(), startup_ua=0.05)
-    misses = sizing_bias.predict(sizes, kit, tight, report=None)
+    misses = sizing_bias.predict(sizes, kit, comparator, tight, report=None)
     assert any("start-up current" in miss and FAST in miss for miss in misses)
 
 
-def test_predictions_flag_a_power_down_budget_just_under_the_prediction(kit, sizes):
+def test_predictions_flag_a_power_down_budget_just_under_the_prediction(kit, sizes, comparator):
     leak = sizing_bias.power_down(sizes, kit, FAST) * 1e9
     under = dataclasses.replace(sizing_bias.Targets(), power_down_na=leak * 0.99)
     over = dataclasses.replace(sizing_bias.Targets(), power_down_na=leak * 1.01)
-    assert any("power-down" in miss for miss in sizing_bias.predict(sizes, kit, under, report=None))
-    assert not any("power-down" in miss for miss in sizing_bias.predict(sizes, kit, over, report=None))
+    assert any("power-down" in miss for miss in sizing_bias.predict(sizes, kit, comparator, under, report=None))
+    assert not any("power-down" in miss for miss in sizing_bias.predict(sizes, kit, comparator, over, report=None))
 
 
-def test_predictions_flag_a_line_settling_just_over_its_budget(kit, sizes):
+def test_predictions_flag_a_line_settling_just_over_its_budget(kit, sizes, comparator):
     slowest = max(line["settle"] for line in sizing_bias.lines(sizes, kit, SLOW).values()) * 1e6
     under = dataclasses.replace(sizing_bias.Targets(), settle_us=slowest * 0.99)
     over = dataclasses.replace(sizing_bias.Targets(), settle_us=slowest * 1.01)
-    assert any("settles" in miss for miss in sizing_bias.predict(sizes, kit, under, report=None))
-    assert not any("settles" in miss for miss in sizing_bias.predict(sizes, kit, over, report=None))
+    assert any("settles" in miss for miss in sizing_bias.predict(sizes, kit, comparator, under, report=None))
+    assert not any("settles" in miss for miss in sizing_bias.predict(sizes, kit, comparator, over, report=None))
 
 
-def test_sizes_file_is_what_the_script_writes(kit):
-    text = sizing_bias.render(sizing_bias.choose(kit, report=None), sizing.GENERATOR)
+def test_sizes_file_is_what_the_script_writes(kit, comparator):
+    text = sizing_bias.render(sizing_bias.choose(kit, comparator, report=None), sizing.GENERATOR)
     assert text == Path(SIZES).read_text()
 
 
@@ -205,9 +210,10 @@ def test_each_reference_gate_line_has_half_a_picofarad(sizes):
 def test_detector_wires_the_plan_table():
     text = detector.netlist()
     assert ".subckt detector VDD VSS VFB VREF VH VL PD EN1 EN2" in text
+    assert ".subckt bias VDD VSS PD VREF IBA IBB BIAS_OK" in Path(NETLIST).read_text()
     assert re.search(r"(?m)^XA VDD VSS VH VREF VREF VFB IBA PD EN1 comparator$", text)
     assert re.search(r"(?m)^XB VDD VSS VFB VREF VREF VL IBB PD EN2 comparator$", text)
-    assert re.search(r"(?m)^XBIAS VDD VSS PD IBA IBB bias$", text)
+    assert re.search(r"(?m)^XBIAS VDD VSS PD VREF IBA IBB BIAS_OK bias$", text)
     assert text == Path("netlists/detector.spice").read_text()
 
 

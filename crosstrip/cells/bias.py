@@ -29,7 +29,7 @@ from .comparator import _require, stack
 
 GENERATOR = "crosstrip.cells.bias (make layout) from design/bias.toml"
 SIZES = Path(__file__).resolve().parents[2] / "design" / "bias.toml"
-PORTS = ["VDD", "VSS", "PD", "IBA", "IBB"]
+PORTS = ["VDD", "VSS", "PD", "VREF", "IBA", "IBB", "BIAS_OK"]
 DECAP = "bias_decap"
 
 # The reference: kind, drain, gate, source, bulk, and the sizes table it takes
@@ -60,6 +60,49 @@ SINGLES = {
     "MNI": ("nmos", "PDB", "PD", "VSS", "VSS"),
 }
 
+# BIAS_OK: kind, drain, gate, source, bulk
+SENSE = {
+    # replica of the comparator's cascode bias (MLC, MDC1, MDC2) and of one finger of its PMOS cascode MCA
+    "MRL": ("nmos", "VCR", "IBA", "VSR", "VSS"),
+    "MRD": ("pmos", "VCR", "VCR", "VDD", "VDD"),
+    "MRS": ("pmos", "FR", "NP", "VDD", "VDD"),
+    "MRC": ("pmos", "VSS", "VCR", "FR", "VDD"),
+    "MRH": ("pmos", "FH", "NP", "VDD", "VDD"),
+    "MRW": ("pmos", "FR", "SB", "FH", "VDD"),
+    # FR against VREF
+    "MCP": ("nmos", "DA", "FR", "TL", "VSS"),
+    "MCN": ("nmos", "OC", "VREF", "TL", "VSS"),
+    "MCT": ("nmos", "TL", "NG", "VSR", "VSS"),
+    "MCD": ("pmos", "DA", "DA", "VDD", "VDD"),
+    "MCM": ("pmos", "OC", "DA", "VDD", "VDD"),
+    "MCO": ("pmos", "SN", "OC", "VDD", "VDD"),
+    "MCS": ("nmos", "SN", "NG", "VSS", "VSS"),
+    "MCU": ("pmos", "OC", "PDB", "VDD", "VDD"),
+    "MCZ": ("nmos", "SN", "PD", "VSS", "VSS"),
+    "MIP1": ("pmos", "SG", "SN", "VDD", "VDD"),
+    "MIN1": ("nmos", "SG", "SN", "VSS", "VSS"),
+    "MIP2": ("pmos", "SB", "SG", "VDD", "VDD"),
+    "MIN2": ("nmos", "SB", "SG", "VSS", "VSS"),
+    # half of the final reference current: a quarter copy from NP against half of MN1 over four times R, under a
+    # cascode as MN4 is over MN2
+    "MHP": ("pmos", "HZ", "NP", "VDD", "VDD"),
+    "MHC": ("nmos", "HZ", "NC", "HY", "VSS"),
+    "MHN": ("nmos", "HY", "NG", "NH", "VSS"),
+    "MHZ": ("nmos", "HZ", "PD", "VSS", "VSS"),
+    "MIP3": ("pmos", "HB", "HZ", "VDD", "VDD"),
+    "MIN3": ("nmos", "HB", "HZ", "VSS", "VSS"),
+    # BIAS_OK = NOR(HB, SB, PD, SX)
+    "MOP1": ("pmos", "OK1", "HB", "VDD", "VDD"),
+    "MOP2": ("pmos", "OK2", "SB", "OK1", "VDD"),
+    "MOP3": ("pmos", "OK3", "PD", "OK2", "VDD"),
+    "MOP4": ("pmos", "BIAS_OK", "SX", "OK3", "VDD"),
+    "MON1": ("nmos", "BIAS_OK", "HB", "VSS", "VSS"),
+    "MON2": ("nmos", "BIAS_OK", "SB", "VSS", "VSS"),
+    "MON3": ("nmos", "BIAS_OK", "PD", "VSS", "VSS"),
+    "MON4": ("nmos", "BIAS_OK", "SX", "VSS", "VSS"),
+    "MSR": ("nmos", "VSR", "PDB", "VSS", "VSS"),
+}
+
 SIZE_KEYS = ("width_um", "length_um", "fingers")
 TABLES = {
     "pair": ("finger_width_um", "length_um", "fingers", "ratio"),
@@ -67,6 +110,7 @@ TABLES = {
     "mirror": SIZE_KEYS,
     "resistor": ("width_um", "length_um"),
     "decap": ("units", "unit_um"),
+    "half": ("width_um", "length_um", "segments"),
 }
 
 
@@ -81,9 +125,10 @@ def load_sizes(path):
         raise ValueError(f"{path}: cannot read ({error})") from None
     for table, keys in TABLES.items():
         _require(path, sizes, table, keys, table)
-    for name in SINGLES:
+    for name in {**SINGLES, **SENSE}:
         _require(path, sizes.get("device", {}), name, SIZE_KEYS + ("series",), f"device.{name}")
-    for label, value in (("pair.ratio", sizes["pair"]["ratio"]), ("decap.units", sizes["decap"]["units"])):
+    for label, value in (("pair.ratio", sizes["pair"]["ratio"]), ("decap.units", sizes["decap"]["units"]),
+                         ("half.segments", sizes["half"]["segments"])):
         if not float(value).is_integer():
             raise ValueError(f"{path}: {label} is not a whole number ({value!r})")
     return sizes
@@ -105,7 +150,7 @@ def core_devices(sizes):
 
 
 def single_devices(sizes):
-    return [device for name, (kind, drain, gate, source, bulk) in SINGLES.items()
+    return [device for name, (kind, drain, gate, source, bulk) in {**SINGLES, **SENSE}.items()
             for device in stack(name, kind, drain, gate, source, bulk, sizes["device"][name])]
 
 
@@ -122,6 +167,15 @@ def resistor_line(sizes):
     return f"XR NR NRB VSS rppd w={size['width_um']:g}u l={size['length_um']:g}u"
 
 
+def half_lines(sizes):
+    """The resistor under MHN, equal rppd segments in series from NH to VSS."""
+    size = sizes["half"]
+    count = int(size["segments"])
+    nets = ["NH"] + [f"NH_{index}" for index in range(1, count)] + ["VSS"]
+    return [f"XRH{index + 1} {nets[index]} {nets[index + 1]} VSS rppd w={size['width_um']:g}u "
+            f"l={size['length_um']:g}u" for index in range(count)]
+
+
 def netlist(sizes):
     """The bias generator's schematic as SPICE text, the generator first, then its decoupling array."""
     array = decap(sizes)
@@ -130,6 +184,7 @@ def netlist(sizes):
     lines += [device.line() for device in core_devices(sizes)]
     lines.append(resistor_line(sizes))
     lines += [device.line() for device in single_devices(sizes)]
+    lines += half_lines(sizes)
     lines.append(f"XDECAP NG NP VSS {DECAP}")
     lines.append(".ends bias")
     lines.append(f".subckt {array.name} {' '.join(array.ports)}")

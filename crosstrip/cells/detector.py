@@ -14,7 +14,7 @@ PORTS = ["VDD", "VSS", "VFB", "VREF", "VH", "VL", "PD", "EN1", "EN2"]
 
 # Instances: the cell and its nets in the order of the cell's ports
 INSTANCES = {
-    "XBIAS": ("bias", ["VDD", "VSS", "PD", "IBA", "IBB"]),
+    "XBIAS": ("bias", ["VDD", "VSS", "PD", "VREF", "IBA", "IBB", "BIAS_OK"]),
     "XA": ("comparator", ["VDD", "VSS", "VH", "VREF", "VREF", "VFB", "IBA", "PD", "EN1"]),
     "XB": ("comparator", ["VDD", "VSS", "VFB", "VREF", "VREF", "VL", "IBB", "PD", "EN2"]),
 }

@@ -1,0 +1,32 @@
+* Power-up: BIAS_OK on a 1 ms supply ramp
+* The detector with its own bias generator, VDD ramped from 0 V to 1.2 V in 1 ms and held, PD low and VFB at
+* VREF. bias_ok_edges counts the rising crossings of BIAS_OK through VDD/2, and bias_ok_v is the VDD at the
+* last of them.
+Vdd vdd 0 PWL(0 0 1m 1.2)
+Vpd pd 0 0
+Vref vref 0 0.6
+Vh vh 0 0.61
+Vl vl 0 0.59
+Vfb vfb 0 0.6
+
+XDET vdd 0 vfb vref vh vl pd en1 en2 detector
+Cen1 en1 0 50f
+Cen2 en2 0 50f
+
+.control
+tran 0.2u 1.1m 0 0.2u
+let okv = v(xdet.bias_ok) - v(vdd) / 2
+let high = okv gt 0
+let count = length(high)
+let after = high[1, count - 1]
+let before = high[0, count - 2]
+let edges = after gt before
+let bias_ok_edges = mean(edges) * length(edges)
+meas tran rises when okv=0 rise=last
+meas tran bias_ok_v find v(vdd) when okv=0 rise=last
+let rise_us = rises * 1e6
+echo "bias_ok_edges = $&bias_ok_edges"
+echo "bias_ok_us = $&rise_us"
+echo "bias_ok_v = $&bias_ok_v"
+.endc
+.end

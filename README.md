@@ -315,11 +315,11 @@ On the schematic, in the `signoff run` at the commit that added the delay bench,
 
 ## Bias generator and detector
 
-The bias generator (`crosstrip/cells/bias.py`, ports VDD, VSS, PD, IBA, IBB) is a constant-gm reference. The NMOS pair MN1 (one unit) and MN2 (four units) runs in weak inversion with the rppd resistor R under MN2, whose bulk is on VSS, and the plan's IREF = n·UT·ln K / R with K = 4 holds to a few per cent: with n = 1.101 of the kit fit it gives 0.983 uA at typical against 1.016 uA in ngspice (the table below). Each pair device sits under an NMOS cascode in the same ratio, MN3 (diode-connected) over MN1 and MN4 over MN2, so both see nearly the same drain voltage, and a PMOS mirror (MP1, the diode, and MP2) closes the loop. MPA and MPB copy the reference into the IB inputs of comparators A and B. NG, the pair's gates, and NP, the PMOS gates, are the reference gate lines; each is decoupled to VSS by one side of the library's cap array (`bias_decap`, four 10 by 10 um cap_cmim units a line and a ring of dummies).
+The bias generator (`crosstrip/cells/bias.py`, ports VDD, VSS, PD, VREF, IBA, IBB, BIAS_OK) is a constant-gm reference. The NMOS pair MN1 (one unit) and MN2 (four units) runs in weak inversion with the rppd resistor R under MN2, whose bulk is on VSS, and the plan's IREF = n·UT·ln K / R with K = 4 holds to a few per cent: with n = 1.101 of the kit fit it gives 0.983 uA at typical against 1.016 uA in ngspice (the table below). Each pair device sits under an NMOS cascode in the same ratio, MN3 (diode-connected) over MN1 and MN4 over MN2, so both see nearly the same drain voltage, and a PMOS mirror (MP1, the diode, and MP2) closes the loop. MPA and MPB copy the reference into the IB inputs of comparators A and B. NG, the pair's gates, and NP, the PMOS gates, are the reference gate lines; each is decoupled to VSS by one side of the library's cap array (`bias_decap`, four 10 by 10 um cap_cmim units a line and a ring of dummies).
 
 Start-up: in power-down MS5 holds the node SX at VDD. At PD release MS3 pulls NP down through MSS at once, the reference conducts, and MS2, a half-width copy of MN1 on NG, pulls SX low. From then on only the weak stack MS1 (13 PMOS of 0.3/10 um in series, gates on PD) holds SX up, which it does while the reference is off, and its current is all the start-up draws. Power-down: PD high pulls NP to VDD (MPU), which turns off every PMOS of the reference and both outputs, pulls NG to VSS (MND), and opens MSP under R and MSS under the start-up, the only branches that would otherwise hold VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate would see only VDD less NP, and the sizing script counts its on-resistance with R.
 
-The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, EN1, EN2) holds the bias generator and comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) on one VDD, with EN1 and EN2 taken at the comparator outputs until the logic exists. Both are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
+The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, EN1, EN2) holds the bias generator and comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) on one VDD, with EN1 and EN2 taken at the comparator outputs until the logic exists. BIAS_OK is a net of the detector (`xdet.bias_ok` in a bench) until the logic takes it. Both are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
 
 Three choices came from ngspice runs made while the generator was designed, with the scratch decks of that work, not from the committed benches:
 - Without the cascodes, a plain beta multiplier moved its current by 8 % to 12 % between 1.08 V and 1.32 V, because the kit's devices in weak inversion still gain about 17 % of drain current from 0.16 V to 0.55 V of VDS. With them and a 4/10 um PMOS mirror it moved by 1 % to 4 %. The 4/2 um mirror chosen below raises that to 4 % to 5 % between the 1.08 V and 1.32 V corners of the bias bench, through its channel-length modulation.
@@ -342,32 +342,109 @@ Three choices came from ngspice runs made while the generator was designed, with
 | MS3, MSS | 1/0.13 | 1 | wider than the least size so that the injection stays strong at the 1.08 V corners; not sized from a target |
 | MSP | 0.3/0.13 | 1 | the narrowest that passes 1.31 uA with VDS under 8 mV |
 | MPU, MND, MS5, MPI, MNI | 0.3/0.13 | 1 | minimum size |
+| MRL, MRD (BIAS_OK replica) | 0.3/10 and 0.45/10 | 1, 2 in series | the comparator's MLC and MDC |
+| MRC | 2/1 | 1 | one finger of the comparator's PMOS cascode MCA |
+| MRS | 2.6/2 | 1 | the narrowest whose rising level at ff_1v32_85c, by hand, lies 55 mV under 1.08 V (1.022 V) |
+| MRH | 0.7/2 | 1 | the narrowest that opens 25 mV of hysteresis there by hand (0.995 V falling) |
+| MCP, MCN | 10/2 | 1 | FR against VREF, about 1 mV of VT mismatch referred to FR |
+| MCT, MCS | 10/1 and 5/1 | 1 | a quarter and an eighth of MN1, on NG |
+| MCD, MCM, MCO | 1/2 | 1 | the comparison's PMOS mirror and second stage |
+| MHP | 4/2 | 4 in series | a quarter copy of the reference, MP1's size in series |
+| MHN, MHC | 20/1 | 2 | half of MN1 and of MN3 |
+| RH (rppd) | 1/147 | 4 segments | 4 R, from ln(w/p) / (p·h·ln K) with p = 1/4, w = 1/2, h = 1/2, K = 4 |
+| MSR | 0.3/0.13 | 1 | the narrowest that passes the BIAS_OK legs' current with VDS under 8 mV |
+| MRW, MCU, MCZ, MHZ and the gates' NMOS | 0.3/0.13 | 1 | minimum size |
+| the gates' PMOS | 0.3/0.5 | 1 | minimum width at L ≥ 0.3 um, which leaks 0.33 nA/um at ff_1v32_85c against 4.3 nA/um at 0.13 um |
 
-The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file at each corner. It adds the PMOS mirror's channel-length modulation, MP2's and the outputs' VSD against MP1's, and the weak-inversion drain factor 1 − exp(−VDS/UT) of MN1 and MN2. MN1's VDS is its own VGS, 0.06 V at ff_1v32_85c. Without these terms the solution lay 6 % under ngspice at typical and 13 % under at ff_1v32_85c. `tests/test_bias.py` holds the predictions against ngspice runs of the generator, with a diode-connected NMOS of the comparator's reference size on each output, at the commit that gave the bias generator its 4/2 um PMOS mirror:
+The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file at each corner. It adds the PMOS mirror's channel-length modulation, MP2's and the outputs' VSD against MP1's, and the weak-inversion drain factor 1 − exp(−VDS/UT) of MN1 and MN2. MN1's VDS is its own VGS, 0.06 V at ff_1v32_85c. Without these terms the solution lay 6 % under ngspice at typical and 13 % under at ff_1v32_85c. `tests/test_bias.py` holds the predictions against ngspice runs of the generator, with a diode-connected NMOS of the comparator's reference size on each output, at the commit that gave the bias generator its 4/2 um PMOS mirror (the power-down row at the commit that added BIAS_OK):
 
 | Prediction | Hand analysis | ngspice |
 |---|---|---|
 | IREF into IB at typical | 0.999 uA; n·UT·ln K / R = 0.983 uA, written out term by term in the test (n = 1.101 of the L = 1 um fit, 147 squares at 257.3 ohm and MSP's 2.35 kohm) | 1.016 uA |
 | IREF into IB at ss_1v08_m40c | 0.681 uA | 0.700 uA |
 | start-up current after release, ff_1v32_85c | 0.110 uA | 0.101 uA |
-| power-down current, ff_1v32_85c | 3.72 nA (off currents of MSP, MSS and MPI) | 6.64 nA |
+| power-down current, ff_1v32_85c | 6.69 nA (off currents of MSP, MSS, MPI, MSR, MIN1, MIP2 and MIN3) | 10.66 nA |
 | NG and NP after release at ss_1v08_m40c, to within a tenth of the swing | 0.175 us and 0.143 us (slewing on the start-up's drive and ln 10 time constants C/gm) | 0.175 us and 0.162 us |
 
 The script's IREF at ff_1v32_85c is 1.357 uA against 1.444 uA in the bias bench. The hand figures of the power-down current leave out gate leakage and the long devices' off currents, which the kit file does not fit.
 
+### BIAS_OK and the supply ramp
+
+BIAS_OK tells the enable and blanking logic that the reference current is up and that VDD is high enough for the comparators to decide correctly. It is a NOR of four signals, each high while something is missing:
+
+| Input | High while |
+|---|---|
+| PD | the detector is powered down |
+| SX | the reference is off (the start-up node, pulled low by MS2 once NG rises) |
+| HB | the reference current is under half its final value |
+| SB | VDD is under the release level of the supply-level detector |
+
+The comparators lose their headroom first at ff, 85 °C, and there the limit is the input pair. The folding node FA sits at VCP + VSG(MCA), and at 1.08 V it is only about 130 mV above the pair's common source. FA falls with VDD, and under about 0.99 V the trip points leave the 7 mV to 13 mV band. The supply-level detector copies the path that sets FA. MRL and MRD are the comparator's MLC and MDC at the same sizes, with MRL's gate on IBA, so their node VCR follows VCP. MRC is one finger of the PMOS cascode MCA, fed from NP by MRS at about the cascode's current density, so its source FR follows FA. A small comparator (MCP and MCN with the PMOS mirror MCD and MCM, the second stage MCO and MCS, and two inverters) compares FR with VREF. The supply is good while FR is above VREF, which puts the real folding node about one input VGS above the pair's source. Once SB falls, MRW adds MRH's current to MRC, which lifts FR and gives the hysteresis. MRL copies MLC's loss of saturation at the hot corners too, so at ff_1v08_85c FR moves only about 0.5 V for each volt of VDD, as FA does, and the release levels follow the comparators' own limit.
+
+The half-current detector uses the constant-gm law with half the log ratio. MHP, four of MP1 in series, copies a quarter of the reference into HZ. MHN, half of MN1 on NG, sinks it over RH, four segments of R, under the cascode MHC on NC, as MN4 is over MN2. MHN can sink the copy only while I·RH/4 < n·UT·ln 2, and the reference settles where I·R = n·UT·ln 4, so HZ rises, and HB falls, once I passes half its final value, to first order at every corner. Two choices came from ngspice runs made while the detector was designed. With a single 1/2 um PMOS copy and MHN's drain straight on HZ, near VDD/2 against MN1's 0.11 V, the threshold sat at 66 % of the final current at typical. With the cascode MHC, which holds MHN's drain near MN1's, it fell to 37 %, because a single 1/2 um PMOS copied the reference 15 % to 20 % high against MP1 (4/2 um) at the corners. MP1's size in series copies it within 3 %, and the threshold is then 0.540 uA at typical, 53 % of the 1.016 uA that the reference gives there.
+
+The copy has a cost. MHP puts 32 um² of gate on NP, and NP settles more slowly after the start-up's pull. At ss_1v32_85c the comparators' outputs then go high for a while with VFB at VREF, as they already did at the −40 °C, 1.32 V corners, and the wakeup bench's figure there rose from 0.70 us with a 1/2 um copy to 1.28 us, under the 2 us limit and the plan's 1.5 us budget.
+
+In power-down MCU pulls the comparison's output high, MCZ and MHZ pull SN and HZ low, and the NOR holds BIAS_OK low. The long NMOS of the replica and the comparison's tail have their sources on VSR, which the minimum-length switch MSR opens. MCS has its source on VSS, because on VSR it joined VSR to SN, which MCZ pulls to VSS in power-down, and that path bypassed MSR (41 nA at ff_1v32_85c in an operating point made while BIAS_OK was designed). The generator now draws 10.66 nA in power-down at ff_1v32_85c (`tests/test_bias.py`), against 6.64 nA without BIAS_OK and its 20 nA budget.
+
+While enabled, BIAS_OK costs about 2.7 uA at ff_1v32_85c, about twice IREF: supply.detector_ua is 27.10 uA there against 24.40 uA without it. Most of it is MRS and MRH, which run MRC at the cascode's current density.
+
+BIAS_OK rises 18 ns to 87 ns after PD release at the nine corners (wakeup.bias_ok_us), with one rising edge each. It rises during the start-up, while MS3 pulls NP low and MHP's copy is large, so it tells you that the current delivered from NP has passed half its final value, which holds from then on. The counter still waits for seven CK edges after it.
+
+#### Benches
+
+| Bench | Figures | Method |
+|---|---|---|
+| `benches/ramp.sp` | vmin_v, rise_v, fall_v, hysteresis_mv, and ramp_margin_mv from `crosstrip/ramp.py` | the detector with its own bias generator, PD low, VFB at VREF. VDD is swept up from 0.6 V and down from 1.32 V in 1 mV steps, each point solved from the one before, and rise_v and fall_v are the VDD at which BIAS_OK crosses VDD/2 (the last rise going up, the first fall going down). vmin_v comes from trip runs, the trip bench's sweeps at a lowered VDD: from 1.08 V down in 40 mV steps to the first VDD that fails, then up in 5 mV steps to the first that passes. A run passes when no point of the 0.3 V to 0.9 V sweep is decided wrongly and both fine trip points lie within 7 mV to 13 mV |
+| `benches/powerup.sp` | bias_ok_edges, bias_ok_v, bias_ok_us | VDD ramps from 0 V to 1.2 V in 1 ms, PD low, VFB at VREF; the rising crossings of BIAS_OK through VDD/2 and the VDD at the last |
+| `benches/wakeup.sp` | bias_ok_us, bias_ok_edges (besides en1_us and en2_us) | the time from PD release to BIAS_OK's rise with VFB at VREF, and its rising edges in that run |
+
+ramp_margin_mv is the least of rise_v − vmin_v, fall_v − vmin_v, 1.08 V − rise_v and 1.08 V − fall_v, in mV. `crosstrip/ramp.py` works it out after each run of the deck (the bench's `post`) from the run log, and fails on a figure that is missing, printed twice or not a number. The own row ramp_margin requires it to be at least 0 at every corner, and the own row ramp_edges requires exactly one rising edge on the 1 ms ramp at typical.
+
+BIAS_OK's hysteresis is a latch, so ngspice's gmin and source stepping failed at some operating points of the wakeup and ramp benches, which then converged only by its transient fallback. Both decks seed the latch's node SB at its released state with a nodeset, and with it every operating point converges directly.
+
+#### Results on the schematic
+
+The figures come from `signoff sim signoff/detector.toml ramp --schematic` and `powerup` at the commit that added BIAS_OK. The DC sweeps do not depend on the corner's own VDD, so the 1.08 V and 1.32 V corners of each process and temperature give the same figures.
+
+| Corners | vmin_v (V) | rise_v (V) | fall_v (V) | Hysteresis (mV) | ramp_margin_mv |
+|---|---|---|---|---|---|
+| tt_1v20_27c | 0.620 | 0.9405 | 0.9165 | 24 | 139.5 |
+| ss_1v08_m40c, ss_1v32_m40c | 0.480 | 0.8375 | 0.8245 | 13 | 242.5 |
+| ss_1v08_85c, ss_1v32_85c | 0.705 | 0.9415 | 0.9135 | 28 | 138.5 |
+| ff_1v08_m40c, ff_1v32_m40c | 0.600 | 0.9165 | 0.8995 | 17 | 163.5 |
+| ff_1v08_85c, ff_1v32_85c | 0.990 | 1.0475 | 1.0125 | 35 | 22.5 |
+
+The least margin is at ff, 85 °C, between the falling level and the lowest working VDD. On the 1 ms ramp at typical BIAS_OK rises once, at VDD = 0.941 V, within 1 mV of the DC sweep's rising level (0.9405 V).
+
+Two hand figures hold these runs. The sizing script predicts both release levels at the nine corners, solving FR = VREF with MRL's current taken with its drain at VCR (the EKV forward and reverse terms). Its levels lie from 3 mV over to 29 mV under ngspice, most under at ff, 85 °C. It also predicts the current at which the half-current detector releases, 0.501 uA at typical, which a DC sweep of MHP, MHC and MHN on the reference's diodes in `tests/test_ramp.py` puts at 0.540 uA.
+
+| Prediction at | Hand analysis, rise and fall (V) | ngspice, rise and fall (V) |
+|---|---|---|
+| tt_1v20_27c | 0.931 and 0.908 | 0.9405 and 0.9165 |
+| ss_1v08_m40c | 0.834 and 0.816 | 0.8375 and 0.8245 |
+| ff_1v08_85c | 1.019 and 0.992 | 1.0475 and 1.0125 |
+
+`tests/test_ramp.py` also holds both release levels at typical against a transient that ramps VDD from 0.85 V to 1.05 V and back at 0.2 V a millisecond, within 10 mV, and the hand levels at typical against the DC sweep within 15 mV, with the hand hysteresis within 1.5 times the swept one.
+
+The hysteresis is 13 mV at the ss, −40 °C corners and 17 mV at the ff, −40 °C corners, under the some tens of millivolts the plan asks for. It is a step of FR, and at ff, 85 °C FR moves only half as fast as VDD, so the same step opens 35 mV of VDD there. A step large enough for 20 mV at −40 °C would open about 54 mV at ff_1v08_85c and leave about 18 mV each side in the 90 mV between 0.99 V and 1.08 V there, so the margin was kept, and the hysteresis stands as the listed miss `crosstrip:miss:bias_ok_hysteresis`.
+
 ### Detector figures on the schematic
 
-These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that gave the bias generator its 4/2 um PMOS mirror, with the comparator's schematic:
+These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that added BIAS_OK, with the comparator's schematic:
 
 | Figure | Range over the nine corners | Worst corner |
 |---|---|---|
 | bias.iref_a_ua, bias.iref_b_ua | 0.700 to 1.444 uA | 1.444 uA at ff_1v32_85c (own rows: 0.6 to 1.5 uA) |
-| bias.startup_ratio | 1.000 to 1.006 | 1.000 at ff_1v32_85c (own row: at least 0.9) |
-| wakeup.en1_us, wakeup.en2_us | 0.58 to 1.14 us | 1.14 us and 1.13 us at ss_1v08_85c (limit 2 us) |
-| supply.detector_ua | 10.33 to 24.40 uA | 24.40 uA at ff_1v32_85c (stretch row 20 uA, missed; 22.39 uA at ff_1v08_85c) |
-| standby.detector_na | 0.02 to 23.61 nA | 23.61 nA at ff_1v32_85c (stretch row 100 nA), of which the generator takes 6.6 nA beside the comparators' 8.48 nA each |
+| bias.startup_ratio | 1.002 to 1.019 | 1.002 at ff_1v32_85c (own row: at least 0.9) |
+| wakeup.en1_us, wakeup.en2_us | 0.55 to 1.28 us | 1.28 us and 1.27 us at ss_1v32_85c (limit 2 us) |
+| wakeup.bias_ok_us | 0.018 to 0.087 us | 0.087 us at ss_1v08_m40c, one rising edge at every corner |
+| ramp.ramp_margin_mv | 22.5 to 242.5 mV | 22.5 mV at ff_1v08_85c and ff_1v32_85c (own row: at least 0) |
+| powerup.bias_ok_edges | 1 at typical | own row: exactly 1 |
+| supply.detector_ua | 11.47 to 27.10 uA | 27.10 uA at ff_1v32_85c (stretch row 20 uA, missed) |
+| standby.detector_na | 0.03 to 27.62 nA | 27.62 nA at ff_1v32_85c (stretch row 100 nA), of which the generator takes about 10.7 nA beside the comparators' 8.48 nA each |
 
-The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c and ff_1v32_m40c (1.10 us and 0.93 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle.
+The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. The deck runs ngspice at a reltol of 5e-4, because at the default 1e-3 the transient at typical stopped in the PD release edge with its time step too small at NP.
 
 No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the generator, 1.0 us for the comparators), so no fast start is added.
 
@@ -478,8 +555,9 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 | crosstrip/kitfit.py | fit of the kit's MOS models for hand analysis (make kit) |
 | crosstrip/sizing.py, crosstrip/sizing_bias.py, crosstrip/handmodel.py | the sizing script of the comparator and the bias generator (make design), and the hand equations on the kit file that both use |
 | crosstrip/spice.py, crosstrip/bench.py | the project's own ngspice runs and their two-comparator set-up |
+| crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
 | design/ | kit.toml, comparator.toml and bias.toml, written by the two scripts and held equal to the build by `[[rebuilt]]` |
-| benches/ | ngspice decks of the specification's benches |
+| benches/ | ngspice decks of the specification's benches and of the own rows |
 | crosstrip/build.py | builds every cell of the detector configuration |
 | crosstrip/pictures.py | draws the pictures of the primitives and of the comparator (make pictures) |
 | doc/pictures/ | the pictures, written by crosstrip/pictures.py |
