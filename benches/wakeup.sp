@@ -23,11 +23,12 @@ Cen2 en2 0 50f
 * converge directly
 .nodeset v(xdet.xbias.sb)=0
 
-* Tighter than ngspice's default reltol of 1e-3: with it the transient at typical stopped 0.6 ns into the PD
-* release edge with its time step too small at NP, once BIAS_OK's half-current detector loaded NP and NC (signoff
-* sim runs made while BIAS_OK was designed); at 5e-4 every corner runs, and the wakeup bench's figures moved by
-* at most 0.4 % at the other corners
-.option reltol=5e-4
+* Gear's method, not the trapezoidal rule: with BIAS_OK in the generator, the trapezoidal transient at typical
+* stopped in the PD release edge with its time step too small at NP, at a reltol of 1e-3 on the schematic and of
+* 5e-4 with the extracted comparator, while MS3 pulls NP down (signoff sim and signoff run at the commit that added
+* BIAS_OK); with Gear every corner ran on both, and the wakeup figures moved by at most 0.4 % against the
+* trapezoidal runs that finished
+.option method=gear
 
 .control
 * trip points, as in the trip bench: a coarse sweep, then 0.05 mV steps within 2 mV of each crossing

@@ -56,10 +56,10 @@ class Targets:
     power_down_na: float = 20.0
     switch_vds_v: float = 0.010
     settle_us: float = 0.5
-    # BIAS_OK's rising level under the lowest supply, and its hysteresis, by hand at the fast corner. The hand
-    # levels lie from 3 mV over to 29 mV under the ramp bench's DC sweeps, most under at the hot fast corners, so
-    # 55 mV by hand leaves about 30 mV in simulation inside the narrow window of ff_1v08_85c (0.99 V to 1.08 V),
-    # in signoff sim runs at the commit that added BIAS_OK
+    # BIAS_OK's rising level under the lowest supply, and its hysteresis, in the hand model at the fast corner.
+    # The hand levels lie from 3 mV over to 29 mV under the ramp bench's DC sweeps, most under at the hot fast
+    # corners, so 55 mV in the hand model leaves about 30 mV in simulation inside the narrow window of ff_1v08_85c
+    # (0.99 V to 1.08 V), in signoff sim runs at the commit that added BIAS_OK
     release_room_mv: float = 55.0
     sense_hysteresis_mv: float = 25.0
     half_fraction: float = 0.5
@@ -417,7 +417,7 @@ def size_of(device):
 def choose_sense(sizes, kit, comparator, targets, report):
     """The sizes of BIAS_OK: the replica of the comparator's folding node, its comparison with VREF, the
     half-current detector, the gates and the switches."""
-    d = devices_of_sizes(sizes)
+    d = devices(sizes)
     mirror, unit = d["MP1"], d["MN1"]
 
     # Replica: MLC and MDC as the comparator has them, and one finger of its PMOS cascode
@@ -458,8 +458,8 @@ def choose_sense(sizes, kit, comparator, targets, report):
         sizes["device"][name] = size_of(device)
 
     # Half-current detector: a copy of the reference against part of MN1 over a resistor of whole segments of
-    # R, so that MHN stops sinking the copy when the reference passes the target share of its final value
-    # The copy is MP1's size in series, because a narrower PMOS copies the reference 15 % to 20 % high in ngspice
+    # R, so that MHN stops sinking the copy when the reference passes the target share of its final value. The
+    # copy is MP1's size in series, because a narrower PMOS copies the reference 15 % to 20 % high in ngspice
     # (1/2 um against 4/2 um at typical and the corners), which moved the threshold to 37 % of the final current
     series = round(1 / targets.half_copy)
     copy = Device("pmos", mirror.width, mirror.length, 1, series)
@@ -479,7 +479,8 @@ def choose_sense(sizes, kit, comparator, targets, report):
             continue
         width, length = LOGIC_P if kind == "pmos" else LOGIC_N
         sizes["device"][name] = dict(width_um=width, length_um=length, fingers=1, series=1)
-    legs = (sizes["device"]["MRL"]["width_um"] / comparator["MREF"].width + 0.25 + 0.125)
+    # MSR carries MRL's leg and the comparison's tail, a quarter of the reference
+    legs = sizes["device"]["MRL"]["width_um"] / comparator["MREF"].width + 0.25
     switch = narrowest(kit, "nmos", lambda corner: legs * PLAN_FAST_IREF, lambda corner: Model(kit, corner).vdd,
                        targets)
     sizes["device"]["MSR"] = dict(width_um=switch.width, length_um=SWITCH[1], fingers=1, series=1)
@@ -490,14 +491,9 @@ def choose_sense(sizes, kit, comparator, targets, report):
                 f"{comparator['MDC'].series} x {comparator['MDC'].width:g}/{comparator['MDC'].length:g} um, MRC "
                 f"{finger.width:g}/{finger.length:g} um; MRS {source:g}/{mirror.length:g} um releases at "
                 f"{rise:.3f} V at {FAST}, and MRH {step:g}/{mirror.length:g} um falls back at {fall:.3f} V")
-    log(report, f"BIAS_OK: half-current detector MHP {series} x {copy.width:g}/{copy.length:g} um, MHN {sink.width:g}/"
-                f"{sink.length:g} um over {sizes['half']['segments']} segments of R ({ratio:.2f} R by "
+    log(report, f"BIAS_OK: half-current detector MHP {series} x {copy.width:g}/{copy.length:g} um, MHN "
+                f"{sink.width:g}/{sink.length:g} um over {sizes['half']['segments']} segments of R ({ratio:.2f} R by "
                 f"ln(w/p) / (p h ln K)), MSR {switch.width:g}/{SWITCH[1]:g} um")
-
-
-def devices_of_sizes(sizes):
-    """The hand model's devices of the reference core alone, for sizing BIAS_OK before its own sizes exist."""
-    return {mos.name: Device(mos.kind, mos.width, mos.length, mos.fingers) for mos in bias.core_devices(sizes)}
 
 
 def release(sizes, kit, corner, comparator, released=False):
@@ -527,6 +523,8 @@ def release(sizes, kit, corner, comparator, released=False):
         return low + model.vgs(d["MRC"], source, supply - VREF)
 
     low, high = 0.3, 1.6
+    if not folding(low) < VREF < folding(high):
+        raise ValueError(f"FR does not cross VREF between {low:g} V and {high:g} V at {corner}")
     for _ in range(40):
         middle = (low + high) / 2
         if folding(middle) < VREF:

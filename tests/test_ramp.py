@@ -157,14 +157,14 @@ def test_half_current_threshold_against_a_second_simulation(kit, sizes):
     size, unit, cascode, mirror = sizes["half"], sizes["pair"], sizes["cascode"], sizes["mirror"]
     devices = sizes["device"]
     segments = int(size["segments"])
-    nets = ["nh"] + [f"nh{index}" for index in range(1, segments)] + ["0"]
+    string = ["nh"] + [f"nh{index}" for index in range(1, segments)] + ["0"]
 
     def mos(name, drain, gate, source, bulk, kind, width, length, fingers):
         return f"X{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width}u l={length}u ng={fingers}"
 
     # the detector's own devices as the generator writes them, its MOS lines made kit subcircuit instances
-    sense = [device for name, drain, gate, source, bulk in (("MHP", "hz", "np", "vdd", "vdd"),
-                                                            ("MHC", "hz", "nc", "hy", "0"), ("MHN", "hy", "ng", "nh", "0"))
+    nets = {"MHP": ("hz", "np", "vdd", "vdd"), "MHC": ("hz", "nc", "hy", "0"), "MHN": ("hy", "ng", "nh", "0")}
+    sense = [device for name, (drain, gate, source, bulk) in nets.items()
              for device in stack(name, bias.SENSE[name][0], drain, gate, source, bulk, devices[name])]
     text = "\n".join([
         "* half-current detector", spice.header(corner), "Vdd vdd 0 1.2", "Iref np nc 1u",
@@ -174,7 +174,7 @@ def test_half_current_threshold_against_a_second_simulation(kit, sizes):
         mos("N1", "ng", "ng", "0", "0", "nmos", unit["finger_width_um"] * unit["fingers"], unit["length_um"],
             unit["fingers"]),
         *["X" + device.line() for device in sense],
-        *[f"XRH{index} {nets[index]} {nets[index + 1]} 0 rppd w={size['width_um']}u l={size['length_um']}u"
+        *[f"XRH{index} {string[index]} {string[index + 1]} 0 rppd w={size['width_um']}u l={size['length_um']}u"
           for index in range(segments)],
         ".control", "dc Iref 0.1u 3u 0.005u", "meas dc threshold when v(hz)=0.6 rise=1",
         'echo "threshold = $&threshold"', ".endc", ".end", ""])
@@ -206,6 +206,16 @@ def test_predictions_flag_a_release_at_or_over_the_lowest_supply(kit, sizes, com
         edited["device"]["MRS"] = {**sizes["device"]["MRS"], "width_um": widths[index]}
         misses = sizing_bias.predict(edited, kit, comparator, report=None)
         assert any("BIAS_OK releases" in miss for miss in misses) == flagged, widths[index]
+
+
+def test_release_that_never_reaches_vref_is_refused(kit, sizes, comparator):
+    """An MDC copy of forty 0.45/10 um devices in series and a 0.01 um MRS leave FR under VREF up to 1.6 V, so no
+    level exists (with the MDC copy alone it reaches VREF at 1.50 V)."""
+    device = sizes["device"]
+    edited = {**sizes, "device": {**device, "MRD": {**device["MRD"], "series": 40},
+                                  "MRS": {**device["MRS"], "width_um": 0.01}}}
+    with pytest.raises(ValueError, match="does not cross VREF"):
+        sizing_bias.release(edited, kit, TYPICAL, comparator)
 
 
 def test_release_levels_fall_as_the_source_widens(kit, sizes, comparator):

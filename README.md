@@ -344,8 +344,8 @@ Three choices came from ngspice runs made while the generator was designed, with
 | MPU, MND, MS5, MPI, MNI | 0.3/0.13 | 1 | minimum size |
 | MRL, MRD (BIAS_OK replica) | 0.3/10 and 0.45/10 | 1, 2 in series | the comparator's MLC and MDC |
 | MRC | 2/1 | 1 | one finger of the comparator's PMOS cascode MCA |
-| MRS | 2.6/2 | 1 | the narrowest whose rising level at ff_1v32_85c, by hand, lies 55 mV under 1.08 V (1.022 V) |
-| MRH | 0.7/2 | 1 | the narrowest that opens 25 mV of hysteresis there by hand (0.995 V falling) |
+| MRS | 2.6/2 | 1 | the narrowest whose rising level at ff_1v32_85c in the hand model lies 55 mV under 1.08 V (1.022 V) |
+| MRH | 0.7/2 | 1 | the narrowest that opens 25 mV of hysteresis there in the hand model (0.995 V falling) |
 | MCP, MCN | 10/2 | 1 | FR against VREF, about 1 mV of VT mismatch referred to FR |
 | MCT, MCS | 10/1 and 5/1 | 1 | a quarter and an eighth of MN1, on NG |
 | MCD, MCM, MCO | 1/2 | 1 | the comparison's PMOS mirror and second stage |
@@ -444,7 +444,7 @@ These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at th
 | supply.detector_ua | 11.47 to 27.10 uA | 27.10 uA at ff_1v32_85c (stretch row 20 uA, missed) |
 | standby.detector_na | 0.03 to 27.62 nA | 27.62 nA at ff_1v32_85c (stretch row 100 nA), of which the generator takes about 10.7 nA beside the comparators' 8.48 nA each |
 
-The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. The deck runs ngspice at a reltol of 5e-4, because at the default 1e-3 the transient at typical stopped in the PD release edge with its time step too small at NP.
+The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. This deck and the bias bench run ngspice with Gear's method. With the trapezoidal rule, the transient at typical stopped in the PD release edge with its time step too small at NP, once BIAS_OK was in the generator, at a reltol of 1e-3 on the schematic and of 5e-4 with the extracted comparator. With Gear every corner runs, and the wake-up figures moved by at most 0.4 % against the trapezoidal runs that finished.
 
 No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the generator, 1.0 us for the comparators), so no fast start is added.
 
