@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
 
-.PHONY: all install kit design layout netlists comparator centroid rings capacitance saturation pictures test signoff check clean
+.PHONY: all install kit design layout netlists comparator logic cosim logic-schematic logic-bench centroid rings capacitance saturation pictures test signoff check clean
 
 all: layout
 
@@ -35,6 +35,31 @@ netlists: layout
 comparator: install
 	$(PYTHON) -m crosstrip.build comparator
 	cp build/netlists/comparator.spice netlists/
+
+# The Icarus testbench of the enable and blanking logic's Verilog model; vvp exits non-zero on its first mismatch
+logic:
+	@command -v iverilog > /dev/null || { echo "logic: iverilog is not on PATH"; exit 1; }
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/detector_logic_tb logic/detector_logic.v logic/detector_logic_tb.v
+	vvp -n build/logic/detector_logic_tb
+
+# The Verilog model compiled by vlnggen (Verilator) for d_cosim, with its ports checked against the logic bench
+cosim: build/logic/detector_logic.so
+
+build/logic/detector_logic.so: logic/detector_logic.v crosstrip/logicbench.py
+	@command -v verilator > /dev/null || { echo "cosim: verilator is not on PATH"; exit 1; }
+	rm -rf build/logic/detector_logic_obj_dir build/logic/detector_logic.so
+	@mkdir -p build/logic
+	cd build/logic && ngspice vlnggen ../../logic/detector_logic.v
+	@test -f $@ || { echo "cosim: vlnggen wrote no $@"; exit 1; }
+	$(PYTHON) -m crosstrip.logicbench --ports build/logic/detector_logic_obj_dir
+
+# Rewrite the transistor logic's schematic and the logic bench deck from their generators
+logic-schematic: install
+	$(PYTHON) -m crosstrip.cells.logic --out netlists/logic.spice
+
+logic-bench: install
+	$(PYTHON) -m crosstrip.logicbench
 
 # Check every cell whose netlist declares matched groups
 centroid: layout
@@ -81,14 +106,14 @@ saturation: install
 pictures: layout
 	$(PYTHON) -m crosstrip.pictures
 
-test: install
+test: install cosim
 	$(PYTHON) -m pytest
 
-signoff: layout kit design
+signoff: layout kit design cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Each part in turn, stopping at the first that fails, with the time it took
-CHECKS := test centroid rings capacitance saturation signoff
+CHECKS := test logic centroid rings capacitance saturation signoff
 check:
 	@for target in $(CHECKS); do \
 		start=$$(date +%s); \

@@ -9,9 +9,13 @@ Vh vh 0 0.61
 Vl vl 0 0.59
 Vfb vfb 0 0.6
 
-XDET vdd 0 vfb vref vh vl pd en1 en2 detector
+Vck ck 0 0
+XDET vdd 0 vfb vref vh vl pd ck en1 en2 en enb blank detector
 Cen1 en1 0 50f
 Cen2 en2 0 50f
+Cen en 0 50f
+Cenb enb 0 50f
+Cblank blank 0 50f
 
 .control
 tran 0.2u 1.1m 0 0.2u

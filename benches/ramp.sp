@@ -10,9 +10,13 @@ Vh vh 0 0.61
 Vl vl 0 0.59
 Vfb vfb 0 0.6
 
-XDET vdd 0 vfb vref vh vl pd en1 en2 detector
+Vck ck 0 0
+XDET vdd 0 vfb vref vh vl pd ck en1 en2 en enb blank detector
 Cen1 en1 0 50f
 Cen2 en2 0 50f
+Cen en 0 50f
+Cenb enb 0 50f
+Cblank blank 0 50f
 
 * BIAS_OK's hysteresis is a latch, so ngspice's gmin and source stepping failed at some operating points, which
 * then converged only by its transient fallback (the wakeup bench at ss_1v32_m40c and the ramp bench at ss_1v08_m40c,

@@ -1,6 +1,6 @@
 * Power-down supply current of each comparator and of the whole detector
 * The bias generator is off in power-down, so IB gets no bench current and is held by the comparator's own pull-down.
-* EN1 and EN2 are the comparator outputs until the enable logic exists.
+* EN1 and EN2 are the comparator outputs. The detector's CK is held low.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 {vdd}
@@ -16,9 +16,13 @@ Cen2 en2 0 50f
 
 * The whole detector, its bias generator and both comparators, on a supply of its own (review T4)
 Vddd vddd 0 {vdd}
-XDET vddd 0 vfb vref vh vl pd den1 den2 detector
+Vck ck 0 0
+XDET vddd 0 vfb vref vh vl pd ck den1 den2 den denb dblank detector
 Cden1 den1 0 50f
 Cden2 den2 0 50f
+Cden den 0 50f
+Cdenb denb 0 50f
+Cdblank dblank 0 50f
 
 .control
 op

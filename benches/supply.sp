@@ -1,6 +1,6 @@
 * Enabled supply current of each comparator and of the whole detector
 * Each comparator has its own supply source, and its bench reference current is drawn from that source.
-* EN1 and EN2 are the comparator outputs until the enable logic exists.
+* EN1 and EN2 are the comparator outputs. The detector's CK is held low.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 0
@@ -23,9 +23,13 @@ Cen2 en2 0 50f
 
 * The whole detector, its bias generator and both comparators, on a supply of its own (review T4)
 Vddd vddd 0 {vdd}
-XDET vddd 0 vfb vref vh vl pd den1 den2 detector
+Vck ck 0 0
+XDET vddd 0 vfb vref vh vl pd ck den1 den2 den denb dblank detector
 Cden1 den1 0 50f
 Cden2 den2 0 50f
+Cden den 0 50f
+Cdenb denb 0 50f
+Cdblank dblank 0 50f
 
 .control
 op

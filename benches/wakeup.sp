@@ -1,21 +1,27 @@
 * Wake-up of the detector from power-down
-* The detector on one supply with its own bias generator. PD falls at 100 ns with VFB at VREF, then 10 mV past
-* the EN1 trip point and 10 mV past the EN2 trip point, each trip point found first at the same corner and
-* sample as in the trip bench. en1_us and en2_us are the times from PD release to the last change of EN1 or EN2
-* after which it stays at its correct value, the latest of the three cases; a case whose output is wrong at
-* the end of the run gives the whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in
-* the first case, and bias_ok_edges the number of its rising crossings there. EN1 and EN2 are the comparator
-* outputs until the logic exists, and CK is not an input yet, so it is low throughout.
+* The detector on one supply with its own bias generator. PD falls at 100 ns, with CK low, with VFB at VREF, then
+* 10 mV past the EN1 trip point and 10 mV past the EN2 trip point, each trip point found first at the same corner
+* and sample as in the trip bench. en1_us and en2_us are the times from PD release to the last change of EN1 or EN2
+* after which it stays at its correct value, the latest of the three cases; a case whose output is wrong at the
+* end of the run gives the whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in the
+* first case, and bias_ok_edges the number of its rising crossings there. Two more runs with VFB at VREF put CK's
+* first rising edge 2 ns after BIAS_OK rises, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz with
+* CK high for 100 ns. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three
+* cases, to BLANK falling through VDD/2; EN1 and EN2 do not depend on CK.
 Vdd vdd 0 {vdd}
 Vpd pd 0 DC 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+Vck ck 0 DC 0 PULSE(0 0 0 1n 1n 99n 1)
 Vref vref 0 0.6
 Vh vh 0 0.61
 Vl vl 0 0.59
 Vfb vfb 0 0.6
 
-XDET vdd 0 vfb vref vh vl pd en1 en2 detector
+XDET vdd 0 vfb vref vh vl pd ck en1 en2 en enb blank detector
 Cen1 en1 0 50f
 Cen2 en2 0 50f
+Cen en 0 50f
+Cenb enb 0 50f
+Cblank blank 0 50f
 
 * BIAS_OK's hysteresis is a latch, so ngspice's gmin and source stepping failed at some operating points, which
 * then converged only by its transient fallback (the wakeup bench at ss_1v32_m40c and the ramp bench at ss_1v08_m40c,
@@ -27,8 +33,11 @@ Cen2 en2 0 50f
 * stopped in the PD release edge with its time step too small at NP, at a reltol of 1e-3 on the schematic and of
 * 5e-4 with the extracted comparator, while MS3 pulls NP down (signoff sim and signoff run at the commit that added
 * BIAS_OK); with Gear every corner ran on both, and the wakeup figures moved by at most 0.4 % against the
-* trapezoidal runs that finished
-.option method=gear
+* trapezoidal runs that finished. trtol at 1, not 7: with the logic in the detector a 2 ns step took BIAS_OK's
+* rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set
+* before any CK edge. reltol at 5e-4: with trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time
+* step too small at SX. Both in signoff sim runs while the logic was added; with all three every corner runs
+.option method=gear trtol=1 reltol=5e-4
 
 .control
 * trip points, as in the trip bench: a coarse sweep, then 0.05 mV steps within 2 mV of each crossing
@@ -66,6 +75,7 @@ let okv = v(xdet.bias_ok) - v(vdd) / 2
 meas tran ok_at when okv=0 rise=1
 let ok_us = (ok_at - $release) * 1e6
 set ok_us = $&ok_us
+set ok_at = $&ok_at
 let high = okv gt 0
 let count = length(high)
 let after = high[1, count - 1]
@@ -107,6 +117,45 @@ end
 if en2_us < 0
   let en2_us = 0
 end
+set en1_us = $&en1_us
+set en2_us = $&en2_us
+let valid_us = en1_us
+if en2_us > en1_us
+  let valid_us = en2_us
+end
+set valid_us = $&valid_us
+
+* BLANK at each rate, CK's first rising edge 2 ns after BIAS_OK
+alter Vfb = 0.6
+let supply = vecmax(v(vdd))
+set supply = $&supply
+let first = $ok_at + 2e-9
+set first = $&first
+let period = 1 / 1.5e6
+set period = $&period
+let stop = $first + 6.5 * $period
+set stop = $&stop
+alter @Vck[pulse] = [ 0 $supply $first 1n 1n 99n $period ]
+tran 2n $stop
+let blankv = v(blank) - v(vdd) / 2
+meas tran slow_at when blankv=0 fall=1
+let slow_us = (slow_at - $release) * 1e6
+set slow_us = $&slow_us
+let period = 1 / 3e6
+set period = $&period
+let stop = $first + 6.5 * $period
+set stop = $&stop
+alter @Vck[pulse] = [ 0 $supply $first 1n 1n 99n $period ]
+tran 2n $stop
+let blankv = v(blank) - v(vdd) / 2
+meas tran fast_at when blankv=0 fall=1
+let fast_us = (fast_at - $release) * 1e6
+set fast_us = $&fast_us
+let margin_ns = ($slow_us - $valid_us) * 1000
+if ($fast_us - $valid_us) * 1000 < margin_ns
+  let margin_ns = ($fast_us - $valid_us) * 1000
+end
+
 echo "vref_en1_us = $a1"
 echo "above_en1_us = $b1"
 echo "below_en1_us = $c1"
@@ -115,7 +164,10 @@ echo "above_en2_us = $b2"
 echo "below_en2_us = $c2"
 echo "bias_ok_us = $ok_us"
 echo "bias_ok_edges = $ok_edges"
-echo "en1_us = $&en1_us"
-echo "en2_us = $&en2_us"
+echo "blank_1p5mhz_us = $slow_us"
+echo "blank_3mhz_us = $fast_us"
+echo "en1_us = $en1_us"
+echo "en2_us = $en2_us"
+echo "blank_margin_ns = $&margin_ns"
 .endc
 .end

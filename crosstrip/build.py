@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import bias, comparator, detector
+from .cells import bias, comparator, detector, logic
 from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
 from .layout.extract import dummy_leaks
 from .layout.netlist import read_subckt
@@ -104,6 +104,7 @@ BLOCKS = {
 SCHEMATICS = {
     "bias": lambda: bias.netlist(bias.load_sizes(bias.SIZES)),
     "detector": detector.netlist,
+    "logic": logic.netlist,
 }
 
 

@@ -23,7 +23,7 @@ Findings of the design review
      - At ss_1v08_m40c the folding-source and mirror gate lines slew at 0.71 uA, so EN1 is valid only 1.3 us to 1.8 us after PD release while BLANK fell on the third CK edge at 1.338 us. With PD held low through power-up the counter starts in any state.
      - high
      - BLANK = PD or not BIAS_OK or count < 4, with BIAS_OK at half the reference current and the counter cleared while PD is high or BIAS_OK is low. The sizing script predicts the wake-up chain. The second review moved the release to count 7 (BLANK phase, below).
-     - The wakeup bench at nine corners and both clock rates with the power-up presets is not built yet: ``detector:spec:blanking``. The sizing script predicts each bias line's slewing C·ΔV/I and time constant C/gm at ss_1v08_m40c, and ``tests/test_sizing.py`` holds the VB line's slewing against a PD-release transient there (T1).
+     - The logic releases BLANK at count 7 with BIAS_OK and the clear as the plan has them (``logic/detector_logic.v`` and the transistor logic). The wakeup bench puts CK's first edge 2 ns after BIAS_OK at 1.5 MHz and 3 MHz at nine corners, and ``blanking`` is met on the schematic, least 752 ns at ss_1v32_85c (``signoff sim`` runs at the commit that added the logic). The power-up run with the counter preset to each count is not built; the row stays on ``signoff/pending`` (``detector:spec:blanking``) until the detector is drawn. The sizing script predicts each bias line's slewing C·ΔV/I and time constant C/gm at ss_1v08_m40c, and ``tests/test_sizing.py`` holds the VB line's slewing against a PD-release transient there (T1).
    * - R2
      - At the paper's k = 0.5 the window is wide enough, yet the 10 mV tap sits 0.67 mV under the 10.67 mV step, so with a 1.3 mV sigma about a third of parts miss the step.
      - high
@@ -81,7 +81,7 @@ Cases of the second review
      - CK at 3 MHz and BIAS_OK at about 0.35 us. A CK edge just after BIAS_OK makes the fourth counted edge arrive near 1.36 us, about 0.14 us before the comparators are valid at 1.5 us. The wakeup bench's fixed phase puts the first counted edge at 0.672 us and hides it.
      - high
      - BLANK must fall after the comparators are valid for every CK phase at both clock rates. Releasing at count 7 gives at least 2.0 us after BIAS_OK at 3 MHz.
-     - Not built yet: ``crosstrip:logic:verilog:blank_phase`` and ``detector:spec:blanking``, whose bench must sweep the PD-to-CK phase over a full period.
+     - The Icarus testbench (``make logic``) sweeps the PD-to-CK phase over a whole period in 16 steps at 1.5 MHz and 3 MHz and stops unless BLANK falls six to seven periods after BIAS_OK (6.002 to 6.940 periods in its output). The wakeup bench puts the first CK edge 2 ns after BIAS_OK, the earliest BLANK, and ``blanking`` is met on the schematic at nine corners, least 752 ns (``signoff sim`` at the commit that added the logic). ``tests/test_logic.py`` plants a release at count 4 in a copy of the model and the testbench must stop on it.
    * - Slow supply ramp
      - With VDD ramping in 1 ms, a constant-gm reference passes half current near 0.7 V, so BIAS_OK rises and BLANK falls at most 2.67 us later, about 300 us before VDD reaches 1.08 V. The folded cascode lacks headroom there and EN1 and EN2 can be wrong while the compensation is armed.
      - high
@@ -129,4 +129,4 @@ Findings of the review of the changed plan
      - A counter that wraps from 7 to 0, or decodes count < 7 wrongly at one count, passes a logic bench that tries only EN1, EN2 and CK and a wakeup bench that sees the first BLANK fall.
      - medium
      - The logic bench drives PD, BIAS_OK and at least 12 CK edges at both rates into the transistor-level logic and compares every output after every edge with the Verilog model, with saturation at 7 and a clear while CK is high. The power-up run presets every count.
-     - Not built yet: ``crosstrip:logic:cells``, ``crosstrip:logic:cosim`` and ``detector:spec:enable_logic``.
+     - The logic bench (``benches/logic.sp``) drives the transistor logic and the Verilog model through d_cosim with PD, BIAS_OK and 12 CK edges at each rate, saturation at 7 and a clear while CK is high, and compares every output 10 ns before each input change, 119 times: 0 errors at nine corners on the schematic (``signoff sim`` at the commit that added the logic). The fault ``logic_ck_dropped`` plants a missing CK in the ENB gate. ``tests/test_logic.py`` stops the Icarus testbench on a counter that wraps and on a release at count 4. The power-up presets are not built, and the logic is not drawn (``crosstrip:logic:cells``).

@@ -209,10 +209,11 @@ def test_each_reference_gate_line_has_half_a_picofarad(sizes):
 
 def test_detector_wires_the_plan_table():
     text = detector.netlist()
-    assert ".subckt detector VDD VSS VFB VREF VH VL PD EN1 EN2" in text
+    assert ".subckt detector VDD VSS VFB VREF VH VL PD CK EN1 EN2 EN ENB BLANK" in text
     assert ".subckt bias VDD VSS PD VREF IBA IBB BIAS_OK" in Path(NETLIST).read_text()
-    assert re.search(r"(?m)^XA VDD VSS VH VREF VREF VFB IBA PD EN1 comparator$", text)
-    assert re.search(r"(?m)^XB VDD VSS VFB VREF VREF VL IBB PD EN2 comparator$", text)
+    assert re.search(r"(?m)^XA VDD VSS VH VREF VREF VFB IBA PD C_A comparator$", text)
+    assert re.search(r"(?m)^XB VDD VSS VFB VREF VREF VL IBB PD C_B comparator$", text)
+    assert re.search(r"(?m)^XLOGIC VDD VSS C_A C_B CK PD BIAS_OK EN1 EN2 EN ENB BLANK logic$", text)
     assert re.search(r"(?m)^XBIAS VDD VSS PD VREF IBA IBB BIAS_OK bias$", text)
     assert text == Path("netlists/detector.spice").read_text()
 

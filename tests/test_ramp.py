@@ -81,15 +81,16 @@ def detector_deck(corner_name, source, control):
     """The detector's schematic at a corner, with VDD from the given source line."""
     corner = spice.corners()[corner_name]
     folder = Path(tempfile.mkdtemp(prefix=f"ramp_{corner_name}_"))
-    for name in ("bias", "comparator", "detector"):
+    for name in ("bias", "comparator", "logic", "detector"):
         (folder / f"{name}.spice").write_text(spice.schematic(f"netlists/{name}.spice"))
     models = spice.kit_root() / "libs.tech" / "ngspice" / "models"
     cap = corner["res"] if corner["res"] != "typ" else "typ"
     text = "\n".join([
         f"* detector at {corner_name}", spice.header(corner), f".lib {models / 'cornerCAP.lib'} cap_{cap}",
-        ".include bias.spice", ".include comparator.spice", ".include detector.spice", source,
-        "Vpd pd 0 0", "Vref vref 0 0.6", "Vh vh 0 0.61", "Vl vl 0 0.59", "Vfb vfb 0 0.6",
-        "XDET vdd 0 vfb vref vh vl pd en1 en2 detector", "Cen1 en1 0 50f", "Cen2 en2 0 50f",
+        ".include bias.spice", ".include comparator.spice", ".include logic.spice", ".include detector.spice", source,
+        "Vpd pd 0 0", "Vck ck 0 0", "Vref vref 0 0.6", "Vh vh 0 0.61", "Vl vl 0 0.59", "Vfb vfb 0 0.6",
+        "XDET vdd 0 vfb vref vh vl pd ck en1 en2 en enb blank detector",
+        *[f"C{net} {net} 0 50f" for net in ("en1", "en2", "en", "enb", "blank")],
         ".nodeset v(xdet.xbias.sb)=0",
         ".control", control, ".endc", ".end", ""])
     return spice.values(spice.run(text, folder)), folder

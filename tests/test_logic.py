@@ -1,0 +1,107 @@
+"""Enable and blanking logic: the Verilog model and its Icarus testbench, the transistor schematic and the logic bench"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from crosstrip import logicbench
+from crosstrip.cells import logic
+
+MODEL = Path("logic/detector_logic.v")
+TESTBENCH = Path("logic/detector_logic_tb.v")
+
+
+def run_testbench(model, folder):
+    """Compile the testbench with a model and run it; vvp's exit status and output."""
+    compiled = folder / "tb"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(model), str(TESTBENCH)], check=True)
+    done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+@pytest.fixture(scope="module")
+def icarus():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp must be on PATH")
+
+
+def test_model_passes_its_testbench(icarus, tmp_path):
+    status, output = run_testbench(MODEL, tmp_path)
+    assert status == 0, output
+    assert re.search(r"(?m)^\d+ passed, 0 failed$", output)
+
+
+# Models each wrong in one way, which the testbench must stop on
+@pytest.mark.parametrize("old, new", [
+    ("assign BLANK = clear | (count != 3'd7);", "assign BLANK = clear | (count < 3'd4);"),
+    ("        else if (count != 3'd7)\n            count <= count + 3'd1;", "        else\n            count <= count + 3'd1;"),
+    ("assign EN = EN1 | EN2 | CK;", "assign EN = EN1 | EN2;"),
+    ("wire clear = PD | ~BIAS_OK;", "wire clear = PD;"),
+    ("assign EN1 = C_A & ~PD;", "assign EN1 = C_A;"),
+    ("always @(posedge CK or posedge clear) begin", "always @(posedge CK) begin"),
+])
+def test_testbench_stops_on_a_wrong_model(icarus, tmp_path, old, new):
+    text = MODEL.read_text()
+    assert old in text
+    model = tmp_path / "detector_logic.v"
+    model.write_text(text.replace(old, new))
+    status, output = run_testbench(model, tmp_path)
+    assert status != 0, output
+    assert "FATAL" in output
+
+
+def test_schematic_is_the_committed_netlist():
+    assert logic.netlist() == Path("netlists/logic.spice").read_text()
+
+
+def test_every_device_is_short_and_named_once():
+    devices = logic.devices()
+    assert len({device.name for device in devices}) == len(devices)
+    assert {device.length for device in devices} == {0.13}
+    assert {device.kind for device in devices} == {"nmos", "pmos"}
+
+
+def test_en_gate_takes_ck():
+    """The gate that makes ENB is a NOR of EN1, EN2 and CK, the path the logic_ck_dropped fault cuts."""
+    gates = {device.gate for device in logic.devices() if device.drain == "ENB" and device.kind == "nmos"}
+    assert gates == {"EN1", "EN2", "CK"}
+
+
+def test_bench_deck_is_what_the_generator_writes():
+    assert logicbench.deck() == Path("benches/logic.sp").read_text()
+
+
+def test_bench_covers_the_issue_sequence():
+    """Every combination of C_A, C_B and CK, 12 CK edges at each rate, and PD high while CK is high."""
+    found, _ = logicbench.events()
+    rises = [time for time, name, value in found if name == "CK" and value == 1]
+    assert len(rises) >= 4 + 2 * 12
+    combos = set()
+    level = dict(C_A=0, C_B=0, CK=0, PD=1, BIAS_OK=0)
+    ck_high_pd = False
+    for _, name, value in found:
+        level[name] = value
+        combos.add((level["C_A"], level["C_B"], level["CK"]))
+        ck_high_pd |= name == "PD" and value == 1 and level["CK"] == 1
+    assert len(combos) == 8
+    assert ck_high_pd
+
+
+def test_model_ports_in_the_deck_order(tmp_path):
+    for name, ports in (("inputs.h", logicbench.MODEL_INPUTS), ("outputs.h", logicbench.MODEL_OUTPUTS)):
+        (tmp_path / name).write_text("/* Generated code: do not edit. */\n"
+                                     + "".join(f"VL_DATA(8,{port},0,0)\n" for port in ports))
+    assert logicbench.main(["--ports", str(tmp_path)]) == 0
+    swapped = logicbench.MODEL_INPUTS[1::-1] + logicbench.MODEL_INPUTS[2:]
+    (tmp_path / "inputs.h").write_text("".join(f"VL_DATA(8,{port},0,0)\n" for port in swapped))
+    assert logicbench.main(["--ports", str(tmp_path)]) == 1
+
+
+def test_missing_or_garbled_model_ports_fail(tmp_path):
+    assert logicbench.main(["--ports", str(tmp_path)]) == 2
+    (tmp_path / "inputs.h").write_text("VL_DATA(8,CK\n")
+    (tmp_path / "outputs.h").write_text("VL_DATA(8,EN1,0,0)\n")
+    assert logicbench.main(["--ports", str(tmp_path)]) == 2

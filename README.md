@@ -4,14 +4,14 @@ crosstrip is the load-transient detector of a radiation-hardened buck controller
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with `venv`, and the sign-off tool `signoff`. The project's Python packages (numpy, scipy, pytest, klayout) are installed into `.venv` by the Makefile on first use.
+You need the machine's EDA tools on PATH (ngspice, Magic, Netgen, KLayout, Icarus Verilog and Verilator), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with `venv`, and the sign-off tool `signoff`. The project's Python packages (numpy, scipy, pytest, klayout) are installed into `.venv` by the Makefile on first use.
 
 Two commands cover the normal work:
 
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make check` | runs every test (pytest, and the centroid, ring, capacitance and saturation checks), then `make signoff`, printing the time of each; this is what CI calls |
+| `make check` | runs every test (pytest, the Icarus testbench of the logic, and the centroid, ring, capacitance and saturation checks), then `make signoff`, printing the time of each; this is what CI calls |
 
 `signoff` is the project's sign-off. It judges DRC, LVS, extraction, the specification rows, the committed views and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which CI prints at the end of every run.
 
@@ -29,7 +29,10 @@ Other targets:
 | `make design` | runs the comparator's sizing script on `design/kit.toml` and writes `build/design/comparator.toml` |
 | `make comparator` | draws the comparator and rewrites its schematic from `design/comparator.toml`, copying the schematic into `netlists/` |
 | `make saturation` | checks the saturation margin of every comparator device at its trip point |
-| `make test` | pytest alone |
+| `make test` | pytest alone, after `make cosim` |
+| `make logic` | compiles the logic's Verilog model with its testbench in Icarus and runs it |
+| `make cosim` | compiles the Verilog model with vlnggen (Verilator) into `build/logic/detector_logic.so` for d_cosim and checks its port order against the logic bench |
+| `make logic-schematic`, `make logic-bench` | rewrite `netlists/logic.spice` and `benches/logic.sp` from their generators |
 
 ## Primitive library
 
@@ -454,6 +457,66 @@ The supply and standby benches now also hold a detector on its own supply. The c
 
 The own rows iref_a, iref_b and startup fail in `signoff run` while the bias generator has no layout, like every row whose bench holds a cell not drawn yet. The lock takes no pending row for an own row unless its reason starts with 'tool:', so they stand in `signoff/pending` as 'tool:' rows. Signoff's own items iref_a/schematic, iref_b/schematic and startup/schematic stand in for them, and those items gate.
 
+## Enable and blanking logic
+
+The logic turns the comparator outputs C_A and C_B into the detector's enables, and holds BLANK high until the comparators have settled after power-down or power-up:
+
+```
+EN1   = C_A and not PD
+EN2   = C_B and not PD
+EN    = EN1 or EN2 or CK
+ENB   = not EN
+BLANK = PD or not BIAS_OK or (count < 7)
+```
+
+count is a 3-bit saturating counter of CK rising edges. It counts only while BIAS_OK is high and is cleared asynchronously while PD is high or BIAS_OK is low. The seventh counted edge comes six to seven CK periods after BIAS_OK rises, so BLANK falls 4.0 us to 4.67 us after BIAS_OK at 1.5 MHz and 2.0 us to 2.33 us at 3 MHz. If CK stops, BLANK stays high.
+
+| C_A | C_B | CK | PD | EN1 | EN2 | EN | ENB |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 0 | 0 | 1 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 | 0 | 1 | 1 | 0 |
+| 1 | 1 | 0 | 0 | 1 | 1 | 1 | 0 |
+| any | any | 1 | 0 | C_A | C_B | 1 | 0 |
+| any | any | 0 | 1 | 0 | 0 | 0 | 1 |
+| any | any | 1 | 1 | 0 | 0 | 1 | 0 |
+
+The detector (`crosstrip/cells/detector.py`) now has the plan's ports, VDD, VSS, VFB, VREF, VH, VL, PD, CK, EN1, EN2, EN, ENB and BLANK. Comparators A and B drive the logic's C_A and C_B, and the bias generator its BIAS_OK.
+
+### Verilog model and Icarus testbench
+
+`logic/detector_logic.v` is the reference model, and `logic/detector_logic_tb.v` its self-checking testbench (`make logic`, which `make check` calls). The testbench tries every combination of C_A, C_B, CK and PD, sweeps the phase of CK against the release of PD and BIAS_OK over a whole period in 16 steps at 1.5 MHz and at 3 MHz, and checks at each step that BLANK falls six to seven periods after BIAS_OK. It then checks saturation at 7 over 20 more edges, a clear while CK is high followed by counting from zero, a clear by BIAS_OK alone, and that BLANK stays high for 100 us with CK stopped. It stops with `$fatal` on the first mismatch and ends with a count of its checks (115 passed). In its output the seventh counted edge comes 6.002 to 6.940 periods after BIAS_OK at 1.5 MHz and 6.003 to 6.940 periods at 3 MHz. `tests/test_logic.py` runs it on the model and on six copies of the model each wrong in one way (release at count 4, a counter that wraps, EN without CK, a clear without BIAS_OK, EN1 without PD, a synchronous clear), and each copy must stop it.
+
+### Transistor logic
+
+`crosstrip/cells/logic.py` writes the logic as static CMOS gates (`netlists/logic.spice`, 144 devices), every NMOS 0.3/0.13 um and every PMOS 0.6/0.13 um. The counter's next state is a NAND3 of the three bits (SATB), each bit toggling on its carry through an AOI22 exclusive-NOR and a NAND with SATB, so that all three hold at 7. Each flip-flop is a master latch open while CK is low and a slave latch open while CK is high, built of transmission gates and inverters. The clear forces the master's inverted node high through a NAND with CLRB and the slave's output low through a NOR with CLR, so Q stays low whichever phase of CK the clear ends in. BLANK is a NAND of CLRB and the saturation, and ENB a NOR3 of EN1, EN2 and CK.
+
+### Logic bench
+
+`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sources. The model is compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first) and loaded through d_cosim between ADC and DAC bridges. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is compared 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The deck runs ngspice with Gear's method, because with the trapezoidal rule the run at typical stopped with its time step too small at PDB while PD pulsed with CK high.
+
+d_cosim takes the model's ports in the order the compiled model lists them, which for Verilator puts the edge-sensitive inputs first, so the model declares CK, PD and BIAS_OK ahead of C_A and C_B, and `make cosim` checks the compiled order against the deck's and fails on a difference.
+
+The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops CK from the gate that makes ENB in a copy, and `make logic-schematic` rewrites the schematic from the patched generator. The row enable_logic must then fail.
+
+### Wake-up with the logic
+
+The wakeup bench (`benches/wakeup.sp`) releases PD with CK low with VFB at VREF and 10 mV past each trip point, and takes the time of BIAS_OK's rise from the first run. Two more runs put CK's first rising edge 2 ns after BIAS_OK, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three cases, to BLANK falling. The deck runs ngspice with Gear's method, trtol at 1 and reltol at 5e-4. With trtol at its default of 7 a 2 ns step took BIAS_OK's rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set before any CK edge. With trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time step too small at SX.
+
+`tests/test_cosim.py` runs the same releases at typical with the Verilog model through d_cosim in place of the transistor logic. Each release is a session of its own, because the compiled model keeps its time from one transient to the next, and the DC trip search of the bench is replaced by the trip points of the bench's run, since d_cosim is evaluated in transient analysis only. In its printed output (`pytest -s tests/test_cosim.py`) at the commit that added the logic, EN1 and EN2 settle within 3.3 ns of the transistor logic's times in all three cases, and BLANK falls 1.3 ns later with the model at both rates (4036.8 ns against 4035.5 ns at 1.5 MHz, 2036.8 ns against 2035.5 ns at 3 MHz). The test holds each within 50 ns.
+
+The figures below come from `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that added the logic.
+
+| Figure | Range over the nine corners | Worst corner |
+|---|---|---|
+| logic.errors | 0 at every corner | own row enable_logic: at most 0 |
+| wakeup.blank_margin_ns | 752 to 1490 ns | 752 ns at ss_1v32_85c, where EN1 is valid 1.28 us after release and BLANK falls at 2.03 us (3 MHz) |
+| wakeup.blank_3mhz_us | 2.02 to 2.09 us after release | 2.09 us at ss_1v08_m40c, where BIAS_OK rises latest (82 ns) |
+| wakeup.blank_1p5mhz_us | 4.02 to 4.09 us after release | |
+| standby.detector_na | 0.08 to 85.6 nA | 85.6 nA at ff_1v32_85c (stretch row 100 nA), of which the logic takes about 58 nA beside the generator's 10.7 nA and the comparators' 8.48 nA each |
+
+The logic's power-down current is its leakage at minimum length, about 58 nA at ff_1v32_85c, over the plan's 20 nA for the logic. The header that the plan puts over the counter (review U1) comes with the drawn logic.
+
 ## Centroid check
 
 ```
@@ -551,11 +614,13 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 |---|---|
 | crosstrip/layout | primitive library, with the routing between drawn cells |
 | crosstrip/checks | centroid, ring, capacitance and saturation checks |
-| crosstrip/cells | the comparator's schematic and layout generator, and the bias generator's and detector's schematic generators |
+| crosstrip/cells | the comparator's schematic and layout generator, and the bias generator's, logic's and detector's schematic generators |
 | crosstrip/kitfit.py | fit of the kit's MOS models for hand analysis (make kit) |
 | crosstrip/sizing.py, crosstrip/sizing_bias.py, crosstrip/handmodel.py | the sizing script of the comparator and the bias generator (make design), and the hand equations on the kit file that both use |
 | crosstrip/spice.py, crosstrip/bench.py | the project's own ngspice runs and their two-comparator set-up |
 | crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
+| crosstrip/logicbench.py | writes the logic bench deck and checks the compiled model's port order |
+| logic/ | the logic's Verilog model and its Icarus testbench |
 | design/ | kit.toml, comparator.toml and bias.toml, written by the two scripts and held equal to the build by `[[rebuilt]]` |
 | benches/ | ngspice decks of the specification's benches and of the own rows |
 | crosstrip/build.py | builds every cell of the detector configuration |
