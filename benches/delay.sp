@@ -1,6 +1,6 @@
 * Delay of the EN1 and EN2 comparators against overdrive
 * The circuit is the trip bench's apart from VFB, which the control section steps past each trip point.
-* EN1 and EN2 are read at the comparator outputs until the enable logic exists.
+* EN1 and EN2 are read at the comparator outputs until the rows move to the drawn detector.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 0

@@ -1,6 +1,6 @@
 * Trip points of the EN1 and EN2 comparators
 * Comparators A (EN1) and B (EN2) on their own supplies, each fed by its own bench reference current.
-* EN1 and EN2 are read at the comparator outputs until the enable logic exists.
+* EN1 and EN2 are read at the comparator outputs until the rows move to the drawn detector.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 0

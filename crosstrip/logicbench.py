@@ -51,7 +51,7 @@ def events():
     now += 200.0
 
     # Each rate: release PD and BIAS_OK, then 12 CK edges, saturating at 7, with a comparator output toggled
-    # between edges; at the second rate PD pulses high while CK is high after the ninth edge
+    # between edges; at the second rate PD pulses high during the ninth CK pulse
     for rate in RATES_MHZ:
         period = 1000.0 / rate
         put("PD", 0)

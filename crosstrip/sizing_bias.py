@@ -179,7 +179,11 @@ def _solve(sizes, kit, corner):
     crossings = [index for index in range(len(grid) - 1) if signs[index] and not signs[index + 1]]
     if not crossings:
         raise ValueError(f"the reference has no operating point between {grid[0]:g} A and {grid[-1]:g} A at {corner}")
-    low, high = grid[crossings[-1]], grid[crossings[-1] + 1]
+    return log_bisect(excess, grid[crossings[-1]], grid[crossings[-1] + 1])
+
+
+def log_bisect(excess, low, high):
+    """The current between low and high at which excess falls through zero, bisected in log I."""
     for _ in range(40):
         middle = math.sqrt(low * high)
         if excess(middle) > 0:
@@ -564,13 +568,7 @@ def half_share(sizes, kit, corner):
     low, high = 0.02 * final, 2 * final
     if not (excess(low) > 0 > excess(high)):
         raise ValueError(f"the half-current detector has no threshold between 0.02 and 2 times IREF at {corner}")
-    for _ in range(40):
-        middle = math.sqrt(low * high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high) / final
+    return log_bisect(excess, low, high) / final
 
 
 def np_tau(model, mirror, current, targets):

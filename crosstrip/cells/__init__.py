@@ -20,3 +20,14 @@ def netlist_main(name, description, sizes, load_sizes, netlist, argv=None):
     args.out.write_text(text)
     print(f"{name}: {args.out}")
     return 0
+
+
+def schematic_main(name, description, netlist, argv=None):
+    """The command line of a generator that takes no sizes file: write the schematic."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=f"build/netlists/{name}.spice", type=Path)
+    args = parser.parse_args(argv)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(netlist())
+    print(f"{name}: {args.out}")
+    return 0

@@ -1,8 +1,8 @@
 """Detector: schematic"""
 
-import argparse
 import sys
-from pathlib import Path
+
+from . import schematic_main
 
 GENERATOR = "crosstrip.cells.detector (make layout)"
 PORTS = ["VDD", "VSS", "VFB", "VREF", "VH", "VL", "PD", "CK", "EN1", "EN2", "EN", "ENB", "BLANK"]
@@ -26,13 +26,7 @@ def netlist():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default="build/netlists/detector.spice", type=Path)
-    args = parser.parse_args(argv)
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(netlist())
-    print(f"detector: {args.out}")
-    return 0
+    return schematic_main("detector", __doc__.splitlines()[0], netlist, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """Enable and blanking logic: schematic"""
 
-import argparse
 import sys
-from pathlib import Path
 
 from ..layout.netlist import Mos
+from . import schematic_main
 
 GENERATOR = "crosstrip.cells.logic (make layout)"
 PORTS = ["VDD", "VSS", "C_A", "C_B", "CK", "PD", "BIAS_OK", "EN1", "EN2", "EN", "ENB", "BLANK"]
@@ -113,13 +112,7 @@ def netlist():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default="build/netlists/logic.spice", type=Path)
-    args = parser.parse_args(argv)
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(netlist())
-    print(f"logic: {args.out}")
-    return 0
+    return schematic_main("logic", __doc__.splitlines()[0], netlist, argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # crosstrip
 
-crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, drawn whole from the library's primitives with the same sizes file as its schematic, and measured on its extracted netlist at nine corners.
+crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, drawn whole from the library's primitives with the same sizes file as its schematic, and measured on its extracted netlist at nine corners. The bias generator with its BIAS_OK supervisor and the enable and blanking logic, with its Verilog model, are designed on their schematics and measured there at nine corners until they are drawn.
 
 ## Getting started
 
@@ -239,7 +239,7 @@ In `make saturation` at the commit that added the comparator schematic, every de
 
 ### Benches
 
-Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own supply sources, with 50 fF on each output, and feeds each IB from its own supply through a current-controlled source that copies a PTAT voltage of 47 mV at 27 °C across a 180-square rppd resistor. That current is 1.015 uA at typical, 0.724 uA at ss_1v08_m40c and 1.331 uA at ff_1v32_85c in `design/kit.toml`, which `make kit` writes from an operating point of the resistor. Until the logic exists, EN1 and EN2 are read at the comparator outputs.
+Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own supply sources, with 50 fF on each output, and feeds each IB from its own supply through a current-controlled source that copies a PTAT voltage of 47 mV at 27 °C across a 180-square rppd resistor. That current is 1.015 uA at typical, 0.724 uA at ss_1v08_m40c and 1.331 uA at ff_1v32_85c in `design/kit.toml`, which `make kit` writes from an operating point of the resistor. In these benches EN1 and EN2 are read at the comparator outputs, until the rows move to the drawn detector.
 
 | Bench | Figures | Method |
 |---|---|---|
@@ -322,7 +322,7 @@ The bias generator (`crosstrip/cells/bias.py`, ports VDD, VSS, PD, VREF, IBA, IB
 
 Start-up: in power-down MS5 holds the node SX at VDD. At PD release MS3 pulls NP down through MSS at once, the reference conducts, and MS2, a half-width copy of MN1 on NG, pulls SX low. From then on only the weak stack MS1 (13 PMOS of 0.3/10 um in series, gates on PD) holds SX up, which it does while the reference is off, and its current is all the start-up draws. Power-down: PD high pulls NP to VDD (MPU), which turns off every PMOS of the reference and both outputs, pulls NG to VSS (MND), and opens MSP under R and MSS under the start-up, the only branches that would otherwise hold VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate would see only VDD less NP, and the sizing script counts its on-resistance with R.
 
-The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, EN1, EN2) holds the bias generator and comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) on one VDD, with EN1 and EN2 taken at the comparator outputs until the logic exists. BIAS_OK is a net of the detector (`xdet.bias_ok` in a bench) until the logic takes it. Both are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
+The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, CK, EN1, EN2, EN, ENB, BLANK) holds the bias generator, comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) and the enable and blanking logic on one VDD. BIAS_OK is a net inside the detector (`xdet.bias_ok` in a bench) that the logic takes. The bias generator, the logic and the detector are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
 
 Three choices came from ngspice runs made while the generator was designed, with the scratch decks of that work, not from the committed benches:
 - Without the cascodes, a plain beta multiplier moved its current by 8 % to 12 % between 1.08 V and 1.32 V, because the kit's devices in weak inversion still gain about 17 % of drain current from 0.16 V to 0.55 V of VDS. With them and a 4/10 um PMOS mirror it moved by 1 % to 4 %. The 4/2 um mirror chosen below raises that to 4 % to 5 % between the 1.08 V and 1.32 V corners of the bias bench, through its channel-length modulation.
