@@ -1,8 +1,9 @@
 * Enable and blanking logic against its Verilog model
-* Written by crosstrip.logicbench (make logic-bench); do not edit. The transistor logic and logic/detector_logic.v,
-* compiled by vlnggen into build/logic/detector_logic.so (make cosim) and run through d_cosim, take the
-* same inputs. Every output of both is compared 10 ns before each input change, that is after
-* every edge, and errors counts the outputs that differ.
+* Written by crosstrip.logicbench (make logic-bench); do not edit. The transistor logic runs first, then
+* benches/logic_model.cir replaces it with logic/detector_logic.v, compiled by vlnggen into
+* build/logic/detector_logic.so (make cosim) and run through d_cosim, on the same sequence of inputs.
+* Every output of both is read 10 ns before each input change, that is after every edge, and
+* errors counts the outputs that differ.
 Vdd vdd 0 {vdd}
 VC_A c_a 0 PWL(0 0 1200n 0 1201n {vdd} 2600n {vdd} 2601n 0 3483.33n 0 3484.33n {vdd} 3625n {vdd} 3626n 0 4816.67n 0 4817.67n {vdd} 4958.33n {vdd} 4959.33n 0 6150n 0 6151n {vdd} 6291.67n {vdd} 6292.67n 0 7483.33n 0 7484.33n {vdd} 7625n {vdd} 7626n 0 8816.67n 0 8817.67n {vdd} 8958.33n {vdd} 8959.33n 0 10150n 0 10151n {vdd} 10291.7n {vdd} 10292.7n 0 11816.7n 0 11817.7n {vdd} 11875n {vdd} 11876n 0 12483.3n 0 12484.3n {vdd} 12541.7n {vdd} 12542.7n 0 13150n 0 13151n {vdd} 13208.3n {vdd} 13209.3n 0 13816.7n 0 13817.7n {vdd} 13875n {vdd} 13876n 0 14483.3n 0 14484.3n {vdd} 14541.7n {vdd} 14542.7n 0 15150n 0 15151n {vdd} 15208.3n {vdd} 15209.3n 0)
 VC_B c_b 0 PWL(0 0 800n 0 801n {vdd} 1200n {vdd} 1201n 0 1600n 0 1601n {vdd} 2400n {vdd} 2401n 0 2600n 0 2601n {vdd} 2800n {vdd} 2801n 0 4150n 0 4151n {vdd} 4291.67n {vdd} 4292.67n 0 5483.33n 0 5484.33n {vdd} 5625n {vdd} 5626n 0 6816.67n 0 6817.67n {vdd} 6958.33n {vdd} 6959.33n 0 8150n 0 8151n {vdd} 8291.67n {vdd} 8292.67n 0 9483.33n 0 9484.33n {vdd} 9625n {vdd} 9626n 0 10816.7n 0 10817.7n {vdd} 10958.3n {vdd} 10959.3n 0 12150n 0 12151n {vdd} 12208.3n {vdd} 12209.3n 0 12816.7n 0 12817.7n {vdd} 12875n {vdd} 12876n 0 13483.3n 0 13484.3n {vdd} 13541.7n {vdd} 13542.7n 0 14150n 0 14151n {vdd} 14208.3n {vdd} 14209.3n 0 14816.7n 0 14817.7n {vdd} 14875n {vdd} 14876n 0 15483.3n 0 15484.3n {vdd} 15541.7n {vdd} 15542.7n 0)
@@ -17,64 +18,99 @@ CEN en 0 50f
 CENB enb 0 50f
 CBLANK blank 0 50f
 
-* Verilog model
-aref_in [ck pd bias_ok c_a c_b] [d_ck d_pd d_bias_ok d_c_a d_c_b] todigital
-.model todigital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
-aref [d_ck d_pd d_bias_ok d_c_a d_c_b] [q_en1 q_en2 q_en q_enb q_blank] null reference
-.model reference d_cosim simulation="$ROOT/build/logic/detector_logic.so"
-aref_out [q_en1 q_en2 q_en q_enb q_blank] [r_en1 r_en2 r_en r_enb r_blank] toanalog
-.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-
-* Gear's method: with the trapezoidal rule the run at typical stopped with its time step too small at PDB
-* while PD pulsed with CK high, in a signoff sim run made while the bench was written
-.option method=gear
+* Gear's method with trtol at 1 and reltol at 1e-4: at the defaults a step of up to 2 ns left the counter's
+* flip-flops in a wrong state, and at a reltol of 5e-4 the time step still fell too small at a CK edge in
+* some corners (signoff sim runs while the bench was written)
+.option method=gear trtol=1 reltol=1e-4
 
 .control
-tran 0.5n 16000n 0 2n
+* check times and the levels read there, kept in the constant plot ahead of every analysis
 compose checks values 590n 790n 990n 1190n 1390n 1590n 1790n 1990n 2190n 2390n 2590n 2790n 2990n 3040n 3090n 3190n 3473.33n 3615n 3756.67n 3856.67n 4140n 4281.67n 4423.33n 4523.33n 4806.67n 4948.33n 5090n 5190n 5473.33n 5615n 5756.67n 5856.67n 6140n 6281.67n 6423.33n 6523.33n 6806.67n 6948.33n 7090n 7190n 7473.33n 7615n 7756.67n 7856.67n 8140n 8281.67n 8423.33n 8523.33n 8806.67n 8948.33n 9090n 9190n 9473.33n 9615n 9756.67n 9856.67n 10140n 10281.7n 10423.3n 10523.3n 10806.7n 10948.3n 11090n 11290n 11490n 11540n 11590n 11690n 11806.7n 11865n 11923.3n 12023.3n 12140n 12198.3n 12256.7n 12356.7n 12473.3n 12531.7n 12590n 12690n 12806.7n 12865n 12923.3n 13023.3n 13140n 13198.3n 13256.7n 13356.7n 13473.3n 13531.7n 13590n 13690n 13806.7n 13865n 13923.3n 14023.3n 14140n 14198.3n 14256.7n 14306.7n 14326.7n 14356.7n 14473.3n 14531.7n 14590n 14690n 14806.7n 14865n 14923.3n 15023.3n 15140n 15198.3n 15256.7n 15356.7n 15473.3n 15531.7n 15590n 15790n 15990n
-let errors = 0
+let count = length(checks)
 let index = 0
-while index < length(checks)
+let got_en1 = vector(count)
+let got_en2 = vector(count)
+let got_en = vector(count)
+let got_enb = vector(count)
+let got_blank = vector(count)
+let want_en1 = vector(count)
+let want_en2 = vector(count)
+let want_en = vector(count)
+let want_enb = vector(count)
+let want_blank = vector(count)
+
+* the transistor logic
+tran 0.5n 16000n 0 2n
+let index = 0
+while index < count
   let at = checks[index]
   set at = $&at
-  meas tran got find v(en1) at=$at
-  meas tran want find v(r_en1) at=$at
   meas tran supply find v(vdd) at=$at
-  if (got gt supply / 2) ne (want gt supply / 2)
+  meas tran level find v(en1) at=$at
+  let got_en1[index] = level gt supply / 2
+  meas tran level find v(en2) at=$at
+  let got_en2[index] = level gt supply / 2
+  meas tran level find v(en) at=$at
+  let got_en[index] = level gt supply / 2
+  meas tran level find v(enb) at=$at
+  let got_enb[index] = level gt supply / 2
+  meas tran level find v(blank) at=$at
+  let got_blank[index] = level gt supply / 2
+  let index = index + 1
+end
+
+* the model alone, in a circuit of its own: with d_cosim in the same run as the transistor logic the time
+* step fell too small at the logic's switching in several corners of the logic_ck_dropped fault's run
+* (signoff run while the bench was written). It is loaded from the project's root, where make cosim writes
+* the library
+cd $ROOT
+source benches/logic_model.cir
+tran 0.5n 16000n 0 2n
+let index = 0
+while index < count
+  let at = checks[index]
+  set at = $&at
+  meas tran level find v(r_en1) at=$at
+  let want_en1[index] = level gt 1 / 2
+  meas tran level find v(r_en2) at=$at
+  let want_en2[index] = level gt 1 / 2
+  meas tran level find v(r_en) at=$at
+  let want_en[index] = level gt 1 / 2
+  meas tran level find v(r_enb) at=$at
+  let want_enb[index] = level gt 1 / 2
+  meas tran level find v(r_blank) at=$at
+  let want_blank[index] = level gt 1 / 2
+  let index = index + 1
+end
+
+* outputs that differ, each named with its time
+let errors = 0
+let index = 0
+while index < count
+  let at = checks[index]
+  set at = $&at
+  if got_en1[index] ne want_en1[index]
     let errors = errors + 1
     echo "EN1 differs at $at s"
   end
-  meas tran got find v(en2) at=$at
-  meas tran want find v(r_en2) at=$at
-  meas tran supply find v(vdd) at=$at
-  if (got gt supply / 2) ne (want gt supply / 2)
+  if got_en2[index] ne want_en2[index]
     let errors = errors + 1
     echo "EN2 differs at $at s"
   end
-  meas tran got find v(en) at=$at
-  meas tran want find v(r_en) at=$at
-  meas tran supply find v(vdd) at=$at
-  if (got gt supply / 2) ne (want gt supply / 2)
+  if got_en[index] ne want_en[index]
     let errors = errors + 1
     echo "EN differs at $at s"
   end
-  meas tran got find v(enb) at=$at
-  meas tran want find v(r_enb) at=$at
-  meas tran supply find v(vdd) at=$at
-  if (got gt supply / 2) ne (want gt supply / 2)
+  if got_enb[index] ne want_enb[index]
     let errors = errors + 1
     echo "ENB differs at $at s"
   end
-  meas tran got find v(blank) at=$at
-  meas tran want find v(r_blank) at=$at
-  meas tran supply find v(vdd) at=$at
-  if (got gt supply / 2) ne (want gt supply / 2)
+  if got_blank[index] ne want_blank[index]
     let errors = errors + 1
     echo "BLANK differs at $at s"
   end
   let index = index + 1
 end
-let count = length(checks)
 echo "checks = $&count"
 echo "errors = $&errors"
 .endc

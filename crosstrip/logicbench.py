@@ -7,6 +7,7 @@ from pathlib import Path
 
 GENERATOR = "crosstrip.logicbench (make logic-bench)"
 OUT = Path(__file__).resolve().parents[1] / "benches" / "logic.sp"
+MODEL = OUT.with_name("logic_model.cir")
 INPUTS = ("C_A", "C_B", "CK", "PD", "BIAS_OK")
 OUTPUTS = ("EN1", "EN2", "EN", "ENB", "BLANK")
 # The compiled model's ports in the order d_cosim takes them, as vlnggen lists them in inputs.h and outputs.h
@@ -81,33 +82,50 @@ def events():
     return found, now
 
 
-def pwl(name, found, vdd="{vdd}"):
+def pwl(name, found, high="{vdd}"):
     """A PWL source for one input, starting from its level at time zero."""
     start = 1 if name == "PD" else 0
-    points = [f"0 {vdd if start else 0}"]
+    points = [f"0 {high if start else 0}"]
     level = start
     for time, which, value in found:
         if which != name:
             continue
-        points.append(f"{time:g}n {vdd if level else 0}")
-        points.append(f"{time + EDGE_NS:g}n {vdd if value else 0}")
+        points.append(f"{time:g}n {high if level else 0}")
+        points.append(f"{time + EDGE_NS:g}n {high if value else 0}")
         level = value
     return f"V{name} {name.lower()} 0 PWL({' '.join(points)})"
 
 
-def deck():
+def checks():
+    """The times in ns at which the outputs are compared, SETTLE_NS before each input change and at the end."""
     found, end = events()
     times = sorted({time for time, _, _ in found} | {end})
-    checks = [time - SETTLE_NS for time in times if time > 200.0]
+    return [time - SETTLE_NS for time in times if time > 200.0], end
+
+
+def sample(nets, target, threshold):
+    """Control lines that read each net at every check time into its element of a constant-plot vector."""
+    lines = ["let index = 0", "while index < count", "  let at = checks[index]", "  set at = $&at"]
+    if threshold == "supply":
+        lines.append("  meas tran supply find v(vdd) at=$at")
+    for net, name in zip(nets, OUTPUTS):
+        lines += [f"  meas tran level find v({net}) at=$at",
+                  f"  let {target}_{name.lower()}[index] = level gt {threshold} / 2"]
+    return lines + ["  let index = index + 1", "end"]
+
+
+def deck():
+    times, end = checks()
     lines = [
         "* Enable and blanking logic against its Verilog model",
-        f"* Written by {GENERATOR}; do not edit. The transistor logic and logic/detector_logic.v,",
-        "* compiled by vlnggen into build/logic/detector_logic.so (make cosim) and run through d_cosim, take the",
-        f"* same inputs. Every output of both is compared {SETTLE_NS:g} ns before each input change, that is after",
-        "* every edge, and errors counts the outputs that differ.",
+        f"* Written by {GENERATOR}; do not edit. The transistor logic runs first, then",
+        f"* benches/{MODEL.name} replaces it with logic/detector_logic.v, compiled by vlnggen into",
+        "* build/logic/detector_logic.so (make cosim) and run through d_cosim, on the same sequence of inputs.",
+        f"* Every output of both is read {SETTLE_NS:g} ns before each input change, that is after every edge, and",
+        "* errors counts the outputs that differ.",
         "Vdd vdd 0 {vdd}",
     ]
-    lines += [pwl(name, found) for name in INPUTS]
+    lines += [pwl(name, events()[0]) for name in INPUTS]
     lines += [
         "",
         "XLOGIC vdd 0 " + " ".join(name.lower() for name in INPUTS) + " " + " ".join(name.lower() for name in OUTPUTS)
@@ -116,45 +134,58 @@ def deck():
     lines += [f"C{name} {name.lower()} 0 50f" for name in OUTPUTS]
     lines += [
         "",
-        "* Verilog model",
-        "aref_in [" + " ".join(name.lower() for name in MODEL_INPUTS) + "] ["
-        + " ".join(f"d_{name.lower()}" for name in MODEL_INPUTS) + "] todigital",
-        ".model todigital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})",
-        "aref [" + " ".join(f"d_{name.lower()}" for name in MODEL_INPUTS) + "] ["
-        + " ".join(f"q_{name.lower()}" for name in MODEL_OUTPUTS) + "] null reference",
-        '.model reference d_cosim simulation="$ROOT/build/logic/detector_logic.so"',
-        "aref_out [" + " ".join(f"q_{name.lower()}" for name in MODEL_OUTPUTS) + "] ["
-        + " ".join(f"r_{name.lower()}" for name in MODEL_OUTPUTS) + "] toanalog",
-        ".model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)",
-        "",
-        "* Gear's method: with the trapezoidal rule the run at typical stopped with its time step too small at PDB",
-        "* while PD pulsed with CK high, in a signoff sim run made while the bench was written",
-        ".option method=gear",
+        "* Gear's method with trtol at 1 and reltol at 1e-4: at the defaults a step of up to 2 ns left the counter's",
+        "* flip-flops in a wrong state, and at a reltol of 5e-4 the time step still fell too small at a CK edge in",
+        "* some corners (signoff sim runs while the bench was written)",
+        ".option method=gear trtol=1 reltol=1e-4",
         "",
         ".control",
-        f"tran 0.5n {end:g}n 0 2n",
-        "compose checks values " + " ".join(f"{time:g}n" for time in checks),
-        "let errors = 0",
+        "* check times and the levels read there, kept in the constant plot ahead of every analysis",
+        "compose checks values " + " ".join(f"{time:g}n" for time in times),
+        "let count = length(checks)",
         "let index = 0",
-        "while index < length(checks)",
-        "  let at = checks[index]",
-        "  set at = $&at",
     ]
+    lines += [f"let {side}_{name.lower()} = vector(count)" for side in ("got", "want") for name in OUTPUTS]
+    lines += ["", "* the transistor logic", f"tran 0.5n {end:g}n 0 2n"]
+    lines += sample([name.lower() for name in OUTPUTS], "got", "supply")
+    lines += [
+        "",
+        "* the model alone, in a circuit of its own: with d_cosim in the same run as the transistor logic the time",
+        "* step fell too small at the logic's switching in several corners of the logic_ck_dropped fault's run",
+        "* (signoff run while the bench was written). It is loaded from the project's root, where make cosim writes",
+        "* the library",
+        "cd $ROOT",
+        f"source benches/{MODEL.name}",
+        f"tran 0.5n {end:g}n 0 2n",
+    ]
+    lines += sample([f"r_{name.lower()}" for name in OUTPUTS], "want", "1")
+    lines += ["", "* outputs that differ, each named with its time"]
+    lines += ["let errors = 0", "let index = 0", "while index < count", "  let at = checks[index]", "  set at = $&at"]
     for name in OUTPUTS:
         low = name.lower()
-        lines += [f"  meas tran got find v({low}) at=$at", f"  meas tran want find v(r_{low}) at=$at",
-                  "  meas tran supply find v(vdd) at=$at",
-                  "  if (got gt supply / 2) ne (want gt supply / 2)",
-                  "    let errors = errors + 1",
-                  f'    echo "{name} differs at $at s"',
-                  "  end"]
+        lines += [f"  if got_{low}[index] ne want_{low}[index]", "    let errors = errors + 1",
+                  f'    echo "{name} differs at $at s"', "  end"]
+    lines += ["  let index = index + 1", "end",
+              'echo "checks = $&count"', 'echo "errors = $&errors"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_deck():
+    """The model alone between ADC and DAC bridges, on the same inputs at 1 V."""
+    found, _ = events()
+    lines = ["* Enable and blanking logic's Verilog model alone, loaded by benches/logic.sp",
+             f"* Written by {GENERATOR}; do not edit. Inputs and outputs swing 0 V to 1 V."]
+    lines += [pwl(name, found, high="1") for name in INPUTS]
     lines += [
-        "  let index = index + 1",
-        "end",
-        "let count = length(checks)",
-        'echo "checks = $&count"',
-        'echo "errors = $&errors"',
-        ".endc",
+        "aref_in [" + " ".join(name.lower() for name in MODEL_INPUTS) + "] ["
+        + " ".join(f"d_{name.lower()}" for name in MODEL_INPUTS) + "] todigital",
+        ".model todigital adc_bridge(in_low=0.5 in_high=0.5)",
+        "aref [" + " ".join(f"d_{name.lower()}" for name in MODEL_INPUTS) + "] ["
+        + " ".join(f"q_{name.lower()}" for name in MODEL_OUTPUTS) + "] null reference",
+        '.model reference d_cosim simulation="build/logic/detector_logic.so"',
+        "aref_out [" + " ".join(f"q_{name.lower()}" for name in MODEL_OUTPUTS) + "] ["
+        + " ".join(f"r_{name.lower()}" for name in MODEL_OUTPUTS) + "] toanalog",
+        ".model toanalog dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)",
         ".end",
         "",
     ]
@@ -195,7 +226,9 @@ def main(argv=None):
         print(f"logicbench: the model's ports are in the deck's order")
         return 0
     args.out.write_text(deck())
-    print(f"logicbench: {args.out}")
+    model = args.out.with_name(MODEL.name)
+    model.write_text(model_deck())
+    print(f"logicbench: {args.out} and {model}")
     return 0
 
 

@@ -53,7 +53,8 @@ def release(cell, vfb, folder, period_ns=None, first_ns=None, stop_ns=5100.0):
               clock, "Vref vref 0 0.6", "Vh vh 0 0.61", "Vl vl 0 0.59", f"Vfb vfb 0 {vfb:.6f}",
               f"XDET vdd 0 vfb vref vh vl pd ck en1 en2 en enb blank {cell}"]
     lines += [f"C{net} {net} 0 50f" for net in ("en1", "en2", "en", "enb", "blank")]
-    lines += [".nodeset v(xdet.xbias.sb)=0", ".option method=gear trtol=1", ".control", f"tran 2n {stop_ns:g}n"]
+    lines += [".nodeset v(xdet.xbias.sb)=0", ".option method=gear trtol=1 reltol=5e-4", ".control",
+              f"tran 2n {stop_ns:g}n"]
     for name in ("en1", "en2"):
         lines += [f"let final = v({name})[length(v({name})) - 1] gt v(vdd)[0] / 2",
                   f"let wrong = time * abs((v({name}) gt v(vdd) / 2) - final)",

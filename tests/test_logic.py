@@ -70,8 +70,19 @@ def test_en_gate_takes_ck():
     assert gates == {"EN1", "EN2", "CK"}
 
 
-def test_bench_deck_is_what_the_generator_writes():
+def test_bench_decks_are_what_the_generator_writes():
     assert logicbench.deck() == Path("benches/logic.sp").read_text()
+    assert logicbench.model_deck() == Path("benches/logic_model.cir").read_text()
+
+
+def test_both_circuits_take_the_same_inputs():
+    """The transistor logic's sources at VDD and the model's at 1 V change at the same times."""
+    def times(text):
+        return {line.split()[0]: re.findall(r"(\S+)n ", line) for line in text.splitlines() if line.startswith("V")
+                and "PWL" in line}
+    logic, model = times(logicbench.deck()), times(logicbench.model_deck())
+    logic.pop("Vdd", None)
+    assert logic == model and len(logic) == 5
 
 
 def test_bench_covers_the_issue_sequence():

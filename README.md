@@ -32,7 +32,7 @@ Other targets:
 | `make test` | pytest alone, after `make cosim` |
 | `make logic` | compiles the logic's Verilog model with its testbench in Icarus and runs it |
 | `make cosim` | compiles the Verilog model with vlnggen (Verilator) into `build/logic/detector_logic.so` for d_cosim and checks its port order against the logic bench |
-| `make logic-schematic`, `make logic-bench` | rewrite `netlists/logic.spice` and `benches/logic.sp` from their generators |
+| `make logic-schematic`, `make logic-bench` | rewrite `netlists/logic.spice`, and `benches/logic.sp` with `benches/logic_model.cir`, from their generators |
 
 ## Primitive library
 
@@ -493,7 +493,7 @@ The detector (`crosstrip/cells/detector.py`) now has the plan's ports, VDD, VSS,
 
 ### Logic bench
 
-`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sources. The model is compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first) and loaded through d_cosim between ADC and DAC bridges. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is compared 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The deck runs ngspice with Gear's method, because with the trapezoidal rule the run at typical stopped with its time step too small at PDB while PD pulsed with CK high.
+`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The transistor run uses Gear's method with trtol at 1 and reltol at 1e-4. At ngspice's defaults a step of up to 2 ns left the counter's flip-flops in a wrong state, and at a reltol of 5e-4 the time step still fell too small at a CK edge in some corners.
 
 d_cosim takes the model's ports in the order the compiled model lists them, which for Verilator puts the edge-sensitive inputs first, so the model declares CK, PD and BIAS_OK ahead of C_A and C_B, and `make cosim` checks the compiled order against the deck's and fails on a difference.
 
@@ -501,7 +501,7 @@ The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops
 
 ### Wake-up with the logic
 
-The wakeup bench (`benches/wakeup.sp`) releases PD with CK low with VFB at VREF and 10 mV past each trip point, and takes the time of BIAS_OK's rise from the first run. Two more runs put CK's first rising edge 2 ns after BIAS_OK, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three cases, to BLANK falling. The deck runs ngspice with Gear's method, trtol at 1 and reltol at 5e-4. With trtol at its default of 7 a 2 ns step took BIAS_OK's rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set before any CK edge. With trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time step too small at SX.
+The wakeup bench (`benches/wakeup.sp`) releases PD with CK low with VFB at VREF and 10 mV past each trip point, and takes the time of BIAS_OK's rise from the first run. Two more runs put CK's first rising edge 2 ns after BIAS_OK, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three cases, to BLANK falling. The deck runs ngspice with Gear's method, trtol at 1 and reltol at 5e-4, and so does `tests/test_cosim.py`. With trtol at its default of 7 a 2 ns step took BIAS_OK's rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set before any CK edge. With trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time step too small at SX.
 
 `tests/test_cosim.py` runs the same releases at typical with the Verilog model through d_cosim in place of the transistor logic. Each release is a session of its own, because the compiled model keeps its time from one transient to the next, and the DC trip search of the bench is replaced by the trip points of the bench's run, since d_cosim is evaluated in transient analysis only. In its printed output (`pytest -s tests/test_cosim.py`) at the commit that added the logic, EN1 and EN2 settle within 3.3 ns of the transistor logic's times in all three cases, and BLANK falls 1.3 ns later with the model at both rates (4036.8 ns against 4035.5 ns at 1.5 MHz, 2036.8 ns against 2035.5 ns at 3 MHz). The test holds each within 50 ns.
 
@@ -619,7 +619,7 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 | crosstrip/sizing.py, crosstrip/sizing_bias.py, crosstrip/handmodel.py | the sizing script of the comparator and the bias generator (make design), and the hand equations on the kit file that both use |
 | crosstrip/spice.py, crosstrip/bench.py | the project's own ngspice runs and their two-comparator set-up |
 | crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
-| crosstrip/logicbench.py | writes the logic bench deck and checks the compiled model's port order |
+| crosstrip/logicbench.py | writes the logic bench's two circuits and checks the compiled model's port order |
 | logic/ | the logic's Verilog model and its Icarus testbench |
 | design/ | kit.toml, comparator.toml and bias.toml, written by the two scripts and held equal to the build by `[[rebuilt]]` |
 | benches/ | ngspice decks of the specification's benches and of the own rows |
