@@ -404,7 +404,7 @@ BIAS_OK rises 18 ns to 87 ns after PD release at the nine corners (wakeup.bias_o
 
 ramp_margin_mv is the least of rise_v − vmin_v, fall_v − vmin_v, 1.08 V − rise_v and 1.08 V − fall_v, in mV. `crosstrip/ramp.py` works it out after each run of the deck (the bench's `post`) from the run log, and fails on a figure that is missing, printed twice or not a number. The own row ramp_margin requires it to be at least 0 at every corner, and the own row ramp_edges requires exactly one rising edge on the 1 ms ramp at typical.
 
-BIAS_OK's hysteresis is a latch, so ngspice's gmin and source stepping failed at some operating points of the wakeup and ramp benches, which then converged only by its transient fallback. Both decks seed the latch's node SB at its released state with a nodeset, and with it every operating point converges directly.
+BIAS_OK's hysteresis is a latch, so ngspice's gmin and source stepping failed at some operating points of the wakeup and ramp benches, which then converged only by its transient fallback. Both decks seed the latch's node SB at its released state with a nodeset, and with it every operating point converged directly until the logic joined the detector. Since then signoff notes that an operating point of the ramp bench converged only by the transient fallback (`signoff run` in a clean-clone CI run at the commit that added the logic). It was not traced to a node, and the ramp figures did not move.
 
 #### Results on the schematic
 
