@@ -18,10 +18,12 @@ CEN en 0 50f
 CENB enb 0 50f
 CBLANK blank 0 50f
 
-* Gear's method with trtol at 1 and reltol at 1e-4: at the defaults a step of up to 2 ns left the counter's
-* flip-flops in a wrong state, and at a reltol of 5e-4 the time step still fell too small at a CK edge in
-* some corners (signoff sim runs while the bench was written)
-.option method=gear trtol=1 reltol=1e-4
+* Gear's method with trtol at 1 and reltol at 1e-4, and 1 Tohm
+* from every node to ground (rshunt, 1.3 pA at 1.32 V): without it the time step fell too small at a CK edge
+* at ff_1v08_m40c, at a trtol of 2 at ff_1v32_m40c, and at the default trtol at ff_1v08_m40c (ngspice runs
+* of the six-NAND flip-flops at nine corners while they were designed); every run that ended gave the same
+* counter state and BLANK at every check
+.option method=gear trtol=1 reltol=1e-4 rshunt=1e12
 
 .control
 * check times and the levels read there, kept in the constant plot ahead of every analysis

@@ -8,10 +8,6 @@ MNCLR1 CLR PDB CLR_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MNCLR2 CLR_N1 BIAS_OK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPCLRB CLRB CLR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNCLRB CLRB CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPCKB CKB CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNCKB CKB CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPCKI CKI CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNCKI CKI CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPCAB CAB C_A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNCAB CAB C_A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPEN11 EN1_P1 CAB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -40,12 +36,6 @@ MNSATB2 SATB_N1 Q1 SATB_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MNSATB3 SATB_N2 Q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPSAT SAT SATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNSAT SAT SATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPQ0B Q0B Q0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNQ0B Q0B Q0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPQ1B Q1B Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNQ1B Q1B Q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPQ2B Q2B Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNQ2B Q2B Q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPD01 D0 Q0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPD02 D0 SATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MND01 D0 Q0 D0_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -80,66 +70,102 @@ MPD21 D2 X2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPD22 D2 SATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MND21 D2 X2 D2_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MND22 D2_N1 SATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF0A D0 CKB FF0_X VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF0A D0 CKI FF0_X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF0Y1 FF0_Y FF0_X VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF0Y2 FF0_Y CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF0Y1 FF0_Y FF0_X FF0Y_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF0Y2 FF0Y_N1 CLRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF0F FF0_XF FF0_Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF0F FF0_XF FF0_Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF0B FF0_XF CKI FF0_X VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF0B FF0_XF CKB FF0_X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF0C FF0_Y CKI FF0_Z VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF0C FF0_Y CKB FF0_Z VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF0Q1 FF0Q_P1 FF0_Z VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF0Q2 Q0 CLR FF0Q_P1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF0Q1 Q0 FF0_Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF0Q2 Q0 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF0G FF0_ZF Q0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF0G FF0_ZF Q0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF0D FF0_ZF CKB FF0_Z VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF0D FF0_ZF CKI FF0_Z VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF1A D1 CKB FF1_X VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF1A D1 CKI FF1_X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF1Y1 FF1_Y FF1_X VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF1Y2 FF1_Y CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF1Y1 FF1_Y FF1_X FF1Y_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF1Y2 FF1Y_N1 CLRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF1F FF1_XF FF1_Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF1F FF1_XF FF1_Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF1B FF1_XF CKI FF1_X VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF1B FF1_XF CKB FF1_X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF1C FF1_Y CKI FF1_Z VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF1C FF1_Y CKB FF1_Z VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF1Q1 FF1Q_P1 FF1_Z VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF1Q2 Q1 CLR FF1Q_P1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF1Q1 Q1 FF1_Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF1Q2 Q1 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF1G FF1_ZF Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF1G FF1_ZF Q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF1D FF1_ZF CKB FF1_Z VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF1D FF1_ZF CKI FF1_Z VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF2A D2 CKB FF2_X VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF2A D2 CKI FF2_X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF2Y1 FF2_Y FF2_X VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF2Y2 FF2_Y CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF2Y1 FF2_Y FF2_X FF2Y_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF2Y2 FF2Y_N1 CLRB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF2F FF2_XF FF2_Y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF2F FF2_XF FF2_Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF2B FF2_XF CKI FF2_X VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF2B FF2_XF CKB FF2_X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF2C FF2_Y CKI FF2_Z VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF2C FF2_Y CKB FF2_Z VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF2Q1 FF2Q_P1 FF2_Z VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MPFF2Q2 Q2 CLR FF2Q_P1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF2Q1 Q2 FF2_Z VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF2Q2 Q2 CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF2G FF2_ZF Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNFF2G FF2_ZF Q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNFF2D FF2_ZF CKB FF2_Z VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPFF2D FF2_ZF CKI FF2_Z VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0A1 FF0_A FF0_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0A2 FF0_A FF0_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF0A1 FF0_A FF0_B FF0A_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0A2 FF0A_N1 FF0_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF0S1 FF0_S FF0_A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0S2 FF0_S CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0S3 FF0_S CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF0S1 FF0_S FF0_A FF0S_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0S2 FF0S_N1 CLRB FF0S_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0S3 FF0S_N2 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF0R1 FF0_R FF0_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0R2 FF0_R CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0R3 FF0_R FF0_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF0R1 FF0_R FF0_S FF0R_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0R2 FF0R_N1 CK FF0R_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0R3 FF0R_N2 FF0_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF0B1 FF0_B FF0_R VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0B2 FF0_B CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0B3 FF0_B D0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF0B1 FF0_B FF0_R FF0B_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0B2 FF0B_N1 CLRB FF0B_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0B3 FF0B_N2 D0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF0Q1 Q0 FF0_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0Q2 Q0 Q0B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF0Q1 Q0 FF0_S FF0Q_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0Q2 FF0Q_N1 Q0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF0N1 Q0B Q0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0N2 Q0B CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF0N3 Q0B FF0_R VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF0N1 Q0B Q0 FF0N_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0N2 FF0N_N1 CLRB FF0N_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF0N3 FF0N_N2 FF0_R VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF1A1 FF1_A FF1_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1A2 FF1_A FF1_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF1A1 FF1_A FF1_B FF1A_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1A2 FF1A_N1 FF1_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF1S1 FF1_S FF1_A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1S2 FF1_S CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1S3 FF1_S CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF1S1 FF1_S FF1_A FF1S_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1S2 FF1S_N1 CLRB FF1S_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1S3 FF1S_N2 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF1R1 FF1_R FF1_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1R2 FF1_R CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1R3 FF1_R FF1_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF1R1 FF1_R FF1_S FF1R_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1R2 FF1R_N1 CK FF1R_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1R3 FF1R_N2 FF1_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF1B1 FF1_B FF1_R VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1B2 FF1_B CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1B3 FF1_B D1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF1B1 FF1_B FF1_R FF1B_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1B2 FF1B_N1 CLRB FF1B_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1B3 FF1B_N2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF1Q1 Q1 FF1_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1Q2 Q1 Q1B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF1Q1 Q1 FF1_S FF1Q_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1Q2 FF1Q_N1 Q1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF1N1 Q1B Q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1N2 Q1B CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF1N3 Q1B FF1_R VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF1N1 Q1B Q1 FF1N_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1N2 FF1N_N1 CLRB FF1N_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF1N3 FF1N_N2 FF1_R VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF2A1 FF2_A FF2_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2A2 FF2_A FF2_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF2A1 FF2_A FF2_B FF2A_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2A2 FF2A_N1 FF2_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF2S1 FF2_S FF2_A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2S2 FF2_S CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2S3 FF2_S CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF2S1 FF2_S FF2_A FF2S_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2S2 FF2S_N1 CLRB FF2S_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2S3 FF2S_N2 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF2R1 FF2_R FF2_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2R2 FF2_R CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2R3 FF2_R FF2_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF2R1 FF2_R FF2_S FF2R_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2R2 FF2R_N1 CK FF2R_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2R3 FF2R_N2 FF2_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF2B1 FF2_B FF2_R VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2B2 FF2_B CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2B3 FF2_B D2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF2B1 FF2_B FF2_R FF2B_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2B2 FF2B_N1 CLRB FF2B_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2B3 FF2B_N2 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF2Q1 Q2 FF2_S VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2Q2 Q2 Q2B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF2Q1 Q2 FF2_S FF2Q_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2Q2 FF2Q_N1 Q2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFF2N1 Q2B Q2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2N2 Q2B CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPFF2N3 Q2B FF2_R VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNFF2N1 Q2B Q2 FF2N_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2N2 FF2N_N1 CLRB FF2N_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFF2N3 FF2N_N2 FF2_R VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPBLANK1 BLANK CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPBLANK2 BLANK SAT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNBLANK1 BLANK CLRB BLANK_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

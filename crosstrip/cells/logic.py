@@ -49,32 +49,25 @@ def aoi22(name, a1, a2, b1, b2, y):
     ]
 
 
-def transmission(name, a, b, on, off):
-    """Conducts while on is high and off low."""
-    return [nmos(f"MN{name}", a, on, b), pmos(f"MP{name}", a, off, b)]
-
-
-def flip_flop(name, d, q):
-    """Rising-edge flip-flop with clear: a master latch open while CK is low and a slave open while it is high.
-    CLR forces the master's inverted node Y high through a NAND and Q low through a NOR, so Q stays low whichever
-    phase the clear ends in."""
-    x, y, xf, z, zf = (f"{name}_{node}" for node in ("X", "Y", "XF", "Z", "ZF"))
-    return (transmission(f"{name}A", d, x, "CKB", "CKI") + nand(f"{name}Y", [x, "CLRB"], y)
-            + inverter(f"{name}F", y, xf) + transmission(f"{name}B", xf, x, "CKI", "CKB")
-            + transmission(f"{name}C", y, z, "CKI", "CKB") + nor(f"{name}Q", [z, "CLR"], q)
-            + inverter(f"{name}G", q, zf) + transmission(f"{name}D", zf, z, "CKB", "CKI"))
+def flip_flop(name, d, q, qb):
+    """Rising-edge flip-flop with clear, of six NAND gates and no clock phases: while CK is low the two input
+    gates hold S and R high and the output latch keeps Q; when CK rises one of S and R falls, sets or resets the
+    output latch and locks itself, so a later change of D reaches no output until the next rising edge. CLRB low
+    holds S high and Q low, and a clear ending while CK is high leaves Q low until the next rising edge."""
+    a, s_, r, b = (f"{name}_{node}" for node in ("A", "S", "R", "B"))
+    return (nand(f"{name}A", [b, s_], a) + nand(f"{name}S", [a, "CLRB", "CK"], s_)
+            + nand(f"{name}R", [s_, "CK", b], r) + nand(f"{name}B", [r, "CLRB", d], b)
+            + nand(f"{name}Q", [s_, qb], q) + nand(f"{name}N", [q, "CLRB", r], qb))
 
 
 def devices():
     """Every device of the logic, gate by gate."""
     found = []
 
-    # Power-down, clear and clock
+    # Power-down and clear
     found += inverter("PDB", "PD", "PDB")
     found += nand("CLR", ["PDB", "BIAS_OK"], "CLR")
     found += inverter("CLRB", "CLR", "CLRB")
-    found += inverter("CKB", "CK", "CKB")
-    found += inverter("CKI", "CKB", "CKI")
 
     # EN1, EN2, EN and ENB
     found += inverter("CAB", "C_A", "CAB")
@@ -87,8 +80,6 @@ def devices():
     # Saturating counter of CK rising edges: each bit toggles on its carry until all three are set
     found += nand("SATB", ["Q0", "Q1", "Q2"], "SATB")
     found += inverter("SAT", "SATB", "SAT")
-    for bit in range(3):
-        found += inverter(f"Q{bit}B", f"Q{bit}", f"Q{bit}B")
     found += nand("D0", ["Q0", "SATB"], "D0")
     found += aoi22("X1", "Q1", "Q0B", "Q1B", "Q0", "X1")
     found += nand("D1", ["X1", "SATB"], "D1")
@@ -97,7 +88,7 @@ def devices():
     found += aoi22("X2", "Q2", "C01B", "Q2B", "C01", "X2")
     found += nand("D2", ["X2", "SATB"], "D2")
     for bit in range(3):
-        found += flip_flop(f"FF{bit}", f"D{bit}", f"Q{bit}")
+        found += flip_flop(f"FF{bit}", f"D{bit}", f"Q{bit}", f"Q{bit}B")
 
     # BLANK while clear or under seven counted edges
     found += nand("BLANK", ["CLRB", "SAT"], "BLANK")
