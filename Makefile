@@ -19,10 +19,10 @@ install: $(VENV)/installed
 
 # Fit the kit's MOS models for hand analysis, then size the comparator from the committed fit
 kit: install
-	$(PYTHON) -m crosstrip.kitfit --out build/design/kit.toml
+	$(PYTHON) -m crosstrip.analysis.kitfit --out build/design/kit.toml
 
 design: install
-	$(PYTHON) -m crosstrip.sizing --kit design/kit.toml --out build/design/comparator.toml --bias-out build/design/bias.toml
+	$(PYTHON) -m crosstrip.analysis.sizing --kit design/kit.toml --out build/design/comparator.toml --bias-out build/design/bias.toml
 
 layout: install
 	$(PYTHON) -m crosstrip.build

@@ -40,7 +40,8 @@ def load_case():
 @pytest.fixture(scope="session")
 def slow_delay(tmp_path_factory):
     """The delay bench at the slow corner on the comparator's schematic, run once for every test that reads it."""
-    from crosstrip import bench, sizing
+    from crosstrip.analysis import sizing
+    from crosstrip.sim import bench
 
     print(f"running the delay bench at {sizing.SLOW}", flush=True)
     return bench.run(bench.DELAY_DECK, sizing.SLOW, tmp_path_factory.mktemp(f"delay_{sizing.SLOW}"))

@@ -1,5 +1,6 @@
 """Bias generator: its schematic, the detector's, and the sizing script's predictions held against ngspice"""
 
+import ast
 import dataclasses
 import math
 import re
@@ -9,7 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crosstrip import kitfit, sizing, sizing_bias, spice
+from crosstrip.analysis import kitfit, sizing, sizing_bias
+from crosstrip.sim import spice
 from crosstrip.cells import bias, detector
 
 KIT = "design/kit.toml"
@@ -218,17 +220,54 @@ def test_detector_wires_the_plan_table():
     assert text == Path("netlists/detector.spice").read_text()
 
 
+def imported(path):
+    """The modules a source file imports, as dotted names under crosstrip, relative imports resolved."""
+    package = Path(path).with_suffix("").parts[:-1]
+    found = set()
+    for node in ast.walk(ast.parse(Path(path).read_text())):
+        if isinstance(node, ast.ImportFrom):
+            base = list(package[:len(package) - node.level + 1]) if node.level else []
+            base += node.module.split(".") if node.module else []
+            found.add(".".join(base))
+            found.update(".".join(base + [alias.name]) for alias in node.names)
+        elif isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names)
+    return found
+
+
+def test_import_reader_resolves_relative_imports(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    source = Path("crosstrip/analysis/x.py")
+    source.parent.mkdir(parents=True)
+    source.write_text("from . import kitfit\nfrom ..sim import spice\nimport math\n")
+    found = imported(source)
+    assert {"crosstrip.analysis.kitfit", "crosstrip.sim.spice", "math"} <= found
+    assert "crosstrip.analysis.sizing" not in found
+
+
+def test_import_reader_fails_on_a_garbled_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    source = Path("crosstrip/analysis/x.py")
+    source.parent.mkdir(parents=True)
+    source.write_text("from . import (kitfit\n")
+    with pytest.raises(SyntaxError):
+        imported(source)
+
+
 def test_corner_reader_has_one_home():
     """spice reads the corners; kitfit only turns its errors into its own."""
-    assert "from .kitfit" not in Path("crosstrip/spice.py").read_text()
+    assert "crosstrip.analysis.kitfit" not in imported("crosstrip/sim/spice.py")
     assert kitfit.read_corners() == spice.read_corners()
 
 
 def test_sizing_modules_import_in_one_direction():
-    """The comparator's sizing script calls the bias generator's, and both take the hand model from one module."""
-    assert "from .sizing " not in Path("crosstrip/sizing_bias.py").read_text()
-    assert "from .sizing import" not in Path("crosstrip/handmodel.py").read_text()
-    assert "from . import kitfit, sizing_bias, spice" in Path("crosstrip/sizing.py").read_text()
+    """The comparator's sizing script calls the bias generator's, both take the hand model from one module, and the
+    simulation helpers take nothing from the hand analysis."""
+    assert "crosstrip.analysis.sizing" not in imported("crosstrip/analysis/sizing_bias.py")
+    assert "crosstrip.analysis.sizing" not in imported("crosstrip/analysis/handmodel.py")
+    assert "crosstrip.analysis.sizing_bias" in imported("crosstrip/analysis/sizing.py")
+    for path in Path("crosstrip/sim").glob("*.py"):
+        assert not any(name.startswith("crosstrip.analysis") for name in imported(path)), path
 
 
 def test_garbled_limits_fail_in_both_readers(tmp_path):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from crosstrip import logicbench, spice
+from crosstrip import logicbench
+from crosstrip.sim import spice
 
 TYPICAL = "tt_1v20_27c"
 LIBRARY = Path("build/logic/detector_logic.so").resolve()

@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from crosstrip import bench, sizing, spice
+from crosstrip.analysis import sizing
+from crosstrip.sim import bench, spice
 
 TYPICAL = sizing.TYPICAL
 SLOW = sizing.SLOW

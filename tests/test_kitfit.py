@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crosstrip import kitfit
+from crosstrip.analysis import kitfit
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = kitfit.read_corners()

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crosstrip import kitfit, ramp, sizing, sizing_bias, spice
+from crosstrip import ramp
+from crosstrip.analysis import kitfit, sizing, sizing_bias
+from crosstrip.sim import spice
 from crosstrip.cells import bias
 from crosstrip.cells.comparator import stack
 
@@ -77,7 +79,7 @@ def test_run_log_is_taken_from_the_run_folder(tmp_path, monkeypatch, capsys):
 
 
 # The release levels in ngspice
-def detector_deck(corner_name, source, control):
+def detector_deck(corner_name, source, control, options=""):
     """The detector's schematic at a corner, with VDD from the given source line."""
     corner = spice.corners()[corner_name]
     folder = Path(tempfile.mkdtemp(prefix=f"ramp_{corner_name}_"))
@@ -91,7 +93,7 @@ def detector_deck(corner_name, source, control):
         "Vpd pd 0 0", "Vck ck 0 0", "Vref vref 0 0.6", "Vh vh 0 0.61", "Vl vl 0 0.59", "Vfb vfb 0 0.6",
         "XDET vdd 0 vfb vref vh vl pd ck en1 en2 en enb blank detector",
         *[f"C{net} {net} 0 50f" for net in ("en1", "en2", "en", "enb", "blank")],
-        ".nodeset v(xdet.xbias.sb)=0",
+        ".nodeset v(xdet.xbias.sb)=0", options,
         ".control", control, ".endc", ".end", ""])
     return spice.values(spice.run(text, folder)), folder
 
@@ -115,7 +117,9 @@ def test_release_levels_against_a_slow_ramp_transient(swept):
         "tran 0.5u 2m 0 0.5u", "let okv = v(xdet.bias_ok) - v(vdd) / 2",
         "meas tran up find v(vdd) when okv=0 rise=1", "meas tran down find v(vdd) when okv=0 fall=1",
         'echo "ramp_rise_v = $&up"', 'echo "ramp_fall_v = $&down"'])
-    values, _ = detector_deck(TYPICAL, "Vdd vdd 0 PWL(0 0.85 1m 1.05 2m 0.85)", control)
+    # 1 Tohm from every node to ground: without it the time step fell too small where BIAS_OK falls at 0.916 V,
+    # with the trapezoidal rule and with Gear's method, once the logic had its six-NAND flip-flops
+    values, _ = detector_deck(TYPICAL, "Vdd vdd 0 PWL(0 0.85 1m 1.05 2m 0.85)", control, ".option rshunt=1e12")
     rise, fall = swept
     assert rise > fall
     assert values["ramp_rise_v"] == pytest.approx(rise, abs=0.010)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from crosstrip import spice
+from crosstrip.sim import spice
 from crosstrip.checks import saturation
 
 CASES = "tests/cases"
@@ -121,7 +121,7 @@ def test_comparator_at_the_slow_corner(tmp_path, capsys):
 
 def test_drain_voltage_agrees_with_the_node_voltages(tmp_path):
     """The check's VDS of the EN1 folding source against VDD less its drain node, from a second run."""
-    from crosstrip import bench
+    from crosstrip.sim import bench
     from crosstrip.checks.saturation import check
 
     rows, passed, printed = check("netlists/comparator.spice", "ss_1v08_m40c", folder=tmp_path / "check")

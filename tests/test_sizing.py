@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crosstrip import bench, kitfit, sizing, spice
+from crosstrip.analysis import kitfit, sizing
+from crosstrip.sim import bench, spice
 
 KIT = "design/kit.toml"
 SIZES = "design/comparator.toml"

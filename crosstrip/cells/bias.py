@@ -1,22 +1,4 @@
-"""Bias generator: schematic from design/bias.toml
-
-A constant-gm reference: the NMOS pair MN1 (one unit) and MN2 (ratio units) in weak inversion with the rppd
-resistor R under MN2, each under an NMOS cascode in the same ratio (MN3 over MN1, diode-connected, and MN4
-over MN2), so that both pair devices see nearly the same drain voltage, and a PMOS mirror MP1 (diode) and MP2.
-MPA and MPB copy the reference current into the comparators' IB inputs. NG (the pair's gates) and NP (the
-PMOS gates) are the reference gate lines, each decoupled to VSS by one side of a cap_cmim array.
-
-Start-up: SX is held at VDD in power-down (MS5). At PD release MS3 pulls NP down through MSS until the
-reference conducts and MS2, on NG, pulls SX low; the weak PMOS stack MS1 then holds SX up only while the
-reference is off, and its current is all the start-up draws afterwards. MSS takes MS2 and MS3 off VSS in
-power-down, and MS1's gates are on PD, so that in power-down the stack is off and holds no gate voltage across
-its 13 gates (with them on VSS their gate leakage alone drew 13 nA at ff_1v32_85c).
-
-Power-down: PD high pulls NP to VDD (MPU), which turns every PMOS of the reference and both outputs off, pulls
-NG to VSS (MND), and opens MSP under R and MSS under the start-up, the only branches that would otherwise hold
-VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate would see only VDD less NP, and
-its on-resistance counts with R in the sizing script.
-"""
+"""Bias generator: schematic from design/bias.toml"""
 
 import sys
 import tomllib

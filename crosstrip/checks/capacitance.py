@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spice
+from ..sim import spice
 from ..layout.kit import kit_root
 from ..layout.netlist import read_subckt
 from .verdict import CheckError

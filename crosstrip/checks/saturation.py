@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import bench, spice
+from ..sim import bench, spice
 from ..layout.netlist import read_subckt
 
 MARGIN_V = 0.050

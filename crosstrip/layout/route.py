@@ -1,11 +1,4 @@
-"""Routing between drawn cells: Metal3 columns and Metal4 trunks on fixed tracks
-
-Every drawn cell brings its nets out on horizontal Metal2 buses. A net is joined by Metal3 columns
-that drop a Via2 onto each of its buses, and, where no one column reaches them all, by a Metal4 trunk
-with a Via3 on each column. Columns stand on a grid of vertical tracks and trunks on a grid of
-horizontal tracks, both at one pitch, so two wires of different nets never share a track where their
-spans meet. Metal3 already drawn in a cell (the short-gate cells join nets on it) is kept clear of.
-"""
+"""Routing between drawn cells"""
 
 from dataclasses import dataclass
 

@@ -1,16 +1,4 @@
-"""Short-gate finger style: devices of 0.13 um to 0.5 um gate length, the gate contacted beyond the diffusion
-
-A gate under 0.5 um leaves no room for a contact between the diffusion straps, where the long style
-puts it. Here each finger's gate runs past the top end of its diffusion to a poly head with one contact,
-and a Metal1 riser carries it up to a bank of gate buses above the fingers. The drain and source straps
-run down to a bank of Metal2 buses below the fingers, with the rail lowest and the tap under it, as in
-the long style. Every finger has a diffusion of its own, so fingers of any size share a row.
-
-A cell holds one row, or a PMOS row above an NMOS row turned over so that their taps face each other.
-A net with more than one bus is joined by a Metal3 line beyond the fingers, with a Via2 on each of its
-buses, because between two rows a Metal1 join would cross the taps' Metal1 and a Metal2 join the other buses;
-a single row takes the same join.
-"""
+"""Short-gate finger style"""
 
 from dataclasses import dataclass
 

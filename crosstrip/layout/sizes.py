@@ -1,8 +1,4 @@
-"""Sizes each generator draws
-
-Every generator refuses a size outside its span, and the build draws each primitive at both ends of
-every span, so each end is signed off in DRC, LVS and extraction.
-"""
+"""Sizes each generator draws"""
 
 from dataclasses import dataclass
 

@@ -4,7 +4,8 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import kitfit, spice
+from . import kitfit
+from ..sim import spice
 
 SLOW = "ss_1v08_m40c"
 FAST = "ff_1v32_85c"

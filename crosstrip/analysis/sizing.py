@@ -6,10 +6,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kitfit, sizing_bias, spice
-from .cells import comparator
+from . import kitfit, sizing_bias
+from ..cells import comparator
+from ..sim import spice
 from .handmodel import FAST, SLOW, SWITCH_AIM, SWITCH_WIDTHS, TYPICAL, Device, Model, log, mismatch, number
 
+# The header keeps the module's name from before it moved into crosstrip.analysis, so that design/*.toml stay byte for byte
 GENERATOR = "crosstrip.sizing (make design)"
 OUT = Path("design/comparator.toml")
 BIAS_OUT = Path("design/bias.toml")

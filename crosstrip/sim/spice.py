@@ -8,9 +8,9 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from .layout import kit as layout_kit
+from ..layout import kit as layout_kit
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "detector.limits.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TIMEOUT_S = 300

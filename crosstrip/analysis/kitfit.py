@@ -13,12 +13,13 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import spice
-from .layout.kit import kit_root
+from ..sim import spice
+from ..layout.kit import kit_root
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "detector.limits.toml"
 OUT = ROOT / "design" / "kit.toml"
+# The header keeps the module's name from before it moved into crosstrip.analysis, so that design/kit.toml stays byte for byte
 GENERATOR = "crosstrip.kitfit (make kit)"
 
 # Devices and bias of the fit

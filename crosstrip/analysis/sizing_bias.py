@@ -1,17 +1,11 @@
-"""Bias generator sizing by hand analysis, called by the sizing script (crosstrip.sizing)
-
-Every quantity comes from the fitted kit file (design/kit.toml) through the hand equations of crosstrip.sizing.
-The reference current is the solution of VGS(MN1, I) = I R + VGS(MN2, I) with MN2's source I R above its bulk
-(VSS), which in weak inversion is the plan's IREF = n UT ln K / R, with the PMOS mirror's channel-length
-modulation and the pair's weak-inversion drain factors added (loop and reference below).
-"""
+"""Bias generator sizing by hand analysis"""
 
 import math
 from dataclasses import dataclass
 
 from . import kitfit
-from .cells import bias
-from .checks.capacitance import unit_ff
+from ..cells import bias
+from ..checks.capacitance import unit_ff
 from .handmodel import FAST, SLOW, SWITCH_AIM, SWITCH_WIDTHS, TYPICAL, Device, Model, log, mismatch, number
 
 RATIO = 4

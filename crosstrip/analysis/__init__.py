@@ -1,0 +1,1 @@
+"""Hand analysis: the kit fit and the sizing scripts"""

@@ -1,0 +1,1 @@
+"""Simulation helpers: ngspice runs and the two-comparator set-up"""
