@@ -2,8 +2,9 @@
 * The detector on one supply with its own bias generator. PD falls at 100 ns, with CK low, with VFB at VREF, then
 * 10 mV past the EN1 trip point and 10 mV past the EN2 trip point, each trip point found first at the same corner
 * and sample as in the trip bench. en1_us and en2_us are the times from PD release to the last change of EN1 or EN2
-* after which it stays at its correct value, the latest of the three cases; a case whose output is wrong at the
-* end of the run gives the whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in the
+* after which it stays at its correct value, the latest of the three cases, each interpolated where the output
+* crosses VDD/2 after its last wrong time point; a case whose output is wrong at the end of the run gives the
+* whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in the
 * first case, and bias_ok_edges the number of its rising crossings there. Two more runs with VFB at VREF put CK's
 * first rising edge 2 ns after BIAS_OK rises, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz with
 * CK high for 100 ns. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three
@@ -40,14 +41,15 @@ Cblank blank 0 50f
 .option method=gear trtol=1 reltol=5e-4
 
 .control
-* trip points, as in the trip bench: a coarse sweep, then 0.05 mV steps within 2 mV of each crossing
+* trip points: a coarse sweep, then 0.05 mV steps within 1 mV of each crossing, which holds the 1 mV cell that
+* the coarse crossing lies in
 dc Vfb 0.3 0.9 0.001
 meas dc coarse1 when v(en1)=v(vdd)/2 cross=1
 meas dc coarse2 when v(en2)=v(vdd)/2 cross=1
-let low1 = coarse1 - 0.002
-let top1 = coarse1 + 0.002
-let low2 = coarse2 - 0.002
-let top2 = coarse2 + 0.002
+let low1 = coarse1 - 0.001
+let top1 = coarse1 + 0.001
+let low2 = coarse2 - 0.001
+let top2 = coarse2 + 0.001
 set low1 = $&low1
 set top1 = $&top1
 set low2 = $&low2
@@ -61,16 +63,49 @@ meas dc fine2 when v(en2)=v(vdd)/2 cross=1
 let below = fine2 - 0.010
 set below = $&below
 
-* each case: VFB, then the value EN1 and EN2 must end at
+* each case: VFB, then the value EN1 and EN2 must end at. Steps are limited to 5 ns, not 2 ns, to shorten the
+* settled tail of each run. At 20 ns the time step fell too small during start-up at five corners, and at 10 ns
+* at two (signoff sim runs while the bench was sped up)
 set release = 100e-9
 alter Vfb = 0.6
-tran 2n 5.1u
-let wrong1 = time * abs((v(en1) gt v(vdd)/2) - 0)
-let wrong2 = time * abs((v(en2) gt v(vdd)/2) - 0)
-let last1 = (vecmax(wrong1) - $release) * 1e6
-let last2 = (vecmax(wrong2) - $release) * 1e6
-set a1 = $&last1
-set a2 = $&last2
+tran 2n 5.1u 0 5n
+let index = vector(length(time))
+let bad = abs((v(en1) gt v(vdd)/2) - 0)
+let last = vecmax(index * bad)
+set last = $&last
+let cut = time[$last]
+if vecmax(bad) = 0
+  let cut = 0
+end
+if last < length(time) - 1
+  if vecmax(bad) > 0
+    let next = last + 1
+    set next = $&next
+    let here = v(en1)[$last] - v(vdd)[$last] / 2
+    let there = v(en1)[$next] - v(vdd)[$next] / 2
+    let cut = time[$last] + (time[$next] - time[$last]) * here / (here - there)
+  end
+end
+let late = (cut - $release) * 1e6
+set a1 = $&late
+let bad = abs((v(en2) gt v(vdd)/2) - 0)
+let last = vecmax(index * bad)
+set last = $&last
+let cut = time[$last]
+if vecmax(bad) = 0
+  let cut = 0
+end
+if last < length(time) - 1
+  if vecmax(bad) > 0
+    let next = last + 1
+    set next = $&next
+    let here = v(en2)[$last] - v(vdd)[$last] / 2
+    let there = v(en2)[$next] - v(vdd)[$next] / 2
+    let cut = time[$last] + (time[$next] - time[$last]) * here / (here - there)
+  end
+end
+let late = (cut - $release) * 1e6
+set a2 = $&late
 let okv = v(xdet.bias_ok) - v(vdd) / 2
 meas tran ok_at when okv=0 rise=1
 let ok_us = (ok_at - $release) * 1e6
@@ -84,21 +119,83 @@ let edges = after gt before
 let ok_edges = mean(edges) * length(edges)
 set ok_edges = $&ok_edges
 alter Vfb = $above
-tran 2n 5.1u
-let wrong1 = time * abs((v(en1) gt v(vdd)/2) - 1)
-let wrong2 = time * abs((v(en2) gt v(vdd)/2) - 0)
-let last1 = (vecmax(wrong1) - $release) * 1e6
-let last2 = (vecmax(wrong2) - $release) * 1e6
-set b1 = $&last1
-set b2 = $&last2
+tran 2n 5.1u 0 5n
+let index = vector(length(time))
+let bad = abs((v(en1) gt v(vdd)/2) - 1)
+let last = vecmax(index * bad)
+set last = $&last
+let cut = time[$last]
+if vecmax(bad) = 0
+  let cut = 0
+end
+if last < length(time) - 1
+  if vecmax(bad) > 0
+    let next = last + 1
+    set next = $&next
+    let here = v(en1)[$last] - v(vdd)[$last] / 2
+    let there = v(en1)[$next] - v(vdd)[$next] / 2
+    let cut = time[$last] + (time[$next] - time[$last]) * here / (here - there)
+  end
+end
+let late = (cut - $release) * 1e6
+set b1 = $&late
+let bad = abs((v(en2) gt v(vdd)/2) - 0)
+let last = vecmax(index * bad)
+set last = $&last
+let cut = time[$last]
+if vecmax(bad) = 0
+  let cut = 0
+end
+if last < length(time) - 1
+  if vecmax(bad) > 0
+    let next = last + 1
+    set next = $&next
+    let here = v(en2)[$last] - v(vdd)[$last] / 2
+    let there = v(en2)[$next] - v(vdd)[$next] / 2
+    let cut = time[$last] + (time[$next] - time[$last]) * here / (here - there)
+  end
+end
+let late = (cut - $release) * 1e6
+set b2 = $&late
 alter Vfb = $below
-tran 2n 5.1u
-let wrong1 = time * abs((v(en1) gt v(vdd)/2) - 0)
-let wrong2 = time * abs((v(en2) gt v(vdd)/2) - 1)
-let last1 = (vecmax(wrong1) - $release) * 1e6
-let last2 = (vecmax(wrong2) - $release) * 1e6
-set c1 = $&last1
-set c2 = $&last2
+tran 2n 5.1u 0 5n
+let index = vector(length(time))
+let bad = abs((v(en1) gt v(vdd)/2) - 0)
+let last = vecmax(index * bad)
+set last = $&last
+let cut = time[$last]
+if vecmax(bad) = 0
+  let cut = 0
+end
+if last < length(time) - 1
+  if vecmax(bad) > 0
+    let next = last + 1
+    set next = $&next
+    let here = v(en1)[$last] - v(vdd)[$last] / 2
+    let there = v(en1)[$next] - v(vdd)[$next] / 2
+    let cut = time[$last] + (time[$next] - time[$last]) * here / (here - there)
+  end
+end
+let late = (cut - $release) * 1e6
+set c1 = $&late
+let bad = abs((v(en2) gt v(vdd)/2) - 1)
+let last = vecmax(index * bad)
+set last = $&last
+let cut = time[$last]
+if vecmax(bad) = 0
+  let cut = 0
+end
+if last < length(time) - 1
+  if vecmax(bad) > 0
+    let next = last + 1
+    set next = $&next
+    let here = v(en2)[$last] - v(vdd)[$last] / 2
+    let there = v(en2)[$next] - v(vdd)[$next] / 2
+    let cut = time[$last] + (time[$next] - time[$last]) * here / (here - there)
+  end
+end
+let late = (cut - $release) * 1e6
+set c2 = $&late
 
 * the latest of the three cases, and never before the release
 let cases1 = vector(3)
@@ -136,7 +233,7 @@ set period = $&period
 let stop = $first + 6.5 * $period
 set stop = $&stop
 alter @Vck[pulse] = [ 0 $supply $first 1n 1n 99n $period ]
-tran 2n $stop
+tran 2n $stop 0 5n
 let blankv = v(blank) - v(vdd) / 2
 meas tran slow_at when blankv=0 fall=1
 let slow_us = (slow_at - $release) * 1e6
@@ -146,7 +243,7 @@ set period = $&period
 let stop = $first + 6.5 * $period
 set stop = $&stop
 alter @Vck[pulse] = [ 0 $supply $first 1n 1n 99n $period ]
-tran 2n $stop
+tran 2n $stop 0 5n
 let blankv = v(blank) - v(vdd) / 2
 meas tran fast_at when blankv=0 fall=1
 let fast_us = (fast_at - $release) * 1e6
