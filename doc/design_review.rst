@@ -3,9 +3,9 @@ Design review findings
 
 The detector plan went through a design review with nine findings, and a second review of the plan added three cases. This page keeps each of them with its failing case, its severity, the fix that the plan took and the test or run that covers it in this repository. Where that test does not exist yet, the entry says so and names the row of ``signoff/pending`` that keeps it open. The figures in the failing cases are those of the reviews' hand analysis and the plan's model sweeps. None of them was measured in this repository.
 
-The review of the changed plan added five findings, T1 to T5, listed in the last table. The comparator's schematic and its sizing script now exist, so the entries that concern them name the tests and runs of this repository, with figures from ``make check`` at the commit that added the comparator schematic. The comparator is now drawn whole and its rows are measured on its extracted netlist; R3, R5, R6, R7 and R9 name the figures of the ``signoff run`` in ``make check`` at the commit that drew it.
+The review of the changed plan added five findings, T1 to T5, and the review of the library, logic and detector layout plan four more, U1 to U4, each listed in a table of its own. The comparator's schematic and its sizing script now exist, so the entries that concern them name the tests and runs of this repository, with figures from ``make check`` at the commit that added the comparator schematic. The comparator is now drawn whole and its rows are measured on its extracted netlist; R3, R5, R6, R7 and R9 name the figures of the ``signoff run`` in ``make check`` at the commit that drew it.
 
-The second review's cases were found by reading the plan and the specification. Nothing was simulated for them here, because the blocks they concern (the enable and blanking logic, the bias generator and the threshold script) are not built yet. Each of them holds for the plan as written, and each rule is carried by a pending row until its part is built.
+The second review's cases were found by reading the plan and the specification. Each of them holds for the plan as written. Where its part is built, the entry names the runs that cover it, and otherwise a pending row carries the rule until the part is built.
 
 Findings of the design review
 -----------------------------
@@ -130,3 +130,36 @@ Findings of the review of the changed plan
      - medium
      - The logic bench drives PD, BIAS_OK and at least 12 CK edges at both rates into the transistor-level logic and compares every output after every edge with the Verilog model, with saturation at 7 and a clear while CK is high. The power-up run presets every count.
      - The logic bench (``benches/logic.sp``) drives the transistor logic and the Verilog model through d_cosim with PD, BIAS_OK and 12 CK edges at each rate, saturation at 7 and a clear while CK is high, and compares every output 10 ns before each input change, 119 times: 0 errors at nine corners on the schematic (``signoff sim`` at the commit that added the logic). The fault ``logic_ck_dropped`` plants a missing CK in the ENB gate. ``tests/test_logic.py`` stops the Icarus testbench on a counter that wraps and on a release at count 4. The power-up presets are not built, and the logic is not drawn (``crosstrip:logic:cells``).
+
+Findings of the review of the library, logic and detector layout plan
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - At ff_1v32_85c a 0.13 um device leaks 1.9 nA/um (NMOS) and 4.3 nA/um (PMOS). Three static flip-flops with asynchronous clear at kit-like sizes take about 64 nA held in clear, against the plan's 20 nA for the logic, and the drawn detector would reach roughly 110 nA to 150 nA against the 100 nA stretch row.
+     - high
+     - The counter and its next-state gates sit behind a long-L PMOS header that PD opens. Only the gates that hold EN1 and EN2 low and BLANK high stay powered, at minimum widths with PMOS at L of 0.3 um or more. The logic's power-down current is the own row logic_standby, at most 20 nA at every corner.
+     - Not built yet. The transistor logic has no header and every device is at 0.13 um. In power-down at ff_1v32_85c the logic alone draws 74.1 nA in an ngspice operating point of its schematic, so the detector's schematic misses the 100 nA stretch row (``crosstrip:miss:detector_standby``). The row stays on ``signoff/pending`` as ``detector:spec:logic_standby`` until the header, the standby bench's logic_na and the drawn logic exist.
+   * - U2
+     - Moving trip, delay and wake-up onto an extracted detector of two to three times the nodes of one comparator, with the faults rebuilding the whole detector, can pass 60 minutes of CI on two cores.
+     - medium
+     - Each layout issue measures CI on two cores and gives each step's time. Work that gives the same figure faster comes first (solver options, one ngspice session a corner, searches that narrow around the crossing after a coarse pass), and the decision-range sweep keeps its full range at every corner.
+     - CI_FIGURE
+   * - U3
+     - Clock-to-output runs through four or five stages, so a tolerance that passes a correct flip-flop against one stage's R·C also passes a 2x error or a swapped edge.
+     - medium
+     - Each timing figure is held against the sum of ln 2·R·C over every stage of its path, or against a second simulation of the schematic flip-flop at the same corner, within 1.5x, and a test feeds the comparison a doubled figure and must see it fail.
+     - Not built yet. No flip-flop timing figure is reported, and the flip-flop timing bench and its comparison wait for the drawn logic (``crosstrip:logic:cells``). The hold margins of the six-NAND flip-flops in the README come from scratch ngspice runs of the logic bench, not from a committed bench.
+   * - U4
+     - The supply and standby benches feed each comparator from a bench source of 0.724 uA to 1.331 uA, while the generator gives 0.700 uA to 1.444 uA on its schematic, so at ff_1v32_85c the shipped comparator takes about 10.6 uA against its signed-off 9.78 uA.
+     - low
+     - Once the generator is drawn, the per-comparator benches take each IB from the drawn generator on its own supply, with an ammeter in the IB line whose current counts in the comparator's figure.
+     - Not built yet. The supply and standby benches still feed IB from the bench source. The rows ``supply_en1``, ``supply_en2``, ``standby_en1`` and ``standby_en2`` stay on ``signoff/pending`` until the generator and the detector are drawn.

@@ -56,8 +56,8 @@ print(subckt.text("my script"))
 | Source pair | `source_pair` | the PMOS folding sources above the bank and their cascodes below it, each line common-centroid |
 | Substrate ring | `substrate_ring` | a closed p+ ring in pSD around everything a cell holds, tied to its VSS bus |
 | N-well ring | `nwell_ring` | a closed n+ ring in n-well around everything a cell holds, tied to its VDD bus |
-| Short-gate style | `short_row`, `short_cell` | devices of 0.13 to 0.5 um gate length, each finger a PCell on its own diffusion with its gate run past the diffusion's top end to a contacted poly head, a Metal1 riser up to a bank of gate buses above the fingers, and drain and source straps down to a bank below. One row, or a PMOS row above an NMOS row turned over so the two taps face each other |
-| Routing | `Router`, `buses`, `strip_labels` (`crosstrip/layout/route.py`) | Metal3 columns that drop a Via2 onto each Metal2 bus of a net, and Metal4 trunks with a Via3 on each column where no one column reaches every bus, on vertical and horizontal tracks at 0.6 um pitch; Metal3 that a cell already holds is kept clear of, and a port gets a Metal4 pin where its trunk meets the cell's edge |
+| Short-gate style | `short_row`, `short_cell` | devices of 0.13 to 0.5 um gate length, each finger a PCell on its own diffusion with its gate run past the diffusion's top end to a contacted poly head, a Metal1 riser up to a bank of gate buses above the fingers, and drain and source straps down to a bank below; a gate this short leaves no room for the long style's contact between the straps. One row, or a PMOS row above an NMOS row turned over so the two taps face each other. A net with more than one bus is joined by a Metal3 line beyond the fingers with a Via2 on each bus, since between two rows a Metal1 join would cross the taps' Metal1 and a Metal2 join the other buses; a single row is joined the same way |
+| Routing | `Router`, `buses`, `strip_labels` (`crosstrip/layout/route.py`) | Metal3 columns that drop a Via2 onto each Metal2 bus of a net, and Metal4 trunks with a Via3 on each column where no one column reaches every bus, on vertical and horizontal tracks at 0.6 um pitch, so two wires of different nets never share a track where their spans meet; Metal3 that a cell already holds is kept clear of, and a port gets a Metal4 pin where its trunk meets the cell's edge |
 | Cap array | `cap_array` | two capacitors A and B of cap_cmim units in a given unit ratio, common-centroid in rows, inside a ring of dummy units, over one shared bottom plate |
 
 Each finger has a diffusion of its own, and the fingers of the second half of a line are mirrored, so every device sees the same drain and source sides. A dummy has its own diffusion with gate, drain and source on the rail, and LVS drops it. No dummy shares a diffusion with a device, so no off channel leaks into a drain node. The build extracts every cell it draws and stops on any finger outside the subcircuit whose two diffusions sit on different nets.
@@ -174,7 +174,7 @@ In power-down a PMOS switch pulls VB to VDD and an NMOS switch pulls IB to VSS. 
 
 ### Sizes
 
-`crosstrip/sizing.py` (`make design`) chooses the sizes from the plan's targets and writes `design/comparator.toml`, which `crosstrip/cells/comparator.py` turns into `netlists/comparator.spice` from the library's quad, pair, cascode mirror and folding-source subcircuits and single devices, and into the layout below. The table is that file.
+`crosstrip/analysis/sizing.py` (`make design`) chooses the sizes from the plan's targets and writes `design/comparator.toml`, which `crosstrip/cells/comparator.py` turns into `netlists/comparator.spice` from the library's quad, pair, cascode mirror and folding-source subcircuits and single devices, and into the layout below. The table is that file.
 
 | Devices | W/L (um) | Fingers, series | Rule |
 |---|---|---|---|
@@ -191,7 +191,7 @@ In power-down a PMOS switch pulls VB to VDD and an NMOS switch pulls IB to VSS. 
 | MSW, MO1 | 1/0.13 and 1.9/0.13 | 1 | the narrowest that keeps VDS at 8 mV in the hand model at every corner, 10 mV being the limit |
 | MPU, MNT, MPI, MNI, MO4 | 0.3/0.13 | 1 | minimum size, off or idle while enabled |
 
-The hand equations run on `design/kit.toml`, which `crosstrip/kitfit.py` (`make kit`) fits from ngspice runs of single devices at the nine corners: an EKV saturation model (slope factor, specific current, threshold) at L = 0.13, 0.5, 1, 2, 5 and 10 um and at 0.3 um and 0.5 um wide fingers of 10 um length, gate and drain capacitance, Early voltage, body effect, switch on-resistance and leakage, and the bench resistor. Narrow devices at L = 10 um take the narrow tables blended in 1/W, because the threshold moves by tens of millivolts between 0.3 um and 10 um. The saturation voltage is written a·2UT·√(IC + 1/4) + b·UT with a = 0.57 and b = 3.5, fitted to three values of PSP's own vdss that the saturation check printed at ss_1v08_m40c for an earlier draft of these sizes (a folding source, a mirror's top device and an NMOS cascode), because the EKV form lies 100 mV over it for the folding sources. The node voltages of the hand model lie within 30 mV of ngspice at ss_1v08_m40c, so the script aims its choices at 90 mV of margin.
+The hand equations run on `design/kit.toml`, which `crosstrip/analysis/kitfit.py` (`make kit`) fits from ngspice runs of single devices at the nine corners: an EKV saturation model (slope factor, specific current, threshold) at L = 0.13, 0.5, 1, 2, 5 and 10 um and at 0.3 um and 0.5 um wide fingers of 10 um length, gate and drain capacitance, Early voltage, body effect, switch on-resistance and leakage, and the bench resistor. Narrow devices at L = 10 um take the narrow tables blended in 1/W, because the threshold moves by tens of millivolts between 0.3 um and 10 um. The saturation voltage is written a·2UT·√(IC + 1/4) + b·UT with a = 0.57 and b = 3.5, fitted to three values of PSP's own vdss that the saturation check printed at ss_1v08_m40c for an earlier draft of these sizes (a folding source, a mirror's top device and an NMOS cascode), because the EKV form lies 100 mV over it for the folding sources. The node voltages of the hand model lie within 30 mV of ngspice at ss_1v08_m40c, so the script aims its choices at 90 mV of margin.
 
 The script prints its predictions as it goes. The table compares the output of `make design` with ngspice runs of `tests/test_sizing.py` and `make check`, all at the commit that added the comparator schematic.
 
@@ -331,7 +331,7 @@ Three choices came from ngspice runs made while the generator was designed, with
 
 ### Sizes of the bias generator
 
-`crosstrip/sizing.py` (`make design`) sizes the generator through `crosstrip/sizing_bias.py` and writes `design/bias.toml`. The table is that file.
+`crosstrip/analysis/sizing.py` (`make design`) sizes the generator through `crosstrip/analysis/sizing_bias.py` and writes `design/bias.toml`. The table is that file.
 
 | Devices | W/L (um) | Fingers, series | Rule |
 |---|---|---|---|
@@ -398,7 +398,7 @@ BIAS_OK rises 18 ns to 87 ns after PD release at the nine corners (wakeup.bias_o
 
 | Bench | Figures | Method |
 |---|---|---|
-| `benches/ramp.sp` | vmin_v, rise_v, fall_v, hysteresis_mv, and ramp_margin_mv from `crosstrip/ramp.py` | the detector with its own bias generator, PD low, VFB at VREF. VDD is swept up from 0.6 V and down from 1.32 V in 1 mV steps, each point solved from the one before, and rise_v and fall_v are the VDD at which BIAS_OK crosses VDD/2 (the last rise going up, the first fall going down). vmin_v comes from trip runs, the trip bench's sweeps at a lowered VDD: from 1.08 V down in 40 mV steps to the first VDD that fails, then up in 5 mV steps to the first that passes. A run passes when no point of the 0.3 V to 0.9 V sweep is decided wrongly and both fine trip points lie within 7 mV to 13 mV |
+| `benches/ramp.sp` | vmin_v, rise_v, fall_v, hysteresis_mv, and ramp_margin_mv from `crosstrip/ramp.py` | the detector with its own bias generator, PD low, VFB at VREF. VDD is swept up from 0.6 V and down from 1.32 V in 10 mV steps, each point solved from the one before, and again in 1 mV steps from 80 mV outside the crossing's 10 mV cell, where BIAS_OK has one state. rise_v and fall_v are the VDD at which BIAS_OK crosses VDD/2 (the last rise going up, the first fall going down). vmin_v comes from trip runs, the trip bench's sweeps at a lowered VDD: one at 1.08 V, then a bisection on a 5 mV grid between 1.08 V and 0.3 V. A run passes when no point of the 0.3 V to 0.9 V sweep is decided wrongly and both trip points lie within 7 mV to 13 mV. A trip point is resolved in 0.05 mV steps only when its coarse crossing lies within 2 mV of either bound, because elsewhere its 1 mV cell lies inside the window |
 | `benches/powerup.sp` | bias_ok_edges, bias_ok_v, bias_ok_us | VDD ramps from 0 V to 1.2 V in 1 ms, PD low, VFB at VREF; the rising crossings of BIAS_OK through VDD/2 and the VDD at the last |
 | `benches/wakeup.sp` | bias_ok_us, bias_ok_edges (besides en1_us and en2_us) | the time from PD release to BIAS_OK's rise with VFB at VREF, and its rising edges in that run |
 
@@ -447,7 +447,7 @@ These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at th
 | supply.detector_ua | 11.47 to 27.10 uA | 27.10 uA at ff_1v32_85c (stretch row 20 uA, missed) |
 | standby.detector_na | 0.03 to 27.62 nA | 27.62 nA at ff_1v32_85c (stretch row 100 nA), of which the generator takes about 10.7 nA beside the comparators' 8.48 nA each |
 
-The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. This deck and the bias bench run ngspice with Gear's method. With the trapezoidal rule, the transient at typical stopped in the PD release edge with its time step too small at NP, once BIAS_OK was in the generator, at a reltol of 1e-3 on the schematic and of 5e-4 with the extracted comparator. With Gear every corner runs, and the wake-up figures moved by at most 0.4 % against the trapezoidal runs that finished.
+The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. Each time is interpolated where the output crosses VDD/2 after its last wrong time point, and the transients take steps of at most 5 ns. Against steps of at most 2 ns and the last wrong time point itself, every wake-up and blanking figure moved by at most 0.15 % at the nine corners (`signoff sim` runs on the schematic at the commit that sped up the benches). With steps of up to 20 ns the time step fell too small during start-up at five corners, and with 10 ns at two. This deck and the bias bench run ngspice with Gear's method. With the trapezoidal rule, the transient at typical stopped in the PD release edge with its time step too small at NP, once BIAS_OK was in the generator, at a reltol of 1e-3 on the schematic and of 5e-4 with the extracted comparator. With Gear every corner runs, and the wake-up figures moved by at most 0.4 % against the trapezoidal runs that finished.
 
 No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the generator, 1.0 us for the comparators), so no fast start is added.
 
@@ -455,7 +455,7 @@ The bias bench (`benches/bias.sp`) wires the generator to both comparators as th
 
 The supply and standby benches now also hold a detector on its own supply. The comparators' supply and standby rows therefore wait in `signoff/pending` until the detector is drawn, although their figures are unchanged.
 
-The own rows iref_a, iref_b and startup fail in `signoff run` while the bias generator has no layout, like every row whose bench holds a cell not drawn yet. The lock takes no pending row for an own row unless its reason starts with 'tool:', so they stand in `signoff/pending` as 'tool:' rows. Signoff's own items iref_a/schematic, iref_b/schematic and startup/schematic stand in for them, and those items gate.
+The own rows iref_a, iref_b and startup fail in `signoff run` while the bias generator has no layout, as `signoff help spec` documents for every row whose bench holds a cell not drawn yet. The locked pending list holds a row for each (and for ramp_edges), so they stand in `signoff/pending` as plain rows with their schematic figures and the runs that made them, and wait for the generator's layout. Meanwhile signoff's own items iref_a/schematic, iref_b/schematic and startup/schematic hold the schematic to each row, and those items gate.
 
 ## Enable and blanking logic
 
@@ -489,11 +489,13 @@ The detector (`crosstrip/cells/detector.py`) now has the plan's ports, VDD, VSS,
 
 ### Transistor logic
 
-`crosstrip/cells/logic.py` writes the logic as static CMOS gates (`netlists/logic.spice`, 144 devices), every NMOS 0.3/0.13 um and every PMOS 0.6/0.13 um. The counter's next state is a NAND3 of the three bits (SATB), each bit toggling on its carry through an AOI22 exclusive-NOR and a NAND with SATB, so that all three hold at 7. Each flip-flop is a master latch open while CK is low and a slave latch open while CK is high, built of transmission gates and inverters. The clear forces the master's inverted node high through a NAND with CLRB and the slave's output low through a NOR with CLR, so Q stays low whichever phase of CK the clear ends in. BLANK is a NAND of CLRB and the saturation, and ENB a NOR3 of EN1, EN2 and CK.
+`crosstrip/cells/logic.py` writes the logic as static CMOS gates (`netlists/logic.spice`), every NMOS 0.3/0.13 um and every PMOS 0.6/0.13 um. The counter's next state is a NAND3 of the three bits (SATB), each bit toggling on its carry through an AOI22 exclusive-NOR and a NAND with SATB, so that all three hold at 7. Each flip-flop is the six-NAND rising-edge flip-flop: two input gates that hold S and R high while CK is low, and an output latch that S or R sets or resets when CK rises. The one of S and R that falls locks the other input gate, so a change of D after the edge reaches no output until the next rising edge. CLRB enters the S gate, the D gate and the QB gate, so the clear holds Q low, and a clear that ends while CK is high leaves Q low until the next rising edge. Q and QB both feed the next-state gates, and CK drives the flip-flops directly, with no clock phases.
+
+The first transistor logic used master-slave flip-flops of transmission gates, clocked by CKB and CKI from two inverters. Both latches then conduct for the one inverter delay between CKB and CKI at each CK edge. In ngspice runs of the logic bench at nine corners (scratch decks of the committed bench that wrote the internal nodes), the counter's next state reached the master 70 ps to 195 ps after CKI at the rising edge (least at ff_1v32_m40c), and at the falling edge the master's new value reached the slave's gate node only 23 ps to 73 ps after CKI fell. The CI run of that logic counted 4 errors at ff_1v08_85c, where the runs here counted none; the cause of that difference was not found. With the six-NAND flip-flops, the first change of any D after a rising CK edge comes 111 ps (ff_1v32_m40c) to 245 ps (ss_1v08_m40c) after the last of S and R has fallen through VDD/2, in the same kind of runs, and there is no second edge to race. The logic has 170 devices. BLANK is a NAND of CLRB and the saturation, and ENB a NOR3 of EN1, EN2 and CK.
 
 ### Logic bench
 
-`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The transistor run uses Gear's method with trtol at 1 and reltol at 1e-4. At ngspice's defaults a step of up to 2 ns left the counter's flip-flops in a wrong state, and at a reltol of 5e-4 the time step still fell too small at a CK edge in some corners.
+`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The transistor run uses Gear's method with trtol at 1, reltol at 5e-4, steps of up to 20 ns and 1 Tohm from every node to ground (rshunt, 1.3 pA at 1.32 V). Without rshunt the time step fell too small at a CK edge at ff_1v08_m40c, and the same happened at a trtol of 2 at ff_1v32_m40c and at the default trtol at ff_1v08_m40c, in ngspice runs of the six-NAND logic at nine corners. Every one of those runs that ended gave the same counter state and BLANK at every check, and so did the runs at reltol 1e-4 with steps of up to 2 ns, which took about twice the CPU time at typical. Runs with Gear at a reltol of 1e-3 took steps of up to 0.25 ns through a CK edge, longer than several gate delays, and ended with wrong counter states for either kind of flip-flop, so the bench keeps the tight tolerances.
 
 d_cosim takes the model's ports in the order the compiled model lists them, which for Verilator puts the edge-sensitive inputs first, so the model declares CK, PD and BIAS_OK ahead of C_A and C_B, and `make cosim` checks the compiled order against the deck's and fails on a difference.
 
@@ -615,9 +617,8 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 | crosstrip/layout | primitive library, with the routing between drawn cells |
 | crosstrip/checks | centroid, ring, capacitance and saturation checks |
 | crosstrip/cells | the comparator's schematic and layout generator, and the bias generator's, logic's and detector's schematic generators |
-| crosstrip/kitfit.py | fit of the kit's MOS models for hand analysis (make kit) |
-| crosstrip/sizing.py, crosstrip/sizing_bias.py, crosstrip/handmodel.py | the sizing script of the comparator and the bias generator (make design), and the hand equations on the kit file that both use |
-| crosstrip/spice.py, crosstrip/bench.py | the project's own ngspice runs and their two-comparator set-up |
+| crosstrip/analysis | hand analysis: the fit of the kit's MOS models (kitfit.py, make kit), the sizing scripts of the comparator and the bias generator (sizing.py and sizing_bias.py, make design) and the hand equations on the kit file that both use (handmodel.py). The headers of design/*.toml still name the scripts crosstrip.kitfit and crosstrip.sizing, their names before they moved here, because the move keeps those files byte for byte and `[[rebuilt]]` holds the built headers to them |
+| crosstrip/sim | simulation helpers: the project's own ngspice runs (spice.py) and their two-comparator set-up (bench.py) |
 | crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
 | crosstrip/logicbench.py | writes the logic bench's two circuits and checks the compiled model's port order |
 | logic/ | the logic's Verilog model and its Icarus testbench |
