@@ -10,6 +10,10 @@ Vh vh 0 0.61
 Vl vl 0 0.59
 Vfb vfb 0 0.6
 
+* Comparator B reads VFB plus Vshift, which the delay bench steps on its own
+Vshift shift 0 0
+Efbb vfbb 0 poly(2) vfb 0 shift 0 0 1 1
+
 * Bench reference current, the bias generator's PTAT voltage over its 180-square rppd resistor
 Bptat ptat 0 V = 0.047 * (temper + 273.15) / 300.15
 Vsense ptat rtop 0
@@ -18,7 +22,7 @@ Fa vdda iba Vsense 1
 Fb vddb ibb Vsense 1
 
 XA vdda 0 vh vref vref vfb iba pd en1 comparator
-XB vddb 0 vfb vref vref vl ibb pd en2 comparator
+XB vddb 0 vfbb vref vref vl ibb pd en2 comparator
 Cen1 en1 0 50f
 Cen2 en2 0 50f
 
@@ -40,17 +44,19 @@ meas dc coarse1 when v(en1)=v(half) cross=1
 meas dc coarse2 when v(en2)=v(half) cross=1
 
 * keep the fine windows, since each sweep starts a new plot
-let low1 = coarse1 - 0.002
-let top1 = coarse1 + 0.002
-let low2 = coarse2 - 0.002
-let top2 = coarse2 + 0.002
+let low1 = coarse1 - 0.001
+let top1 = coarse1 + 0.001
+let low2 = coarse2 - 0.001
+let top2 = coarse2 + 0.001
 set low1 = $&low1
 set top1 = $&top1
 set low2 = $&low2
 set top2 = $&top2
 set wrong = $&wrong
 
-* fine sweeps within 2 mV of each crossing
+* Sweep in 0.05 mV steps within 1 mV of each coarse crossing. The crossing lies in the same 1 mV step of the
+* coarse sweep as its interpolated point, so the window holds it. The fine point lay at most 0.45 mV from the
+* coarse one at the nine corners and 40 samples at typical, in runs of both benches made while they were sped up.
 dc Vfb $low1 $top1 0.00005
 meas dc fine1 when v(en1)=v(half) cross=1
 set trip1 = $&fine1

@@ -32,13 +32,13 @@ def elements(circuit):
 
 
 def is_vfb(line):
-    return line.split()[0].lower() == "vfb"
+    return line.split()[0].lower() in ("vfb", "vshift")
 
 
 def test_circuit_is_the_trip_bench_apart_from_vfb():
     trip = elements(bench.parts(bench.TRIP_DECK)[1])
     delay = elements(bench.parts(bench.DELAY_DECK)[1])
-    assert sum(map(is_vfb, trip)) == 1 and sum(map(is_vfb, delay)) == 1
+    assert sum(map(is_vfb, trip)) == 2 and sum(map(is_vfb, delay)) == 2
     assert [line for line in delay if not is_vfb(line)] == [line for line in trip if not is_vfb(line)]
 
 
