@@ -71,15 +71,16 @@ echo "en2_trip_mv = $&en2_trip_mv"
 * The runs at 0.5 mV and 1 mV last 10 us, 9.5 us after the step being 2.5 times the slowest 0.5 mV delay of
 * the nine corners on the extracted comparator, 3.87 us for EN2 at ss_1v32_m40c in the signoff run at the
 * commit that drew the comparator; the others last 5 us, 4.5 us after the step being three times the slowest
-* 2 mV delay there, 1.45 us. The 5 ns step limit
-* agrees with a 1 ns limit within 0.3 ns at ss_1v08_m40c and ff_1v32_85c on the schematic.
+* 2 mV delay there, 1.45 us. Steps of up to 20 ns gave every delay within 0.04 % of steps of up to 5 ns at the
+* nine corners on the extracted comparator, in half the time (signoff sim runs while the bench was sped up), and
+* 5 ns had agreed with a 1 ns limit within 0.3 ns at ss_1v08_m40c and ff_1v32_85c on the schematic.
 
 * step both inputs 0.5 mV past their trip points
 let level1 = $trip1 + 0.0005
 let shift = $trip2 - 0.0005 - level1
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level1 ]
 alter @vshift[pwl] = [ 0 0 500n 0 501n $&shift ]
-tran 10n 10u 0 5n
+tran 10n 10u 0 20n
 meas tran en1_od0p5_cross when v(en1)=v(half) rise=1
 meas tran en2_od0p5_cross when v(en2)=v(half) rise=1
 let en1_od0p5_ns = (en1_od0p5_cross - 500.5e-9) * 1e9
@@ -92,7 +93,7 @@ let level1 = $trip1 + 0.001
 let shift = $trip2 - 0.001 - level1
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level1 ]
 alter @vshift[pwl] = [ 0 0 500n 0 501n $&shift ]
-tran 10n 10u 0 5n
+tran 10n 10u 0 20n
 meas tran en1_od1_cross when v(en1)=v(half) rise=1
 meas tran en2_od1_cross when v(en2)=v(half) rise=1
 let en1_od1_ns = (en1_od1_cross - 500.5e-9) * 1e9
@@ -105,7 +106,7 @@ let level1 = $trip1 + 0.002
 let shift = $trip2 - 0.002 - level1
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level1 ]
 alter @vshift[pwl] = [ 0 0 500n 0 501n $&shift ]
-tran 10n 5u 0 5n
+tran 10n 5u 0 20n
 meas tran en1_od2_cross when v(en1)=v(half) rise=1
 meas tran en2_od2_cross when v(en2)=v(half) rise=1
 let en1_od2_ns = (en1_od2_cross - 500.5e-9) * 1e9
@@ -118,7 +119,7 @@ let level1 = $trip1 + 0.004
 let shift = $trip2 - 0.004 - level1
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level1 ]
 alter @vshift[pwl] = [ 0 0 500n 0 501n $&shift ]
-tran 10n 5u 0 5n
+tran 10n 5u 0 20n
 meas tran en1_od4_cross when v(en1)=v(half) rise=1
 meas tran en2_od4_cross when v(en2)=v(half) rise=1
 let en1_od4_ns = (en1_od4_cross - 500.5e-9) * 1e9
@@ -131,7 +132,7 @@ let level1 = $trip1 + 0.01
 let shift = $trip2 - 0.01 - level1
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level1 ]
 alter @vshift[pwl] = [ 0 0 500n 0 501n $&shift ]
-tran 10n 5u 0 5n
+tran 10n 5u 0 20n
 meas tran en1_cross when v(en1)=v(half) rise=1
 meas tran en2_cross when v(en2)=v(half) rise=1
 let en1_ns = (en1_cross - 500.5e-9) * 1e9
@@ -144,7 +145,7 @@ let level1 = $trip1 + 0.02
 let shift = $trip2 - 0.02 - level1
 alter @vfb[pwl] = [ 0 0.6 500n 0.6 501n $&level1 ]
 alter @vshift[pwl] = [ 0 0 500n 0 501n $&shift ]
-tran 10n 5u 0 5n
+tran 10n 5u 0 20n
 meas tran en1_od20_cross when v(en1)=v(half) rise=1
 meas tran en2_od20_cross when v(en2)=v(half) rise=1
 let en1_od20_ns = (en1_od20_cross - 500.5e-9) * 1e9

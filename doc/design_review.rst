@@ -48,7 +48,7 @@ Findings of the design review
      - Halving M4 moves the trip to about 39 mV, out of a ±20 mV fine sweep, so the fault run is void.
      - medium
      - The trip bench sweeps 0.3 V to 0.9 V in 1 mV steps and then resolves each crossing in 0.05 mV steps.
-     - The trip bench (``benches/trip.sp``) sweeps 0.3 V to 0.9 V in 1 mV steps and then 0.05 mV steps within 2 mV of each crossing. The m4_half_width_en1 and m4_half_width_en2 faults rebuild the comparator's layout and schematic from the patched sizes (``make comparator``), the quad drawing M4's fingers 5 um wide, and are caught on the extracted comparator with trip points of 45.4 mV to 60.3 mV (EN1) and 42.7 mV to 56.4 mV (EN2), the schematic's figures to 0.1 mV, above the review's 30 mV to 45 mV, because the kit gives a 5 um finger about 22 % less current a micron than a 10 um finger at the inputs' bias.
+     - The trip bench (``benches/trip.sp``) sweeps 0.3 V to 0.9 V in 1 mV steps and then 0.05 mV steps within 1 mV of each crossing. The m4_half_width_en1 and m4_half_width_en2 faults rebuild the comparator's layout and schematic from the patched sizes (``make comparator``), the quad drawing M4's fingers 5 um wide, and are caught on the extracted comparator with trip points of 45.4 mV to 60.3 mV (EN1) and 42.7 mV to 56.4 mV (EN2), the schematic's figures to 0.1 mV, above the review's 30 mV to 45 mV, because the kit gives a 5 um finger about 22 % less current a micron than a 10 um finger at the inputs' bias.
    * - R7
      - With 8 uA a comparator at typical, the detector draws about 24 uA at ff_1v32_85c against the 20 uA stretch row.
      - medium

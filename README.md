@@ -244,7 +244,7 @@ Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own
 | Bench | Figures | Method |
 |---|---|---|
 | `benches/trip.sp` | en1_mv, en2_mv, wrong_decisions | VFB from 0.3 V to 0.9 V in 1 mV steps, then 0.05 mV steps within 1 mV of each crossing. Comparator B reads VFB through Efbb, which adds Vshift, held at 0 V here |
-| `benches/delay.sp` | en1_ns, en2_ns at 10 mV of overdrive; en1_od0p5_ns to en1_od20_ns and en2_od0p5_ns to en2_od20_ns at 0.5, 1, 2, 4 and 20 mV; en1_trip_mv, en2_trip_mv | the trip bench's sweeps find both trip points of the same corner and sample, then for each overdrive one transient steps both comparators' inputs from VREF at 500 ns with a 1 ns edge, A's through Vfb to its trip point plus the overdrive and B's through Vshift to its trip point minus the overdrive, and times each output from the middle of its edge to its rise through VDD/2. Each run lasts 5 us (10 us at 0.5 mV and 1 mV) with a 5 ns step limit |
+| `benches/delay.sp` | en1_ns, en2_ns at 10 mV of overdrive; en1_od0p5_ns to en1_od20_ns and en2_od0p5_ns to en2_od20_ns at 0.5, 1, 2, 4 and 20 mV; en1_trip_mv, en2_trip_mv | the trip bench's sweeps find both trip points of the same corner and sample, then for each overdrive one transient steps both comparators' inputs from VREF at 500 ns with a 1 ns edge, A's through Vfb to its trip point plus the overdrive and B's through Vshift to its trip point minus the overdrive, and times each output from the middle of its edge to its rise through VDD/2. Each run lasts 5 us (10 us at 0.5 mV and 1 mV) with steps of up to 20 ns |
 | `benches/supply.sp` | en1_ua, en2_ua | operating point with PD low and VFB = VREF |
 | `benches/standby.sp` | en1_na, en2_na | the same with PD high and no reference current, as the bias generator is off |
 
