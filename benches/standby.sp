@@ -1,4 +1,4 @@
-* Power-down supply current of each comparator and of the whole detector
+* Power-down supply current of each comparator, of the logic and of the whole detector
 * The bias generator is off in power-down, so IB gets no bench current and is held by the comparator's own pull-down.
 * EN1 and EN2 are the comparator outputs. The detector's CK is held low.
 Vdda vdda 0 {vdd}
@@ -24,6 +24,17 @@ Cden den 0 50f
 Cdenb denb 0 50f
 Cdblank dblank 0 50f
 
+* The logic alone on a supply of its own (review U1), with C_A, C_B and BIAS_OK low as the comparators and the
+* bias generator hold them in power-down
+Vddl vddl 0 {vdd}
+Vlow low 0 0
+XLOGIC vddl 0 low low ck pd low len1 len2 len lenb lblank logic
+Clen1 len1 0 50f
+Clen2 len2 0 50f
+Clen len 0 50f
+Clenb lenb 0 50f
+Clblank lblank 0 50f
+
 .control
 op
 let en1_na = -i(Vdda) * 1e9
@@ -32,5 +43,7 @@ echo "en1_na = $&en1_na"
 echo "en2_na = $&en2_na"
 let detector_na = -i(Vddd) * 1e9
 echo "detector_na = $&detector_na"
+let logic_na = -i(Vddl) * 1e9
+echo "logic_na = $&logic_na"
 .endc
 .end

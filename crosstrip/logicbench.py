@@ -134,12 +134,14 @@ def deck():
     lines += [f"C{name} {name.lower()} 0 50f" for name in OUTPUTS]
     lines += [
         "",
-        "* Gear's method with trtol at 1 and 1 Tohm from every node to ground (rshunt, 1.3 pA at 1.32 V): without",
-        "* rshunt the time step fell too small at a CK edge at ff_1v08_m40c, as it did at a trtol of 2 at",
-        "* ff_1v32_m40c and at the default trtol at ff_1v08_m40c. With it, reltol at 5e-4 and steps of up to 20 ns",
-        "* gave the same counter state and BLANK at every check and every corner as reltol at 1e-4 and steps of up",
-        "* to 2 ns, in ngspice runs of the six-NAND flip-flops at nine corners while they were designed",
-        ".option method=gear trtol=1 reltol=5e-4 rshunt=1e12",
+        "* Gear's method with trtol at 1, reltol at 1e-4 and 1 Tohm from every node to ground (rshunt, 1.3 pA at",
+        "* 1.32 V). Without rshunt the time step fell too small at a CK edge at ff_1v08_m40c, as it did at a trtol of",
+        "* 2 at ff_1v32_m40c and at the default trtol at ff_1v08_m40c. Steps of up to 5 ns, not 2 ns, shorten the",
+        "* idle stretches; at 20 ns, and at a reltol of 5e-4, the time step fell too small at two corners of the",
+        "* logic or of the logic_ck_dropped fault's logic. These are ngspice runs of the six-NAND flip-flops at nine",
+        "* corners made while they were designed, and every run that ended gave the same counter state and BLANK at",
+        "* every check",
+        ".option method=gear trtol=1 reltol=1e-4 rshunt=1e12",
         "",
         ".control",
         "* check times and the levels read there, kept in the constant plot ahead of every analysis",
@@ -148,7 +150,7 @@ def deck():
         "let index = 0",
     ]
     lines += [f"let {side}_{name.lower()} = vector(count)" for side in ("got", "want") for name in OUTPUTS]
-    lines += ["", "* the transistor logic", f"tran 0.5n {end:g}n 0 20n"]
+    lines += ["", "* the transistor logic", f"tran 0.5n {end:g}n 0 5n"]
     lines += sample([name.lower() for name in OUTPUTS], "got", "supply")
     lines += [
         "",

@@ -147,7 +147,7 @@ Findings of the review of the library, logic and detector layout plan
      - At ff_1v32_85c a 0.13 um device leaks 1.9 nA/um (NMOS) and 4.3 nA/um (PMOS). Three static flip-flops with asynchronous clear at kit-like sizes take about 64 nA held in clear, against the plan's 20 nA for the logic, and the drawn detector would reach roughly 110 nA to 150 nA against the 100 nA stretch row.
      - high
      - The counter and its next-state gates sit behind a long-L PMOS header that PD opens. Only the gates that hold EN1 and EN2 low and BLANK high stay powered, at minimum widths with PMOS at L of 0.3 um or more. The logic's power-down current is the own row logic_standby, at most 20 nA at every corner.
-     - Not built yet. The transistor logic has no header and every device is at 0.13 um. In power-down at ff_1v32_85c the logic alone draws 74.1 nA in an ngspice operating point of its schematic, so the detector's schematic misses the 100 nA stretch row (``crosstrip:miss:detector_standby``). The row stays on ``signoff/pending`` as ``detector:spec:logic_standby`` until the header, the standby bench's logic_na and the drawn logic exist.
+     - The standby bench prints logic_na from the logic alone on its own supply, for the own row ``logic_standby`` (at most 20 nA). On the schematic it is 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c, so the row is missed, and detector_na is 101.7 nA against the 100 nA stretch row (``signoff sim`` runs at the commit that added the row). The header is not built yet and every device is at 0.13 um. The row stays on ``signoff/pending`` (``detector:spec:logic_standby`` and its schematic item) until the header and the drawn logic exist, and the stretch row's miss is ``crosstrip:miss:detector_standby``.
    * - U2
      - Moving trip, delay and wake-up onto an extracted detector of two to three times the nodes of one comparator, with the faults rebuilding the whole detector, can pass 60 minutes of CI on two cores.
      - medium

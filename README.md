@@ -246,7 +246,7 @@ Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own
 | `benches/trip.sp` | en1_mv, en2_mv, wrong_decisions | VFB from 0.3 V to 0.9 V in 1 mV steps, then 0.05 mV steps within 1 mV of each crossing. Comparator B reads VFB through Efbb, which adds Vshift, held at 0 V here |
 | `benches/delay.sp` | en1_ns, en2_ns at 10 mV of overdrive; en1_od0p5_ns to en1_od20_ns and en2_od0p5_ns to en2_od20_ns at 0.5, 1, 2, 4 and 20 mV; en1_trip_mv, en2_trip_mv | the trip bench's sweeps find both trip points of the same corner and sample, then for each overdrive one transient steps both comparators' inputs from VREF at 500 ns with a 1 ns edge, A's through Vfb to its trip point plus the overdrive and B's through Vshift to its trip point minus the overdrive, and times each output from the middle of its edge to its rise through VDD/2. Each run lasts 5 us (10 us at 0.5 mV and 1 mV) with steps of up to 20 ns |
 | `benches/supply.sp` | en1_ua, en2_ua | operating point with PD low and VFB = VREF |
-| `benches/standby.sp` | en1_na, en2_na | the same with PD high and no reference current, as the bias generator is off |
+| `benches/standby.sp` | en1_na, en2_na, detector_na, logic_na | the same with PD high and no reference current, as the bias generator is off, beside the whole detector and the logic alone, each on a supply of its own with CK low (the logic's C_A, C_B and BIAS_OK low, as in power-down) |
 
 ### Results after extraction
 
@@ -495,7 +495,7 @@ The first transistor logic used master-slave flip-flops of transmission gates, c
 
 ### Logic bench
 
-`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The transistor run uses Gear's method with trtol at 1, reltol at 5e-4, steps of up to 20 ns and 1 Tohm from every node to ground (rshunt, 1.3 pA at 1.32 V). Without rshunt the time step fell too small at a CK edge at ff_1v08_m40c, and the same happened at a trtol of 2 at ff_1v32_m40c and at the default trtol at ff_1v08_m40c, in ngspice runs of the six-NAND logic at nine corners. Every one of those runs that ended gave the same counter state and BLANK at every check, and so did the runs at reltol 1e-4 with steps of up to 2 ns, which took about twice the CPU time at typical. Runs with Gear at a reltol of 1e-3 took steps of up to 0.25 ns through a CK edge, longer than several gate delays, and ended with wrong counter states for either kind of flip-flop, so the bench keeps the tight tolerances.
+`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The transistor run uses Gear's method with trtol at 1, reltol at 1e-4, steps of up to 5 ns and 1 Tohm from every node to ground (rshunt, 1.3 pA at 1.32 V). Without rshunt the time step fell too small at a CK edge at ff_1v08_m40c, and the same happened at a trtol of 2 at ff_1v32_m40c and at the default trtol at ff_1v08_m40c, in ngspice runs of the six-NAND logic at nine corners. Steps of up to 20 ns, or a reltol of 5e-4, let the time step fall too small at two corners of the logic or of the logic_ck_dropped fault's logic. Every one of those runs that ended gave the same counter state and BLANK at every check. Runs with Gear at a reltol of 1e-3 took steps of up to 0.25 ns through a CK edge, longer than several gate delays, and ended with wrong counter states for either kind of flip-flop, so the bench keeps the tight tolerances.
 
 d_cosim takes the model's ports in the order the compiled model lists them, which for Verilator puts the edge-sensitive inputs first, so the model declares CK, PD and BIAS_OK ahead of C_A and C_B, and `make cosim` checks the compiled order against the deck's and fails on a difference.
 
@@ -515,9 +515,10 @@ The figures below come from `signoff sim signoff/detector.toml BENCH --schematic
 | wakeup.blank_margin_ns | 752 to 1490 ns | 752 ns at ss_1v32_85c, where EN1 is valid 1.28 us after release and BLANK falls at 2.03 us (3 MHz) |
 | wakeup.blank_3mhz_us | 2.02 to 2.09 us after release | 2.09 us at ss_1v08_m40c, where BIAS_OK rises latest (82 ns) |
 | wakeup.blank_1p5mhz_us | 4.02 to 4.09 us after release | |
-| standby.detector_na | 0.08 to 85.6 nA | 85.6 nA at ff_1v32_85c (stretch row 100 nA), of which the logic takes about 58 nA beside the generator's 10.7 nA and the comparators' 8.48 nA each |
+| standby.detector_na | 0.09 to 101.7 nA | 101.7 nA at ff_1v32_85c (stretch row 100 nA, missed), of which the logic takes 74.1 nA beside the generator's 10.7 nA and the comparators' 8.48 nA each |
+| standby.logic_na | 0.07 to 74.1 nA | 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c (own row logic_standby: at most 20 nA, missed) |
 
-The logic's power-down current is its leakage at minimum length, about 58 nA at ff_1v32_85c, over the plan's 20 nA for the logic. The header that the plan puts over the counter (review U1) comes with the drawn logic.
+The logic's power-down current is its leakage at minimum length, over the plan's 20 nA for the logic at both ff, 85 °C corners. The six-NAND flip-flops raised it from 58.0 nA to 74.1 nA at ff_1v32_85c (ngspice operating points of the logic alone). The header that the plan puts over the counter (review U1) comes with the drawn logic.
 
 ## Centroid check
 
