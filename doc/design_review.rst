@@ -147,12 +147,12 @@ Findings of the review of the library, logic and detector layout plan
      - At ff_1v32_85c a 0.13 um device leaks 1.9 nA/um (NMOS) and 4.3 nA/um (PMOS). Three static flip-flops with asynchronous clear at kit-like sizes take about 64 nA held in clear, against the plan's 20 nA for the logic, and the drawn detector would reach roughly 110 nA to 150 nA against the 100 nA stretch row.
      - high
      - The counter and its next-state gates sit behind a long-L PMOS header that PD opens. Only the gates that hold EN1 and EN2 low and BLANK high stay powered, at minimum widths with PMOS at L of 0.3 um or more. The logic's power-down current is the own row logic_standby, at most 20 nA at every corner.
-     - The standby bench prints logic_na from the logic alone on its own supply, for the own row ``logic_standby`` (at most 20 nA). On the schematic it is 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c, so the row is missed, and detector_na is 101.7 nA against the 100 nA stretch row (``signoff sim`` runs at the commit that added the row). The header is not built yet and every device is at 0.13 um. The row stays on ``signoff/pending`` (``detector:spec:logic_standby`` and its schematic item) until the header and the drawn logic exist, and the stretch row's miss is ``crosstrip:miss:detector_standby``.
+     - The standby bench prints logic_na from the logic alone on its own supply, for the own row ``logic_standby`` (at most 20 nA). On the schematic it is 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c, so the row is missed, and detector_na is 101.6 nA against the 100 nA stretch row (the ``signoff run`` in ``make check`` at the commit that added the row). The header is not built yet and every device is at 0.13 um. The row stays on ``signoff/pending`` (``detector:spec:logic_standby`` and its schematic item) until the header and the drawn logic exist, and the stretch row's miss is ``crosstrip:miss:detector_standby``.
    * - U2
      - Moving trip, delay and wake-up onto an extracted detector of two to three times the nodes of one comparator, with the faults rebuilding the whole detector, can pass 60 minutes of CI on two cores.
      - medium
      - Each layout issue measures CI on two cores and gives each step's time. Work that gives the same figure faster comes first (solver options, one ngspice session a corner, searches that narrow around the crossing after a coarse pass), and the decision-range sweep keeps its full range at every corner.
-     - CI_FIGURE
+     - The spec step of ``signoff run`` in a clean-clone run of ``.ci/run`` on two CPUs took 1776 s at the commit that added the logic and 1132 s at the commit that added the row logic_standby, with every corner, sample and overdrive kept and the decision-range sweep's full range (README, Bench run time). The review's aim of 857 s (60 % of 1428 s) is not met. The trip, delay and wake-up benches still run on the extracted comparator and the detector's schematic, and move to the drawn detector with its layout issue, which measures the time again.
    * - U3
      - Clock-to-output runs through four or five stages, so a tolerance that passes a correct flip-flop against one stage's R·C also passes a 2x error or a swapped edge.
      - medium

@@ -507,7 +507,7 @@ The wakeup bench (`benches/wakeup.sp`) releases PD with CK low with VFB at VREF 
 
 `tests/test_cosim.py` runs the same releases at typical with the Verilog model through d_cosim in place of the transistor logic. Each release is a session of its own, because the compiled model keeps its time from one transient to the next, and the DC trip search of the bench is replaced by the trip points of the bench's run, since d_cosim is evaluated in transient analysis only. In its printed output (`pytest -s tests/test_cosim.py`) at the commit that added the logic, EN1 and EN2 settle within 3.3 ns of the transistor logic's times in all three cases, and BLANK falls 1.3 ns later with the model at both rates (4036.8 ns against 4035.5 ns at 1.5 MHz, 2036.8 ns against 2035.5 ns at 3 MHz). The test holds each within 50 ns.
 
-The figures below come from `signoff sim signoff/detector.toml BENCH --schematic` runs at the commit that added the logic.
+The figures below come from the `signoff run` in `make check` of a clean clone at the commit that added the row logic_standby.
 
 | Figure | Range over the nine corners | Worst corner |
 |---|---|---|
@@ -515,7 +515,7 @@ The figures below come from `signoff sim signoff/detector.toml BENCH --schematic
 | wakeup.blank_margin_ns | 752 to 1490 ns | 752 ns at ss_1v32_85c, where EN1 is valid 1.28 us after release and BLANK falls at 2.03 us (3 MHz) |
 | wakeup.blank_3mhz_us | 2.02 to 2.09 us after release | 2.09 us at ss_1v08_m40c, where BIAS_OK rises latest (82 ns) |
 | wakeup.blank_1p5mhz_us | 4.02 to 4.09 us after release | |
-| standby.detector_na | 0.09 to 101.7 nA | 101.7 nA at ff_1v32_85c (stretch row 100 nA, missed), of which the logic takes 74.1 nA beside the generator's 10.7 nA and the comparators' 8.48 nA each |
+| standby.detector_na | 0.09 to 101.6 nA | 101.6 nA at ff_1v32_85c (stretch row 100 nA, missed), of which the logic takes 74.1 nA beside the generator's 10.7 nA and the comparators' 8.48 nA each |
 | standby.logic_na | 0.07 to 74.1 nA | 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c (own row logic_standby: at most 20 nA, missed) |
 
 The logic's power-down current is its leakage at minimum length, over the plan's 20 nA for the logic at both ff, 85 °C corners. The six-NAND flip-flops raised it from 58.0 nA to 74.1 nA at ff_1v32_85c (ngspice operating points of the logic alone). The header that the plan puts over the counter (review U1) comes with the drawn logic.
@@ -584,6 +584,22 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 The short-gate cells' six rows come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above. The comparator's row and the four mirror rows come from the `signoff run` in `make check` at the commit that drew the comparator, where the nets of a two-line cell's narrower line were cut to that line (the cascodes' nets of the mirrors), which took mirror_nmos from 236.83 fF to 204.46 fF, mirror_pmos from 129.15 fF to 102.70 fF, mirror_nmos_min from 28.26 fF and mirror_nmos_max from 1035.78 fF; every other cell gave the same figures there.
 
 mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the commit before, from the Metal1 bars that now join a dummy's pads on the rail bus. The same run catches the planted aabb_pair, ring_gap and cap_blocks faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
+
+### Bench run time
+
+On two cores the spec step of `signoff run` is the longest part of `make check`. The table gives each bench's run time, summed over its runs from the writing of each run's deck to the last line of its log, in two clean-clone runs of `.ci/run` on two CPUs (`taskset -c 0,1`): before, at the commit that added the enable and blanking logic, and after, at the commit that added the row logic_standby.
+
+| Bench | Runs | Before (s) | After (s) | What changed |
+|---|---|---|---|---|
+| ramp | 9 | 966 | 409 | the lowest working VDD by bisection on its 5 mV grid (8 trip runs a corner), fine trip sweeps only where the coarse crossing lies within 2 mV of 7 mV or 13 mV, and the release levels from 10 mV sweeps refined in 1 mV steps near each crossing. Every figure is the same as before at the nine corners |
+| wakeup | 9 | 817 | 588 | steps of up to 5 ns, each time interpolated at the output's crossing, and fine trip sweeps within 1 mV. Every figure within 0.15 % |
+| delay | 9 | 745 | 198 | one transient an overdrive steps both comparators, fine trip sweeps within 1 mV and steps of up to 20 ns. Every delay within 0.04 % |
+| logic | 9 | 525 | 543 | the six-NAND flip-flops, 1 Tohm from every node to ground and steps of up to 5 ns |
+| trip | 49 | 300 | 307 | fine sweeps within 1 mV |
+| bias, powerup, supply, standby | 28 | 130 | 193 | unchanged, apart from the logic alone in the standby bench |
+| spec step (wall) | | 1776 | 1132 | |
+
+Every corner, sample and overdrive is kept, and so is the full 0.3 V to 0.9 V range of the decision-range sweep. The two runs differ in speed as well: the unchanged bias bench took 59 s before and 83 s after. In a run at the commit that gave the delay bench 20 ns steps, with the logic bench at a reltol of 5e-4 and steps of up to 20 ns, the spec step took 963 s, but those settings stopped two corners of the logic_ck_dropped fault's runs. The review's aim of 60 % of the 1428 s it measured (857 s) is not reached. Steps of 10 ns or 20 ns in the wakeup bench, or a looser reltol or trtol there or in the logic bench, let the time step fall too small at one to five corners.
 
 ### Cap array capacitance
 
