@@ -4,10 +4,10 @@
 * and sample as in the trip bench. en1_us and en2_us are the times from PD release to the last change of EN1 or EN2
 * after which it stays at its correct value, the latest of the three cases, each interpolated where the output
 * crosses VDD/2 after its last wrong time point; a case whose output is wrong at the end of the run gives the
-* whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in the
-* first case, and bias_ok_edges the number of its rising crossings there. Two more runs with VFB at VREF put CK's
-* first rising edge 2 ns after BIAS_OK rises, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz with
-* CK high for 100 ns. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three
+* whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in the first case, and
+* bias_ok_edges the number of its rising crossings there. Two more runs with VFB at VREF put CK's first rising
+* edge 2 ns after BIAS_OK rises, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz with CK high
+* for 100 ns. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three
 * cases, to BLANK falling through VDD/2; EN1 and EN2 do not depend on CK.
 Vdd vdd 0 {vdd}
 Vpd pd 0 DC 0 PWL(0 {vdd} 100n {vdd} 101n 0)
