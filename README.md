@@ -601,6 +601,14 @@ On two cores the spec step of `signoff run` is the longest part of `make check`.
 
 Every corner, sample and overdrive is kept, and so is the full 0.3 V to 0.9 V range of the decision-range sweep. The two runs differ in speed as well: the unchanged bias bench took 59 s before and 83 s after. In a run at the commit that gave the delay bench 20 ns steps, with the logic bench at a reltol of 5e-4 and steps of up to 20 ns, the spec step took 963 s, but those settings stopped two corners of the logic_ck_dropped fault's runs. The review's aim of 60 % of the 1428 s it measured (857 s) is not reached. Steps of 10 ns or 20 ns in the wakeup bench, or a looser reltol or trtol there or in the logic bench, let the time step fall too small at one to five corners.
 
+A second study, at the commit that added the row logic_standby, looked for the rest in ngspice runs of the CI run's decks at the nine corners, outside signoff, and found none of it safe to take:
+
+- Tolerances of the logic bench, on the logic and on the logic_ck_dropped fault's logic. At ngspice's default reltol (1e-3) and trtol (7) the good logic counted 8 to 16 errors at five corners, which are integration errors, not logic ones. reltol 1e-4 with trtol 7, and reltol 1e-3 with trtol 1, let the time step fall too small at ff_1v32_m40c; reltol 2e-4 with trtol 1 did so in the fault's logic at ss_1v08_m40c, and the trapezoidal rule at ff_1v08_m40c. Matrix loads of the PSP devices take 57 of the 62 s of the typical run, over 53,721 Newton iterations at 16,448 time points, 3,532 of them rejected.
+- Operating points. Each DC sweep and transient of the detector starts with an operating point that takes 590 to 700 Newton iterations of ngspice's dynamic gmin stepping, after 100 direct iterations that fail: 17 % of the wakeup bench's iterations at typical and about 47 % of the ramp bench's, which runs 18 of them. Skipping the direct iterations (noopiter) saves 100 iterations an operating point; source stepping alone fails; nodesets on NG, NP, NC, IBA and IBB leave the gmin stepping as it was; and the pseudo-transient operating point (.optran) did not take effect in these runs.
+- Fewer points. Trip points found in 10 mV steps, then 1 mV and then 0.05 mV steps, took 11.2 s against 9.3 s in the wakeup bench at typical, because every sweep starts with its own operating point; the figures were the same.
+
+The spec step therefore stays at its best of 1132 s, the listed miss crosstrip:miss:spec_step_time.
+
 ### Cap array capacitance
 
 The figures below are the output of `make capacitance` at the same commit, on netlists that `signoff extract` wrote with parasitics "c".
