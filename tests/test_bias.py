@@ -59,16 +59,27 @@ def test_iref_at_typical_against_the_plan_formula_written_out(kit, sizes):
     formula and ngspice."""
     n = kit["nmos"][TYPICAL]["l1"]["n"]                      # the pair's length, 1 um
     ut = 8.617333262e-5 * (27 + 273.15)                       # 25.87 mV
-    ohm = kit["rppd"][TYPICAL]["sheet_ohm"] * 147.0 / 1.0     # 147 squares of rppd
+    bench = kit["rppd"][TYPICAL]
+    ohm = 6 * (bench["body_sheet_ohm"] * 24.2 / 1.0 + 2 * bench["head_ohm"])   # 6 segments of 24.2 squares
     ohm += kit["nmos"][TYPICAL]["l0p13"]["ron_kohm_um"] * 1e3 / 0.3   # MSP, 0.3/0.13 um, under R
     by_hand = n * ut * math.log(4) / ohm
-    assert sizes["resistor"]["length_um"] == 147.0 and sizes["pair"]["length_um"] == 1.0
+    assert sizes["resistor"]["segments"] == 6 and sizes["resistor"]["length_um"] == 24.2
+    assert sizes["pair"]["length_um"] == 1.0
     assert sizes["device"]["MSP"]["width_um"] == 0.3
     assert by_hand == pytest.approx(0.983e-6, rel=0.01)
     assert sizing_bias.formula(sizes, kit, TYPICAL) == pytest.approx(by_hand, rel=1e-6)
     output, _ = deck(TYPICAL, "op\nlet iref = i(Vma) * 1e6\necho \"iref = $&iref\"")
     simulated = spice.values(output)["iref"] * 1e-6
     assert simulated == pytest.approx(by_hand, rel=0.10)
+
+
+def test_iref_prediction_against_ngspice_at_typical(kit, sizes):
+    """The sizing script's IREF into IB, the resistor's segments and heads counted, within 3 % of ngspice."""
+    output, _ = deck(TYPICAL, "op\nlet iref = i(Vma) * 1e6\necho \"iref = $&iref\"")
+    simulated = spice.values(output)["iref"] * 1e-6
+    predicted = sizing_bias.output(sizes, kit, TYPICAL)
+    print(f"IREF at {TYPICAL}: {predicted * 1e6:.4f} uA predicted, {simulated * 1e6:.4f} uA in ngspice")
+    assert predicted == pytest.approx(simulated, rel=0.03)
 
 
 def test_iref_prediction_against_ngspice_at_the_slow_corner(kit, sizes):

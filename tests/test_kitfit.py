@@ -18,7 +18,7 @@ SETS = {
     "short": dict(n=1.3, ispec_na=300.0, vt0_v=0.42, temp_c=27.0, w_over_l=7.7),
 }
 SWITCH_NUMBERS = dict(ron_kohm_um=0.7054321, ioff_na_um=0.02638642)
-BENCHES = {corner["name"]: 47000.0 for corner in CORNERS}
+BENCHES = {corner["name"]: dict(ohm=47000.0, short_ohm=2680.0) for corner in CORNERS}
 # Write every wrdata file the deck names from one case file, like an ngspice run that went wrong
 STUB = """#!{python}
 import re, shutil, sys
@@ -179,12 +179,27 @@ def test_written_file_loads_to_four_digits(tmp_path):
     assert narrow["vt0_v"] == 0.2346 and narrow["temp_c"] == -40.0 and "ron_kohm_um" not in narrow
 
     # Check bench_current against its formula, 47 mV over 47 kohm at T0 and in proportion to kelvin elsewhere
-    assert kit["rppd"]["ss_1v08_m40c"] == dict(res="wcs", ohm=47000.0, sheet_ohm=261.1)
+    assert kit["rppd"]["ss_1v08_m40c"] == dict(res="wcs", ohm=47000.0, sheet_ohm=261.1, body_sheet_ohm=260.7,
+                                               head_ohm=36.47)
     assert kitfit.bench_current(kit, "tt_1v20_27c") == pytest.approx(1.0e-6, rel=1e-9)
     assert kitfit.bench_current(kit, "ff_1v32_85c") == pytest.approx(1.0e-6 * 358.15 / 300.15, rel=1e-9)
     assert kitfit.bench_current(kit, "tt_1v20_27c", ptat_v=0.094, t0_k=150.075) == pytest.approx(4.0e-6)
     with pytest.raises(ValueError, match="no corner 'tt_1v20_300c'"):
         kitfit.bench_current(kit, "tt_1v20_300c")
+
+
+def test_heads_split_from_the_sheet_by_hand():
+    """47 kohm over 180 squares and 2.68 kohm over 10 squares: the body takes 44.32 kohm over 170 squares,
+    260.7 ohm a square, which leaves 2.68 kohm - 2607 ohm = 72.9 ohm for two heads."""
+    body = (47000.0 - 2680.0) / 170
+    assert body == pytest.approx(260.706, abs=1e-3)
+    assert (2680.0 - 10 * body) / 2 == pytest.approx(36.47, abs=0.01)
+
+
+def test_short_bench_with_no_room_for_heads_fails():
+    benches = dict(BENCHES, tt_1v20_27c=dict(ohm=47000.0, short_ohm=2500.0))
+    with pytest.raises(kitfit.KitError, match="leaves -58.8 ohm for its two heads"):
+        kitfit.render(CORNERS, synthetic_fits(), benches)
 
 
 def test_missing_file_fails(tmp_path):
@@ -218,6 +233,8 @@ def test_file_without_one_corner_fails(tmp_path):
     ("ohm = 4.7e+04\n", 'ohm = "high"\n', r"\[rppd.tt_1v20_27c\] ohm = 'high' is not a number"),
     ("ohm = 4.7e+04\n", "ohm = 0.0\n", r"\[rppd.tt_1v20_27c\] ohm = 0.0 is not a number above zero"),
     ("sheet_ohm = 261.1\n", "", r"\[rppd.tt_1v20_27c\] has no sheet_ohm"),
+    ("head_ohm = 36.47\n", "", r"\[rppd.tt_1v20_27c\] has no head_ohm"),
+    ("head_ohm = 36.47\n", "head_ohm = 0.0\n", r"\[rppd.tt_1v20_27c\] head_ohm = 0.0 is not a number above zero"),
     ("ron_kohm_um = 0.7054\n", "", r"\[nmos.tt_1v20_27c.l0p13\] has no ron_kohm_um"),
     ("body_v_v = 0.1457\n", "", r"\[nmos.tt_1v20_27c.l0p13\] has no body_v_v"),
     ("body_v_v = 0.1457\n", 'body_v_v = "strong"\n', r"body_v_v = 'strong' is not a number"),

@@ -56,6 +56,8 @@ PASSIVES = spice.PASSIVES
 BENCH_WIDTH_UM = 1.0
 BENCH_LENGTH_UM = 180.0
 BENCH_V = 0.047
+# A short resistor beside the bench one separates the sheet from the two heads
+SHORT_LENGTH_UM = 10.0
 PTAT_V = 0.047
 PTAT_T0_K = 300.15
 
@@ -64,7 +66,7 @@ KEYS = ("n", "ispec_na", "vt0_v", "cgg_ff_um2", "cdd_ff_um", "cdrain_ff_um", "va
 RANGE_KEYS = ("ic_low", "ic_high")
 SWITCH_KEYS = ("ron_kohm_um", "ioff_na_um")
 CORNER_KEYS = ("process", "vdd_v", "temp_c")
-BENCH_KEYS = ("ohm", "sheet_ohm")
+BENCH_KEYS = ("ohm", "sheet_ohm", "body_sheet_ohm", "head_ohm")
 BOLTZMANN_V_K = 8.617333262e-5
 KELVIN = 273.15
 TIMEOUT_S = 120
@@ -392,8 +394,9 @@ def point_deck(corner):
     resistor with BENCH_V across it, all in one operating point."""
     lines = header(corner, "switch states and bench resistor")
     lines += [resistor_library(corner), f"Vbench rbench 0 {BENCH_V:g}",
-              f"xbench rbench 0 0 rppd w={BENCH_WIDTH_UM:g}u l={BENCH_LENGTH_UM:g}u"]
-    prints = ["print i(vbench)"]
+              f"xbench rbench 0 0 rppd w={BENCH_WIDTH_UM:g}u l={BENCH_LENGTH_UM:g}u",
+              f"Vshort rshort 0 {BENCH_V:g}", f"xshort rshort 0 0 rppd w={BENCH_WIDTH_UM:g}u l={SHORT_LENGTH_UM:g}u"]
+    prints = ["print i(vbench)", "print i(vshort)"]
     for kind in KINDS:
         for table in GROUPS["switch"]:
             for state, vgs, vds in switch_states(corner):
@@ -449,7 +452,8 @@ def point_figures(corner):
     """
     output, _ = simulate(point_deck(corner))
     bench = printed_value(output, "i(vbench)")
-    if not bench > 0:
+    short = printed_value(output, "i(vshort)")
+    if not bench > 0 or not short > 0:
         raise KitError(f"{corner['name']} bench resistor carries no current")
     figures = {}
     for kind in KINDS:
@@ -461,7 +465,7 @@ def point_figures(corner):
             if not on > 0:
                 raise KitError(f"{corner['name']} {kind} {describe(table)} carries no current when on")
             figures[kind][table] = {"ron_kohm_um": RON_VDS_V / on * 1e-3 * width, "ioff_na_um": off * 1e9 / width}
-    return figures, BENCH_V / bench
+    return figures, dict(ohm=BENCH_V / bench, short_ohm=BENCH_V / short)
 
 
 def simulate(text, outputs=()):
@@ -565,7 +569,7 @@ def fit_corner(corner, report=print):
         fits[kind][table]["cdrain_ff_um"] = farad * 1e15 / SIZES[table][1]
 
     # Add the switch figures and the bench resistor from a run of their own
-    switches, ohm = point_figures(corner)
+    switches, bench = point_figures(corner)
     for kind, by_table in switches.items():
         for table, figures in by_table.items():
             fits[kind][table].update(figures)
@@ -574,8 +578,8 @@ def fit_corner(corner, report=print):
     worst = max(params["max_rel_error"] for kind in KINDS for params in fits[kind].values())
     report(f"kitfit: {corner['name']}: {devices} devices fitted in "
            f"{time.monotonic() - started:.1f} s, worst max_rel_error {100 * worst:.1f} %, rppd "
-           f"{1e-3 * ohm:.2f} kohm at res_{corner['res']}")
-    return dict(fits, rppd=ohm)
+           f"{1e-3 * bench['ohm']:.2f} kohm at res_{corner['res']}")
+    return dict(fits, rppd=bench)
 
 
 def operating_point(corner, kind, table, vgs, vds=VDS_V):
@@ -633,6 +637,8 @@ def render(corners, fits, benches, display="design/kit.toml"):
              "ground for nmos or above vdd_v for pmos",
              "# [rppd.CORNER] ohm is bench_v over the current of an rppd bench_width_um by bench_length_um at the "
              "corner's res, and sheet_ohm is ohm over its squares",
+             "# body_sheet_ohm and head_ohm split ohm into the body's squares and two heads, from a second rppd of "
+             "short_length_um beside it",
              "", "[fit]", f"width_um = {number(WIDTH_UM)}", f"fingers = {FINGERS}",
              f"lengths_um = [{', '.join(number(length) for length in LENGTHS_UM)}]",
              f"vds_v = {number(VDS_V)}", f"vgs_start_v = {number(VGS_START_V)}",
@@ -646,15 +652,22 @@ def render(corners, fits, benches, display="design/kit.toml"):
              f"ron_vds_v = {number(RON_VDS_V)}", f"narrow_length_um = {number(NARROW_LENGTH_UM)}",
              f"narrow_widths_um = [{', '.join(number(width) for width in NARROW_WIDTHS_UM)}]",
              f"narrow_fingers = {NARROW_FINGERS}", f"bench_width_um = {number(BENCH_WIDTH_UM)}",
-             f"bench_length_um = {number(BENCH_LENGTH_UM)}", f"bench_v = {number(BENCH_V)}"]
+             f"bench_length_um = {number(BENCH_LENGTH_UM)}", f"bench_v = {number(BENCH_V)}",
+             f"short_length_um = {number(SHORT_LENGTH_UM)}"]
     for corner in corners:
         lines += ["", f"[corner.{corner['name']}]", f'process = "{corner["process"]}"',
                   f"vdd_v = {number(corner['vdd'])}", f"temp_c = {number(corner['temp'])}"]
     squares = BENCH_LENGTH_UM / BENCH_WIDTH_UM
+    short_squares = SHORT_LENGTH_UM / BENCH_WIDTH_UM
     for corner in corners:
-        ohm = benches[corner["name"]]
+        ohm, short = (benches[corner["name"]][key] for key in ("ohm", "short_ohm"))
+        body = (ohm - short) / (squares - short_squares)
+        head = (short - body * short_squares) / 2
+        if not head > 0:
+            raise KitError(f"{corner['name']}: the short rppd bench leaves {head:.1f} ohm for its two heads")
         lines += ["", f"[rppd.{corner['name']}]", f'res = "{corner["res"]}"', f"ohm = {number(ohm)}",
-                  f"sheet_ohm = {number(ohm / squares)}"]
+                  f"sheet_ohm = {number(ohm / squares)}", f"body_sheet_ohm = {number(body)}",
+                  f"head_ohm = {number(head)}"]
     for kind, by_corner in fits.items():
         for name, by_table in by_corner.items():
             for table, params in by_table.items():

@@ -22,6 +22,8 @@ PLAN_FAST_IREF = 1.31e-6
 # ngspice runs made while the generator was designed
 OUTPUT_NODE_V = 0.45
 RESISTOR_WIDTH = 1.0
+# Longest rppd segment, which keeps the drawn resistor no taller than the pair and cascode lines beside it
+SEGMENT_MAX_UM = 25.0
 LEAKER = (0.3, 10.0)
 SWITCH = (0.3, 0.13)
 INJECTOR = (1.0, 0.13)
@@ -106,14 +108,21 @@ def devices(sizes):
     return d
 
 
+def string_ohm(size, kit, corner):
+    """An rppd string of equal segments in ohm at the corner's passive corner: each segment's body squares and
+    its two heads, from the kit file."""
+    bench = kit["rppd"][corner]
+    segment = bench["body_sheet_ohm"] * size["length_um"] / size["width_um"] + 2 * bench["head_ohm"]
+    return int(size["segments"]) * segment
+
+
 def resistance(sizes, kit, corner):
-    """The rppd resistor in ohm at the corner's passive corner, from the kit file's sheet resistance, with the
+    """The rppd resistor in ohm at the corner's passive corner, segments and heads counted, with the
     on-resistance of MSP under it."""
-    size = sizes["resistor"]
     switch = sizes["device"]["MSP"]
     model = Model(kit, corner)
     device = Device("nmos", switch["width_um"], switch["length_um"])
-    return kit["rppd"][corner]["sheet_ohm"] * size["length_um"] / size["width_um"] + model.ron(device)
+    return string_ohm(sizes["resistor"], kit, corner) + model.ron(device)
 
 
 def loop(sizes, kit, corner, current):
@@ -348,8 +357,9 @@ def choose(kit, comparator, targets=TARGETS, report=print):
     sizes = {
         "pair": dict(finger_width_um=FINGER_WIDTH, length_um=length, fingers=fingers, ratio=targets.ratio),
         "cascode": dict(finger_width_um=FINGER_WIDTH, length_um=CASCODE_LENGTH, fingers=fingers),
-        "mirror": dict(width_um=mirror.width, length_um=mirror.length, fingers=1),
-        "resistor": dict(width_um=RESISTOR_WIDTH, length_um=100.0),
+        # Two fingers a mirror device, so MPA and MPB can share a centre with MP1 and MP2
+        "mirror": dict(width_um=mirror.width, length_um=mirror.length, fingers=2),
+        "resistor": dict(width_um=RESISTOR_WIDTH, length_um=SEGMENT_MAX_UM, segments=1),
         "decap": dict(units=0, unit_um=DECAP_UNIT),
         "device": {name: dict(width_um=SWITCH[0], length_um=SWITCH[1], fingers=1, series=1)
                    for name in {**bias.SINGLES, **bias.SENSE}},
@@ -365,18 +375,23 @@ def choose(kit, comparator, targets=TARGETS, report=print):
     log(report, f"power-down: MSP {msp.width:g}/{SWITCH[1]:g} um under R, its on-resistance counted with R; MPU, "
                 f"MND, MS5 and the PD inverter {SWITCH[0]:g}/{SWITCH[1]:g} um")
 
-    # Resistor: the squares that give the target into the comparators' IB at typical, to the micrometre
-    low, high = 20.0, 2000.0
+    # Resistor: the fewest segments of at most SEGMENT_MAX_UM that give the target into the comparators' IB at
+    # typical, each segment's length to 0.1 um, with every segment's two heads counted
+    resistor = sizes["resistor"]
+    while output(sizes, kit, TYPICAL) > iref:
+        resistor["segments"] += 1
+    low, high = 1.0, SEGMENT_MAX_UM
     for _ in range(30):
         middle = (low + high) / 2
-        sizes["resistor"]["length_um"] = middle
+        resistor["length_um"] = middle
         if output(sizes, kit, TYPICAL) > iref:
             low = middle
         else:
             high = middle
-    sizes["resistor"]["length_um"] = float(round((low + high) / 2))
-    squares = sizes["resistor"]["length_um"] / RESISTOR_WIDTH
-    log(report, f"rppd: {RESISTOR_WIDTH:g} x {sizes['resistor']['length_um']:g} um, {squares:g} squares, "
+    resistor["length_um"] = round((low + high) / 2, 1)
+    squares = resistor["segments"] * resistor["length_um"] / RESISTOR_WIDTH
+    log(report, f"rppd: {resistor['segments']} segments of {RESISTOR_WIDTH:g} x {resistor['length_um']:g} um, "
+                f"{squares:g} squares and {2 * resistor['segments']} heads, "
                 f"{resistance(sizes, kit, TYPICAL) / 1e3:.1f} kohm with MSP at {TYPICAL}")
 
     # Decoupling: whole units of the array until each line has the target
@@ -469,7 +484,7 @@ def choose_sense(sizes, kit, comparator, targets, report):
     sizes["device"]["MHN"] = size_of(sink)
     sizes["device"]["MHC"] = size_of(Device("nmos", sink.width, CASCODE_LENGTH, sink.fingers))
     sizes["half"] = dict(width_um=sizes["resistor"]["width_um"], length_um=sizes["resistor"]["length_um"],
-                         segments=max(1, round(ratio)))
+                         segments=max(1, round(ratio)) * sizes["resistor"]["segments"])
 
     # Gates, switches and the supply switch of the BIAS_OK branches
     for name, (kind, *_nets) in bias.SENSE.items():
@@ -490,7 +505,7 @@ def choose_sense(sizes, kit, comparator, targets, report):
                 f"{finger.width:g}/{finger.length:g} um; MRS {source:g}/{mirror.length:g} um releases at "
                 f"{rise:.3f} V at {FAST}, and MRH {step:g}/{mirror.length:g} um falls back at {fall:.3f} V")
     log(report, f"BIAS_OK: half-current detector MHP {series} x {copy.width:g}/{copy.length:g} um, MHN "
-                f"{sink.width:g}/{sink.length:g} um over {sizes['half']['segments']} segments of R ({ratio:.2f} R by "
+                f"{sink.width:g}/{sink.length:g} um over {sizes['half']['segments']} segments, {round(ratio)} times R ({ratio:.2f} R by "
                 f"ln(w/p) / (p h ln K)), MSR {switch.width:g}/{SWITCH[1]:g} um")
 
 
@@ -553,7 +568,7 @@ def half_share(sizes, kit, corner):
     final = reference(sizes, kit, corner)
     copy = d["MHP"].ratio / d["MP1"].ratio
     size = sizes["half"]
-    ohm = kit["rppd"][corner]["sheet_ohm"] * size["length_um"] * size["segments"] / size["width_um"]
+    ohm = string_ohm(size, kit, corner)
 
     def excess(current):
         drop = copy * current * ohm

@@ -90,7 +90,7 @@ TABLES = {
     "pair": ("finger_width_um", "length_um", "fingers", "ratio"),
     "cascode": ("finger_width_um", "length_um", "fingers"),
     "mirror": SIZE_KEYS,
-    "resistor": ("width_um", "length_um"),
+    "resistor": ("width_um", "length_um", "segments"),
     "decap": ("units", "unit_um"),
     "half": ("width_um", "length_um", "segments"),
 }
@@ -110,6 +110,7 @@ def load_sizes(path):
     for name in {**SINGLES, **SENSE}:
         _require(path, sizes.get("device", {}), name, SIZE_KEYS + ("series",), f"device.{name}")
     for label, value in (("pair.ratio", sizes["pair"]["ratio"]), ("decap.units", sizes["decap"]["units"]),
+                         ("resistor.segments", sizes["resistor"]["segments"]),
                          ("half.segments", sizes["half"]["segments"])):
         if not float(value).is_integer():
             raise ValueError(f"{path}: {label} is not a whole number ({value!r})")
@@ -144,18 +145,22 @@ def decap(sizes):
     return subckt
 
 
-def resistor_line(sizes):
-    size = sizes["resistor"]
-    return f"XR NR NRB VSS rppd w={size['width_um']:g}u l={size['length_um']:g}u"
+def string_lines(name, size, plus, minus):
+    """Equal rppd segments in series from plus to minus, one line a segment."""
+    count = int(size["segments"])
+    nets = [plus] + [f"{plus}_{index}" for index in range(1, count)] + [minus]
+    return [f"X{name}{index + 1} {nets[index]} {nets[index + 1]} VSS rppd w={size['width_um']:g}u "
+            f"l={size['length_um']:g}u" for index in range(count)]
+
+
+def resistor_lines(sizes):
+    """R, from NR to MSP's drain NRB."""
+    return string_lines("R", sizes["resistor"], "NR", "NRB")
 
 
 def half_lines(sizes):
-    """The resistor under MHN, equal rppd segments in series from NH to VSS."""
-    size = sizes["half"]
-    count = int(size["segments"])
-    nets = ["NH"] + [f"NH_{index}" for index in range(1, count)] + ["VSS"]
-    return [f"XRH{index + 1} {nets[index]} {nets[index + 1]} VSS rppd w={size['width_um']:g}u "
-            f"l={size['length_um']:g}u" for index in range(count)]
+    """The resistor under MHN, from NH to VSS."""
+    return string_lines("RH", sizes["half"], "NH", "VSS")
 
 
 def netlist(sizes):
@@ -164,7 +169,7 @@ def netlist(sizes):
     lines = [f"* bias, written by {GENERATOR}",
              f".subckt bias {' '.join(PORTS)}"]
     lines += [device.line() for device in core_devices(sizes)]
-    lines.append(resistor_line(sizes))
+    lines += resistor_lines(sizes)
     lines += [device.line() for device in single_devices(sizes)]
     lines += half_lines(sizes)
     lines.append(f"XDECAP NG NP VSS {DECAP}")

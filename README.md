@@ -337,8 +337,8 @@ Three choices came from ngspice runs made while the generator was designed, with
 |---|---|---|---|
 | MN1, MN2 (pair) | 40/1 and 160/1 | 4 and 16 | the least gate area with MN1 at IC ≤ 0.25 at 1 uA at typical (it is 0.05) and the pair's VT mismatch under 2 % of IREF (1.7 %) |
 | MN3, MN4 (cascodes) | 40/1 and 160/1 | 4 and 16 | the pair's ratio at L = 1 um |
-| MP1, MP2, MPA, MPB | 4/2 | 1 | the longest L at which NP's C/gm stays under 0.1 us at ss_1v08_m40c and 0.71 uA (59 ns), at the width of the least C/gm |
-| R (rppd) | 1/147 | 1 | the squares that give 1 uA into each IB at typical in the hand solution, with MSP's on-resistance |
+| MP1, MP2, MPA, MPB | 4/2 | 2 | the longest L at which NP's C/gm stays under 0.1 us at ss_1v08_m40c and 0.71 uA (59 ns), at the width of the least C/gm; two fingers each so that MPA and MPB share a centre with MP1 and MP2 |
+| R (rppd) | 1/24.2 | 6 segments | the fewest segments of at most 25 um, each to 0.1 um, that give 1 uA into each IB at typical in the hand solution, with the segments' 12 heads and MSP's on-resistance |
 | decoupling | 4 units of 10/10 um a line | | whole units to 0.5 pF a line: 606 fF by the kit model's area and perimeter terms |
 | MS1 | 0.3/10 | 13 in series | the fewest in series that keep the start-up current under 0.16 uA at every corner |
 | MS2 | 20/1 | 2 | half of MN1 |
@@ -354,7 +354,7 @@ Three choices came from ngspice runs made while the generator was designed, with
 | MCD, MCM, MCO | 1/2 | 1 | the comparison's PMOS mirror and second stage |
 | MHP | 4/2 | 4 in series | a quarter copy of the reference, MP1's size in series |
 | MHN, MHC | 20/1 | 2 | half of MN1 and of MN3 |
-| RH (rppd) | 1/147 | 4 segments | 4 R, from ln(w/p) / (p·h·ln K) with p = 1/4, w = 1/2, h = 1/2, K = 4 |
+| RH (rppd) | 1/24.2 | 24 segments | 4 R, from ln(w/p) / (p·h·ln K) with p = 1/4, w = 1/2, h = 1/2, K = 4 |
 | MSR | 0.3/0.13 | 1 | the narrowest that passes the BIAS_OK legs' current with VDS under 8 mV |
 | MRW, MCU, MCZ, MHZ and the gates' NMOS | 0.3/0.13 | 1 | minimum size |
 | the gates' PMOS | 0.3/0.5 | 1 | minimum width at L ≥ 0.3 um, which leaks 0.33 nA/um at ff_1v32_85c against 4.3 nA/um at 0.13 um |
@@ -363,7 +363,7 @@ The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file 
 
 | Prediction | Hand analysis | ngspice |
 |---|---|---|
-| IREF into IB at typical | 0.999 uA; n·UT·ln K / R = 0.983 uA, written out term by term in the test (n = 1.101 of the L = 1 um fit, 147 squares at 257.3 ohm and MSP's 2.35 kohm) | 1.016 uA |
+| IREF into IB at typical | 1.002 uA; n·UT·ln K / R = 0.985 uA, written out term by term in the test (n = 1.101 of the L = 1 um fit, 6 segments of 24.2 squares at 256.9 ohm and two 35.0 ohm heads each, and MSP's 2.35 kohm), held within 3 % of ngspice | 1.019 uA (pytest at the commit that drew R in segments) |
 | IREF into IB at ss_1v08_m40c | 0.681 uA | 0.700 uA |
 | start-up current after release, ff_1v32_85c | 0.110 uA | 0.101 uA |
 | power-down current, ff_1v32_85c | 6.69 nA (off currents of MSP, MSS, MPI, MSR, MIN1, MIP2 and MIN3) | 10.66 nA |
