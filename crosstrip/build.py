@@ -9,8 +9,8 @@ from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, qua
 from .layout.extract import dummy_leaks
 from .layout.netlist import read_subckt
 from .layout.short import ShortMos, short_row
-from .layout.sizes import (CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, SERIES, SHORT_FINGERS, SHORT_LENGTH,
-                           SHORT_WIDTH)
+from .layout.sizes import (CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, RATIO, SERIES, SHORT_FINGERS,
+                           SHORT_LENGTH, SHORT_WIDTH)
 
 GENERATOR = "crosstrip.build (make layout)"
 
@@ -35,6 +35,8 @@ CELLS = {
     "mirror_nmos": ringed(lambda layout: cascode_mirror(layout, "mirror_nmos"), substrate_ring),
     "mirror_pmos": ringed(lambda layout: source_pair(layout, "mirror_pmos"), nwell_ring),
     "cap_bias": lambda layout: cap_array(layout, "cap_bias", units=(4, 4), unit=(10.0, 10.0), rows=1),
+    "ratioed_nmos": ringed(lambda layout: bias.reference_pair(layout, "ratioed_nmos", bias.load_sizes(bias.SIZES)),
+                           substrate_ring),
 }
 
 # Each primitive at both ends of its sizes (crosstrip/layout/sizes.py)
@@ -55,6 +57,12 @@ def source_size(size):
     return dict(source=device, cascode=device, fingers=size["fingers"], cascode_fingers=size["fingers"])
 
 
+def reference_size(size):
+    """Sizes tables of the bias reference with both lines at one end of the sizes, the ratio at the same end."""
+    line = dict(finger_width_um=size["width"] / size["fingers"], length_um=size["length"], fingers=size["fingers"])
+    return {"pair": dict(line, ratio=RATIO.low if size is SMALL else RATIO.high), "cascode": line}
+
+
 for end, size in (("min", SMALL), ("max", LARGE)):
     CELLS.update({
         f"pair_nmos_{end}": lambda layout, name=f"pair_nmos_{end}", size=size: pair(layout, name, "nmos", **size),
@@ -64,6 +72,8 @@ for end, size in (("min", SMALL), ("max", LARGE)):
                                      cascode_mirror(layout, name, **mirror_size(size)), substrate_ring),
         f"mirror_pmos_{end}": ringed(lambda layout, name=f"mirror_pmos_{end}", size=size:
                                      source_pair(layout, name, **source_size(size)), nwell_ring),
+        f"ratioed_nmos_{end}": ringed(lambda layout, name=f"ratioed_nmos_{end}", size=size:
+                                      bias.reference_pair(layout, name, reference_size(size)), substrate_ring),
     })
 CELLS["cap_min"] = lambda layout: cap_array(layout, "cap_min", units=(1, 2), unit=(CAP_SIDE.low,) * 2,
                                             rows=CAP_ROWS.low)

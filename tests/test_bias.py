@@ -209,6 +209,15 @@ def test_pair_and_cascodes_in_the_plan_ratio(sizes):
     assert devices["MN1"].width / devices["MN1"].fingers <= 10.0
 
 
+def test_drawn_reference_is_the_schematics(sizes):
+    schematic = {device.name: device for device in bias.core_devices(sizes)}
+    _, drawn = bias.reference_pair(None, "ratioed_nmos", sizes)
+    for device in drawn.devices:
+        print(f"{device.name}: drawn {device.line()}")
+        assert device == schematic[device.name]
+    assert [device.name for device in drawn.devices] == ["MN1", "MN2", "MN3", "MN4"]
+
+
 def test_power_down_switches_are_minimum_length(sizes):
     for name in ("MSP", "MSS", "MPU", "MND", "MS5", "MPI", "MNI", "MS3"):
         assert sizes["device"][name]["length_um"] == 0.13

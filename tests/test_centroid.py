@@ -166,3 +166,59 @@ def test_cascodes_redrawn_aabb_fail(built, tmp_path, name, line):
     bad = reorder(gds, tmp_path / f"{name}.gds", [0, 1, 4, 2, 3, 5], line=line)
     assert centroid.main([str(bad), str(netlist)]) == 1
     assert group_distances(bad, netlist)["MCA MCB"] > 1.0
+
+
+# Finger pitch of the bias reference's 1 um gates: Activ of 1 + 2 x 0.34 um and 0.3 um between
+REFERENCE_PITCH_UM = 1.0 + 2 * 0.34 + 0.3
+NETLISTS = Path(__file__).resolve().parents[1] / "netlists"
+
+
+def test_unequal_group_is_weighed_by_width():
+    # B B A B B about x = 2: one finger of A against four of B, and then A swapped with the first B
+    fingers = {"A": [gate(2.0)], "B": [gate(0.0), gate(1.0), gate(3.0), gate(4.0)]}
+    passed, line = centroid.judge_group(["A", "B"], fingers)
+    print(line)
+    assert passed
+    fingers = {"A": [gate(0.0)], "B": [gate(2.0), gate(1.0), gate(3.0), gate(4.0)]}
+    passed, line = centroid.judge_group(["A", "B"], fingers)
+    print(line)
+    assert not passed
+    assert "2.5000 um apart" in line
+
+
+def test_built_ratioed_pair_passes_against_its_committed_netlist(built, capsys):
+    gds, _ = built["ratioed_nmos"]
+    assert centroid.main([str(gds), str(NETLISTS / "ratioed_nmos.spice")]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "group MN1 MN2: MN1 at" in out and "from 4 fingers, MN2 at" in out and "from 16 fingers" in out
+    assert "centroid: PASS" in out
+
+
+def test_ratioed_pair_with_a_and_b_swapped_near_one_end_fails(built, tmp_path, capsys):
+    gds, netlist = built["ratioed_nmos"]
+    # d B B A B B becomes d A B B B B: one finger of MN1 moves two pitches left, one of MN2 two right
+    places = list(range(22))
+    places[1], places[3] = 3, 1
+    bad = reorder(gds, tmp_path / "ratioed_nmos.gds", places, line=1)
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    assert "centroid: FAIL" in capsys.readouterr().out
+    distances = group_distances(bad, netlist)
+    print(distances)
+    # MN1's centre moves 2 pitches over its 4 fingers, MN2's 2 pitches over its 16 the other way
+    expected = 2 * REFERENCE_PITCH_UM / 4 + 2 * REFERENCE_PITCH_UM / 16
+    assert expected == pytest.approx(1.2375)
+    assert distances["MN1 MN2"] == pytest.approx(expected, abs=0.001)
+    assert distances["MN3 MN4"] == pytest.approx(0.0, abs=0.001)
+
+
+def test_ratioed_cascodes_swapped_fail(built, tmp_path):
+    gds, netlist = built["ratioed_nmos"]
+    places = list(range(22))
+    places[3], places[4] = 4, 3
+    bad = reorder(gds, tmp_path / "ratioed_nmos.gds", places, line=0)
+    assert centroid.main([str(bad), str(netlist)]) == 1
+    distances = group_distances(bad, netlist)
+    # One pitch for MN3 over 4 fingers and for MN4 over 16
+    assert distances["MN3 MN4"] == pytest.approx(REFERENCE_PITCH_UM * (1 / 4 + 1 / 16), abs=0.001)
+    assert distances["MN1 MN2"] == pytest.approx(0.0, abs=0.001)

@@ -3,11 +3,13 @@
 import pytest
 
 from crosstrip import build
-from crosstrip.checks import ring
+from crosstrip.checks import centroid, ring
 from crosstrip.layout import Finger, Line, cascode_mirror, draw_rows, new_layout, nwell_ring, pair, quad, source_pair
 from crosstrip.layout.device import check_size
 from crosstrip.layout.extract import dummy_leaks, extract_gates
+from crosstrip.layout.kit import layer
 from crosstrip.layout.netlist import read_subckt
+from crosstrip.layout.ratioed import ratioed_order, ratioed_pair
 
 
 def test_built_pair_dummies_sit_on_one_net(built):
@@ -88,7 +90,7 @@ def test_generators_refuse_sizes_past_their_spans(draw, words):
 def test_both_ends_of_every_span_are_built():
     ends = {name.rsplit("_", 1)[1] for name in build.CELLS if name.endswith(("_min", "_max"))}
     assert ends == {"min", "max"}
-    for primitive in ("pair_nmos", "pair_pmos", "quad_nmos", "mirror_nmos", "mirror_pmos", "cap"):
+    for primitive in ("pair_nmos", "pair_pmos", "quad_nmos", "mirror_nmos", "mirror_pmos", "ratioed_nmos", "cap"):
         assert {f"{primitive}_min", f"{primitive}_max"} <= set(build.CELLS), primitive
 
 
@@ -201,3 +203,106 @@ def test_free_tracks_need_a_net_of_a_single_line():
     with pytest.raises(ValueError, match="free tracks go under the buses of one line's nets"):
         matched_rows(new_layout(), "bad2", "nmos", devices, [Sequence(["MA", "MB", "MB", "MA"], 1.0, 1.0)] * 2,
                      "VSS", [["MA", "MB"]], tap=False, spaced=("DA",))
+
+
+# The bias reference of design/bias.toml: MN1 and MN3 four fingers each, MN2 and MN4 four times as many
+PAIR_LINE = ["MN2", "MN2", "MN1", "MN2", "MN2"] * 4
+CASCODE_LINE = ["MN4", "MN4", "MN3", "MN4", "MN4"] * 4
+
+
+def drawn_lines(gds, subckt):
+    """Device names of the extracted fingers, line by line from the top, each from the left; "-" is a dummy."""
+    keys = centroid.device_keys(subckt)
+    lines = {}
+    for gate in extract_gates(gds):
+        name = "-" if gate.dummy else keys.get(gate.key, "?")
+        lines.setdefault(round(gate.y, 3), []).append((gate.x, name, gate))
+    return [sorted(lines[y], key=lambda each: each[0]) for y in sorted(lines, reverse=True)]
+
+
+def test_ratioed_order_shares_the_axis():
+    assert ratioed_order("A", "B", 4, 4) == list("BBABB" * 4)
+    assert ratioed_order("A", "B", 1, 2) == list("ABBA")
+    assert ratioed_order("A", "B", 3, 2) == list("BABBBBAB")
+    for ratio in range(1, 9):
+        for fingers in (2, 4):
+            order = ratioed_order("A", "B", ratio, fingers)
+            print(f"ratio {ratio}, {fingers} fingers: {' '.join(order)}")
+            assert order == order[::-1]
+            assert (order.count("A"), order.count("B")) == (fingers, ratio * fingers)
+
+
+def test_ratioed_subckt_follows_the_bias_sizes(built):
+    subckt = read_subckt(built["ratioed_nmos"][1])
+    assert [(device.name, device.drain, device.gate, device.source, device.width, device.length, device.fingers)
+            for device in subckt.devices] == [
+        ("MN1", "NG", "NG", "VSS", 40.0, 1.0, 4), ("MN2", "Y", "NG", "NR", 160.0, 1.0, 16),
+        ("MN3", "NC", "NC", "NG", 40.0, 1.0, 4), ("MN4", "NP", "NC", "Y", 160.0, 1.0, 16)]
+    assert subckt.groups == [["MN1", "MN2"], ["MN3", "MN4"]]
+    assert subckt.rings == [("ratioed_nmos_ring", ["MN1", "MN2", "MN3", "MN4"])]
+
+
+def test_ratioed_lines_are_drawn_in_order(built):
+    gds, netlist = built["ratioed_nmos"]
+    lines = drawn_lines(gds, read_subckt(netlist))
+    assert len(lines) == 2
+    cascodes, pair_line = ([name for _, name, _ in line] for line in lines)
+    print("cascode line:", " ".join(cascodes))
+    print("pair line:", " ".join(pair_line))
+    assert cascodes == ["-"] + CASCODE_LINE + ["-"]
+    assert pair_line == ["-"] + PAIR_LINE + ["-"]
+
+
+def test_ratioed_devices_see_both_sides_equally(built):
+    gds, netlist = built["ratioed_nmos"]
+    subckt = read_subckt(netlist)
+    for line in drawn_lines(gds, subckt):
+        for device in subckt.devices:
+            mine = [gate for _, name, gate in line if name == device.name]
+            if mine:
+                left = sum(gate.left == device.drain for gate in mine)
+                assert left * 2 == len(mine), device.name
+
+
+def test_ratioed_ends_hold_the_span_ends(built):
+    small = read_subckt(built["ratioed_nmos_min"][1])
+    assert {(device.width / device.fingers, device.length, device.fingers) for device in small.devices} == {
+        (0.3, 0.5, 2)}
+    large = read_subckt(built["ratioed_nmos_max"][1])
+    assert [(device.name, device.width / device.fingers, device.length, device.fingers)
+            for device in large.devices] == [("MN1", 10.0, 10.0, 4), ("MN2", 10.0, 10.0, 32), ("MN3", 10.0, 10.0, 4),
+                                             ("MN4", 10.0, 10.0, 32)]
+
+
+def test_ratioed_pair_without_cascodes_is_one_line_on_a_tap():
+    layout = new_layout()
+    row, subckt = ratioed_pair(layout, "single", "nmos", ("MA", ("DA", "G", "VSS")), ("MB", ("DB", "G", "S")),
+                               2, 2, 1.0, 1.0)
+    assert subckt.groups == [["MA", "MB"]]
+    assert [(device.name, device.fingers) for device in subckt.devices] == [("MA", 2), ("MB", 4)]
+    assert {"VSS", "DA", "DB", "G", "S"} == set(row.bus_y)
+    assert len(row.finger_x) == 2 + 6
+    # The tap strip is the only pSD of the top cell itself
+    assert not row.cell.shapes(layer(layout, "pSD")).is_empty()
+
+
+UNIT = ("MA", ("DA", "G", "VSS"))
+RATIOED = ("MB", ("DB", "G", "S"))
+
+
+@pytest.mark.parametrize("ratio, fingers, cascode, words", [
+    (0.5, 2, None, "device ratio 0.5 is outside 1 to 8"),
+    (0, 2, None, "device ratio 0 is outside 1 to 8"),
+    (9, 2, None, "device ratio 9 is outside 1 to 8"),
+    (2.5, 2, None, "device ratio 2.5 is not a whole number"),
+    (4, 1, None, "fingers a device 1 is outside 2 to 4"),
+    (4, 6, None, "fingers a device 6 is outside 2 to 4"),
+    (3, 3, None, "no order of 3 fingers of MA and 9 of MB shares a centre"),
+    (4, 3, None, "3 fingers of MA leave one on the axis with no mirrored partner"),
+    (4, 2, (("MC", ("X", "C", "DA")), ("MD", ("Y", "C", "DB")), 5, 1.0, 1.0), "fingers a device 5 is outside"),
+    (4, 2, (("MA", ("X", "C", "DA")), ("MD", ("Y", "C", "DB")), 2, 1.0, 1.0), "device MA is placed twice"),
+    (4, 2, (("MC", ("X", "C", "DA")), ("MD", ("Y", "C", "DB")), 2, 1.0, 10.5), "gate length 10.5 um"),
+])
+def test_ratioed_pair_refuses_what_it_cannot_draw(ratio, fingers, cascode, words):
+    with pytest.raises(ValueError, match=words):
+        ratioed_pair(new_layout(), "r", "nmos", UNIT, RATIOED, ratio, fingers, 1.0, 1.0, cascode=cascode)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..layout import cap_array, new_layout
 from ..layout.netlist import Mos
+from ..layout.ratioed import ratioed_pair
 from . import netlist_main
 from .comparator import _require, stack
 
@@ -27,6 +28,8 @@ CORE = {
 }
 # Devices in the ratio of the pair: the second of each pair and cascode
 RATIOED = ("MN2", "MN4")
+# The ratioed lines of the reference: unit device, ratioed device and the sizes table of both
+REFERENCE = (("MN1", "MN2", "pair"), ("MN3", "MN4", "cascode"))
 
 # Single devices of the start-up and power-down: kind, drain, gate, source, bulk
 SINGLES = {
@@ -130,6 +133,18 @@ def core_devices(sizes):
             width = size["finger_width_um"] * fingers
         devices.append(Mos(name, kind, drain, gate, source, bulk, width, size["length_um"], fingers))
     return devices
+
+
+def reference_pair(layout, name, sizes):
+    """MN1 and MN2 on one line and their cascodes MN3 and MN4 on another, each line in the pair's ratio."""
+    lines = []
+    for unit, ratioed, table in REFERENCE:
+        size = sizes[table]
+        lines.append(((unit, CORE[unit][1:4]), (ratioed, CORE[ratioed][1:4]), int(size["fingers"]),
+                      size["finger_width_um"], size["length_um"]))
+    (a, b, fingers, width, length), cascode = lines
+    return ratioed_pair(layout, name, "nmos", a, b, int(sizes["pair"]["ratio"]), fingers, width, length,
+                        cascode=cascode)
 
 
 def single_devices(sizes):

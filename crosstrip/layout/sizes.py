@@ -28,6 +28,9 @@ FINGER_WIDTH = Span("finger width", 0.3, 10.0, "um",
                     "hold to 10 um a finger")
 FINGERS = Span("fingers a device", 2, 4, "",
                "two fingers make a common-centroid pair, and the plan's devices need no more than four")
+RATIO = Span("device ratio", 1, 8, "",
+             "a ratio of 1 is a plain pair, and past 8 each doubling of the ratioed device adds a third or less "
+             "to the beta multiplier's n UT ln K")
 SERIES = Span("devices in series", 1, 3, "", "three 10 um devices make the longest gate the plan may ask, 30 um")
 CAP_SIDE = Span("cap_cmim unit side", 2.4, 10.0, "um",
                 "under 2.4 um the kit's PCell draws a top plate of one via, 1.26 um wide, under TM1.a's 1.64 um; "
