@@ -18,6 +18,7 @@ CELLS = {
     "quad_nmos": "Quad",
     "mirror_nmos": "Cascode mirror in a substrate ring",
     "mirror_pmos": "Source pair in an n-well ring",
+    "ratioed_nmos": "Ratioed pair with its cascodes in a substrate ring",
     "cap_bias": "Cap array",
     "cap_min": "Cap array, smallest",
     "comparator_inv1": "Short-gate cell: the comparator's INV1",

@@ -54,6 +54,7 @@ print(subckt.text("my script"))
 | Quad | `quad` | the input pairs of the four-input stage as M1 M2 M3 M4 M4 M3 M2 M1, so both pairs share one centre; each device may take its own width (`widths`), and `spaced=True` leaves a free track under each drain bus |
 | Cascode mirror | `cascode_mirror` | the NMOS low-voltage cascode mirror, its cascodes above the bank and its mirror devices below it, each line common-centroid |
 | Source pair | `source_pair` | the PMOS folding sources above the bank and their cascodes below it, each line common-centroid |
+| Ratioed pair | `ratioed_pair` | two devices in ratio 1 : K on one line, the second with K times the first's fingers, in a mirror-symmetric order (B B A B B repeated for K = 4) that puts both centres on the line's axis, with a dummy at each end; their cascodes may take a second line above the bank in the same kind of order |
 | Substrate ring | `substrate_ring` | a closed p+ ring in pSD around everything a cell holds, tied to its VSS bus |
 | N-well ring | `nwell_ring` | a closed n+ ring in n-well around everything a cell holds, tied to its VDD bus |
 | Short-gate style | `short_row`, `short_cell` | devices of 0.13 to 0.5 um gate length, each finger a PCell on its own diffusion with its gate run past the diffusion's top end to a contacted poly head, a Metal1 riser up to a bank of gate buses above the fingers, and drain and source straps down to a bank below; a gate this short leaves no room for the long style's contact between the straps. One row, or a PMOS row above an NMOS row turned over so the two taps face each other. A net with more than one bus is joined by a Metal3 line beyond the fingers with a Via2 on each bus, since between two rows a Metal1 join would cross the taps' Metal1 and a Metal2 join the other buses; a single row is joined the same way |
@@ -88,6 +89,7 @@ Ports of the MOS cells are drawn as Metal2 pin shapes with labels on the buses i
 | quad_nmos | DA DB G1 G2 G3 G4 S12 S34 VSS | M1 (DA, G1, S12), M2 (DB, G2, S12), M3 (DA, G3, S34), M4 (DB, G4, S34): sg13_lv_nmos, 10/5 um in two fingers |
 | mirror_nmos | XA YA1 XB YB1 IN OUT VC VSS | MA1 (XA, IN, YA1) and MA2 (YA1, IN, VSS) on the diode side, MB1 (XB, IN, YB1) and MB2 (YB1, IN, VSS) on the output side: sg13_lv_nmos, 2.1/10 um in two fingers; cascodes MCA (IN, VC, XA) and MCB (OUT, VC, XB): 2/1 um in two fingers; inside a substrate ring |
 | mirror_pmos | FA FB OA OB VB VC VDD | folding sources MA (FA, VB, VDD) and MB (FB, VB, VDD): sg13_lv_pmos, 5.6/10 um in two fingers; cascodes MCA (OA, VC, FA) and MCB (OB, VC, FB): 4/1 um in two fingers; inside an n-well ring |
+| ratioed_nmos | NG Y NC NP VSS NR | the bias generator's reference from design/bias.toml, every finger 10/1 um sg13_lv_nmos: MN1 (NG, NG, VSS) in four fingers and MN2 (Y, NG, NR) in sixteen; cascodes MN3 (NC, NC, NG) in four fingers and MN4 (NP, NC, Y) in sixteen; inside a substrate ring, 47.92 x 28.22 um drawn |
 | cap_bias | A B BOT | CA (A, BOT) and CB (B, BOT): four 10 x 10 um cap_cmim units each, 0.61 pF each from the model's terms, in one row A B A B B A B A; 22 dummy units (BOT, BOT) around them |
 | comparator_inv1 | VDD VSS OP PD OUT OB | INV1 of design/comparator.toml, a NOR of OB and PD: MO1 (OP, PD, VDD) 1.9/0.13 um and MO2 (OUT, OB, OP) 0.6/0.5 um, sg13_lv_pmos; MO3 (OUT, OB, VSS) 0.3/0.5 um and MO4 (OUT, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 | comparator_switches | VDD VSS VB PDB PD VSW IB | the power-down devices of design/comparator.toml: MPU (VB, PDB, VDD) and MPI (PDB, PD, VDD), 0.3/0.13 um sg13_lv_pmos; MSW (VSW, PDB, VSS) 1/0.13 um, MNT (IB, PD, VSS) and MNI (PDB, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
@@ -95,6 +97,8 @@ Ports of the MOS cells are drawn as Metal2 pin shapes with labels on the buses i
 The quad meets the plan's input area of W·L ≥ 50 um² a device. M1 and M3 share the folding node DA, and M2 and M4 share DB.
 
 In mirror_nmos, IN is the top of the diode side and the gate of every mirror device, and OUT is the output. Each mirror device is two 2.1/10 um devices in series, 2.1/20 um in all, because the lv models hold only up to L = 10 um. The mirror line is drawn MA1 MB1 MA2 MB2 MB2 MA2 MB1 MA1, so the upper devices of the two stacks, the lower devices and all four share one centre, and the cascodes are drawn ABBA. Its matched groups are MA1 MB1, MA2 MB2, all four mirror devices, and MCA MCB. mirror_pmos matches MA MB and MCA MCB, each ABBA.
+
+In ratioed_nmos both lines read B B A B B four times, MN2 MN2 MN1 MN2 MN2 below the bank and MN4 MN4 MN3 MN4 MN4 above it, so MN1 and MN2 share one centre and MN3 and MN4 another, and each device has half its fingers in either mirrored half. Its matched groups are MN1 MN2 and MN3 MN4, which the centroid check weighs by width like any other group. `ratioed_pair` refuses an odd finger count for the unit device. With an odd ratio as well no order can share a centre, and with an even one a finger would stand on the axis with no mirrored partner.
 
 These are the plan's strong-inversion loads, the folding sources at I_F = 2 uA and the mirror at I_T = 1 uA, and they stand until the sizing script writes the comparator's sizes. In a hand estimate with the plan's gm/ID of about 8 /V for the loads and 25 /V for the inputs at 0.5 uA, the folding sources give σ(ΔVT) = 2.2/√56 = 0.29 mV at gm = 16 uS, and the mirror 3.9/√42 = 0.60 mV at gm = 8 uS. Referred by their gm to the input device's 12.5 uS, that is 0.38 mV each and 0.54 mV together, inside the 0.6 mV load target. The cascode sizes are starting values (moderate inversion at 1 uA, about 0.14 V of VDSAT in a hand estimate) and have not been simulated.
 
@@ -118,8 +122,9 @@ Every generator refuses a size outside its span with an error that names the spa
 |---|---|---|---|
 | gate length (long-gate style) | 0.5 um | 10 um | the gate contact fits between the diffusion straps from 0.5 um; the lv models hold to 10 um |
 | finger width (long-gate style) | 0.3 um | 10 um | analog fingers of 0.3 um or more; the lv models hold to 10 um a finger |
-| fingers a device (pair, quad, mirrors) | 2 | 4 | two make a common-centroid pair; the plan's devices need no more than four |
+| fingers a device (pair, quad, mirrors, the ratioed pair's unit device) | 2 | 4 | two make a common-centroid pair; the plan's devices need no more than four |
 | mirror devices in series | 1 | 3 | three 10 um devices make a 30 um gate |
+| device ratio (ratioed pair) | 1 | 8 | a ratio of 1 is a plain pair; past 8 each doubling of the ratioed device adds a third or less to the beta multiplier's n UT ln K |
 | gate length (short-gate style) | 0.13 um | 0.5 um | the kit's least length, up to where the long style takes over |
 | finger width (short-gate style) | 0.15 um | 10 um | the kit's least width, drawn with widened contact ends; the lv models hold to 10 um a finger |
 | fingers a short-gate device | 1 | 4 | switches and logic need one; four keep a 40 um switch in one row |
@@ -133,6 +138,8 @@ Every generator refuses a size outside its span with an error that names the spa
 | pair_nmos_max, pair_pmos_max, quad_nmos_max | four fingers a device of 10/10 um |
 | mirror_nmos_min, mirror_pmos_min | every device two fingers of 0.3/0.5 um, one mirror device a side, in the smallest rings (inner outlines 13.00 x 8.56 um and 12.38 x 9.00 um) |
 | mirror_nmos_max, mirror_pmos_max | every device four fingers of 10/10 um, three mirror devices in series a side, in the largest rings (inner outlines 289.60 x 30.36 um and 113.30 x 28.40 um) |
+| ratioed_nmos_min | the bias reference's devices at ratio 1, every device two fingers of 0.3/0.5 um, in a ring of 12.38 x 7.96 um inner outline |
+| ratioed_nmos_max | ratio 8, MN1 and MN3 four fingers and MN2 and MN4 32 fingers of 10/10 um, in a ring of 420.74 x 27.36 um inner outline |
 | short_nmos_min, short_pmos_min | one device M (D, G, S) of one 0.15/0.13 um finger |
 | short_nmos_max, short_pmos_max | one device M (D, G, S) of four 10/0.5 um fingers |
 | cap_min | one row B A B of 2.4 um units, one unit of A and two of B |
@@ -152,6 +159,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Quad (quad_nmos) | ![quad_nmos](doc/pictures/quad_nmos.png) |
 | Cascode mirror in a substrate ring (mirror_nmos) | ![mirror_nmos](doc/pictures/mirror_nmos.png) |
 | Source pair in an n-well ring (mirror_pmos) | ![mirror_pmos](doc/pictures/mirror_pmos.png) |
+| Ratioed pair with its cascodes in a substrate ring (ratioed_nmos) | ![ratioed_nmos](doc/pictures/ratioed_nmos.png) |
 | Cap array (cap_bias) | ![cap_bias](doc/pictures/cap_bias.png) |
 | Cap array, smallest (cap_min) | ![cap_min](doc/pictures/cap_min.png) |
 | Short-gate cell: the comparator's INV1 (comparator_inv1) | ![comparator_inv1](doc/pictures/comparator_inv1.png) |
@@ -633,7 +641,7 @@ The wiring adds capacitance in proportion to perimeter and length, and the units
 
 The review of the plan expected the M4 faults near 30 mV to 45 mV. They land higher because the kit gives the halved M4's 5 um fingers about 22 % less current a micron than the 10 um fingers of the others at the same gate voltage, on top of the halved width. The figures are those of the faulted runs inside the `signoff run` at the commit that drew the comparator, which extracted the rebuilt layout; they equal the schematic's of the commit that added the comparator schematic to 0.1 mV.
 
-The tests also move fingers in copies of the built GDS: the pair redrawn as AABB (two finger pitches off, 11.96 um for these fingers in a hand calculation that `tests/test_centroid.py` holds the check's figure to), the quad reordered as M1 M3 M3 M4 M4 M2 M2 M1, a device deleted from a group, and one finger moved 8 nm and 12 nm, either side of the one-step limit. For the mirrors they move the diode and output fingers of mirror_nmos to AABB (MA1 and MB1 six pitches of 10.98 um apart, MA2 and MB2 two), the folding sources of mirror_pmos to AABB, and the cascodes of both to AABB. For the cap arrays they draw two 2-unit capacitors as A A B B (two column pitches of 6.68 um apart for 5 um units, held against a hand figure), and move cap_min's one unit of A by 4 nm and by 6 nm either way, either side of the one-step limit. For the rings they delete one side of a ring on Activ, Cont or Metal1 alone, draw one more device 5 um outside a ring that claims to guard it, and declare a PMOS device in a substrate ring.
+The tests also move fingers in copies of the built GDS: the pair redrawn as AABB (two finger pitches off, 11.96 um for these fingers in a hand calculation that `tests/test_centroid.py` holds the check's figure to), the quad reordered as M1 M3 M3 M4 M4 M2 M2 M1, a device deleted from a group, and one finger moved 8 nm and 12 nm, either side of the one-step limit. For the mirrors they move the diode and output fingers of mirror_nmos to AABB (MA1 and MB1 six pitches of 10.98 um apart, MA2 and MB2 two), the folding sources of mirror_pmos to AABB, and the cascodes of both to AABB. In ratioed_nmos they swap MN1's first finger with the MN2 finger two places to its left, which puts the centres 1.24 um apart (two pitches of 1.98 um over MN1's four fingers plus over MN2's sixteen), and swap a cascode finger of MN3 with its MN4 neighbour. For the cap arrays they draw two 2-unit capacitors as A A B B (two column pitches of 6.68 um apart for 5 um units, held against a hand figure), and move cap_min's one unit of A by 4 nm and by 6 nm either way, either side of the one-step limit. For the rings they delete one side of a ring on Activ, Cont or Metal1 alone, draw one more device 5 um outside a ring that claims to guard it, and declare a PMOS device in a substrate ring.
 
 ## Repository
 
