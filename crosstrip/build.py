@@ -5,12 +5,13 @@ import sys
 from pathlib import Path
 
 from .cells import bias, comparator, detector, logic
-from .layout import cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, source_pair, substrate_ring
+from .layout import (cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, resistor, source_pair,
+                     substrate_ring)
 from .layout.extract import dummy_leaks
 from .layout.netlist import read_subckt
 from .layout.short import ShortMos, short_row
-from .layout.sizes import (CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, RATIO, SERIES, SHORT_FINGERS,
-                           SHORT_LENGTH, SHORT_WIDTH)
+from .layout.sizes import (CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, RATIO, SEGMENT_LENGTH, SEGMENT_WIDTH,
+                           SEGMENTS, SERIES, SHORT_FINGERS, SHORT_LENGTH, SHORT_WIDTH)
 
 GENERATOR = "crosstrip.build (make layout)"
 
@@ -79,6 +80,21 @@ CELLS["cap_min"] = lambda layout: cap_array(layout, "cap_min", units=(1, 2), uni
                                             rows=CAP_ROWS.low)
 CELLS["cap_max"] = lambda layout: cap_array(layout, "cap_max", units=(10, 20), unit=(CAP_SIDE.high,) * 2,
                                             rows=CAP_ROWS.high)
+
+
+def bias_resistor(layout):
+    """The bias generator's resistor from design/bias.toml on its nets there, in seven equal segments."""
+    size = bias.load_sizes(bias.SIZES)["resistor"]
+    segments = 7
+    return resistor(layout, "resistor_bias", size["width_um"], size["length_um"] / segments, segments, a="NR",
+                    b="NRB", rail="VSS")
+
+
+CELLS["resistor_bias"] = bias_resistor
+CELLS["resistor_min"] = lambda layout: resistor(layout, "resistor_min", SEGMENT_WIDTH.low, SEGMENT_LENGTH.low,
+                                                SEGMENTS.low)
+CELLS["resistor_max"] = lambda layout: resistor(layout, "resistor_max", SEGMENT_WIDTH.high, SEGMENT_LENGTH.high,
+                                                SEGMENTS.high)
 
 
 # The short-gate style at both ends of its sizes: one finger at the kit's least size, four at the largest

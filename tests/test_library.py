@@ -90,7 +90,8 @@ def test_generators_refuse_sizes_past_their_spans(draw, words):
 def test_both_ends_of_every_span_are_built():
     ends = {name.rsplit("_", 1)[1] for name in build.CELLS if name.endswith(("_min", "_max"))}
     assert ends == {"min", "max"}
-    for primitive in ("pair_nmos", "pair_pmos", "quad_nmos", "mirror_nmos", "mirror_pmos", "ratioed_nmos", "cap"):
+    for primitive in ("pair_nmos", "pair_pmos", "quad_nmos", "mirror_nmos", "mirror_pmos", "ratioed_nmos", "cap",
+                      "resistor"):
         assert {f"{primitive}_min", f"{primitive}_max"} <= set(build.CELLS), primitive
 
 

@@ -63,3 +63,34 @@ def test_a_named_subcircuit_is_read_in_place_of_the_first():
     assert part.device("MA").source == "MID"
     with pytest.raises(ValueError, match="no absent subcircuit"):
         read_subckt(CASES / "hier.spice", "absent")
+
+
+def test_resistor_lines_are_read(tmp_path):
+    netlist = tmp_path / "string.spice"
+    netlist.write_text(".subckt string NR NRB VSS\nXR1 NR R_1 VSS rppd w=1u l=21u\nXR2 R_1 NRB VSS rppd w=1u l=21u\n"
+                       ".ends string\n")
+    subckt = read_subckt(netlist)
+    print(f"read {[device.line() for device in subckt.devices]}")
+    assert [(device.name, device.kind, device.plus, device.minus, device.bulk, device.width, device.length)
+            for device in subckt.devices] == [("R1", "res", "NR", "R_1", "VSS", 1.0, 21.0),
+                                              ("R2", "res", "R_1", "NRB", "VSS", 1.0, 21.0)]
+    assert subckt.devices[0].line() == "XR1 NR R_1 VSS rppd w=1u l=21u"
+
+
+def test_the_bias_resistor_line_is_read(tmp_path):
+    netlist = tmp_path / "bias_resistor.spice"
+    netlist.write_text(".subckt half NR NRB VSS\nXR NR NRB VSS rppd w=1u l=147u\n.ends half\n")
+    resistor, = read_subckt(netlist).devices
+    assert (resistor.width, resistor.length) == (1.0, 147.0)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("XR1 NR R_1 VSS rppd w=1u l=21", "cannot read the size of 'XR1 NR R_1 VSS rppd w=1u l=21'"),
+    ("XR1 NR R_1 VSS rppd w=1u", "cannot read the size of 'XR1 NR R_1 VSS rppd w=1u'"),
+    ("XR1 NR R_1 rppd w=1u l=21u", "cannot read device line 'XR1 NR R_1 rppd w=1u l=21u'"),
+])
+def test_garbled_resistor_line_fails(tmp_path, line, words):
+    netlist = tmp_path / "garbled_resistor.spice"
+    netlist.write_text(f".subckt bad NR NRB VSS\n{line}\n.ends bad\n")
+    with pytest.raises(ValueError, match=words):
+        read_subckt(netlist)

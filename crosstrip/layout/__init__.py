@@ -7,7 +7,8 @@ from .mirror import cascode_mirror, source_pair
 from .pair import pair
 from .quad import quad
 from .ratioed import ratioed_pair
+from .resistor import resistor
 from .ring import Ring, nwell_ring, substrate_ring
 
 __all__ = ["Finger", "Line", "Ring", "cap_array", "cascode_mirror", "draw_row", "draw_rows", "new_layout",
-           "nwell_ring", "pair", "quad", "ratioed_pair", "source_pair", "substrate_ring"]
+           "nwell_ring", "pair", "quad", "ratioed_pair", "resistor", "source_pair", "substrate_ring"]

@@ -1,4 +1,4 @@
-"""MOS fingers and nets from a GDS"""
+"""MOS fingers, MIM units, rppd bodies and nets from a GDS"""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -68,6 +68,26 @@ class Plate:
     @property
     def dummy(self):
         return self.top == self.bottom
+
+
+@dataclass
+class Body:
+    """One extracted rppd body, in um: its size and centre, and the nets of its lower (or left) and other head.
+
+    A head on no labelled net carries the netlister's name for it, which begins with $.
+    """
+
+    plus: str
+    minus: str
+    width: float
+    length: float
+    x: float
+    y: float
+    kind: str = "res"
+
+    @property
+    def dummy(self):
+        return self.plus == self.minus
 
 
 def device_key(device):
@@ -192,6 +212,45 @@ def extract_plates(path, cell=None):
     return found
 
 
+def extract_bodies(path, cell=None):
+    """Every rppd body of the top cell with the nets of its two heads, named by the top cell's labels."""
+    layout, top, l2n, polygons = _netlister(path, cell)
+
+    body, poly, cont = polygons("PolyRes"), polygons("GatPoly"), polygons("Cont")
+    metals = [polygons(name) for name in ("Metal1", "Metal2")]
+    via = polygons("Via1")
+    heads = poly - body
+    l2n.register(heads, "heads")
+
+    # Connect the heads up through Metal2, leaving each body out so that its two heads stay apart
+    for conductor in (heads, cont, *metals, via):
+        l2n.connect(conductor)
+    l2n.connect(heads, cont)
+    l2n.connect(cont, metals[0])
+    l2n.connect(metals[0], via)
+    l2n.connect(via, metals[1])
+    for index, metal in enumerate(metals, 1):
+        l2n.connect(metal, l2n.make_text_layer(layout.layer(*LAYERS[f"Metal{index}.label"]), f"Metal{index}.label"))
+    l2n.extract_netlist()
+
+    dbu = layout.dbu
+    pieces = heads.merged()
+    found = []
+    for polygon in body.merged().each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise LayoutError(f"{path}: rppd body at {_place(box, dbu)} is not a rectangle")
+        ends = sorted((end.bbox() for end in pieces.interacting(db.Region(box.enlarged(1, 1))).each()),
+                      key=lambda end: (end.center().y, end.center().x))
+        if len(ends) != 2:
+            raise LayoutError(f"{path}: rppd body at {_place(box, dbu)} touches {len(ends)} heads, not 2")
+        along_y = ends[0].top <= box.bottom and ends[1].bottom >= box.top
+        width, length = (box.width(), box.height()) if along_y else (box.height(), box.width())
+        plus, minus = (_probe(l2n, heads, _beside(end, box), dbu, path) for end in ends)
+        found.append(Body(plus, minus, width * dbu, length * dbu, box.center().x * dbu, box.center().y * dbu))
+    return found
+
+
 def _region(layout, top, name):
     return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
@@ -219,10 +278,38 @@ def _place(box, dbu):
 
 
 def dummy_leaks(path, subckt, cell=None):
-    """Fingers and MIM units that belong to no device of subckt and join two nets."""
-    named = {device_key(device) for device in subckt.devices}
+    """Fingers, MIM units and rppd bodies that belong to no device of subckt and join two nets."""
+    named = {device_key(device) for device in subckt.devices if device.kind != "res"}
     leaks = [f"{gate.kind} gate {gate.gate} at ({gate.x:.3f}, {gate.y:.3f}) joins {gate.left} and {gate.right}"
              for gate in extract_gates(path, cell) if gate.key not in named and not gate.dummy]
     leaks += [f"MIM unit at ({plate.x:.3f}, {plate.y:.3f}) joins {plate.top} and {plate.bottom}"
               for plate in extract_plates(path, cell) if plate.key not in named and not plate.dummy]
+    leaks += [f"rppd body at ({body.x:.3f}, {body.y:.3f}) joins {body.plus} and {body.minus}"
+              for body in spare_bodies(extract_bodies(path, cell), subckt)]
     return leaks
+
+
+def spare_bodies(bodies, subckt):
+    """The bodies that join two nets but stand for no resistor of subckt.
+
+    The nets inside a resistor string carry no label, so a net of the subcircuit that is no port matches
+    any unlabelled head; each resistor takes one body.
+    """
+    ports = {port.upper() for port in subckt.ports}
+    wanted = [device for device in subckt.devices if device.kind == "res"]
+
+    def fits(ends, device):
+        return all(end.upper() == net.upper() if net.upper() in ports else end.startswith("$")
+                   for end, net in zip(ends, (device.plus, device.minus)))
+
+    spare = []
+    for body in bodies:
+        if body.dummy:
+            continue
+        match = next((device for device in wanted if fits((body.plus, body.minus), device)
+                      or fits((body.minus, body.plus), device)), None)
+        if match is None:
+            spare.append(body)
+        else:
+            wanted.remove(match)
+    return spare

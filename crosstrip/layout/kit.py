@@ -20,6 +20,7 @@ LAYERS = {
     "Metal1.pin": (8, 2),
     "Metal1.label": (8, 25),
     "pSD": (14, 0),
+    "PolyRes": (128, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),

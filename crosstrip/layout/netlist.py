@@ -6,6 +6,7 @@ from pathlib import Path
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 CAP_MODEL = "cap_cmim"
+RES_MODEL = "rppd"
 
 
 @dataclass
@@ -39,6 +40,22 @@ class Cap:
 
     def line(self):
         return f"X{self.name} {self.top} {self.bottom} {CAP_MODEL} w={self.width:g}u l={self.length:g}u m={self.units}"
+
+
+@dataclass
+class Res:
+    """One rppd segment with its bulk, as the kit's model subcircuit takes it."""
+
+    name: str
+    plus: str
+    minus: str
+    bulk: str
+    width: float
+    length: float
+    kind: str = "res"
+
+    def line(self):
+        return f"X{self.name} {self.plus} {self.minus} {self.bulk} {RES_MODEL} w={self.width:g}u l={self.length:g}u"
 
 
 @dataclass
@@ -129,6 +146,14 @@ def _flatten(path, cells, cell, prefix, nets, within):
             try:
                 devices.append(Cap(prefix + words[0][1:], net(words[1]), net(words[2]), _micro(values["w"]),
                                    _micro(values["l"]), int(values.get("m", 1))))
+            except (KeyError, ValueError) as error:
+                raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
+            continue
+        if words[0].upper().startswith("X") and len(words) >= 5 and words[4] == RES_MODEL:
+            values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            try:
+                devices.append(Res(prefix + words[0][1:], net(words[1]), net(words[2]), net(words[3]),
+                                   _micro(values["w"]), _micro(values["l"])))
             except (KeyError, ValueError) as error:
                 raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
             continue

@@ -47,3 +47,12 @@ SHORT_WIDTH = Span("short-gate finger width", 0.15, 10.0, "um",
                    "10 um a finger")
 SHORT_FINGERS = Span("fingers a short-gate device", 1, 4, "",
                      "switches and logic need one finger, and four keep a 40 um switch within a row")
+SEGMENT_WIDTH = Span("rppd segment width", 0.5, 10.0, "um",
+                      "the kit's least rppd width (Rppd.a), under which its PCell draws a wider body than asked, "
+                      "up to ten times the bias resistor's 1 um")
+SEGMENT_LENGTH = Span("rppd segment length", 0.5, 50.0, "um",
+                      "the kit's least SalBlock length over the body (Rppd.e); a longer resistor takes more "
+                      "segments, which keeps the line no taller than 50 um")
+SEGMENTS = Span("rppd segments", 1, 16, "",
+                "one segment is a plain resistor between its dummies, and 16 of 50 um hold 800 um, over five "
+                "times the bias resistor's 147 um")
