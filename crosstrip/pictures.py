@@ -21,6 +21,7 @@ CELLS = {
     "ratioed_nmos": "Ratioed pair with its cascodes in a substrate ring",
     "cap_bias": "Cap array",
     "cap_min": "Cap array, smallest",
+    "resistor_bias": "Resistor: the bias resistor in seven segments",
     "comparator_inv1": "Short-gate cell: the comparator's INV1",
     "comparator_switches": "Short-gate cell: the comparator's power-down switches",
     "comparator": "The comparator drawn whole",

@@ -60,6 +60,7 @@ print(subckt.text("my script"))
 | Short-gate style | `short_row`, `short_cell` | devices of 0.13 to 0.5 um gate length, each finger a PCell on its own diffusion with its gate run past the diffusion's top end to a contacted poly head, a Metal1 riser up to a bank of gate buses above the fingers, and drain and source straps down to a bank below; a gate this short leaves no room for the long style's contact between the straps. One row, or a PMOS row above an NMOS row turned over so the two taps face each other. A net with more than one bus is joined by a Metal3 line beyond the fingers with a Via2 on each bus, since between two rows a Metal1 join would cross the taps' Metal1 and a Metal2 join the other buses; a single row is joined the same way |
 | Routing | `Router`, `buses`, `strip_labels` (`crosstrip/layout/route.py`) | Metal3 columns that drop a Via2 onto each Metal2 bus of a net, and Metal4 trunks with a Via3 on each column where no one column reaches every bus, on vertical and horizontal tracks at 0.6 um pitch, so two wires of different nets never share a track where their spans meet; Metal3 that a cell already holds is kept clear of, and a port gets a Metal4 pin where its trunk meets the cell's edge |
 | Cap array | `cap_array` | two capacitors A and B of cap_cmim units in a given unit ratio, common-centroid in rows, inside a ring of dummy units, over one shared bottom plate |
+| Resistor | `resistor` | equal rppd segments side by side, joined head to head on Metal1 into one series string, with a dummy segment at each end on the rail and a tap strip under the rail bus |
 
 Each finger has a diffusion of its own, and the fingers of the second half of a line are mirrored, so every device sees the same drain and source sides. A dummy has its own diffusion with gate, drain and source on the rail, and LVS drops it. No dummy shares a diffusion with a device, so no off channel leaks into a drain node. The build extracts every cell it draws and stops on any finger outside the subcircuit whose two diffusions sit on different nets.
 
@@ -80,7 +81,7 @@ row, subckt = short_cell(layout, "inv", [("pmos", [ShortMos("MP", "Y", "A", "VDD
                                          ("nmos", [ShortMos("MN", "Y", "A", "VSS", 0.3, 0.13)])])
 ```
 
-Ports of the MOS cells are drawn as Metal2 pin shapes with labels on the buses in the top cell, and those of the cap arrays on TopMetal2 and Metal5, with the names below.
+Ports of the MOS cells and the resistors are drawn as Metal2 pin shapes with labels on the buses in the top cell, and those of the cap arrays on TopMetal2 and Metal5, with the names below.
 
 | Cell | Ports | Devices |
 |---|---|---|
@@ -91,6 +92,7 @@ Ports of the MOS cells are drawn as Metal2 pin shapes with labels on the buses i
 | mirror_pmos | FA FB OA OB VB VC VDD | folding sources MA (FA, VB, VDD) and MB (FB, VB, VDD): sg13_lv_pmos, 5.6/10 um in two fingers; cascodes MCA (OA, VC, FA) and MCB (OB, VC, FB): 4/1 um in two fingers; inside an n-well ring |
 | ratioed_nmos | NG Y NC NP VSS NR | the bias generator's reference from design/bias.toml, every finger 10/1 um sg13_lv_nmos: MN1 (NG, NG, VSS) in four fingers and MN2 (Y, NG, NR) in sixteen; cascodes MN3 (NC, NC, NG) in four fingers and MN4 (NP, NC, Y) in sixteen; inside a substrate ring, 47.92 x 28.22 um drawn |
 | cap_bias | A B BOT | CA (A, BOT) and CB (B, BOT): four 10 x 10 um cap_cmim units each, 0.61 pF each from the model's terms, in one row A B A B B A B A; 22 dummy units (BOT, BOT) around them |
+| resistor_bias | NR NRB VSS | the bias generator's resistor of design/bias.toml (1 x 147 um) as seven rppd segments of 1 x 21 um in series, R1 (NR, R_1) to R7 (R_6, NRB), bulk VSS; a dummy segment (VSS, VSS) at each end |
 | comparator_inv1 | VDD VSS OP PD OUT OB | INV1 of design/comparator.toml, a NOR of OB and PD: MO1 (OP, PD, VDD) 1.9/0.13 um and MO2 (OUT, OB, OP) 0.6/0.5 um, sg13_lv_pmos; MO3 (OUT, OB, VSS) 0.3/0.5 um and MO4 (OUT, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 | comparator_switches | VDD VSS VB PDB PD VSW IB | the power-down devices of design/comparator.toml: MPU (VB, PDB, VDD) and MPI (PDB, PD, VDD), 0.3/0.13 um sg13_lv_pmos; MSW (VSW, PDB, VSS) 1/0.13 um, MNT (IB, PD, VSS) and MNI (PDB, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 
@@ -114,6 +116,16 @@ The subcircuit writes each capacitor as one cap_cmim line with its units in m, t
 
 Unit sides under 2.4 um are refused: the kit's PCell then fits one Vmim and draws a top plate 1.26 um wide, under TM1.a's 1.64 um. A bare 2.3 um unit gave one TM1.a error in the kit's deck in a signoff DRC run made while this generator was written (the run is not kept in the project). Sides off the 10 nm grid are refused too.
 
+### Resistor
+
+`resistor(layout, name, width, length, segments, a="A", b="B", rail="VSS")` draws segments rppd PCells of width by length um each, with b = 0, and returns a `Row` and the subcircuit. The segments stand upright at a pitch of their width plus 1 um, between a dummy segment at each end of the same size. Their Metal1 heads are joined into a serpentine from a to b: the first segment's top head to the second's top head, the second's bottom head to the third's, and so on. A bar over two heads, as the PCell's own serial joins draw it, keeps to the heads' 0.3 um height.
+
+The Metal2 buses lie below the line, a on top, then b, then the rail, 0.6 um apart, and a tap strip under the rail bus ties the substrate, the resistors' bulk, to the rail. a runs down from the first segment's bottom head. b runs down from the last segment's bottom head after an even number of segments; after an odd number it runs from the top head down the gap beyond the last segment. Each dummy's two heads reach out to a wire beyond the line, down to the rail bus. Every wire is 0.3 um of Metal1 and lands on its bus with one Via1. b may be the rail itself, for a string that ends on VSS, and the rail bus then carries both.
+
+The gap of 1 um between segments follows the PCell's layers: its SalBlock reaches 0.2 um past the poly on each side, so Sal.b (0.42 um) needs 0.82 um, and EXTB.b and pSD.b need less. The remaining 0.18 um leaves a wire down the gap 0.37 um from the heads either side. A copy of resistor_bias drawn with a 0.6 um gap failed pSD.b, EXTB.b, EXTB.c, Sal.b and M1.b in a signoff DRC run made while this generator was written (the run is not kept in the project).
+
+The subcircuit has one rppd line a segment in string order, on nets a, R_1, R_2, ... b, with the rail as bulk, so the model counts both heads of every segment. The dummies are left out: signoff's LVS drops a resistor whose two ends sit on one net, after merging series resistors. `crosstrip.layout.extract.extract_bodies` finds every rppd body (PolyRes, 128/0) in a GDS with the nets of its two heads, and the build stops on a body that joins two nets and stands for no resistor of the subcircuit. The nets inside the string carry no label, so a net of the subcircuit that is no port matches any unlabelled head there.
+
 ### Sizes each generator draws
 
 Every generator refuses a size outside its span with an error that names the span and its reason, and the build draws each primitive at both ends, so both ends are signed off in DRC, LVS and extraction. The spans are in `crosstrip/layout/sizes.py`.
@@ -131,6 +143,9 @@ Every generator refuses a size outside its span with an error that names the spa
 | cap_cmim unit side | 2.4 um | 10 um | the PCell's top plate breaks TM1.a under 2.4 um; larger capacitors take more units |
 | rows of cap units | 1 | 3 | odd only |
 | units in the two capacitors | 3 | 30 | the fewest that can share a centre; 30 units of 10 um hold 4.5 pF |
+| rppd segment width | 0.5 um | 10 um | the kit's least width (Rppd.a), under which its PCell draws a wider body than asked; ten times the bias resistor's 1 um |
+| rppd segment length | 0.5 um | 50 um | the kit's least SalBlock length (Rppd.e); a longer resistor takes more segments |
+| rppd segments | 1 | 16 | one is a plain resistor between its dummies; 16 of 50 um hold 800 um |
 
 | Cell | Drawn |
 |---|---|
@@ -144,6 +159,8 @@ Every generator refuses a size outside its span with an error that names the spa
 | short_nmos_max, short_pmos_max | one device M (D, G, S) of four 10/0.5 um fingers |
 | cap_min | one row B A B of 2.4 um units, one unit of A and two of B |
 | cap_max | three rows of ten 10 um units, ten of A and twenty of B |
+| resistor_min | one rppd segment of 0.5 x 0.5 um from A to B |
+| resistor_max | sixteen rppd segments of 10 x 50 um from A to B |
 
 The ring outlines are the ones `make rings` printed at the commit that added these cells.
 
@@ -162,6 +179,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Ratioed pair with its cascodes in a substrate ring (ratioed_nmos) | ![ratioed_nmos](doc/pictures/ratioed_nmos.png) |
 | Cap array (cap_bias) | ![cap_bias](doc/pictures/cap_bias.png) |
 | Cap array, smallest (cap_min) | ![cap_min](doc/pictures/cap_min.png) |
+| Resistor: the bias resistor in seven segments (resistor_bias) | ![resistor_bias](doc/pictures/resistor_bias.png) |
 | Short-gate cell: the comparator's INV1 (comparator_inv1) | ![comparator_inv1](doc/pictures/comparator_inv1.png) |
 | Short-gate cell: the comparator's power-down switches (comparator_switches) | ![comparator_switches](doc/pictures/comparator_switches.png) |
 | The comparator drawn whole (comparator) | ![comparator](doc/pictures/comparator.png) |
@@ -569,6 +587,7 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | mirror_nmos | clean | 6 devices, 8 ports match | 1385.39 | 204.46 |
 | mirror_pmos | clean | 4 devices, 7 ports match | 1023.16 | 102.70 |
 | cap_bias | clean | 3 devices, 3 ports match | 6111.24 | 110.46 |
+| resistor_bias | clean | 7 devices, 3 ports match | 517.87 | 45.76 |
 | pair_nmos_min | clean | 2 devices, 6 ports match | 61.23 | 15.36 |
 | pair_nmos_max | clean | 2 devices, 6 ports match | 1683.90 | 206.22 |
 | pair_pmos_min | clean | 2 devices, 6 ports match | 72.42 | 16.30 |
@@ -581,6 +600,8 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | mirror_pmos_max | clean | 4 devices, 7 ports match | 3400.73 | 372.11 |
 | cap_min | clean | 3 devices, 3 ports match | 676.78 | 20.02 |
 | cap_max | clean | 3 devices, 3 ports match | 12509.62 | 249.46 |
+| resistor_min | clean | 1 device, 3 ports match | 30.92 | 3.87 |
+| resistor_max | clean | 16 devices, 3 ports match | 10774.81 | 990.13 |
 | short_nmos_min | clean | 1 device, 4 ports match | 16.70 | 2.26 |
 | short_nmos_max | clean | 1 device, 4 ports match | 121.09 | 14.14 |
 | short_pmos_min | clean | 1 device, 4 ports match | 21.58 | 2.58 |
@@ -590,6 +611,8 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | comparator | clean | 37 devices, 9 ports match | 12561.32 | 1391.98 |
 
 The short-gate cells' six rows come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above. The comparator's row and the four mirror rows come from the `signoff run` in `make check` at the commit that drew the comparator, where the nets of a two-line cell's narrower line were cut to that line (the cascodes' nets of the mirrors), which took mirror_nmos from 236.83 fF to 204.46 fF, mirror_pmos from 129.15 fF to 102.70 fF, mirror_nmos_min from 28.26 fF and mirror_nmos_max from 1035.78 fF; every other cell gave the same figures there.
+
+The three resistor rows come from the drc, lvs and pex checks of a `signoff run signoff/detector.toml --only` run at the commit that added the resistor, with parasitics "rc", since Magic's resistance extraction ran on these cells although they hold no MOS. Every other cell gave the same figures there as above. LVS compares the string after netgen merges its series segments and drops the dummies, and does not compare resistor bodies; Magic's extracted netlist of resistor_bias gives every segment as rppd w=1u l=21u, and `tests/test_resistor.py` holds the bodies in the GDS to the subcircuit's sizes.
 
 mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the commit before, from the Metal1 bars that now join a dummy's pads on the rail bus. The same run catches the planted aabb_pair, ring_gap and cap_blocks faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
 
