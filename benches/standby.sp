@@ -1,6 +1,8 @@
 * Power-down supply current of each comparator, of the logic and of the whole detector
-* The bias generator is off in power-down, so IB gets no bench current and is held by the comparator's own pull-down.
-* EN1 and EN2 are the comparator outputs. The detector's CK is held low.
+* Each comparator has its own supply source, and takes its IB from the bias generator, on a supply of its own,
+* through an ammeter whose current counts in the comparator's figure; in power-down only the generator's leakage
+* flows there, and the comparator's own pull-down holds IB. EN1 and EN2 are the comparator outputs. The detector's
+* CK is held low.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 {vdd}
@@ -8,6 +10,11 @@ Vref vref 0 0.6
 Vh vh 0 0.61
 Vl vl 0 0.59
 Vfb vfb 0 0.6
+
+Vddi vddi 0 {vdd}
+XBIAS vddi 0 pd vref ia ib bias_ok bias
+Vma ia iba 0
+Vmb ib ibb 0
 
 XA vdda 0 vh vref vref vfb iba pd en1 comparator
 XB vddb 0 vfb vref vref vl ibb pd en2 comparator
@@ -37,8 +44,8 @@ Clblank lblank 0 50f
 
 .control
 op
-let en1_na = -i(Vdda) * 1e9
-let en2_na = -i(Vddb) * 1e9
+let en1_na = (i(Vma) - i(Vdda)) * 1e9
+let en2_na = (i(Vmb) - i(Vddb)) * 1e9
 echo "en1_na = $&en1_na"
 echo "en2_na = $&en2_na"
 let detector_na = -i(Vddd) * 1e9

@@ -1,6 +1,7 @@
 * Enabled supply current of each comparator and of the whole detector
-* Each comparator has its own supply source, and its bench reference current is drawn from that source.
-* EN1 and EN2 are the comparator outputs. The detector's CK is held low.
+* Each comparator has its own supply source, and takes its IB from the bias generator, on a supply of its own,
+* through an ammeter whose current counts in the comparator's figure. EN1 and EN2 are the comparator outputs. The
+* detector's CK is held low.
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vpd pd 0 0
@@ -9,12 +10,10 @@ Vh vh 0 0.61
 Vl vl 0 0.59
 Vfb vfb 0 0.6
 
-* Bench reference current, the bias generator's PTAT voltage over its 180-square rppd resistor
-Bptat ptat 0 V = 0.047 * (temper + 273.15) / 300.15
-Vsense ptat rtop 0
-XRB rtop 0 0 rppd w=1u l=180u
-Fa vdda iba Vsense 1
-Fb vddb ibb Vsense 1
+Vddi vddi 0 {vdd}
+XBIAS vddi 0 pd vref ia ib bias_ok bias
+Vma ia iba 0
+Vmb ib ibb 0
 
 XA vdda 0 vh vref vref vfb iba pd en1 comparator
 XB vddb 0 vfb vref vref vl ibb pd en2 comparator
@@ -33,8 +32,8 @@ Cdblank dblank 0 50f
 
 .control
 op
-let en1_ua = -i(Vdda) * 1e6
-let en2_ua = -i(Vddb) * 1e6
+let en1_ua = (i(Vma) - i(Vdda)) * 1e6
+let en2_ua = (i(Vmb) - i(Vddb)) * 1e6
 echo "en1_ua = $&en1_ua"
 echo "en2_ua = $&en2_ua"
 let detector_ua = -i(Vddd) * 1e6

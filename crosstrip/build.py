@@ -83,10 +83,9 @@ CELLS["cap_max"] = lambda layout: cap_array(layout, "cap_max", units=(10, 20), u
 
 
 def bias_resistor(layout):
-    """The bias generator's resistor from design/bias.toml on its nets there, in seven equal segments."""
+    """The bias generator's resistor R from design/bias.toml, on its nets there."""
     size = bias.load_sizes(bias.SIZES)["resistor"]
-    segments = 7
-    return resistor(layout, "resistor_bias", size["width_um"], size["length_um"] / segments, segments, a="NR",
+    return resistor(layout, "resistor_bias", size["width_um"], size["length_um"], int(size["segments"]), a="NR",
                     b="NRB", rail="VSS")
 
 
@@ -120,15 +119,22 @@ def comparator_cell(layout):
     return top, comparator.netlist(sizes)
 
 
-# Blocks drawn from the library's cells, each with a hierarchical schematic of its own
+def bias_cell(layout):
+    """The bias generator drawn whole, with its schematic as text."""
+    sizes = bias.load_sizes(bias.SIZES)
+    top, _ = bias.draw(layout, sizes)
+    return top, bias.netlist(sizes)
+
+
+# Blocks drawn from the library's cells, each with a schematic of its own
 BLOCKS = {
     "comparator": comparator_cell,
+    "bias": bias_cell,
 }
 
 
 # Cells brought up on their schematics, with no layout yet
 SCHEMATICS = {
-    "bias": lambda: bias.netlist(bias.load_sizes(bias.SIZES)),
     "detector": detector.netlist,
     "logic": logic.netlist,
 }

@@ -25,6 +25,7 @@ CELLS = {
     "comparator_inv1": "Short-gate cell: the comparator's INV1",
     "comparator_switches": "Short-gate cell: the comparator's power-down switches",
     "comparator": "The comparator drawn whole",
+    "bias": "The bias generator drawn whole",
 }
 WIDTH = 800
 MARGIN = 0.05

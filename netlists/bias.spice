@@ -1,4 +1,10 @@
 * bias, written by crosstrip.cells.bias (make layout) from design/bias.toml
+* match MN1 MN2
+* match MN3 MN4
+* match MPA MPB
+* match MP1 MPA MPB MP2
+* ring bias_lower_ring MN3 MN1 MN4 MN2 MS2 MS3 MSS MSP MND MNI MRL MCP MCN MCT MCS MCZ MHC MHN MHZ MSR
+* ring bias_upper_ring MP1 MP2 MPA MPB MS11 MS12 MS13 MS14 MS15 MS16 MS17 MS18 MS19 MS110 MS111 MS112 MS113 MS5 MPU MPI MRD1 MRD2 MRS MRC MRH MCD MCM MCO MCU MHP1 MHP2 MHP3 MHP4
 .subckt bias VDD VSS PD VREF IBA IBB BIAS_OK
 MP1 NP NP VDD VDD sg13_lv_pmos w=4u l=2u ng=2
 MP2 NC NP VDD VDD sg13_lv_pmos w=4u l=2u ng=2

@@ -15,5 +15,21 @@ XR12 R_11 R_12 VSS rppd w=10u l=50u
 XR13 R_12 R_13 VSS rppd w=10u l=50u
 XR14 R_13 R_14 VSS rppd w=10u l=50u
 XR15 R_14 R_15 VSS rppd w=10u l=50u
-XR16 R_15 B VSS rppd w=10u l=50u
+XR16 R_15 R_16 VSS rppd w=10u l=50u
+XR17 R_16 R_17 VSS rppd w=10u l=50u
+XR18 R_17 R_18 VSS rppd w=10u l=50u
+XR19 R_18 R_19 VSS rppd w=10u l=50u
+XR20 R_19 R_20 VSS rppd w=10u l=50u
+XR21 R_20 R_21 VSS rppd w=10u l=50u
+XR22 R_21 R_22 VSS rppd w=10u l=50u
+XR23 R_22 R_23 VSS rppd w=10u l=50u
+XR24 R_23 R_24 VSS rppd w=10u l=50u
+XR25 R_24 R_25 VSS rppd w=10u l=50u
+XR26 R_25 R_26 VSS rppd w=10u l=50u
+XR27 R_26 R_27 VSS rppd w=10u l=50u
+XR28 R_27 R_28 VSS rppd w=10u l=50u
+XR29 R_28 R_29 VSS rppd w=10u l=50u
+XR30 R_29 R_30 VSS rppd w=10u l=50u
+XR31 R_30 R_31 VSS rppd w=10u l=50u
+XR32 R_31 B VSS rppd w=10u l=50u
 .ends resistor_max

@@ -102,7 +102,7 @@ TARGETS = Targets()
 def devices(sizes):
     """The hand model's devices of a sizes table, by schematic name, from the generator's own device lists."""
     d = {mos.name: Device(mos.kind, mos.width, mos.length, mos.fingers) for mos in bias.core_devices(sizes)}
-    for name, (kind, *_nets) in {**bias.SINGLES, **bias.SENSE}.items():
+    for name, (kind, *_nets) in bias.DEVICES.items():
         size = sizes["device"][name]
         d[name] = Device(kind, size["width_um"], size["length_um"], int(size["fingers"]), int(size["series"]))
     return d
@@ -362,7 +362,7 @@ def choose(kit, comparator, targets=TARGETS, report=print):
         "resistor": dict(width_um=RESISTOR_WIDTH, length_um=SEGMENT_MAX_UM, segments=1),
         "decap": dict(units=0, unit_um=DECAP_UNIT),
         "device": {name: dict(width_um=SWITCH[0], length_um=SWITCH[1], fingers=1, series=1)
-                   for name in {**bias.SINGLES, **bias.SENSE}},
+                   for name in bias.DEVICES},
     }
     # MS2 senses NG with half MN1's width at MN1's length
     sizes["device"]["MS2"] = dict(width_um=FINGER_WIDTH * fingers / 2, length_um=length,
@@ -647,7 +647,7 @@ def render(sizes, generator):
         for key, value in sizes[table].items():
             integer = key in ("fingers", "ratio", "units", "series", "segments")
             lines_out.append(f"{key} = {int(value) if integer else number(value)}")
-    for name in {**bias.SINGLES, **bias.SENSE}:
+    for name in bias.DEVICES:
         size = sizes["device"][name]
         lines_out += ["", f"[device.{name}]"]
         lines_out += [f"{key} = {int(value) if key in ('fingers', 'series') else number(value)}"

@@ -94,6 +94,8 @@ def device_key(device):
     """The key of a subcircuit's device, as Gate.key and Plate.key give it for the drawn pieces."""
     if device.kind == "cap":
         return ("cap", device.top.upper(), device.bottom.upper())
+    if device.kind == "res":
+        return ("res", frozenset((device.plus.upper(), device.minus.upper())))
     return (device.kind, device.gate.upper(), frozenset((device.drain.upper(), device.source.upper())))
 
 
@@ -185,7 +187,8 @@ def extract_plates(path, cell=None):
 
     mim, vmim, metal5, via1, metal1, via2, metal2 = (
         polygons(name) for name in ("MIM", "Vmim", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"))
-    for conductor in (mim, vmim, metal5, via1, metal1, via2, metal2):
+    lower = [polygons(name) for name in ("Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4")]
+    for conductor in (mim, vmim, metal5, via1, metal1, via2, metal2, *lower):
         l2n.connect(conductor)
     # The MIM is the top plate: it reaches TopMetal1 through Vmim, and only the dielectric lies on Metal5
     l2n.connect(mim, vmim)
@@ -194,7 +197,12 @@ def extract_plates(path, cell=None):
     l2n.connect(via1, metal1)
     l2n.connect(metal1, via2)
     l2n.connect(via2, metal2)
-    for metal, name in ((metal5, "Metal5"), (metal1, "TopMetal1"), (metal2, "TopMetal2")):
+    # Down to Metal2, where a block's router names the plates' nets
+    for upper, lower_layer in zip(lower[1:] + [metal5], lower):
+        l2n.connect(lower_layer, upper)
+    named = ((metal5, "Metal5"), (metal1, "TopMetal1"), (metal2, "TopMetal2"), (lower[0], "Metal2"), (lower[2], "Metal3"),
+             (lower[4], "Metal4"))
+    for metal, name in named:
         l2n.connect(metal, l2n.make_text_layer(layout.layer(*LAYERS[f"{name}.label"]), f"{name}.label"))
     l2n.extract_netlist()
 
@@ -217,18 +225,19 @@ def extract_bodies(path, cell=None):
     layout, top, l2n, polygons = _netlister(path, cell)
 
     body, poly, cont = polygons("PolyRes"), polygons("GatPoly"), polygons("Cont")
-    metals = [polygons(name) for name in ("Metal1", "Metal2")]
-    via = polygons("Via1")
+    metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3", "Metal4")]
+    vias = [polygons(name) for name in ("Via1", "Via2", "Via3")]
     heads = poly - body
     l2n.register(heads, "heads")
 
-    # Connect the heads up through Metal2, leaving each body out so that its two heads stay apart
-    for conductor in (heads, cont, *metals, via):
+    # Connect the heads up through Metal4, leaving each body out so that its two heads stay apart
+    for conductor in (heads, cont, *metals, *vias):
         l2n.connect(conductor)
     l2n.connect(heads, cont)
     l2n.connect(cont, metals[0])
-    l2n.connect(metals[0], via)
-    l2n.connect(via, metals[1])
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        l2n.connect(lower, via)
+        l2n.connect(via, upper)
     for index, metal in enumerate(metals, 1):
         l2n.connect(metal, l2n.make_text_layer(layout.layer(*LAYERS[f"Metal{index}.label"]), f"Metal{index}.label"))
     l2n.extract_netlist()
@@ -293,23 +302,29 @@ def spare_bodies(bodies, subckt):
     """The bodies that join two nets but stand for no resistor of subckt.
 
     The nets inside a resistor string carry no label, so a net of the subcircuit that is no port matches
-    any unlabelled head; each resistor takes one body.
+    its own label or any unlabelled head; each resistor takes one body.
     """
     ports = {port.upper() for port in subckt.ports}
     wanted = [device for device in subckt.devices if device.kind == "res"]
 
     def fits(ends, device):
-        return all(end.upper() == net.upper() if net.upper() in ports else end.startswith("$")
+        return all(end.upper() == net.upper() or (net.upper() not in ports and end.startswith("$"))
                    for end, net in zip(ends, (device.plus, device.minus)))
 
+    def named(ends, device):
+        return sum(end.upper() == net.upper() for end, net in zip(ends, (device.plus, device.minus)))
+
+    # Match bodies with labelled heads first, each to the resistor whose nets it names most, so that a body
+    # with unlabelled heads cannot take a resistor that a labelled one needs
     spare = []
-    for body in bodies:
-        if body.dummy:
-            continue
-        match = next((device for device in wanted if fits((body.plus, body.minus), device)
-                      or fits((body.minus, body.plus), device)), None)
-        if match is None:
+    live = [body for body in bodies if not body.dummy]
+    for body in sorted(live, key=lambda body: -sum(not end.startswith("$") for end in (body.plus, body.minus))):
+        scores = [(max(named(ends, device) for ends in ((body.plus, body.minus), (body.minus, body.plus))
+                       if fits(ends, device)), index)
+                  for index, device in enumerate(wanted)
+                  if fits((body.plus, body.minus), device) or fits((body.minus, body.plus), device)]
+        if not scores:
             spare.append(body)
         else:
-            wanted.remove(match)
+            wanted.pop(max(scores, key=lambda score: (score[0], -score[1]))[1])
     return spare

@@ -35,6 +35,7 @@ LAYERS = {
     "Metal4.label": (50, 25),
     "NWell": (31, 0),
     "MIM": (36, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.label": (67, 25),

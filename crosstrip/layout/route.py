@@ -14,6 +14,8 @@ VIA = 190
 CLEAR = 300
 # A column reaches this far past the via at each end
 END = WIRE // 2
+# Shortest column of Metal3 (M3.d, 0.144 um2 at the wire's width), rounded up to the grid
+MIN_LENGTH = 480
 
 
 @dataclass
@@ -100,6 +102,10 @@ class Router:
         """A Metal3 column of net on track k with a Via2 at each bus height in ys, from low to high."""
         low = min(ys + ([low] if low is not None else []))
         high = max(ys + ([high] if high is not None else []))
+        # Lengthen a stub between a bus and a trunk at nearly its height to M3.d's least area
+        short = MIN_LENGTH - (high - low + 2 * END)
+        if short > 0:
+            low, high = low - (short + 1) // 2, high + (short + 1) // 2
         if not self.column_free(k, low, high, net):
             raise ValueError(f"{net}: column {k} is taken between {low} and {high} nm")
         x = self.x(k)
@@ -191,7 +197,8 @@ class Router:
 
 def strip_labels(layout, keep):
     """Delete every label and pin shape outside the cell keep, so that only keep names nets."""
-    names = [name for name in ("Metal1", "Metal2", "Metal3", "Metal4") for name in (f"{name}.label", f"{name}.pin")]
+    names = [name for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+             for name in (f"{name}.label", f"{name}.pin")]
     for cell in layout.each_cell():
         if cell.cell_index() == keep.cell_index():
             continue

@@ -53,6 +53,6 @@ SEGMENT_WIDTH = Span("rppd segment width", 0.5, 10.0, "um",
 SEGMENT_LENGTH = Span("rppd segment length", 0.5, 50.0, "um",
                       "the kit's least SalBlock length over the body (Rppd.e); a longer resistor takes more "
                       "segments, which keeps the line no taller than 50 um")
-SEGMENTS = Span("rppd segments", 1, 16, "",
-                "one segment is a plain resistor between its dummies, and 16 of 50 um hold 800 um, over five "
-                "times the bias resistor's 147 um")
+SEGMENTS = Span("rppd segments", 1, 32, "",
+                "one segment is a plain resistor between its dummies, and the bias generator's RH, four times R, "
+                "takes 24 segments of R's length; 32 leave room for a longer R")

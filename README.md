@@ -92,7 +92,7 @@ Ports of the MOS cells and the resistors are drawn as Metal2 pin shapes with lab
 | mirror_pmos | FA FB OA OB VB VC VDD | folding sources MA (FA, VB, VDD) and MB (FB, VB, VDD): sg13_lv_pmos, 5.6/10 um in two fingers; cascodes MCA (OA, VC, FA) and MCB (OB, VC, FB): 4/1 um in two fingers; inside an n-well ring |
 | ratioed_nmos | NG Y NC NP VSS NR | the bias generator's reference from design/bias.toml, every finger 10/1 um sg13_lv_nmos: MN1 (NG, NG, VSS) in four fingers and MN2 (Y, NG, NR) in sixteen; cascodes MN3 (NC, NC, NG) in four fingers and MN4 (NP, NC, Y) in sixteen; inside a substrate ring, 47.92 x 28.22 um drawn |
 | cap_bias | A B BOT | CA (A, BOT) and CB (B, BOT): four 10 x 10 um cap_cmim units each, 0.61 pF each from the model's terms, in one row A B A B B A B A; 22 dummy units (BOT, BOT) around them |
-| resistor_bias | NR NRB VSS | the bias generator's resistor of design/bias.toml (1 x 147 um) as seven rppd segments of 1 x 21 um in series, R1 (NR, R_1) to R7 (R_6, NRB), bulk VSS; a dummy segment (VSS, VSS) at each end |
+| resistor_bias | NR NRB VSS | the bias generator's resistor R of design/bias.toml, six rppd segments of 1 x 24.2 um in series, R1 (NR, R_1) to R6 (R_5, NRB), bulk VSS; a dummy segment (VSS, VSS) at each end |
 | comparator_inv1 | VDD VSS OP PD OUT OB | INV1 of design/comparator.toml, a NOR of OB and PD: MO1 (OP, PD, VDD) 1.9/0.13 um and MO2 (OUT, OB, OP) 0.6/0.5 um, sg13_lv_pmos; MO3 (OUT, OB, VSS) 0.3/0.5 um and MO4 (OUT, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 | comparator_switches | VDD VSS VB PDB PD VSW IB | the power-down devices of design/comparator.toml: MPU (VB, PDB, VDD) and MPI (PDB, PD, VDD), 0.3/0.13 um sg13_lv_pmos; MSW (VSW, PDB, VSS) 1/0.13 um, MNT (IB, PD, VSS) and MNI (PDB, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 
@@ -145,7 +145,7 @@ Every generator refuses a size outside its span with an error that names the spa
 | units in the two capacitors | 3 | 30 | the fewest that can share a centre; 30 units of 10 um hold 4.5 pF |
 | rppd segment width | 0.5 um | 10 um | the kit's least width (Rppd.a), under which its PCell draws a wider body than asked; ten times the bias resistor's 1 um |
 | rppd segment length | 0.5 um | 50 um | the kit's least SalBlock length (Rppd.e); a longer resistor takes more segments |
-| rppd segments | 1 | 16 | one is a plain resistor between its dummies; 16 of 50 um hold 800 um |
+| rppd segments | 1 | 32 | one is a plain resistor between its dummies; the bias generator's RH takes 24 |
 
 | Cell | Drawn |
 |---|---|
@@ -160,7 +160,7 @@ Every generator refuses a size outside its span with an error that names the spa
 | cap_min | one row B A B of 2.4 um units, one unit of A and two of B |
 | cap_max | three rows of ten 10 um units, ten of A and twenty of B |
 | resistor_min | one rppd segment of 0.5 x 0.5 um from A to B |
-| resistor_max | sixteen rppd segments of 10 x 50 um from A to B |
+| resistor_max | 32 rppd segments of 10 x 50 um from A to B |
 
 The ring outlines are the ones `make rings` printed at the commit that added these cells.
 
@@ -179,7 +179,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Ratioed pair with its cascodes in a substrate ring (ratioed_nmos) | ![ratioed_nmos](doc/pictures/ratioed_nmos.png) |
 | Cap array (cap_bias) | ![cap_bias](doc/pictures/cap_bias.png) |
 | Cap array, smallest (cap_min) | ![cap_min](doc/pictures/cap_min.png) |
-| Resistor: the bias resistor in seven segments (resistor_bias) | ![resistor_bias](doc/pictures/resistor_bias.png) |
+| Resistor: the bias resistor in six segments (resistor_bias) | ![resistor_bias](doc/pictures/resistor_bias.png) |
 | Short-gate cell: the comparator's INV1 (comparator_inv1) | ![comparator_inv1](doc/pictures/comparator_inv1.png) |
 | Short-gate cell: the comparator's power-down switches (comparator_switches) | ![comparator_switches](doc/pictures/comparator_switches.png) |
 | The comparator drawn whole (comparator) | ![comparator](doc/pictures/comparator.png) |
