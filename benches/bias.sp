@@ -30,6 +30,9 @@ let iref_a_ua = i(Vma) * 1e6
 let iref_b_ua = i(Vmb) * 1e6
 echo "iref_a_ua = $&iref_a_ua"
 echo "iref_b_ua = $&iref_b_ua"
+* difference of the two lines over their mean, for the mismatch samples
+let iref_diff_pct = 200 * (iref_a_ua - iref_b_ua) / (iref_a_ua + iref_b_ua)
+echo "iref_diff_pct = $&iref_diff_pct"
 set final_a = $&iref_a_ua
 set final_b = $&iref_b_ua
 

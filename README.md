@@ -348,7 +348,7 @@ The bias generator (`crosstrip/cells/bias.py`, ports VDD, VSS, PD, VREF, IBA, IB
 
 Start-up: in power-down MS5 holds the node SX at VDD. At PD release MS3 pulls NP down through MSS at once, the reference conducts, and MS2, a half-width copy of MN1 on NG, pulls SX low. From then on only the weak stack MS1 (13 PMOS of 0.3/10 um in series, gates on PD) holds SX up, which it does while the reference is off, and its current is all the start-up draws. Power-down: PD high pulls NP to VDD (MPU), which turns off every PMOS of the reference and both outputs, pulls NG to VSS (MND), and opens MSP under R and MSS under the start-up, the only branches that would otherwise hold VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate would see only VDD less NP, and the sizing script counts its on-resistance with R.
 
-The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, CK, EN1, EN2, EN, ENB, BLANK) holds the bias generator, comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) and the enable and blanking logic on one VDD. BIAS_OK is a net inside the detector (`xdet.bias_ok` in a bench) that the logic takes. The bias generator, the logic and the detector are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
+The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, CK, EN1, EN2, EN, ENB, BLANK) holds the bias generator, comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) and the enable and blanking logic on one VDD. BIAS_OK is a net inside the detector (`xdet.bias_ok` in a bench) that the logic takes. The bias generator is drawn (below). The logic and the detector are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
 
 Three choices came from ngspice runs made while the generator was designed, with the scratch decks of that work, not from the committed benches:
 - Without the cascodes, a plain beta multiplier moved its current by 8 % to 12 % between 1.08 V and 1.32 V, because the kit's devices in weak inversion still gain about 17 % of drain current from 0.16 V to 0.55 V of VDS. With them and a 4/10 um PMOS mirror it moved by 1 % to 4 %. The 4/2 um mirror chosen below raises that to 4 % to 5 % between the 1.08 V and 1.32 V corners of the bias bench, through its channel-length modulation.
@@ -396,6 +396,53 @@ The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file 
 | NG and NP after release at ss_1v08_m40c, to within a tenth of the swing | 0.175 us and 0.143 us (slewing on the start-up's drive and ln 10 time constants C/gm) | 0.175 us and 0.162 us |
 
 The script's IREF at ff_1v32_85c is 1.357 uA against 1.444 uA in the bias bench. The hand figures of the power-down current leave out gate leakage and the long devices' off currents, which the kit file does not fit.
+
+### Layout of the bias generator
+
+`crosstrip/cells/bias.py` draws the generator from `design/bias.toml`, like its schematic, and `make layout` writes `build/gds/bias.gds`. It is 281.8 by 142.1 um.
+
+| Part | Drawn as | Place |
+|---|---|---|
+| MN1 to MN4 | the library's ratioed pair (`bias_pair`), MN2 and MN4 in B B A B B order about the centres of MN1 and MN3, one line each over a shared bus bank | substrate ring, top tier |
+| MS2, MCT, MCS, MHC, MHN (L = 1 um), MCP, MCN (2 um), MRL (10 um) | rows of the device layer, one a gate length, each with its tap | substrate ring, bottom tier |
+| MS3, MSS, MSP, MND, MNI, MCZ, MHZ, MSR | a short-gate NMOS row (`bias_switches_n`) | substrate ring, bottom tier |
+| MP1, MPA, MPB, MP2 | one matched line in the order MP1 MPA MPB MP2 MP2 MPB MPA MP1, so all four share a centre (`bias_mirror`) | n-well ring, bottom tier |
+| MRS, MRH, MCD, MCM, MCO, MHP (2 um), MRC (1 um), MS1, MRD (10 um) | rows of the device layer, the 13 fingers of MS1 and MRD's two on a tier of their own | n-well ring |
+| MS5, MPU, MPI, MCU | a short-gate PMOS row (`bias_switches_p`) | n-well ring |
+| R and RH | the library's resistor, 6 and 24 rppd segments of 1 x 24.2 um | left of the rings |
+| MRW and the BIAS_OK gates | a short-gate cell of a PMOS and an NMOS row (`bias_gates`) | right of the rings |
+| decoupling | the library's cap array, four units a line | above the rings |
+
+The array's plates sit on TopMetal2 (NG, NP) and Metal5 (VSS). Each reaches a Metal2 landing below the array through a via stack (TopVia2, TopVia1, Via4, Via3, Via2), and the router then treats the landing like any bus. NG and NP are routed first, and the tracks either side of each of their columns and trunks are then closed to every other net, so no output or switching net runs beside a reference gate line. The router lengthens a Metal3 column to Metal3's least area where a bus lies within a track of its trunk.
+
+The centroid check passes MN1 with MN2, MN3 with MN4, MPA with MPB and all four PMOS of the mirror (0 um apart), and the ring check passes both rings around every device they guard (`make centroid` and `make rings`). `tests/test_bias_layout.py` checks the floorplan, the ports at their edges, every device's fingers, the resistor bodies and MIM units with their nets, and that no other net runs on a track beside NG or NP.
+
+Figures of the generator at typical and at each row's worst corner, on its schematic and after extraction with parasitics "rc" (`signoff sim` runs of the bias, supply and standby benches, with and without `--schematic`, at the commit that drew the bias generator):
+
+| Figure | Corner | Schematic | Extracted | Difference |
+|---|---|---|---|---|
+| bias.iref_a_ua | tt_1v20_27c | 1.0190 | 1.0123 | −0.66 % |
+| bias.iref_a_ua | ff_1v32_85c | 1.4468 | 1.4369 | −0.68 % |
+| bias.iref_b_ua | tt_1v20_27c | 1.0190 | 1.0123 | −0.66 % |
+| bias.iref_b_ua | ff_1v32_85c | 1.4468 | 1.4369 | −0.68 % |
+| bias.startup_ratio | tt_1v20_27c | 1.0094 | 1.0171 | +0.76 % |
+| bias.startup_ratio | ff_1v32_85c | 1.0019 | 1.0042 | +0.23 % |
+| supply.en1_ua | tt_1v20_27c | 6.684 | 6.641 | −0.64 % |
+| supply.en1_ua | ff_1v32_85c | 10.741 | 10.658 | −0.77 % |
+| standby.en1_na | tt_1v20_27c | 0.1255 | 0.1205 | −4.0 % |
+| standby.en1_na | ff_1v32_85c | 8.882 | 8.842 | −0.45 % |
+
+No figure moves by more than 5 %. The extracted reference current is lower by about 0.7 % at every corner, which the wiring of the resistor strings and of the pair's sources adds to R. The schematic columns of the supply and standby rows are those of the schematic comparator and generator together.
+
+A 40-sample fixed-seed mismatch run at typical (`signoff sim signoff/detector.toml bias --samples 40`) prints the spread of each output and of their difference over their mean (iref_diff_pct). The hand estimate comes from the kit's mismatch coefficients (2.2 mV·um of VT and 0.33 %·um of current factor for the PMOS, 3.9 mV·um for the NMOS). The pair's VT difference, 0.69 mV on 40 and 160 um², over n·UT·ln K = 39.5 mV moves IREF by 1.75 %. MP2 against MP1 (two 8 um² devices, 1.10 mV, times gm/ID = 15.1 /V) moves the loop's ratio by 1.67 %, which shifts IREF by that over ln K, 1.20 %. Each output adds its own 1.67 % against MP1. The difference of the two outputs keeps only MPA against MPB.
+
+| Figure | Hand estimate | Schematic, 40 samples | Extracted, 40 samples | Extracted, 100 samples |
+|---|---|---|---|---|
+| sigma of IBA over its mean | 2.70 % | 2.67 % | 2.61 % | 3.02 % |
+| sigma of IBB over its mean | 2.70 % | 2.78 % | 2.78 % | 2.99 % |
+| sigma of iref_diff_pct | 1.67 % | 1.65 % | 1.19 % | 1.66 % |
+
+The first 40 extracted samples put the difference's spread at 1.19 %, well under the hand figure, so the same run was repeated with 100 samples (`--samples 100`, whose first 40 are the same draws), which gives 1.66 %. A 40-sample estimate of a spread is itself uncertain by about 11 % (one sigma), and these 40 draws lie low.
 
 ### BIAS_OK and the supply ramp
 
@@ -479,9 +526,7 @@ No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the 
 
 The bias bench (`benches/bias.sp`) wires the generator to both comparators as the detector does, with an ammeter in each IB line. startup_ratio is the smaller of the two currents, averaged from 0.95 us to 1.05 us after release, over its operating-point value. The average is needed because the trapezoidal rule leaves an ammeter's branch current alternating between two values from one step to the next. In a scratch run of the earlier 4/10 um mirror at ss_1v08_m40c, with steps of 0.5 ns, these were 0.61 and 0.85 uA about 0.73 uA, while every node voltage stood still.
 
-The supply and standby benches now also hold a detector on its own supply. The comparators' supply and standby rows therefore wait in `signoff/pending` until the detector is drawn, although their figures are unchanged.
-
-The own rows iref_a, iref_b and startup fail in `signoff run` while the bias generator has no layout, as `signoff help spec` documents for every row whose bench holds a cell not drawn yet. The locked pending list holds a row for each (and for ramp_edges), so they stand in `signoff/pending` as plain rows with their schematic figures and the runs that made them, and wait for the generator's layout. Meanwhile signoff's own items iref_a/schematic, iref_b/schematic and startup/schematic hold the schematic to each row, and those items gate.
+The supply and standby benches also hold a detector on its own supply, so the comparators' supply and standby rows wait in `signoff/pending` until the detector is drawn. Each comparator in those benches takes its IB from the drawn bias generator, which has a supply of its own, through an ammeter whose current counts in the comparator's figure. At ff_1v32_85c en1_ua is 10.66 uA this way, against 9.78 uA with the bench source that fed IB before, because the generator gives 1.437 uA there against the bench source's 1.331 uA. en1_na rises from 8.48 nA to 8.84 nA with the generator's leakage into IB (`signoff sim supply` and `standby` at the commit that drew the bias generator).
 
 ## Enable and blanking logic
 
