@@ -6,10 +6,10 @@
 * ring bias_lower_ring MN3 MN1 MN4 MN2 MS2 MS3 MSS MSP MND MNI MRL MCP MCN MCT MCS MCZ MHC MHN MHZ MSR
 * ring bias_upper_ring MP1 MP2 MPA MPB MS11 MS12 MS13 MS14 MS15 MS16 MS17 MS18 MS19 MS110 MS111 MS112 MS113 MS5 MPU MPI MRD1 MRD2 MRS MRC MRH MCD MCM MCO MCU MHP1 MHP2 MHP3 MHP4
 .subckt bias VDD VSS PD VREF IBA IBB BIAS_OK
-MP1 NP NP VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-MP2 NC NP VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-MPA IBA NP VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-MPB IBB NP VDD VDD sg13_lv_pmos w=4u l=2u ng=2
+MP1 NP NP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2
+MP2 NC NP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2
+MPA IBA NP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2
+MPB IBB NP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2
 MN3 NC NC NG VSS sg13_lv_nmos w=40u l=1u ng=4
 MN1 NG NG VSS VSS sg13_lv_nmos w=40u l=1u ng=4
 MN4 NP NC Y VSS sg13_lv_nmos w=160u l=1u ng=16

@@ -94,3 +94,22 @@ def test_garbled_resistor_line_fails(tmp_path, line, words):
     netlist.write_text(f".subckt bad NR NRB VSS\n{line}\n.ends bad\n")
     with pytest.raises(ValueError, match=words):
         read_subckt(netlist)
+
+
+def test_fingers_in_parallel_are_read_and_written_back(tmp_path):
+    """The bias mirror's MPA as two 2 um fingers in parallel (m=2): 4 um and two fingers, written back the same."""
+    line = "MPA IBA NP VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2"
+    path = tmp_path / "mirror.spice"
+    path.write_text(f".subckt mirror IBA NP VDD\n{line}\n.ends mirror\n")
+    device = read_subckt(path).devices[0]
+    assert (device.width, device.length, device.fingers, device.split) == (4.0, 2.0, 2, True)
+    assert device.line() == line
+    one = read_subckt_text(tmp_path, "MPA IBA NP VDD VDD sg13_lv_pmos w=4u l=2u ng=2").devices[0]
+    assert (one.width, one.fingers, one.split) == (4.0, 2, False)
+    assert one.line().endswith("w=4u l=2u ng=2")
+
+
+def read_subckt_text(folder, line):
+    path = folder / "one.spice"
+    path.write_text(f".subckt one IBA NP VDD\n{line}\n.ends one\n")
+    return read_subckt(path)

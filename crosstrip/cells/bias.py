@@ -144,7 +144,10 @@ def core_devices(sizes):
         else:
             fingers = int(size["fingers"]) * (ratio if name in RATIOED else 1)
             width = size["finger_width_um"] * fingers
-        devices.append(Mos(name, kind, drain, gate, source, bulk, width, size["length_um"], fingers))
+        # The mirror's fingers go in as parallel devices: as one PSP device of two fingers the mirror let the
+        # time step fall too small at NP where BIAS_OK falls on a slow VDD ramp (tests/test_ramp.py)
+        devices.append(Mos(name, kind, drain, gate, source, bulk, width, size["length_um"], fingers,
+                           table == "mirror" and fingers > 1))
     return devices
 
 

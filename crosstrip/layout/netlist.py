@@ -20,10 +20,16 @@ class Mos:
     width: float
     length: float
     fingers: int
+    split: bool = False
 
     def line(self):
-        return (f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {MODELS[self.kind]} "
-                f"w={self.width:g}u l={self.length:g}u ng={self.fingers}")
+        """The device line; a split device is written as its fingers in parallel (m) rather than as one device
+        of several fingers (ng)."""
+        if self.split:
+            size = f"w={self.width / self.fingers:g}u l={self.length:g}u ng=1 m={self.fingers}"
+        else:
+            size = f"w={self.width:g}u l={self.length:g}u ng={self.fingers}"
+        return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {MODELS[self.kind]} {size}"
 
 
 @dataclass
@@ -169,8 +175,10 @@ def _flatten(path, cells, cell, prefix, nets, within):
             raise ValueError(f"{path}: cannot read device line '{line}'")
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         try:
+            fingers, parallel = int(values.get("ng", 1)), int(values.get("m", 1))
             devices.append(Mos(prefix + words[0], _KINDS[words[5]], *(net(word) for word in words[1:5]),
-                               _micro(values["w"]), _micro(values["l"]), int(values.get("ng", 1))))
+                               _micro(values["w"]) * parallel, _micro(values["l"]), fingers * parallel,
+                               parallel > 1))
         except (KeyError, ValueError) as error:
             raise ValueError(f"{path}: cannot read the size of '{line}' ({error})") from None
     return devices

@@ -363,7 +363,7 @@ Three choices came from ngspice runs made while the generator was designed, with
 |---|---|---|---|
 | MN1, MN2 (pair) | 40/1 and 160/1 | 4 and 16 | the least gate area with MN1 at IC ≤ 0.25 at 1 uA at typical (it is 0.05) and the pair's VT mismatch under 2 % of IREF (1.7 %) |
 | MN3, MN4 (cascodes) | 40/1 and 160/1 | 4 and 16 | the pair's ratio at L = 1 um |
-| MP1, MP2, MPA, MPB | 4/2 | 2 | the longest L at which NP's C/gm stays under 0.1 us at ss_1v08_m40c and 0.71 uA (59 ns), at the width of the least C/gm; two fingers each so that MPA and MPB share a centre with MP1 and MP2 |
+| MP1, MP2, MPA, MPB | 4/2 | 2 | the longest L at which NP's C/gm stays under 0.1 us at ss_1v08_m40c and 0.71 uA (59 ns), at the width of the least C/gm; two fingers each so that MPA and MPB share a centre with MP1 and MP2, written as two 2/2 um devices in parallel (m = 2), because as one PSP device of two fingers (ng = 2) the mirror let the time step fall too small at NP where BIAS_OK falls in the slow ramp transient of `tests/test_ramp.py` |
 | R (rppd) | 1/24.2 | 6 segments | the fewest segments of at most 25 um, each to 0.1 um, that give 1 uA into each IB at typical in the hand solution, with the segments' 12 heads and MSP's on-resistance |
 | decoupling | 4 units of 10/10 um a line | | whole units to 0.5 pF a line: 606 fF by the kit model's area and perimeter terms |
 | MS1 | 0.3/10 | 13 in series | the fewest in series that keep the start-up current under 0.16 uA at every corner |
@@ -425,11 +425,11 @@ Figures of the generator at typical and at each row's worst corner, on its schem
 | bias.iref_a_ua | ff_1v32_85c | 1.4468 | 1.4369 | −0.68 % |
 | bias.iref_b_ua | tt_1v20_27c | 1.0190 | 1.0123 | −0.66 % |
 | bias.iref_b_ua | ff_1v32_85c | 1.4468 | 1.4369 | −0.68 % |
-| bias.startup_ratio | tt_1v20_27c | 1.0094 | 1.0171 | +0.76 % |
-| bias.startup_ratio | ff_1v32_85c | 1.0019 | 1.0042 | +0.23 % |
+| bias.startup_ratio | tt_1v20_27c | 1.0095 | 1.0171 | +0.75 % |
+| bias.startup_ratio | ff_1v32_85c | 1.0020 | 1.0042 | +0.22 % |
 | supply.en1_ua | tt_1v20_27c | 6.684 | 6.641 | −0.64 % |
 | supply.en1_ua | ff_1v32_85c | 10.741 | 10.658 | −0.77 % |
-| standby.en1_na | tt_1v20_27c | 0.1255 | 0.1205 | −4.0 % |
+| standby.en1_na | tt_1v20_27c | 0.1254 | 0.1205 | −3.9 % |
 | standby.en1_na | ff_1v32_85c | 8.882 | 8.842 | −0.45 % |
 
 No figure moves by more than 5 %. The extracted reference current is lower by about 0.7 % at every corner, which the wiring of the resistor strings and of the pair's sources adds to R. The schematic columns of the supply and standby rows are those of the schematic comparator and generator together.
@@ -438,11 +438,11 @@ A 40-sample fixed-seed mismatch run at typical (`signoff sim signoff/detector.to
 
 | Figure | Hand estimate | Schematic, 40 samples | Extracted, 40 samples | Extracted, 100 samples |
 |---|---|---|---|---|
-| sigma of IBA over its mean | 2.70 % | 2.67 % | 2.61 % | 3.02 % |
-| sigma of IBB over its mean | 2.70 % | 2.78 % | 2.78 % | 2.99 % |
-| sigma of iref_diff_pct | 1.67 % | 1.65 % | 1.19 % | 1.66 % |
+| sigma of IBA over its mean | 2.70 % | 2.49 % | 2.61 % | 3.02 % |
+| sigma of IBB over its mean | 2.70 % | 2.40 % | 2.78 % | 2.99 % |
+| sigma of iref_diff_pct | 1.67 % | 1.99 % | 1.19 % | 1.66 % |
 
-The first 40 extracted samples put the difference's spread at 1.19 %, well under the hand figure, so the same run was repeated with 100 samples (`--samples 100`, whose first 40 are the same draws), which gives 1.66 %. A 40-sample estimate of a spread is itself uncertain by about 11 % (one sigma), and these 40 draws lie low.
+The first 40 extracted samples put the difference's spread at 1.19 %, well under the hand figure, and the schematic's 40 at 1.99 %, so the extracted run was repeated with 100 samples (`--samples 100`, whose first 40 are the same draws), which gives 1.66 %. A 40-sample estimate of a spread is itself uncertain by about 11 % (one sigma). The schematic and the extracted netlist draw different numbers, because the extracted netlist holds each finger as a device of its own.
 
 ### BIAS_OK and the supply ramp
 
