@@ -42,6 +42,12 @@ Clen len 0 50f
 Clenb lenb 0 50f
 Clblank lblank 0 50f
 
+* 1 Tohm from every node to ground (rshunt): in power-down, with the drawn bias generator's leakage on IB, the
+* operating point at a -40 C corner failed gmin and source stepping and the transient fallback ended unsettled, with
+* supply currents hundreds of nA negative (signoff sim while the generator was drawn); it adds about 1.2 pA for each
+* node at VDD to the figures
+.option rshunt=1e12
+
 .control
 op
 let en1_na = (i(Vma) - i(Vdda)) * 1e9

@@ -7,8 +7,9 @@
 * whole run. bias_ok_us is the time from PD release to BIAS_OK crossing VDD/2 in the first case, and
 * bias_ok_edges the number of its rising crossings there. Two more runs with VFB at VREF put CK's first rising
 * edge 2 ns after BIAS_OK rises, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz with CK high
-* for 100 ns. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three
-* cases, to BLANK falling through VDD/2; EN1 and EN2 do not depend on CK.
+* for 100 ns. Each runs 7.5 periods past that edge, so that BLANK's fall is still seen should the clear end after
+* it and the edge go uncounted. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over
+* the three cases, to BLANK falling through VDD/2; EN1 and EN2 do not depend on CK.
 Vdd vdd 0 {vdd}
 Vpd pd 0 DC 0 PWL(0 {vdd} 100n {vdd} 101n 0)
 Vck ck 0 DC 0 PULSE(0 0 0 1n 1n 99n 1)
@@ -36,9 +37,13 @@ Cblank blank 0 50f
 * BIAS_OK); with Gear every corner ran on both, and the wakeup figures moved by at most 0.4 % against the
 * trapezoidal runs that finished. trtol at 1, not 7: with the logic in the detector a 2 ns step took BIAS_OK's
 * rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set
-* before any CK edge. reltol at 5e-4: with trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time
-* step too small at SX. Both in signoff sim runs while the logic was added; with all three every corner runs
-.option method=gear trtol=1 reltol=5e-4
+* before any CK edge. reltol at 1e-4, as in the logic bench: at 5e-4 and at 2e-4 a BLANK run at one corner or
+* another stopped with its time step too small at a CK edge once the bias generator was drawn in segments (ngspice
+* runs while it was drawn). 1 Tohm from every node to ground: the operating point ahead of each transient is taken
+* in power-down, where at ss_1v32_m40c gmin and source stepping and the transient fallback all failed (the CI run
+* at the commit that wrote the mirror as parallel devices)
+.option method=gear trtol=1 reltol=1e-4
+.option rshunt=1e12
 
 .control
 * trip points: a coarse sweep, then 0.05 mV steps within 1 mV of each crossing, which holds the 1 mV cell that
@@ -63,12 +68,13 @@ meas dc fine2 when v(en2)=v(vdd)/2 cross=1
 let below = fine2 - 0.010
 set below = $&below
 
-* each case: VFB, then the value EN1 and EN2 must end at. Steps are limited to 5 ns, not 2 ns, to shorten the
+* each case: VFB, then the value EN1 and EN2 must end at. Steps are limited to 4 ns, not 2 ns, to shorten the
 * settled tail of each run. At 20 ns the time step fell too small during start-up at five corners, and at 10 ns
-* at two (signoff sim runs while the bench was sped up)
+* at two (signoff sim runs while the bench was sped up); at 5 ns a BLANK run at ff_1v08_m40c stopped at a CK edge
+* once the bias generator was drawn (ngspice runs while it was drawn)
 set release = 100e-9
 alter Vfb = 0.6
-tran 2n 5.1u 0 5n
+tran 2n 5.1u 0 4n
 let index = vector(length(time))
 let bad = abs((v(en1) gt v(vdd)/2) - 0)
 let last = vecmax(index * bad)
@@ -119,7 +125,7 @@ let edges = after gt before
 let ok_edges = mean(edges) * length(edges)
 set ok_edges = $&ok_edges
 alter Vfb = $above
-tran 2n 5.1u 0 5n
+tran 2n 5.1u 0 4n
 let index = vector(length(time))
 let bad = abs((v(en1) gt v(vdd)/2) - 1)
 let last = vecmax(index * bad)
@@ -158,7 +164,7 @@ end
 let late = (cut - $release) * 1e6
 set b2 = $&late
 alter Vfb = $below
-tran 2n 5.1u 0 5n
+tran 2n 5.1u 0 4n
 let index = vector(length(time))
 let bad = abs((v(en1) gt v(vdd)/2) - 0)
 let last = vecmax(index * bad)
@@ -230,20 +236,20 @@ let first = $ok_at + 2e-9
 set first = $&first
 let period = 1 / 1.5e6
 set period = $&period
-let stop = $first + 6.5 * $period
+let stop = $first + 7.5 * $period
 set stop = $&stop
 alter @Vck[pulse] = [ 0 $supply $first 1n 1n 99n $period ]
-tran 2n $stop 0 5n
+tran 2n $stop 0 4n
 let blankv = v(blank) - v(vdd) / 2
 meas tran slow_at when blankv=0 fall=1
 let slow_us = (slow_at - $release) * 1e6
 set slow_us = $&slow_us
 let period = 1 / 3e6
 set period = $&period
-let stop = $first + 6.5 * $period
+let stop = $first + 7.5 * $period
 set stop = $&stop
 alter @Vck[pulse] = [ 0 $supply $first 1n 1n 99n $period ]
-tran 2n $stop 0 5n
+tran 2n $stop 0 4n
 let blankv = v(blank) - v(vdd) / 2
 meas tran fast_at when blankv=0 fall=1
 let fast_us = (fast_at - $release) * 1e6

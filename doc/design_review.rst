@@ -162,4 +162,4 @@ Findings of the review of the library, logic and detector layout plan
      - The supply and standby benches feed each comparator from a bench source of 0.724 uA to 1.331 uA, while the generator gives 0.700 uA to 1.444 uA on its schematic, so at ff_1v32_85c the shipped comparator takes about 10.6 uA against its signed-off 9.78 uA.
      - low
      - Once the generator is drawn, the per-comparator benches take each IB from the drawn generator on its own supply, with an ammeter in the IB line whose current counts in the comparator's figure.
-     - ``benches/supply.sp`` and ``benches/standby.sp`` feed each comparator's IB from the drawn bias generator on a supply of its own, through the ammeters ``Vma`` and ``Vmb``, whose currents count in en1 and en2. At ff_1v32_85c en1_ua is 10.66 uA against 9.78 uA with the bench source (``signoff sim supply`` at the commit that drew the bias generator). The rows ``supply_en1``, ``supply_en2``, ``standby_en1`` and ``standby_en2`` stay on ``signoff/pending`` because the same benches hold the detector, which is not drawn yet.
+     - ``benches/supply.sp`` and ``benches/standby.sp`` feed each comparator's IB from the drawn bias generator on a supply of its own, through the ammeters ``Vma`` and ``Vmb``, whose currents count in en1 and en2. At ff_1v32_85c en1_ua is 10.65 uA against 9.78 uA with the bench source (``signoff sim supply`` at the commit that drew R in one segment). The rows ``supply_en1``, ``supply_en2``, ``standby_en1`` and ``standby_en2`` stay on ``signoff/pending`` because the same benches hold the detector, which is not drawn yet.

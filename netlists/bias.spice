@@ -14,12 +14,7 @@ MN3 NC NC NG VSS sg13_lv_nmos w=40u l=1u ng=4
 MN1 NG NG VSS VSS sg13_lv_nmos w=40u l=1u ng=4
 MN4 NP NC Y VSS sg13_lv_nmos w=160u l=1u ng=16
 MN2 Y NG NR VSS sg13_lv_nmos w=160u l=1u ng=16
-XR1 NR NR_1 VSS rppd w=1u l=24.2u
-XR2 NR_1 NR_2 VSS rppd w=1u l=24.2u
-XR3 NR_2 NR_3 VSS rppd w=1u l=24.2u
-XR4 NR_3 NR_4 VSS rppd w=1u l=24.2u
-XR5 NR_4 NR_5 VSS rppd w=1u l=24.2u
-XR6 NR_5 NRB VSS rppd w=1u l=24.2u
+XR1 NR NRB VSS rppd w=1u l=146.8u
 MS11 SX PD MS1_1 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 MS12 MS1_1 PD MS1_2 VDD sg13_lv_pmos w=0.3u l=10u ng=1
 MS13 MS1_2 PD MS1_3 VDD sg13_lv_pmos w=0.3u l=10u ng=1
@@ -80,30 +75,10 @@ MON2 BIAS_OK SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MON3 BIAS_OK PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MON4 BIAS_OK SX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MSR VSR PDB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRH1 NH NH_1 VSS rppd w=1u l=24.2u
-XRH2 NH_1 NH_2 VSS rppd w=1u l=24.2u
-XRH3 NH_2 NH_3 VSS rppd w=1u l=24.2u
-XRH4 NH_3 NH_4 VSS rppd w=1u l=24.2u
-XRH5 NH_4 NH_5 VSS rppd w=1u l=24.2u
-XRH6 NH_5 NH_6 VSS rppd w=1u l=24.2u
-XRH7 NH_6 NH_7 VSS rppd w=1u l=24.2u
-XRH8 NH_7 NH_8 VSS rppd w=1u l=24.2u
-XRH9 NH_8 NH_9 VSS rppd w=1u l=24.2u
-XRH10 NH_9 NH_10 VSS rppd w=1u l=24.2u
-XRH11 NH_10 NH_11 VSS rppd w=1u l=24.2u
-XRH12 NH_11 NH_12 VSS rppd w=1u l=24.2u
-XRH13 NH_12 NH_13 VSS rppd w=1u l=24.2u
-XRH14 NH_13 NH_14 VSS rppd w=1u l=24.2u
-XRH15 NH_14 NH_15 VSS rppd w=1u l=24.2u
-XRH16 NH_15 NH_16 VSS rppd w=1u l=24.2u
-XRH17 NH_16 NH_17 VSS rppd w=1u l=24.2u
-XRH18 NH_17 NH_18 VSS rppd w=1u l=24.2u
-XRH19 NH_18 NH_19 VSS rppd w=1u l=24.2u
-XRH20 NH_19 NH_20 VSS rppd w=1u l=24.2u
-XRH21 NH_20 NH_21 VSS rppd w=1u l=24.2u
-XRH22 NH_21 NH_22 VSS rppd w=1u l=24.2u
-XRH23 NH_22 NH_23 VSS rppd w=1u l=24.2u
-XRH24 NH_23 VSS VSS rppd w=1u l=24.2u
+XRH1 NH NH_1 VSS rppd w=1u l=146.8u
+XRH2 NH_1 NH_2 VSS rppd w=1u l=146.8u
+XRH3 NH_2 NH_3 VSS rppd w=1u l=146.8u
+XRH4 NH_3 VSS VSS rppd w=1u l=146.8u
 XDECAP NG NP VSS bias_decap
 .ends bias
 .subckt bias_decap A B BOT

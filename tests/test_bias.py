@@ -60,10 +60,10 @@ def test_iref_at_typical_against_the_plan_formula_written_out(kit, sizes):
     n = kit["nmos"][TYPICAL]["l1"]["n"]                      # the pair's length, 1 um
     ut = 8.617333262e-5 * (27 + 273.15)                       # 25.87 mV
     bench = kit["rppd"][TYPICAL]
-    ohm = 6 * (bench["body_sheet_ohm"] * 24.2 / 1.0 + 2 * bench["head_ohm"])   # 6 segments of 24.2 squares
+    ohm = bench["body_sheet_ohm"] * 146.8 / 1.0 + 2 * bench["head_ohm"]   # one segment of 146.8 squares
     ohm += kit["nmos"][TYPICAL]["l0p13"]["ron_kohm_um"] * 1e3 / 0.3   # MSP, 0.3/0.13 um, under R
     by_hand = n * ut * math.log(4) / ohm
-    assert sizes["resistor"]["segments"] == 6 and sizes["resistor"]["length_um"] == 24.2
+    assert sizes["resistor"]["segments"] == 1 and sizes["resistor"]["length_um"] == 146.8
     assert sizes["pair"]["length_um"] == 1.0
     assert sizes["device"]["MSP"]["width_um"] == 0.3
     assert by_hand == pytest.approx(0.983e-6, rel=0.01)

@@ -55,8 +55,8 @@ def test_resistors_and_decoupling_are_drawn(drawn):
     bodies = extract_bodies(gds)
     strings = int(sizes["resistor"]["segments"]) + int(sizes["half"]["segments"])
     print(f"{len(bodies)} rppd bodies, {sum(body.dummy for body in bodies)} of them dummies")
-    assert len([body for body in bodies if not body.dummy]) == strings == 30
-    assert {(body.width, body.length) for body in bodies} == {(1.0, 24.2)}
+    assert len([body for body in bodies if not body.dummy]) == strings == 5
+    assert {(body.width, body.length) for body in bodies} == {(1.0, 146.8)}
     plates = [plate for plate in extract_plates(gds) if not plate.dummy]
     assert sorted(plate.top for plate in plates) == ["NG"] * 4 + ["NP"] * 4
     assert {plate.bottom for plate in plates} == {"VSS"}

@@ -8,21 +8,20 @@ from crosstrip.layout.extract import dummy_leaks, extract_bodies
 from crosstrip.layout.netlist import Subckt, read_subckt
 from crosstrip.layout.route import buses
 
-CELLS = {"resistor_bias": (1.0, 24.2, 6), "resistor_min": (0.5, 0.5, 1), "resistor_max": (10.0, 50.0, 32)}
+CELLS = {"resistor_bias": (1.0, 146.8, 1), "resistor_min": (0.5, 0.5, 1), "resistor_max": (10.0, 150.0, 32)}
 
 
-def test_bias_resistor_is_one_string_of_six_segments(built):
+def test_bias_resistor_is_one_segment(built):
     subckt = read_subckt(built["resistor_bias"][1])
     size = bias.load_sizes(bias.SIZES)["resistor"]
     print(f"resistor_bias: {len(subckt.devices)} segments for {size['width_um']:g} x {size['length_um']:g} um")
     assert subckt.ports == ["NR", "NRB", "VSS"]
-    assert [device.name for device in subckt.devices] == [f"R{index}" for index in range(1, 7)]
-    assert [(device.plus, device.minus) for device in subckt.devices] == [
-        ("NR", "R_1"), ("R_1", "R_2"), ("R_2", "R_3"), ("R_3", "R_4"), ("R_4", "R_5"), ("R_5", "NRB")]
+    assert [device.name for device in subckt.devices] == ["R1"]
+    assert [(device.plus, device.minus) for device in subckt.devices] == [("NR", "NRB")]
     assert {device.bulk for device in subckt.devices} == {"VSS"}
-    assert {(device.width, device.length) for device in subckt.devices} == {(1.0, 24.2)}
-    assert len(subckt.devices) == size["segments"] and size["length_um"] == 24.2
-    assert subckt.devices[0].line() == "XR1 NR R_1 VSS rppd w=1u l=24.2u"
+    assert {(device.width, device.length) for device in subckt.devices} == {(1.0, 146.8)}
+    assert len(subckt.devices) == size["segments"] and size["length_um"] == 146.8
+    assert subckt.devices[0].line() == "XR1 NR NRB VSS rppd w=1u l=146.8u"
 
 
 @pytest.mark.parametrize("name", list(CELLS))
@@ -80,7 +79,7 @@ def test_string_may_end_on_the_rail():
 
 
 def test_sizes_at_the_limits_are_drawn():
-    for width, length, segments in ((0.5, 0.5, 1), (10.0, 50.0, 32)):
+    for width, length, segments in ((0.5, 0.5, 1), (10.0, 150.0, 32)):
         print(f"drawing {segments} segments of {width:g} x {length:g} um")
         row, subckt = resistor(new_layout(), "r", width, length, segments)
         assert len(row.instances) == segments + 2 and len(subckt.devices) == segments
@@ -89,8 +88,8 @@ def test_sizes_at_the_limits_are_drawn():
 @pytest.mark.parametrize("size, nets, words", [
     ((0.495, 5.0, 2), {}, "rppd segment width 0.495 um is outside 0.5 to 10 um"),
     ((10.005, 5.0, 2), {}, "rppd segment width 10.005 um is outside 0.5 to 10 um"),
-    ((1.0, 0.495, 2), {}, "rppd segment length 0.495 um is outside 0.5 to 50 um"),
-    ((1.0, 50.005, 2), {}, "rppd segment length 50.005 um is outside 0.5 to 50 um"),
+    ((1.0, 0.495, 2), {}, "rppd segment length 0.495 um is outside 0.5 to 150 um"),
+    ((1.0, 150.005, 2), {}, "rppd segment length 150.005 um is outside 0.5 to 150 um"),
     ((1.0, 5.0, 0), {}, "rppd segments 0 is outside 1 to 32"),
     ((1.0, 5.0, 33), {}, "rppd segments 33 is outside 1 to 32"),
     ((1.0, 5.0, 2.5), {}, "rppd segments 2.5 is not a whole number"),

@@ -22,8 +22,12 @@ PLAN_FAST_IREF = 1.31e-6
 # ngspice runs made while the generator was designed
 OUTPUT_NODE_V = 0.45
 RESISTOR_WIDTH = 1.0
-# Longest rppd segment, which keeps the drawn resistor no taller than the pair and cascode lines beside it
-SEGMENT_MAX_UM = 25.0
+# Longest rppd segment, the library's longest. Each segment is an r3_cmc instance with nodes of its own, and with R
+# and RH in 30 segments of 24.2 um the wakeup bench's transients stopped with the time step too small at one corner
+# or another in every run, and with 15 of 48.8 um the standby bench's power-down operating point failed at
+# ss_1v32_m40c (ngspice and signoff sim runs while the generator was drawn); R in one segment and RH in four, as
+# on the schematic before, ran everywhere
+SEGMENT_MAX_UM = 150.0
 LEAKER = (0.3, 10.0)
 SWITCH = (0.3, 0.13)
 INJECTOR = (1.0, 0.13)
@@ -390,7 +394,8 @@ def choose(kit, comparator, targets=TARGETS, report=print):
             high = middle
     resistor["length_um"] = round((low + high) / 2, 1)
     squares = resistor["segments"] * resistor["length_um"] / RESISTOR_WIDTH
-    log(report, f"rppd: {resistor['segments']} segments of {RESISTOR_WIDTH:g} x {resistor['length_um']:g} um, "
+    count = resistor["segments"]
+    log(report, f"rppd: {count} segment{'s' if count > 1 else ''} of {RESISTOR_WIDTH:g} x {resistor['length_um']:g} um, "
                 f"{squares:g} squares and {2 * resistor['segments']} heads, "
                 f"{resistance(sizes, kit, TYPICAL) / 1e3:.1f} kohm with MSP at {TYPICAL}")
 

@@ -256,7 +256,8 @@ def extract_bodies(path, cell=None):
         along_y = ends[0].top <= box.bottom and ends[1].bottom >= box.top
         width, length = (box.width(), box.height()) if along_y else (box.height(), box.width())
         plus, minus = (_probe(l2n, heads, _beside(end, box), dbu, path) for end in ends)
-        found.append(Body(plus, minus, width * dbu, length * dbu, box.center().x * dbu, box.center().y * dbu))
+        found.append(Body(plus, minus, round(width * dbu, 4), round(length * dbu, 4), box.center().x * dbu,
+                          box.center().y * dbu))
     return found
 
 

@@ -50,9 +50,9 @@ SHORT_FINGERS = Span("fingers a short-gate device", 1, 4, "",
 SEGMENT_WIDTH = Span("rppd segment width", 0.5, 10.0, "um",
                       "the kit's least rppd width (Rppd.a), under which its PCell draws a wider body than asked, "
                       "up to ten times the bias resistor's 1 um")
-SEGMENT_LENGTH = Span("rppd segment length", 0.5, 50.0, "um",
-                      "the kit's least SalBlock length over the body (Rppd.e); a longer resistor takes more "
-                      "segments, which keeps the line no taller than 50 um")
+SEGMENT_LENGTH = Span("rppd segment length", 0.5, 150.0, "um",
+                      "the kit's least SalBlock length over the body (Rppd.e), up to the bias generator's R in one "
+                      "segment; a longer resistor takes more segments")
 SEGMENTS = Span("rppd segments", 1, 32, "",
                 "one segment is a plain resistor between its dummies, and the bias generator's RH, four times R, "
                 "takes 24 segments of R's length; 32 leave room for a longer R")

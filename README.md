@@ -92,7 +92,7 @@ Ports of the MOS cells and the resistors are drawn as Metal2 pin shapes with lab
 | mirror_pmos | FA FB OA OB VB VC VDD | folding sources MA (FA, VB, VDD) and MB (FB, VB, VDD): sg13_lv_pmos, 5.6/10 um in two fingers; cascodes MCA (OA, VC, FA) and MCB (OB, VC, FB): 4/1 um in two fingers; inside an n-well ring |
 | ratioed_nmos | NG Y NC NP VSS NR | the bias generator's reference from design/bias.toml, every finger 10/1 um sg13_lv_nmos: MN1 (NG, NG, VSS) in four fingers and MN2 (Y, NG, NR) in sixteen; cascodes MN3 (NC, NC, NG) in four fingers and MN4 (NP, NC, Y) in sixteen; inside a substrate ring, 47.92 x 28.22 um drawn |
 | cap_bias | A B BOT | CA (A, BOT) and CB (B, BOT): four 10 x 10 um cap_cmim units each, 0.61 pF each from the model's terms, in one row A B A B B A B A; 22 dummy units (BOT, BOT) around them |
-| resistor_bias | NR NRB VSS | the bias generator's resistor R of design/bias.toml, six rppd segments of 1 x 24.2 um in series, R1 (NR, R_1) to R6 (R_5, NRB), bulk VSS; a dummy segment (VSS, VSS) at each end |
+| resistor_bias | NR NRB VSS | the bias generator's resistor R of design/bias.toml, one rppd segment of 1 x 146.8 um, R1 (NR, NRB), bulk VSS; a dummy segment (VSS, VSS) at each end |
 | comparator_inv1 | VDD VSS OP PD OUT OB | INV1 of design/comparator.toml, a NOR of OB and PD: MO1 (OP, PD, VDD) 1.9/0.13 um and MO2 (OUT, OB, OP) 0.6/0.5 um, sg13_lv_pmos; MO3 (OUT, OB, VSS) 0.3/0.5 um and MO4 (OUT, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 | comparator_switches | VDD VSS VB PDB PD VSW IB | the power-down devices of design/comparator.toml: MPU (VB, PDB, VDD) and MPI (PDB, PD, VDD), 0.3/0.13 um sg13_lv_pmos; MSW (VSW, PDB, VSS) 1/0.13 um, MNT (IB, PD, VSS) and MNI (PDB, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 
@@ -144,8 +144,8 @@ Every generator refuses a size outside its span with an error that names the spa
 | rows of cap units | 1 | 3 | odd only |
 | units in the two capacitors | 3 | 30 | the fewest that can share a centre; 30 units of 10 um hold 4.5 pF |
 | rppd segment width | 0.5 um | 10 um | the kit's least width (Rppd.a), under which its PCell draws a wider body than asked; ten times the bias resistor's 1 um |
-| rppd segment length | 0.5 um | 50 um | the kit's least SalBlock length (Rppd.e); a longer resistor takes more segments |
-| rppd segments | 1 | 32 | one is a plain resistor between its dummies; the bias generator's RH takes 24 |
+| rppd segment length | 0.5 um | 150 um | the kit's least SalBlock length (Rppd.e), up to the bias generator's R in one segment; a longer resistor takes more segments |
+| rppd segments | 1 | 32 | one is a plain resistor between its dummies |
 
 | Cell | Drawn |
 |---|---|
@@ -160,7 +160,7 @@ Every generator refuses a size outside its span with an error that names the spa
 | cap_min | one row B A B of 2.4 um units, one unit of A and two of B |
 | cap_max | three rows of ten 10 um units, ten of A and twenty of B |
 | resistor_min | one rppd segment of 0.5 x 0.5 um from A to B |
-| resistor_max | 32 rppd segments of 10 x 50 um from A to B |
+| resistor_max | 32 rppd segments of 10 x 150 um from A to B |
 
 The ring outlines are the ones `make rings` printed at the commit that added these cells.
 
@@ -364,7 +364,7 @@ Three choices came from ngspice runs made while the generator was designed, with
 | MN1, MN2 (pair) | 40/1 and 160/1 | 4 and 16 | the least gate area with MN1 at IC ≤ 0.25 at 1 uA at typical (it is 0.05) and the pair's VT mismatch under 2 % of IREF (1.7 %) |
 | MN3, MN4 (cascodes) | 40/1 and 160/1 | 4 and 16 | the pair's ratio at L = 1 um |
 | MP1, MP2, MPA, MPB | 4/2 | 2 | the longest L at which NP's C/gm stays under 0.1 us at ss_1v08_m40c and 0.71 uA (59 ns), at the width of the least C/gm; two fingers each so that MPA and MPB share a centre with MP1 and MP2, written as two 2/2 um devices in parallel (m = 2), because as one PSP device of two fingers (ng = 2) the mirror let the time step fall too small at NP where BIAS_OK falls in the slow ramp transient of `tests/test_ramp.py` |
-| R (rppd) | 1/24.2 | 6 segments | the fewest segments of at most 25 um, each to 0.1 um, that give 1 uA into each IB at typical in the hand solution, with the segments' 12 heads and MSP's on-resistance |
+| R (rppd) | 1/146.8 | 1 segment | the fewest segments of at most 150 um, each to 0.1 um, that give 1 uA into each IB at typical in the hand solution, with both heads of every segment and MSP's on-resistance |
 | decoupling | 4 units of 10/10 um a line | | whole units to 0.5 pF a line: 606 fF by the kit model's area and perimeter terms |
 | MS1 | 0.3/10 | 13 in series | the fewest in series that keep the start-up current under 0.16 uA at every corner |
 | MS2 | 20/1 | 2 | half of MN1 |
@@ -380,7 +380,7 @@ Three choices came from ngspice runs made while the generator was designed, with
 | MCD, MCM, MCO | 1/2 | 1 | the comparison's PMOS mirror and second stage |
 | MHP | 4/2 | 4 in series | a quarter copy of the reference, MP1's size in series |
 | MHN, MHC | 20/1 | 2 | half of MN1 and of MN3 |
-| RH (rppd) | 1/24.2 | 24 segments | 4 R, from ln(w/p) / (p·h·ln K) with p = 1/4, w = 1/2, h = 1/2, K = 4 |
+| RH (rppd) | 1/146.8 | 4 segments | 4 R, from ln(w/p) / (p·h·ln K) with p = 1/4, w = 1/2, h = 1/2, K = 4 |
 | MSR | 0.3/0.13 | 1 | the narrowest that passes the BIAS_OK legs' current with VDS under 8 mV |
 | MRW, MCU, MCZ, MHZ and the gates' NMOS | 0.3/0.13 | 1 | minimum size |
 | the gates' PMOS | 0.3/0.5 | 1 | minimum width at L ≥ 0.3 um, which leaks 0.33 nA/um at ff_1v32_85c against 4.3 nA/um at 0.13 um |
@@ -389,7 +389,7 @@ The script solves VGS(MN1) = I·R + VGS(MN2, VSB = I·R) on the fitted kit file 
 
 | Prediction | Hand analysis | ngspice |
 |---|---|---|
-| IREF into IB at typical | 1.002 uA; n·UT·ln K / R = 0.985 uA, written out term by term in the test (n = 1.101 of the L = 1 um fit, 6 segments of 24.2 squares at 256.9 ohm and two 35.0 ohm heads each, and MSP's 2.35 kohm), held within 3 % of ngspice | 1.019 uA (pytest at the commit that drew R in segments) |
+| IREF into IB at typical | 1.000 uA; n·UT·ln K / R = 0.984 uA, written out term by term in the test (n = 1.101 of the L = 1 um fit, one segment of 146.8 squares at 256.9 ohm with two 35.0 ohm heads, and MSP's 2.35 kohm), held within 3 % of ngspice | 1.018 uA (pytest at the commit that drew R in one segment) |
 | IREF into IB at ss_1v08_m40c | 0.681 uA | 0.700 uA |
 | start-up current after release, ff_1v32_85c | 0.110 uA | 0.101 uA |
 | power-down current, ff_1v32_85c | 6.69 nA (off currents of MSP, MSS, MPI, MSR, MIN1, MIP2 and MIN3) | 10.66 nA |
@@ -409,40 +409,42 @@ The script's IREF at ff_1v32_85c is 1.357 uA against 1.444 uA in the bias bench.
 | MP1, MPA, MPB, MP2 | one matched line in the order MP1 MPA MPB MP2 MP2 MPB MPA MP1, so all four share a centre (`bias_mirror`) | n-well ring, bottom tier |
 | MRS, MRH, MCD, MCM, MCO, MHP (2 um), MRC (1 um), MS1, MRD (10 um) | rows of the device layer, the 13 fingers of MS1 and MRD's two on a tier of their own | n-well ring |
 | MS5, MPU, MPI, MCU | a short-gate PMOS row (`bias_switches_p`) | n-well ring |
-| R and RH | the library's resistor, 6 and 24 rppd segments of 1 x 24.2 um | left of the rings |
+| R and RH | the library's resistor, one and four rppd segments of 1 x 146.8 um | left of the rings |
 | MRW and the BIAS_OK gates | a short-gate cell of a PMOS and an NMOS row (`bias_gates`) | right of the rings |
 | decoupling | the library's cap array, four units a line | above the rings |
+
+R is drawn in one segment and RH in four, the sizes file's segment count, because every segment is an r3_cmc instance with nodes of its own and more segments made the detector's transients fragile. With R and RH in 6 and 24 segments of 24.2 um, a BLANK run of the wakeup bench stopped with its time step too small at a CK edge at one corner or another whatever the reltol (5e-4, 2e-4, 1e-4), while the same decks with the segments merged back ran. With 3 and 12 segments of 48.8 um the wakeup bench ran at all nine corners, but the standby bench's power-down operating point failed at ss_1v32_m40c. These are ngspice and `signoff sim` runs made while the generator was drawn, and the CI run at the commit that drew it failed on the first of them.
 
 The array's plates sit on TopMetal2 (NG, NP) and Metal5 (VSS). Each reaches a Metal2 landing below the array through a via stack (TopVia2, TopVia1, Via4, Via3, Via2), and the router then treats the landing like any bus. NG and NP are routed first, and the tracks either side of each of their columns and trunks are then closed to every other net, so no output or switching net runs beside a reference gate line. The router lengthens a Metal3 column to Metal3's least area where a bus lies within a track of its trunk.
 
 The centroid check passes MN1 with MN2, MN3 with MN4, MPA with MPB and all four PMOS of the mirror (0 um apart), and the ring check passes both rings around every device they guard (`make centroid` and `make rings`). `tests/test_bias_layout.py` checks the floorplan, the ports at their edges, every device's fingers, the resistor bodies and MIM units with their nets, and that no other net runs on a track beside NG or NP.
 
-Figures of the generator at typical and at each row's worst corner, on its schematic and after extraction with parasitics "rc" (`signoff sim` runs of the bias, supply and standby benches, with and without `--schematic`, at the commit that drew the bias generator):
+Figures of the generator at typical and at each row's worst corner, on its schematic and after extraction with parasitics "rc" (`signoff sim` runs of the bias, supply and standby benches, with and without `--schematic`, at the commit that drew R in one segment):
 
 | Figure | Corner | Schematic | Extracted | Difference |
 |---|---|---|---|---|
-| bias.iref_a_ua | tt_1v20_27c | 1.0190 | 1.0123 | −0.66 % |
-| bias.iref_a_ua | ff_1v32_85c | 1.4468 | 1.4369 | −0.68 % |
-| bias.iref_b_ua | tt_1v20_27c | 1.0190 | 1.0123 | −0.66 % |
-| bias.iref_b_ua | ff_1v32_85c | 1.4468 | 1.4369 | −0.68 % |
-| bias.startup_ratio | tt_1v20_27c | 1.0095 | 1.0171 | +0.75 % |
+| bias.iref_a_ua | tt_1v20_27c | 1.0174 | 1.0111 | −0.62 % |
+| bias.iref_a_ua | ff_1v32_85c | 1.4452 | 1.4359 | −0.64 % |
+| bias.iref_b_ua | tt_1v20_27c | 1.0174 | 1.0111 | −0.62 % |
+| bias.iref_b_ua | ff_1v32_85c | 1.4453 | 1.4360 | −0.64 % |
+| bias.startup_ratio | tt_1v20_27c | 1.0096 | 1.0170 | +0.73 % |
 | bias.startup_ratio | ff_1v32_85c | 1.0020 | 1.0042 | +0.22 % |
-| supply.en1_ua | tt_1v20_27c | 6.684 | 6.641 | −0.64 % |
-| supply.en1_ua | ff_1v32_85c | 10.741 | 10.658 | −0.77 % |
-| standby.en1_na | tt_1v20_27c | 0.1254 | 0.1205 | −3.9 % |
-| standby.en1_na | ff_1v32_85c | 8.882 | 8.842 | −0.45 % |
+| supply.en1_ua | tt_1v20_27c | 6.674 | 6.634 | −0.60 % |
+| supply.en1_ua | ff_1v32_85c | 10.728 | 10.651 | −0.72 % |
+| standby.en1_na | tt_1v20_27c | 0.139 | 0.227 | +63 % |
+| standby.en1_na | ff_1v32_85c | 8.898 | 8.961 | +0.71 % |
 
-No figure moves by more than 5 %. The extracted reference current is lower by about 0.7 % at every corner, which the wiring of the resistor strings and of the pair's sources adds to R. The schematic columns of the supply and standby rows are those of the schematic comparator and generator together.
+Only standby.en1_na at typical moves by more than 5 %, and that is the bench's 1 Tohm from every node to ground (rshunt): about 1.2 pA for each node at VDD, and the extracted comparator has many more nodes than its schematic. Without rshunt the same figure was 0.1254 nA on the schematic and 0.1205 nA extracted (−3.9 %), at the commit that drew the bias generator with R in six segments. The extracted reference current is lower by about 0.6 % at every corner, which the wiring adds to R and to the pair's sources. The schematic columns of the supply and standby rows are those of the schematic comparator and generator together.
 
 A 40-sample fixed-seed mismatch run at typical (`signoff sim signoff/detector.toml bias --samples 40`) prints the spread of each output and of their difference over their mean (iref_diff_pct). The hand estimate comes from the kit's mismatch coefficients (2.2 mV·um of VT and 0.33 %·um of current factor for the PMOS, 3.9 mV·um for the NMOS). The pair's VT difference, 0.69 mV on 40 and 160 um², over n·UT·ln K = 39.5 mV moves IREF by 1.75 %. MP2 against MP1 (two 8 um² devices, 1.10 mV, times gm/ID = 15.1 /V) moves the loop's ratio by 1.67 %, which shifts IREF by that over ln K, 1.20 %. Each output adds its own 1.67 % against MP1. The difference of the two outputs keeps only MPA against MPB.
 
 | Figure | Hand estimate | Schematic, 40 samples | Extracted, 40 samples | Extracted, 100 samples |
 |---|---|---|---|---|
-| sigma of IBA over its mean | 2.70 % | 2.49 % | 2.61 % | 3.02 % |
-| sigma of IBB over its mean | 2.70 % | 2.40 % | 2.78 % | 2.99 % |
-| sigma of iref_diff_pct | 1.67 % | 1.99 % | 1.19 % | 1.66 % |
+| sigma of IBA over its mean | 2.70 % | 2.51 % | 2.98 % | 2.89 % |
+| sigma of IBB over its mean | 2.70 % | 2.37 % | 2.73 % | 2.74 % |
+| sigma of iref_diff_pct | 1.67 % | 2.02 % | 1.71 % | 1.65 % |
 
-The first 40 extracted samples put the difference's spread at 1.19 %, well under the hand figure, and the schematic's 40 at 1.99 %, so the extracted run was repeated with 100 samples (`--samples 100`, whose first 40 are the same draws), which gives 1.66 %. A 40-sample estimate of a spread is itself uncertain by about 11 % (one sigma). The schematic and the extracted netlist draw different numbers, because the extracted netlist holds each finger as a device of its own.
+The 100-sample run (`--samples 100`, whose first 40 are the 40-sample run's draws) lies within 1 % of the hand figure for the difference and within 7 % for each line. A 40-sample estimate of a spread is itself uncertain by about 11 % (one sigma), and the schematic and the extracted netlist draw different numbers, because the extracted netlist holds each finger as a device of its own. Sample 19 of the schematic run stopped with its time step too small at NP in the PD release edge of the start-up transient, so that column holds 39 samples; the figures come from each sample's log, and the runs are `signoff sim` at the commit that drew R in one segment.
 
 ### BIAS_OK and the supply ramp
 
@@ -520,13 +522,13 @@ These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at th
 | supply.detector_ua | 11.47 to 27.10 uA | 27.10 uA at ff_1v32_85c (stretch row 20 uA, missed) |
 | standby.detector_na | 0.03 to 27.62 nA | 27.62 nA at ff_1v32_85c (stretch row 100 nA), of which the generator takes about 10.7 nA beside the comparators' 8.48 nA each |
 
-The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. Each time is interpolated where the output crosses VDD/2 after its last wrong time point, and the transients take steps of at most 5 ns. Against steps of at most 2 ns and the last wrong time point itself, every wake-up and blanking figure moved by at most 0.15 % at the nine corners (`signoff sim` runs on the schematic at the commit that gave the wakeup bench its 5 ns steps). With steps of up to 20 ns the time step fell too small during start-up at five corners, and with 10 ns at two. This deck and the bias bench run ngspice with Gear's method. With the trapezoidal rule, the transient at typical stopped in the PD release edge with its time step too small at NP, once BIAS_OK was in the generator, at a reltol of 1e-3 on the schematic and of 5e-4 with the extracted comparator. With Gear every corner runs, and the wake-up figures moved by at most 0.4 % against the trapezoidal runs that finished.
+The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. Each time is interpolated where the output crosses VDD/2 after its last wrong time point, and the transients take steps of at most 5 ns (4 ns since the bias generator was drawn). Against steps of at most 2 ns and the last wrong time point itself, every wake-up and blanking figure moved by at most 0.15 % at the nine corners (`signoff sim` runs on the schematic at the commit that gave the wakeup bench its 5 ns steps). With steps of up to 20 ns the time step fell too small during start-up at five corners, and with 10 ns at two. This deck and the bias bench run ngspice with Gear's method. With the trapezoidal rule, the transient at typical stopped in the PD release edge with its time step too small at NP, once BIAS_OK was in the generator, at a reltol of 1e-3 on the schematic and of 5e-4 with the extracted comparator. With Gear every corner runs, and the wake-up figures moved by at most 0.4 % against the trapezoidal runs that finished. Since the bias generator is drawn in segments, the wakeup deck runs at a reltol of 1e-4, as the logic bench does, with 1 Tohm from every node to ground (rshunt): at a reltol of 5e-4 or 2e-4 a BLANK run at one corner or another stopped with its time step too small at a CK edge, and at ss_1v32_m40c the power-down operating point ahead of a transient failed every fallback (ngspice runs and a CI run while the generator was drawn). Each BLANK run lasts 7.5 periods past CK's first edge, a period more than before, so that BLANK's fall is still seen should that edge come before the clear ends and go uncounted.
 
 No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the generator, 1.0 us for the comparators), so no fast start is added.
 
 The bias bench (`benches/bias.sp`) wires the generator to both comparators as the detector does, with an ammeter in each IB line. startup_ratio is the smaller of the two currents, averaged from 0.95 us to 1.05 us after release, over its operating-point value. The average is needed because the trapezoidal rule leaves an ammeter's branch current alternating between two values from one step to the next. In a scratch run of the earlier 4/10 um mirror at ss_1v08_m40c, with steps of 0.5 ns, these were 0.61 and 0.85 uA about 0.73 uA, while every node voltage stood still.
 
-The supply and standby benches also hold a detector on its own supply, so the comparators' supply and standby rows wait in `signoff/pending` until the detector is drawn. Each comparator in those benches takes its IB from the drawn bias generator, which has a supply of its own, through an ammeter whose current counts in the comparator's figure. At ff_1v32_85c en1_ua is 10.66 uA this way, against 9.78 uA with the bench source that fed IB before, because the generator gives 1.437 uA there against the bench source's 1.331 uA. en1_na rises from 8.48 nA to 8.84 nA with the generator's leakage into IB (`signoff sim supply` and `standby` at the commit that drew the bias generator).
+The supply and standby benches also hold a detector on its own supply, so the comparators' supply and standby rows wait in `signoff/pending` until the detector is drawn. Each comparator in those benches takes its IB from the drawn bias generator, which has a supply of its own, through an ammeter whose current counts in the comparator's figure. At ff_1v32_85c en1_ua is 10.65 uA this way, against 9.78 uA with the bench source that fed IB before, because the generator gives 1.436 uA there against the bench source's 1.331 uA. en1_na rises from 8.48 nA to 8.96 nA with the generator's leakage into IB and the bench's rshunt (`signoff sim supply` and `standby` at the commit that drew R in one segment).
 
 ## Enable and blanking logic
 
@@ -680,7 +682,7 @@ Every corner, sample and overdrive is kept, and so is the full 0.3 V to 0.9 V ra
 A second study, at the commit that added the row logic_standby, looked for the rest in ngspice runs of the CI run's decks at the nine corners, outside signoff, and found none of it safe to take:
 
 - Tolerances of the logic bench, on the logic and on the logic_ck_dropped fault's logic. At ngspice's default reltol (1e-3) and trtol (7) the good logic counted 8 to 16 errors at five corners, which are integration errors, not logic ones. reltol 1e-4 with trtol 7, and reltol 1e-3 with trtol 1, let the time step fall too small at ff_1v32_m40c; reltol 2e-4 with trtol 1 did so in the fault's logic at ss_1v08_m40c, and the trapezoidal rule at ff_1v08_m40c. Matrix loads of the PSP devices take 57 of the 62 s of the typical run, over 53,721 Newton iterations at 16,448 time points, 3,532 of them rejected.
-- Operating points. Each DC sweep and transient of the detector starts with an operating point that takes 590 to 700 Newton iterations of ngspice's dynamic gmin stepping, after 100 direct iterations that fail: 17 % of the wakeup bench's iterations at typical and about 47 % of the ramp bench's, which runs 18 of them. Skipping the direct iterations (noopiter) saves 100 iterations an operating point; source stepping alone fails; nodesets on NG, NP, NC, IBA and IBB leave the gmin stepping as it was; and the pseudo-transient operating point (.optran) did not take effect in these runs.
+- Operating points. Each DC sweep and transient of the detector starts with an operating point that takes 590 to 700 Newton iterations of ngspice's dynamic gmin stepping, after 100 direct iterations that fail: 17 % of the wakeup bench's iterations at typical and about 47 % of the ramp bench's, which runs 18 of them. The kit's PSP103 code limits no voltage between Newton iterations, so from all nodes at 0 V the direct solution overshoots and does not settle: a chain of four inverters converges directly and a chain of five does not, and the bias generator, a comparator and the logic each need gmin stepping alone. A DC sweep's second gmin stepping comes from a switching point inside the sweep, where the step from the point before fails and the whole operating-point routine starts again. Nodesets on all 185 named nodes of the detector at their typical values let it converge in 5 iterations at typical, but the -40 °C corners still fell back to gmin stepping. Skipping the direct iterations (noopiter) saves 1 % to 6 % of the delay, trip and wakeup benches' iterations and adds 2 % to the ramp bench's; itl2 at 15 saved 20 % in the ramp bench, but at 20 one sweep point failed every fallback and at 6 one operating point took 425,681 iterations; gminfactor, gshunt, pivtol, the sparse solver and source stepping gave nothing. The pseudo-transient operating point (.optran) used alone left BIAS_OK low after 1 us. These are ngspice runs of the committed decks at the commit that added the row logic_standby, in a separate clone, with every figure compared against the same decks unchanged.
 - Fewer points. Trip points found in 10 mV steps, then 1 mV and then 0.05 mV steps, took 11.2 s against 9.3 s in the wakeup bench at typical, because every sweep starts with its own operating point; the figures were the same.
 
 The spec step therefore stays at its best of 1132 s, the listed miss crosstrip:miss:spec_step_time.
