@@ -399,7 +399,7 @@ The script's IREF at ff_1v32_85c is 1.357 uA against 1.444 uA in the bias bench.
 
 ### Layout of the bias generator
 
-`crosstrip/cells/bias.py` draws the generator from `design/bias.toml`, like its schematic, and `make layout` writes `build/gds/bias.gds`. It is 281.8 by 142.1 um.
+`crosstrip/cells/bias.py` draws the generator from `design/bias.toml`, like its schematic, and `make layout` writes `build/gds/bias.gds`. It is 231.8 by 150.4 um.
 
 | Part | Drawn as | Place |
 |---|---|---|
@@ -634,7 +634,8 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | mirror_nmos | clean | 6 devices, 8 ports match | 1385.39 | 204.46 |
 | mirror_pmos | clean | 4 devices, 7 ports match | 1023.16 | 102.70 |
 | cap_bias | clean | 3 devices, 3 ports match | 6111.24 | 110.46 |
-| resistor_bias | clean | 7 devices, 3 ports match | 517.87 | 45.76 |
+| resistor_bias | clean | 1 device, 3 ports match | 1362.5 | 100.45 |
+| ratioed_nmos | clean | 4 devices, 6 ports match | 1352.3 | 192.81 |
 | pair_nmos_min | clean | 2 devices, 6 ports match | 61.23 | 15.36 |
 | pair_nmos_max | clean | 2 devices, 6 ports match | 1683.90 | 206.22 |
 | pair_pmos_min | clean | 2 devices, 6 ports match | 72.42 | 16.30 |
@@ -648,7 +649,9 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | cap_min | clean | 3 devices, 3 ports match | 676.78 | 20.02 |
 | cap_max | clean | 3 devices, 3 ports match | 12509.62 | 249.46 |
 | resistor_min | clean | 1 device, 3 ports match | 30.92 | 3.87 |
-| resistor_max | clean | 16 devices, 3 ports match | 10774.81 | 990.13 |
+| resistor_max | clean | 32 devices, 3 ports match | 57913 | 5094.9 |
+| ratioed_nmos_min | clean | 4 devices, 6 ports match | 116.78 | 23.19 |
+| ratioed_nmos_max | clean | 4 devices, 6 ports match | 11898 | 1475.6 |
 | short_nmos_min | clean | 1 device, 4 ports match | 16.70 | 2.26 |
 | short_nmos_max | clean | 1 device, 4 ports match | 121.09 | 14.14 |
 | short_pmos_min | clean | 1 device, 4 ports match | 21.58 | 2.58 |
@@ -656,10 +659,11 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | comparator_inv1 | clean | 4 devices, 6 ports match | 100.15 | 13.57 |
 | comparator_switches | clean | 5 devices, 7 ports match | 104.33 | 16.64 |
 | comparator | clean | 37 devices, 9 ports match | 12561.32 | 1391.98 |
+| bias | clean | 76 devices, 7 ports match | 34859 | 1663.6 |
 
 The short-gate cells' six rows come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above. The comparator's row and the four mirror rows come from the `signoff run` in `make check` at the commit that drew the comparator, where the nets of a two-line cell's narrower line were cut to that line (the cascodes' nets of the mirrors), which took mirror_nmos from 236.83 fF to 204.46 fF, mirror_pmos from 129.15 fF to 102.70 fF, mirror_nmos_min from 28.26 fF and mirror_nmos_max from 1035.78 fF; every other cell gave the same figures there.
 
-The three resistor rows come from the drc, lvs and pex checks of a `signoff run signoff/detector.toml --only` run at the commit that added the resistor, with parasitics "rc", since Magic's resistance extraction ran on these cells although they hold no MOS. Every other cell gave the same figures there as above. LVS compares the string after netgen merges its series segments and drops the dummies, and does not compare resistor bodies; Magic's extracted netlist of resistor_bias gives every segment as rppd w=1u l=21u, and `tests/test_resistor.py` holds the bodies in the GDS to the subcircuit's sizes.
+The rows of the three resistor cells, the three ratioed pairs and the bias generator come from the drc, lvs and pex checks of `signoff run signoff/detector.toml --only drc,lvs,pex -v` at the commit that drew R in one segment, with parasitics "rc"; Magic's resistance extraction ran on the resistor cells although they hold no MOS.
 
 mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the commit before, from the Metal1 bars that now join a dummy's pads on the rail bus. The same run catches the planted aabb_pair, ring_gap and cap_blocks faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
 
