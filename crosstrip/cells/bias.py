@@ -14,8 +14,8 @@ from ..layout.mirror import interleave
 from ..layout.netlist import Mos
 from ..layout.ratioed import ratioed_pair
 from ..layout.resistor import resistor
-from ..layout.route import PITCH, Bus, Router, Wire, buses, strip_labels
-from ..layout.short import RAILS, ShortMos, short_cell, short_row
+from ..layout.route import Bus, Router, Wire, buses, strip_labels
+from ..layout.short import RAILS, short_cell, short_devices, short_row
 from ..layout.sizes import LENGTH
 from . import netlist_main
 from .comparator import _require, centred, landings, merge, stack
@@ -247,21 +247,6 @@ def is_short(size):
     return size["length_um"] < LENGTH.low
 
 
-def short_devices(sizes, names):
-    """The named single devices as short-gate devices, by kind."""
-    rows = {"pmos": [], "nmos": []}
-    for name in names:
-        kind, drain, gate, source, bulk = DEVICES[name]
-        size = sizes["device"][name]
-        if int(size["series"]) != 1:
-            raise ValueError(f"{name}: {int(size['series'])} devices in series are not drawn in the short-gate style")
-        if bulk != RAILS[kind]:
-            raise ValueError(f"{name}: bulk {bulk} is not the {kind} rail {RAILS[kind]}")
-        rows[kind].append(ShortMos(name, drain, gate, source, size["width_um"], size["length_um"],
-                                   int(size["fingers"])))
-    return rows
-
-
 def long_rows(layout, sizes):
     """The long-gate single devices as rows of the device layer, one a kind and gate length, each with its tap."""
     groups = {}
@@ -397,10 +382,10 @@ def draw(layout, sizes):
     mirror_cell = mirror_row(layout, sizes)[0].cell
     rows = long_rows(layout, sizes)
     singles = [name for name in DEVICES if is_short(sizes["device"][name]) and name not in GATES]
-    switches = short_devices(sizes, singles)
+    switches = short_devices(DEVICES, sizes, singles)
     switch_n = short_row(layout, "bias_switches_n", "nmos", switches["nmos"])[0].cell
     switch_p = short_row(layout, "bias_switches_p", "pmos", switches["pmos"])[0].cell
-    gate_devices = short_devices(sizes, GATES)
+    gate_devices = short_devices(DEVICES, sizes, GATES)
     gates = short_cell(layout, "bias_gates", [("pmos", gate_devices["pmos"]), ("nmos", gate_devices["nmos"])])[0]
     size, half = sizes["resistor"], sizes["half"]
     r_cell = resistor(layout, "bias_r", size["width_um"], size["length_um"], int(size["segments"]), a="NR",

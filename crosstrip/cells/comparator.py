@@ -11,7 +11,7 @@ from ..layout.device import BUS_WIDTH, Finger, box, draw_row, label, pin
 from ..layout.kit import layer, um
 from ..layout.netlist import Mos
 from ..layout.route import Bus, Router, buses, strip_labels
-from ..layout.short import RAILS, ShortMos, short_cell
+from ..layout.short import RAILS, short_cell, short_devices
 from . import netlist_main
 
 GENERATOR = "crosstrip.cells.comparator (make layout) from design/comparator.toml"
@@ -212,16 +212,7 @@ def netlist(sizes):
 
 def short_rows(sizes, names):
     """The named single devices as a PMOS row and an NMOS row of short-gate devices."""
-    rows = {"pmos": [], "nmos": []}
-    for name in names:
-        kind, drain, gate, source, bulk = SINGLES[name]
-        size = sizes["device"][name]
-        if int(size["series"]) != 1:
-            raise ValueError(f"{name}: {int(size['series'])} devices in series are not drawn in the short-gate style")
-        if bulk != RAILS[kind]:
-            raise ValueError(f"{name}: bulk {bulk} is not the {kind} rail {RAILS[kind]}")
-        rows[kind].append(ShortMos(name, drain, gate, source, size["width_um"], size["length_um"],
-                                   int(size["fingers"])))
+    rows = short_devices(SINGLES, sizes, names)
     return [(kind, rows[kind]) for kind in ("pmos", "nmos") if rows[kind]]
 
 

@@ -133,29 +133,34 @@ def _netlister(path, cell):
     return layout, top, l2n, polygons
 
 
-def extract_gates(path, cell=None):
-    """Every gate finger of the top cell with its nets, named by the top cell's labels."""
-    layout, top, l2n, polygons = _netlister(path, cell)
-
-    activ, poly, cont = polygons("Activ"), polygons("GatPoly"), polygons("Cont")
+def _metal_stack(layout, l2n, polygons, cont):
+    """Contacts up through Metal1 to Metal4 and their vias, each metal named by the top cell's labels."""
     metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3", "Metal4")]
     vias = [polygons(name) for name in ("Via1", "Via2", "Via3")]
-
-    diffusion = activ - poly
-    l2n.register(diffusion, "diffusion")
-
-    # Connect diffusion and poly up through Metal4, with the labels of the top cell
-    for conductor in (diffusion, poly, cont, *metals, *vias):
+    for conductor in (cont, *metals, *vias):
         l2n.connect(conductor)
-    l2n.connect(diffusion, cont)
-    l2n.connect(poly, cont)
     l2n.connect(cont, metals[0])
     for lower, via, upper in zip(metals, vias, metals[1:]):
         l2n.connect(lower, via)
         l2n.connect(via, upper)
     for index, metal in enumerate(metals, 1):
-        text = l2n.make_text_layer(layout.layer(*LAYERS[f"Metal{index}.label"]), f"Metal{index}.label")
-        l2n.connect(metal, text)
+        l2n.connect(metal, l2n.make_text_layer(layout.layer(*LAYERS[f"Metal{index}.label"]), f"Metal{index}.label"))
+
+
+def extract_gates(path, cell=None):
+    """Every gate finger of the top cell with its nets, named by the top cell's labels."""
+    layout, top, l2n, polygons = _netlister(path, cell)
+
+    activ, poly, cont = polygons("Activ"), polygons("GatPoly"), polygons("Cont")
+
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+
+    # Connect diffusion and poly up through Metal4, with the labels of the top cell
+    for conductor in (diffusion, poly):
+        l2n.connect(conductor)
+        l2n.connect(conductor, cont)
+    _metal_stack(layout, l2n, polygons, cont)
     l2n.extract_netlist()
 
     dbu = layout.dbu
@@ -225,21 +230,13 @@ def extract_bodies(path, cell=None):
     layout, top, l2n, polygons = _netlister(path, cell)
 
     body, poly, cont = polygons("PolyRes"), polygons("GatPoly"), polygons("Cont")
-    metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3", "Metal4")]
-    vias = [polygons(name) for name in ("Via1", "Via2", "Via3")]
     heads = poly - body
     l2n.register(heads, "heads")
 
     # Connect the heads up through Metal4, leaving each body out so that its two heads stay apart
-    for conductor in (heads, cont, *metals, *vias):
-        l2n.connect(conductor)
+    l2n.connect(heads)
     l2n.connect(heads, cont)
-    l2n.connect(cont, metals[0])
-    for lower, via, upper in zip(metals, vias, metals[1:]):
-        l2n.connect(lower, via)
-        l2n.connect(via, upper)
-    for index, metal in enumerate(metals, 1):
-        l2n.connect(metal, l2n.make_text_layer(layout.layer(*LAYERS[f"Metal{index}.label"]), f"Metal{index}.label"))
+    _metal_stack(layout, l2n, polygons, cont)
     l2n.extract_netlist()
 
     dbu = layout.dbu

@@ -61,6 +61,22 @@ class ShortMos:
         return nm
 
 
+def short_devices(nets, sizes, names):
+    """The named devices of a sizes file's [device] tables as short-gate devices, by kind; nets gives each
+    name's kind, drain, gate, source and bulk."""
+    rows = {"pmos": [], "nmos": []}
+    for name in names:
+        kind, drain, gate, source, bulk = nets[name]
+        size = sizes["device"][name]
+        if int(size["series"]) != 1:
+            raise ValueError(f"{name}: {int(size['series'])} devices in series are not drawn in the short-gate style")
+        if bulk != RAILS[kind]:
+            raise ValueError(f"{name}: bulk {bulk} is not the {kind} rail {RAILS[kind]}")
+        rows[kind].append(ShortMos(name, drain, gate, source, size["width_um"], size["length_um"],
+                                   int(size["fingers"])))
+    return rows
+
+
 def subckt(name, rows):
     """The subcircuit of a cell of rows [(kind, [ShortMos, ...]), ...]: rails first, then nets as they come."""
     ports = [RAILS[kind] for kind, _ in rows]
