@@ -52,6 +52,9 @@ def draw(gds, png, width=WIDTH):
     layout.read(str(gds))
     bbox = layout.top_cells()[0].dbbox()
     height = max(120, round(width * bbox.height() / bbox.width()))
+    # Narrow a tall cell's picture, such as a resistor of one long segment, so it stays as tall as a wide one's
+    if height > width:
+        width, height = max(120, round(width * bbox.width() / bbox.height())), width
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))

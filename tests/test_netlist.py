@@ -113,3 +113,8 @@ def read_subckt_text(folder, line):
     path = folder / "one.spice"
     path.write_text(f".subckt one IBA NP VDD\n{line}\n.ends one\n")
     return read_subckt(path)
+
+
+def test_fingers_and_parallel_devices_together_fail(tmp_path):
+    with pytest.raises(ValueError, match="ng=2 with m=2"):
+        read_subckt_text(tmp_path, "MPA IBA NP VDD VDD sg13_lv_pmos w=2u l=2u ng=2 m=2")

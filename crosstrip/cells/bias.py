@@ -1,4 +1,4 @@
-"""Bias generator: schematic from design/bias.toml"""
+"""Bias generator: schematic and layout, both from design/bias.toml"""
 
 import sys
 import tomllib

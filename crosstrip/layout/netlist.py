@@ -176,6 +176,8 @@ def _flatten(path, cells, cell, prefix, nets, within):
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         try:
             fingers, parallel = int(values.get("ng", 1)), int(values.get("m", 1))
+            if fingers > 1 and parallel > 1:
+                raise ValueError(f"ng={fingers} with m={parallel}, which no generator here writes")
             devices.append(Mos(prefix + words[0], _KINDS[words[5]], *(net(word) for word in words[1:5]),
                                _micro(values["w"]) * parallel, _micro(values["l"]), fingers * parallel,
                                parallel > 1))
