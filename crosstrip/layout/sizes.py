@@ -54,5 +54,5 @@ SEGMENT_LENGTH = Span("rppd segment length", 0.5, 150.0, "um",
                       "the kit's least SalBlock length over the body (Rppd.e), up to the bias generator's R in one "
                       "segment; a longer resistor takes more segments")
 SEGMENTS = Span("rppd segments", 1, 32, "",
-                "one segment is a plain resistor between its dummies, and the bias generator's RH, four times R, "
-                "takes 24 segments of R's length; 32 leave room for a longer R")
+                "one segment is a plain resistor between its dummies, and 32 of the longest segment hold 4.8 mm, "
+                "eight times the bias generator's RH")

@@ -145,7 +145,7 @@ Every generator refuses a size outside its span with an error that names the spa
 | units in the two capacitors | 3 | 30 | the fewest that can share a centre; 30 units of 10 um hold 4.5 pF |
 | rppd segment width | 0.5 um | 10 um | the kit's least width (Rppd.a), under which its PCell draws a wider body than asked; ten times the bias resistor's 1 um |
 | rppd segment length | 0.5 um | 150 um | the kit's least SalBlock length (Rppd.e), up to the bias generator's R in one segment; a longer resistor takes more segments |
-| rppd segments | 1 | 32 | one is a plain resistor between its dummies |
+| rppd segments | 1 | 32 | one is a plain resistor between its dummies; 32 of the longest segment hold 4.8 mm, eight times the bias generator's RH |
 
 | Cell | Drawn |
 |---|---|
@@ -179,7 +179,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Ratioed pair with its cascodes in a substrate ring (ratioed_nmos) | ![ratioed_nmos](doc/pictures/ratioed_nmos.png) |
 | Cap array (cap_bias) | ![cap_bias](doc/pictures/cap_bias.png) |
 | Cap array, smallest (cap_min) | ![cap_min](doc/pictures/cap_min.png) |
-| Resistor: the bias resistor in six segments (resistor_bias) | ![resistor_bias](doc/pictures/resistor_bias.png) |
+| Resistor: the bias resistor in one segment (resistor_bias) | ![resistor_bias](doc/pictures/resistor_bias.png) |
 | Short-gate cell: the comparator's INV1 (comparator_inv1) | ![comparator_inv1](doc/pictures/comparator_inv1.png) |
 | Short-gate cell: the comparator's power-down switches (comparator_switches) | ![comparator_switches](doc/pictures/comparator_switches.png) |
 | The comparator drawn whole (comparator) | ![comparator](doc/pictures/comparator.png) |
