@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
 
-.PHONY: all install kit design layout netlists comparator logic cosim logic-schematic logic-bench centroid rings capacitance saturation pictures test signoff check clean
+.PHONY: all install kit design layout netlists comparator logic cosim logic-schematic logic-bench centroid rings capacitance saturation fftiming pictures test signoff check clean
 
 all: layout
 
@@ -54,9 +54,10 @@ build/logic/detector_logic.so: logic/detector_logic.v crosstrip/logicbench.py
 	@test -f $@ || { echo "cosim: vlnggen wrote no $@"; exit 1; }
 	$(PYTHON) -m crosstrip.logicbench --ports build/logic/detector_logic_obj_dir
 
-# Rewrite the transistor logic's schematic and the logic bench deck from their generators
+# Draw the transistor logic and rewrite its schematic from crosstrip/cells/logic.py
 logic-schematic: install
-	$(PYTHON) -m crosstrip.cells.logic --out netlists/logic.spice
+	$(PYTHON) -m crosstrip.build logic
+	cp build/netlists/logic.spice netlists/
 
 logic-bench: install
 	$(PYTHON) -m crosstrip.logicbench
@@ -106,6 +107,13 @@ saturation: install
 pictures: layout
 	$(PYTHON) -m crosstrip.pictures
 
+# The flip-flop timing of the drawn logic, from the bench's run log that make signoff leaves, against the schematic
+# loaded with each net's extracted capacitance at ss_1v08_m40c, within 1.5 times (review U3)
+fftiming: install
+	@mkdir -p build
+	signoff extract $(CONFIGS) logic > build/extract_logic.log 2>&1 || { cat build/extract_logic.log; exit 1; }
+	$(PYTHON) -m crosstrip.sim.fftiming
+
 test: install cosim
 	$(PYTHON) -m pytest
 
@@ -113,7 +121,7 @@ signoff: layout kit design cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Each part in turn, stopping at the first that fails, with the time it took
-CHECKS := test logic centroid rings capacitance saturation signoff
+CHECKS := test logic centroid rings capacitance saturation signoff fftiming
 check:
 	@for target in $(CHECKS); do \
 		start=$$(date +%s); \

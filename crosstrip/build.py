@@ -8,6 +8,9 @@ from .cells import bias, comparator, detector, logic
 from .layout import (cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, resistor, source_pair,
                      substrate_ring)
 from .layout.extract import dummy_leaks
+from .layout.gates import KINDS as GATE_KINDS
+from .layout.gates import gate_cell
+from .layout.gates import sample as gate_sample
 from .layout.netlist import read_subckt
 from .layout.short import ShortMos, short_row
 from .layout.sizes import (CAP_ROWS, CAP_SIDE, FINGER_WIDTH, FINGERS, LENGTH, RATIO, SEGMENT_LENGTH, SEGMENT_WIDTH,
@@ -112,6 +115,12 @@ CELLS["comparator_inv1"] = lambda layout: comparator.inverter(layout, comparator
 CELLS["comparator_switches"] = lambda layout: comparator.switches(layout, comparator.load_sizes(comparator.SIZES))
 
 
+# One cell of each gate kind of the logic's gate row, on nets named for their pins
+for kind in GATE_KINDS:
+    CELLS[f"gate_{kind}"] = (lambda layout, name=f"gate_{kind}", kind=kind:
+                             gate_cell(layout, name, gate_sample(kind)))
+
+
 def comparator_cell(layout):
     """The comparator drawn whole, with its schematic as text."""
     sizes = comparator.load_sizes(comparator.SIZES)
@@ -126,17 +135,23 @@ def bias_cell(layout):
     return top, bias.netlist(sizes)
 
 
+def logic_cell(layout):
+    """The enable and blanking logic drawn whole, with its schematic as text."""
+    top, _ = logic.draw(layout)
+    return top, logic.netlist()
+
+
 # Blocks drawn from the library's cells, each with a schematic of its own
 BLOCKS = {
     "comparator": comparator_cell,
     "bias": bias_cell,
+    "logic": logic_cell,
 }
 
 
 # Cells brought up on their schematics, with no layout yet
 SCHEMATICS = {
     "detector": detector.netlist,
-    "logic": logic.netlist,
 }
 
 

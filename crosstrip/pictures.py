@@ -26,6 +26,8 @@ CELLS = {
     "comparator_switches": "Short-gate cell: the comparator's power-down switches",
     "comparator": "The comparator drawn whole",
     "bias": "The bias generator drawn whole",
+    "gate_flip_flop": "Gate row cell: the six-NAND flip-flop with clear",
+    "logic": "The enable and blanking logic drawn whole, one gate row",
 }
 WIDTH = 800
 MARGIN = 0.05

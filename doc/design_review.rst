@@ -147,7 +147,7 @@ Findings of the review of the library, logic and detector layout plan
      - At ff_1v32_85c a 0.13 um device leaks 1.9 nA/um (NMOS) and 4.3 nA/um (PMOS). Three static flip-flops with asynchronous clear at kit-like sizes take about 64 nA held in clear, against the plan's 20 nA for the logic, and the drawn detector would reach roughly 110 nA to 150 nA against the 100 nA stretch row.
      - high
      - The counter and its next-state gates sit behind a long-L PMOS header that PD opens. Only the gates that hold EN1 and EN2 low and BLANK high stay powered, at minimum widths with PMOS at L of 0.3 um or more. The logic's power-down current is the own row logic_standby, at most 20 nA at every corner.
-     - The standby bench prints logic_na from the logic alone on its own supply, for the own row ``logic_standby`` (at most 20 nA). On the schematic it is 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c, so the row is missed, and detector_na is 101.6 nA against the 100 nA stretch row (the ``signoff run`` in ``make check`` at the commit that added the row). The header is not built yet and every device is at 0.13 um. The row stays on ``signoff/pending`` (``detector:spec:logic_standby`` and its schematic item) until the header and the drawn logic exist, and the stretch row's miss is ``crosstrip:miss:detector_standby``.
+     - The standby bench prints logic_na from the logic alone on its own supply, for the own row ``logic_standby`` (at most 20 nA). On the schematic it is 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c, so the row is missed, and detector_na is 101.6 nA against the 100 nA stretch row (the ``signoff run`` in ``make check`` at the commit that added the row). The logic is now drawn (74.2 nA in the ``signoff run`` at the commit that drew it), but the header is not built yet and every device is at 0.13 um. The row stays on ``signoff/pending`` (``detector:spec:logic_standby`` and its schematic item, and ``crosstrip:logic:cells`` for the header), and the stretch row's miss is ``crosstrip:miss:detector_standby``.
    * - U2
      - Moving trip, delay and wake-up onto an extracted detector of two to three times the nodes of one comparator, with the faults rebuilding the whole detector, can pass 60 minutes of CI on two cores.
      - medium
@@ -157,7 +157,7 @@ Findings of the review of the library, logic and detector layout plan
      - Clock-to-output runs through four or five stages, so a tolerance that passes a correct flip-flop against one stage's R·C also passes a 2x error or a swapped edge.
      - medium
      - Each timing figure is held against the sum of ln 2·R·C over every stage of its path, or against a second simulation of the schematic flip-flop at the same corner, within 1.5x, and a test feeds the comparison a doubled figure and must see it fail.
-     - Not built yet. No flip-flop timing figure is reported, and the flip-flop timing bench and its comparison wait for the drawn logic (``crosstrip:logic:cells``). The hold margins of the six-NAND flip-flops in the README come from scratch ngspice runs of the logic bench, not from a committed bench.
+     - ``benches/flipflop.sp`` prints ff_clk_q_ns, ff_clear_q_ns and ff_ck_high_min_ns on the extracted logic at ss_1v08_m40c and ff_1v32_85c, for the own row ``ff_ck_high`` (at most 100 ns). The bare schematic is 8 to 14 times faster than the drawn logic, whose wiring sets the delays, so ``make fftiming`` holds each kind at ss_1v08_m40c within 1.5x against a second simulation of the schematic with each net's extracted capacitance lumped on it (README, Flip-flop timing). ``tests/test_fftiming.py`` feeds the comparison a doubled figure of each kind on either side and must see it fail.
    * - U4
      - The supply and standby benches feed each comparator from a bench source of 0.724 uA to 1.331 uA, while the generator gives 0.700 uA to 1.444 uA on its schematic, so at ff_1v32_85c the shipped comparator takes about 10.6 uA against its signed-off 9.78 uA.
      - low

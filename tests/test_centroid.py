@@ -16,7 +16,8 @@ PITCH_UM = 5.0 + 2 * 0.34 + 0.3
 
 # Cells with no matched devices, which make centroid leaves out as it takes only netlists with '* match' lines
 UNMATCHED = {"short_nmos_min", "short_nmos_max", "short_pmos_min", "short_pmos_max", "comparator_inv1",
-             "comparator_switches", "resistor_bias", "resistor_min", "resistor_max"}
+             "comparator_switches", "resistor_bias", "resistor_min", "resistor_max", "gate_inverter", "gate_nand2",
+             "gate_nand3", "gate_nor2", "gate_nor3", "gate_aoi22", "gate_flip_flop"}
 
 
 def test_built_cells_pass(built, capsys):

@@ -77,13 +77,13 @@ def short_devices(nets, sizes, names):
     return rows
 
 
-def subckt(name, rows):
+def subckt(name, rows, rails=RAILS):
     """The subcircuit of a cell of rows [(kind, [ShortMos, ...]), ...]: rails first, then nets as they come."""
-    ports = [RAILS[kind] for kind, _ in rows]
+    ports = [rails[kind] for kind, _ in rows]
     lines = []
     for kind, devices in rows:
         for mos in devices:
-            lines.append(Mos(mos.name, kind, mos.drain, mos.gate, mos.source, RAILS[kind], mos.width, mos.length,
+            lines.append(Mos(mos.name, kind, mos.drain, mos.gate, mos.source, rails[kind], mos.width, mos.length,
                              mos.fingers))
             for net in (mos.drain, mos.gate, mos.source):
                 if net not in ports:
@@ -114,11 +114,14 @@ def short_row(layout, name, kind, devices):
     return short_cell(layout, name, [(kind, devices)])
 
 
-def short_cell(layout, name, rows):
+def short_cell(layout, name, rows, rails=RAILS):
     """A cell of one row, or a PMOS row above an NMOS row; returns the drawn Row (None without a layout) and
-    the subcircuit."""
+    the subcircuit. rails names each kind's rail, which is also its bulk: a PMOS row may hang from a supply
+    other than VDD, such as the logic counter's switched one."""
     check_rows(name, rows)
-    cell = subckt(name, rows)
+    if set(rails) != set(RAILS) or rails["nmos"] == rails["pmos"]:
+        raise ValueError(f"{name}: rails {rails} do not name one rail for each of {sorted(RAILS)}")
+    cell = subckt(name, rows, rails)
     if layout is None:
         return None, cell
     top = layout.create_cell(name)
@@ -134,7 +137,7 @@ def short_cell(layout, name, rows):
     flip_dy = None
     for index, ((kind, devices), fingers) in enumerate(zip(rows, placed)):
         row = layout.create_cell(f"{name}_{kind}")
-        row_buses, tap_y = _draw_row(layout, row, kind, devices, fingers, left, right)
+        row_buses, tap_y = _draw_row(layout, row, kind, devices, fingers, left, right, rails[kind])
         if index == 0:
             trans = db.Trans()
             upper_tap = tap_y
@@ -194,11 +197,10 @@ def _fingers(layout, name, kind, devices):
     return fingers
 
 
-def _draw_row(layout, row, kind, devices, fingers, left, right):
+def _draw_row(layout, row, kind, devices, fingers, left, right, rail):
     """Draw one upright row into row; returns each net's bus heights and the tap's centre."""
     gate_nets = list(dict.fromkeys(mos.gate for mos in devices))
     diffusion_nets = list(dict.fromkeys(net for mos in devices for net in (mos.drain, mos.source)))
-    rail = RAILS[kind]
     bank = [net for net in diffusion_nets if net != rail] + [rail]
     head_top = max(finger["activ"].top for finger in fingers) + HEAD_POLY[1]
     gate_y = {net: snap(head_top + GATE_BUS_ABOVE_HEAD + index * BUS_PITCH) for index, net in enumerate(gate_nets)}

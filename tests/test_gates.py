@@ -1,0 +1,116 @@
+"""Gate row and the enable and blanking logic drawn whole"""
+
+import klayout.db as db
+import pytest
+
+from crosstrip import build
+from crosstrip.cells import logic
+from crosstrip.layout import new_layout
+from crosstrip.layout.extract import dummy_leaks, extract_gates, read_top
+from crosstrip.layout.gates import KINDS, gate_row, inverter, nand, sample
+from crosstrip.layout.kit import LAYERS
+from crosstrip.layout.netlist import read_subckt
+from crosstrip.layout.route import buses
+
+GATE_CELLS = [f"gate_{kind}" for kind in KINDS]
+
+
+def test_every_kind_the_logic_uses_has_a_cell():
+    used = {gate.kind for gate in logic.gates()}
+    assert used == set(KINDS)
+    assert set(GATE_CELLS) <= set(build.CELLS)
+
+
+@pytest.mark.parametrize("gates, words", [
+    ([], "at least one gate"),
+    ([inverter("A", "X", "Y"), nand("A", ["X", "Z"], "W")], "gate names repeat"),
+])
+def test_rows_the_gate_row_cannot_draw_are_refused(gates, words):
+    with pytest.raises(ValueError, match=words):
+        gate_row(new_layout(), "r", gates)
+
+
+def test_sample_of_an_unknown_kind_fails():
+    with pytest.raises(KeyError):
+        sample("nokind")
+
+
+@pytest.mark.parametrize("kind, pmos, nmos", [
+    ("inverter", 1, 1), ("nand2", 2, 2), ("nand3", 3, 3), ("nor2", 2, 2), ("nor3", 3, 3), ("aoi22", 4, 4),
+    ("flip_flop", 16, 16),
+])
+def test_each_kind_holds_its_devices(kind, pmos, nmos):
+    gate = sample(kind)
+    assert (len(gate.row("pmos")), len(gate.row("nmos"))) == (pmos, nmos)
+
+
+@pytest.mark.parametrize("name", GATE_CELLS)
+def test_gate_cells_extract_as_their_netlists(built, name):
+    gds, netlist = built[name]
+    subckt = read_subckt(netlist)
+    gates = extract_gates(gds)
+    assert dummy_leaks(gds, subckt) == []
+    assert len(gates) == len(subckt.devices)
+    for mos in subckt.devices:
+        mine = [gate for gate in gates if gate.gate == mos.gate and gate.diffusions == {mos.drain, mos.source}
+                and gate.kind == mos.kind]
+        assert len(mine) == 1, mos.name
+        assert mine[0].width == pytest.approx(mos.width), mos.name
+
+
+def test_row_rails_run_unbroken(tmp_path):
+    """VDD and VSS, their taps and the n-well each make one shape the row's length."""
+    layout = new_layout()
+    row, placed, subckt = gate_row(layout, "r", [inverter("A", "X", "Y"), nand("B", ["Y", "X"], "Z"),
+                                                 inverter("C", "Z", "W")])
+    rails = buses(row)
+    gds = tmp_path / "r.gds"
+    row.write(str(gds))
+    layout, top = read_top(gds)
+    top.flatten(True)
+    outline = top.bbox()
+
+    def merged(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    wells = merged("NWell")
+    assert wells.count() == 1
+    for net in ("VDD", "VSS"):
+        bus = rails[net][0]
+        metal = merged("Metal2").interacting(db.Region(db.Box(bus.left, bus.y - 10, bus.left + 10, bus.y + 10)))
+        assert metal.count() == 1
+        assert metal.bbox().width() >= outline.width() - 2000, net
+    taps = [shape for shape in merged("Activ").each() if shape.bbox().width() > outline.width() - 2000]
+    assert len(taps) == 2
+    assert subckt.ports[:2] == ["VDD", "VSS"]
+    assert [line.name for line in subckt.devices][:2] == ["MPA", "MNA"]
+
+
+def test_logic_layout_netlist_is_the_schematic(built_logic):
+    _, text = built_logic
+    assert text == logic.netlist()
+
+
+def test_logic_ports_are_labelled_on_their_edges(built_logic):
+    """Inputs on the left edge, outputs on the right, rails on Metal2, every port in the top cell."""
+    top, _ = built_logic
+    layout = top.layout()
+    outline = top.bbox()
+    found = {}
+    for name in ("Metal2.label", "Metal4.label"):
+        for text in top.shapes(layout.layer(*LAYERS[name])).each():
+            found.setdefault(text.text.string, []).append((name, text.text.trans.disp.x))
+    for net in logic.INPUTS:
+        assert any(x < outline.left + 1500 for name, x in found[net] if name == "Metal4.label"), net
+    for net in logic.OUTPUTS:
+        assert any(x > outline.right - 1500 for name, x in found[net] if name == "Metal4.label"), net
+    for net in ("VDD", "VSS"):
+        assert any(name == "Metal2.label" for name, _ in found[net]), net
+
+
+@pytest.fixture(scope="module")
+def built_logic():
+    layout = new_layout()
+    top, _ = logic.draw(layout)
+    yield top, logic.netlist()
+    del layout

@@ -11,7 +11,7 @@ Two commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make check` | runs every test (pytest, the Icarus testbench of the logic, and the centroid, ring, capacitance and saturation checks), then `make signoff`, printing the time of each; this is what CI calls |
+| `make check` | runs every test (pytest, the Icarus testbench of the logic, and the centroid, ring, capacitance and saturation checks), then `make signoff`, then `make fftiming` on the flip-flop bench's run log that the signoff run leaves, printing the time of each; this is what CI calls |
 
 `signoff` is the project's sign-off. It judges DRC, LVS, extraction, the specification rows, the committed views and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which CI prints at the end of every run.
 
@@ -24,7 +24,7 @@ Other targets:
 | `make centroid` | runs the centroid check on every built cell that declares matched groups |
 | `make rings` | runs the ring check on every built cell that declares guard rings |
 | `make capacitance` | extracts each cap array with `signoff extract` and holds its capacitance against the kit model's area and perimeter terms |
-| `make pictures` | draws the pictures of the primitives and of the comparator in `doc/pictures` from the built GDS |
+| `make pictures` | draws the pictures of the primitives and of the drawn blocks in `doc/pictures` from the built GDS |
 | `make kit` | fits the kit's lv MOS models at the nine corners into `build/design/kit.toml` |
 | `make design` | runs the comparator's sizing script on `design/kit.toml` and writes `build/design/comparator.toml` |
 | `make comparator` | draws the comparator and rewrites its schematic from `design/comparator.toml`, copying the schematic into `netlists/` |
@@ -32,7 +32,7 @@ Other targets:
 | `make test` | pytest alone, after `make cosim` |
 | `make logic` | compiles the logic's Verilog model with its testbench in Icarus and runs it |
 | `make cosim` | compiles the Verilog model with vlnggen (Verilator) into `build/logic/detector_logic.so` for d_cosim and checks its port order against the logic bench |
-| `make logic-schematic`, `make logic-bench` | rewrite `netlists/logic.spice`, and `benches/logic.sp` with `benches/logic_model.cir`, from their generators |
+| `make logic-schematic`, `make logic-bench` | draw the logic and rewrite `netlists/logic.spice`, and rewrite `benches/logic.sp` with `benches/logic_model.cir`, from their generators |
 
 ## Primitive library
 
@@ -59,6 +59,7 @@ print(subckt.text("my script"))
 | N-well ring | `nwell_ring` | a closed n+ ring in n-well around everything a cell holds, tied to its VDD bus |
 | Short-gate style | `short_row`, `short_cell` | devices of 0.13 to 0.5 um gate length, each finger a PCell on its own diffusion with its gate run past the diffusion's top end to a contacted poly head, a Metal1 riser up to a bank of gate buses above the fingers, and drain and source straps down to a bank below; a gate this short leaves no room for the long style's contact between the straps. One row, or a PMOS row above an NMOS row turned over so the two taps face each other. A net with more than one bus is joined by a Metal3 line beyond the fingers with a Via2 on each bus, since between two rows a Metal1 join would cross the taps' Metal1 and a Metal2 join the other buses; a single row is joined the same way |
 | Routing | `Router`, `buses`, `strip_labels` (`crosstrip/layout/route.py`) | Metal3 columns that drop a Via2 onto each Metal2 bus of a net, and Metal4 trunks with a Via3 on each column where no one column reaches every bus, on vertical and horizontal tracks at 0.6 um pitch, so two wires of different nets never share a track where their spans meet; Metal3 that a cell already holds is kept clear of, and a port gets a Metal4 pin where its trunk meets the cell's edge |
+| Gate row | `gate_row`, `gate_cell` and the gates `inverter`, `nand`, `nor`, `aoi22`, `flip_flop` (`crosstrip/layout/gates.py`) | logic gates in the short-gate style, each a cell of its PMOS row above its NMOS row with a Metal2 bus a net, placed side by side with their VDD buses level, so that the VDD and VSS rails, their tap strips and one n-well run the row's length through the gaps between gates; the nets between gates are routed above the row by the block that places it |
 | Cap array | `cap_array` | two capacitors A and B of cap_cmim units in a given unit ratio, common-centroid in rows, inside a ring of dummy units, over one shared bottom plate |
 | Resistor | `resistor` | equal rppd segments side by side, joined head to head on Metal1 into one series string, with a dummy segment at each end on the rail and a tap strip under the rail bus |
 
@@ -95,6 +96,8 @@ Ports of the MOS cells and the resistors are drawn as Metal2 pin shapes with lab
 | resistor_bias | NR NRB VSS | the bias generator's resistor R of design/bias.toml, one rppd segment of 1 x 146.8 um, R1 (NR, NRB), bulk VSS; a dummy segment (VSS, VSS) at each end |
 | comparator_inv1 | VDD VSS OP PD OUT OB | INV1 of design/comparator.toml, a NOR of OB and PD: MO1 (OP, PD, VDD) 1.9/0.13 um and MO2 (OUT, OB, OP) 0.6/0.5 um, sg13_lv_pmos; MO3 (OUT, OB, VSS) 0.3/0.5 um and MO4 (OUT, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
 | comparator_switches | VDD VSS VB PDB PD VSW IB | the power-down devices of design/comparator.toml: MPU (VB, PDB, VDD) and MPI (PDB, PD, VDD), 0.3/0.13 um sg13_lv_pmos; MSW (VSW, PDB, VSS) 1/0.13 um, MNT (IB, PD, VSS) and MNI (PDB, PD, VSS) 0.3/0.13 um, sg13_lv_nmos |
+| gate_inverter, gate_nand2, gate_nand3, gate_nor2, gate_nor3, gate_aoi22 | VDD, VSS, then each net as the devices name it: the output Y, the inputs A, B, C (A1, A2, B1, B2 for the AOI22) and the inner nets of a series stack | one gate of each kind the logic uses, on nets named for their pins: every NMOS 0.3/0.13 um sg13_lv_nmos and every PMOS 0.6/0.13 um sg13_lv_pmos, as in netlists/logic.spice |
+| gate_flip_flop | VDD, VSS, D, CK, CLRB, Q, QB and its inner nets: F_A, F_S, F_R, F_B and the nodes of its series stacks | the logic's six-NAND rising-edge flip-flop with clear as one gate-row cell, 16 PMOS and 16 NMOS at the logic's sizes |
 
 The quad meets the plan's input area of W·L ≥ 50 um² a device. M1 and M3 share the folding node DA, and M2 and M4 share DB.
 
@@ -183,6 +186,9 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | Short-gate cell: the comparator's INV1 (comparator_inv1) | ![comparator_inv1](doc/pictures/comparator_inv1.png) |
 | Short-gate cell: the comparator's power-down switches (comparator_switches) | ![comparator_switches](doc/pictures/comparator_switches.png) |
 | The comparator drawn whole (comparator) | ![comparator](doc/pictures/comparator.png) |
+| The bias generator drawn whole (bias) | ![bias](doc/pictures/bias.png) |
+| Gate row cell: the six-NAND flip-flop with clear (gate_flip_flop) | ![gate_flip_flop](doc/pictures/gate_flip_flop.png) |
+| The enable and blanking logic drawn whole, one gate row (logic) | ![logic](doc/pictures/logic.png) |
 
 ## Comparator
 
@@ -566,13 +572,39 @@ The detector (`crosstrip/cells/detector.py`) now has the plan's ports, VDD, VSS,
 
 The first transistor logic used master-slave flip-flops of transmission gates, clocked by CKB and CKI from two inverters. Both latches then conduct for the one inverter delay between CKB and CKI at each CK edge. In ngspice runs of the logic bench at nine corners (scratch decks of the committed bench that wrote the internal nodes), the counter's next state reached the master 70 ps to 195 ps after CKI at the rising edge (least at ff_1v32_m40c), and at the falling edge the master's new value reached the slave's gate node only 23 ps to 73 ps after CKI fell. The CI run of that logic counted 4 errors at ff_1v08_85c, where the runs here counted none; the cause of that difference was not found. With the six-NAND flip-flops, the first change of any D after a rising CK edge comes 111 ps (ff_1v32_m40c) to 245 ps (ss_1v08_m40c) after the last of S and R has fallen through VDD/2, in the same kind of runs, and there is no second edge to race. The logic has 170 devices. BLANK is a NAND of CLRB and the saturation, and ENB a NOR3 of EN1, EN2 and CK.
 
+### Layout of the logic
+
+`crosstrip/cells/logic.py` draws the logic from the same list of gates that writes its schematic (`gates()`), so both views hold the same devices under the same names (`make logic-schematic` draws it and rewrites `netlists/logic.spice`). The gates stand in one gate row (`crosstrip/layout/gates.py`) in the schematic's order: the power-down and clear gates, the EN1, EN2, EN and ENB gates, the counter's next-state gates, the three flip-flops and BLANK's NAND. Each gate is a short-gate cell of its PMOS row above its NMOS row, and the row runs VDD and VSS, their taps and one n-well through the 1 um gaps between gates. The nets between gates run on the router's Metal3 columns and Metal4 trunks above the row, each landing on a Metal2 piece run 1.5 um left of the gate's bus, clear of the gate's own Metal3 joins. C_A, C_B, CK, PD and BIAS_OK leave on Metal4 pins at the left edge, EN1, EN2, EN, ENB and BLANK at the right edge, VDD and VSS are labelled on the row's Metal2 rails, and every other net is labelled on a wire of the top cell. No kit standard cell is used. The logic is 243.6 x 31.3 um (7633 um2, signoff's area figure), 170 devices.
+
+`signoff/detector.toml` lists the logic with its layout, and one cell of each gate kind (gate_inverter to gate_flip_flop). In a `signoff run` made while the logic was drawn, all of them passed DRC on the kit's deck and LVS with pins and device sizes, and the logic was extracted with parasitics "rc" into 1746 resistors and 3855 capacitors. Every net's bus spans its whole gate cell and the nets between gates run along the row, so the wiring dominates the load: in that extraction CK carries 128 fF and CLRB 134 fF, the counter's Q0 88 fF, and a flip-flop's inner S node 46 fF, against about 1 fF of gate that each device input adds.
+
+The logic is signed off on its extraction with parasitics "c", not the plan's "rc", and the difference stands on `signoff/pending` as `crosstrip:logic:rc_extraction`. On the "rc" netlist a logic bench run took about 200 s, three times the schematic's and the "c" netlist's 64 s (`signoff sim` at typical). The "rc" netlist has a node for every piece of wire between its resistors, and the cause of the slowdown was not traced further. The logic_ck_dropped fault runs the bench at all nine corners again: in that signoff run it had finished 8 of its 9 corners, two at a time, after 20 minutes, which would take `.ci/run` on two cores past its 60 minutes. The wires' resistance barely matters to this logic: the flip-flop bench's figures moved by 1.2 % to 2.0 % between the two extractions (at ss_1v08_m40c, CK to Q 2.998 ns with "rc" against 2.961 ns with "c", CLRB to Q 4.566 against 4.511 ns, least CK high time 5.140 against 5.071 ns; `signoff sim` runs of both), and the logic bench counted 0 errors at every corner of the "rc" signoff run.
+
+### Flip-flop timing
+
+`benches/flipflop.sp` runs the whole logic with PD low and reads the counter's first flip-flop: ff_clk_q_ns from CK rising to Q0 rising at the first counted edge, ff_clear_q_ns from CLRB falling to Q0 falling when BIAS_OK drops, and ff_ck_high_min_ns, the least CK high time with which two CK pulses still leave the counter at 2, found by a bisection on a log scale between 0.1 ns and 100 ns. It runs at ss_1v08_m40c and ff_1v32_85c on the extracted logic, for the own row ff_ck_high (at most 100 ns, the time CK is high in the plan's Ports table; the locked list has no row for it).
+
+Review U3 asks that each kind of timing figure be held within 1.5 times against a second estimate. The schematic alone is no such estimate here, because the wiring sets the delays: at ss_1v08_m40c the schematic's CK to Q is 0.377 ns, its CLRB to Q 0.371 ns and its least CK high time 0.358 ns, 8 to 14 times under the drawn logic's (an ngspice run of the committed bench on `netlists/logic.spice`). `crosstrip/sim/fftiming.py` therefore simulates the schematic with each net's extracted capacitance lumped on it as one capacitor to ground (every capacitor of the extracted netlist counted on both its nets), which keeps the wiring's load but not its resistance or its distribution, and compares each kind at ss_1v08_m40c with the figure that the bench printed on the drawn logic in `make signoff`'s run. `make fftiming`, the last part of `make check`, runs it and fails on any ratio outside 1/1.5 to 1.5, on a figure that is missing, not a number, or not a positive time, and on a missing run log. `tests/test_fftiming.py` feeds the comparison a doubled figure of each kind on either side, ratios of 1.49 and 1.51 both ways, and garbled inputs.
+
+| Figure | Drawn logic, ss_1v08_m40c | Loaded schematic, ss_1v08_m40c | Ratio | Bare schematic, ss_1v08_m40c | Drawn logic, ff_1v32_85c |
+|---|---|---|---|---|---|
+| ff_clk_q_ns | 2.961 | 3.446 | 0.86 | 0.377 | 1.238 |
+| ff_clear_q_ns | 4.511 | 4.082 | 1.11 | 0.371 | 1.771 |
+| ff_ck_high_min_ns | 5.071 | 4.284 | 1.18 | 0.358 | 2.054 |
+
+The drawn figures come from `signoff sim signoff/detector.toml flipflop` on the logic extracted with parasitics "c", and the loaded and bare schematic's from ngspice runs of the same deck through `crosstrip.sim.bench` (the loaded one as `make fftiming` runs it), all at the commit that drew the logic. CLRB to Q is the slowest kind, because CLRB carries 134 fF and falls slowly, and its path is two stages: QB rising through one 0.6 um PMOS, then Q falling through two NMOS in series.
+
+The counter's margin to the 100 ns that CK is high is 94.9 ns at the worst corner, ss_1v08_m40c, where it counts CK high times down to 5.07 ns; at ff_1v32_85c it counts down to 2.05 ns.
+
 ### Logic bench
 
 `benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The transistor run uses Gear's method with trtol at 1, reltol at 1e-4, steps of up to 5 ns and 1 Tohm from every node to ground (rshunt, 1.3 pA at 1.32 V). Without rshunt the time step fell too small at a CK edge at ff_1v08_m40c, and the same happened at a trtol of 2 at ff_1v32_m40c and at the default trtol at ff_1v08_m40c, in ngspice runs of the six-NAND logic at nine corners. Steps of up to 20 ns, or a reltol of 5e-4, let the time step fall too small at two corners of the logic or of the logic_ck_dropped fault's logic. Every one of those runs that ended gave the same counter state and BLANK at every check. Runs with Gear at a reltol of 1e-3 took steps of up to 0.25 ns through a CK edge, longer than several gate delays, and ended with wrong counter states for either kind of flip-flop, so the bench keeps the tight tolerances.
 
 d_cosim takes the model's ports in the order the compiled model lists them, which for Verilator puts the edge-sensitive inputs first, so the model declares CK, PD and BIAS_OK ahead of C_A and C_B, and `make cosim` checks the compiled order against the deck's and fails on a difference.
 
-The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops CK from the gate that makes ENB in a copy, and `make logic-schematic` rewrites the schematic from the patched generator. The row enable_logic must then fail.
+The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops CK from the gate that makes ENB in a copy, and `make logic-schematic` draws the layout and rewrites the schematic from the patched generator, so signoff extracts the patched layout. The row enable_logic, now judged on the extracted logic, must then fail.
+
+Since the logic is drawn, signoff runs the bench on its extracted netlist. In a `signoff run` made while the logic was drawn, on its "rc" extraction, every corner counted 0 errors in 119 checks, and the nine runs took 1917 s summed, about 210 s a corner against about 60 s on the schematic, on a machine loaded with other runs. Scratch runs of that deck at typical on the "rc" netlist, four at a time, took 186 s as committed, 181 s with steps of up to 10 ns, 147 s at a reltol of 3e-4 and 122 s at 1e-3, each with 0 errors, so the tolerances stay and the logic takes the "c" extraction (Layout of the logic).
 
 ### Wake-up with the logic
 
@@ -591,7 +623,7 @@ The figures below come from the `signoff run` in `make check` of a clean clone a
 | standby.detector_na | 0.09 to 101.6 nA | 101.6 nA at ff_1v32_85c (stretch row 100 nA, missed), of which the logic takes 74.1 nA beside the generator's 10.7 nA and the comparators' 8.48 nA each |
 | standby.logic_na | 0.07 to 74.1 nA | 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c (own row logic_standby: at most 20 nA, missed) |
 
-The logic's power-down current is its leakage at minimum length, over the plan's 20 nA for the logic at both ff, 85 °C corners. The six-NAND flip-flops raised it from 58.0 nA to 74.1 nA at ff_1v32_85c (ngspice operating points of the logic alone). The header that the plan puts over the counter (review U1) comes with the drawn logic.
+The logic's power-down current is its leakage at minimum length, over the plan's 20 nA for the logic at both ff, 85 °C corners. The six-NAND flip-flops raised it from 58.0 nA to 74.1 nA at ff_1v32_85c (ngspice operating points of the logic alone). The header that the plan puts over the counter (review U1) is not built yet, although the logic is now drawn (`crosstrip:logic:cells`). A header that PD opens lets the counter's supply fall in power-down, and a clear that ends before that supply has come back up could leave a flip-flop in either state; inside the detector the clear holds until BIAS_OK rises, about 80 ns after PD falls, but the logic bench pulses PD with BIAS_OK high, so the header's design has to show the clear outlasting the supply's recovery.
 
 ## Centroid check
 
@@ -721,11 +753,11 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 
 | Path | Content |
 |---|---|
-| crosstrip/layout | primitive library, with the routing between drawn cells |
+| crosstrip/layout | primitive library, with the gate row of the logic (gates.py) and the routing between drawn cells |
 | crosstrip/checks | centroid, ring, capacitance and saturation checks |
-| crosstrip/cells | the comparator's schematic and layout generator, and the bias generator's, logic's and detector's schematic generators |
+| crosstrip/cells | the schematic and layout generators of the comparator, the bias generator and the logic, and the detector's schematic generator |
 | crosstrip/analysis | hand analysis: the fit of the kit's MOS models (kitfit.py, make kit), the sizing scripts of the comparator and the bias generator (sizing.py and sizing_bias.py, make design) and the hand equations on the kit file that both use (handmodel.py). The headers of design/*.toml still name the scripts crosstrip.kitfit and crosstrip.sizing, their names before they moved here, because the move keeps those files byte for byte and `[[rebuilt]]` holds the built headers to them |
-| crosstrip/sim | simulation helpers: the project's own ngspice runs (spice.py) and their two-comparator set-up (bench.py) |
+| crosstrip/sim | simulation helpers: the project's own ngspice runs (spice.py), their two-comparator set-up (bench.py), and the flip-flop timing comparison against the loaded schematic (fftiming.py, make fftiming) |
 | crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
 | crosstrip/logicbench.py | writes the logic bench's two circuits and checks the compiled model's port order |
 | logic/ | the logic's Verilog model and its Icarus testbench |
