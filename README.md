@@ -578,7 +578,7 @@ The first transistor logic used master-slave flip-flops of transmission gates, c
 
 `signoff/detector.toml` lists the logic with its layout, and one cell of each gate kind (gate_inverter to gate_flip_flop). In a `signoff run` made while the logic was drawn, all of them passed DRC on the kit's deck and LVS with pins and device sizes, and the logic was extracted with parasitics "rc" into 1746 resistors and 3855 capacitors. Every net's bus spans its whole gate cell and the nets between gates run along the row, so the wiring dominates the load: in that extraction CK carries 128 fF and CLRB 134 fF, the counter's Q0 88 fF, and a flip-flop's inner S node 46 fF, against about 1 fF of gate that each device input adds.
 
-The logic is signed off on its extraction with parasitics "c", not the plan's "rc", and the difference stands on `signoff/pending` as `crosstrip:logic:rc_extraction`. On the "rc" netlist a logic bench run took about 200 s, three times the schematic's and the "c" netlist's 64 s (`signoff sim` at typical). The "rc" netlist has a node for every piece of wire between its resistors, and the cause of the slowdown was not traced further. The logic_ck_dropped fault runs the bench at all nine corners again: in that signoff run it had finished 8 of its 9 corners, two at a time, after 20 minutes, which would take `.ci/run` on two cores past its 60 minutes. The wires' resistance barely matters to this logic: the flip-flop bench's figures moved by 1.2 % to 2.0 % between the two extractions (at ss_1v08_m40c, CK to Q 2.998 ns with "rc" against 2.961 ns with "c", CLRB to Q 4.566 against 4.511 ns, least CK high time 5.140 against 5.071 ns; `signoff sim` runs of both), and the logic bench counted 0 errors at every corner of the "rc" signoff run.
+The logic is signed off on its extraction with parasitics "c", not the plan's "rc", and the difference stands on `signoff/pending` as `crosstrip:miss:logic_rc_extraction`. On the "rc" netlist a logic bench run took about 200 s, three times the schematic's and the "c" netlist's 64 s (`signoff sim` at typical). The "rc" netlist has a node for every piece of wire between its resistors, and the cause of the slowdown was not traced further. The logic_ck_dropped fault runs the bench at all nine corners again: in that signoff run it had finished 8 of its 9 corners, two at a time, after 20 minutes, which would take `.ci/run` on two cores past its 60 minutes. The wires' resistance barely matters to this logic: the flip-flop bench's figures moved by 1.2 % to 2.0 % between the two extractions (at ss_1v08_m40c, CK to Q 2.998 ns with "rc" against 2.961 ns with "c", CLRB to Q 4.566 against 4.511 ns, least CK high time 5.140 against 5.071 ns; `signoff sim` runs of both), and the logic bench counted 0 errors at every corner of the "rc" signoff run.
 
 ### Flip-flop timing
 
