@@ -17,6 +17,12 @@ Cen en 0 50f
 Cenb enb 0 50f
 Cblank blank 0 50f
 
+* 1 Tohm from every node to ground (rshunt): with the counter on VDDC behind the header, the time step fell too small
+* at the BIAS_OK latch's node SX, 0.79 ms into the ramp, with the default options, with Gear's method, and with Gear
+* and rshunt together; with rshunt alone the ramp ran through (ngspice runs of the signoff run's deck at typical made
+* while the header was added)
+.option rshunt=1e12
+
 .control
 tran 0.2u 1.1m 0 0.2u
 let okv = v(xdet.bias_ok) - v(vdd) / 2

@@ -147,7 +147,7 @@ Findings of the review of the library, logic and detector layout plan
      - At ff_1v32_85c a 0.13 um device leaks 1.9 nA/um (NMOS) and 4.3 nA/um (PMOS). Three static flip-flops with asynchronous clear at kit-like sizes take about 64 nA held in clear, against the plan's 20 nA for the logic, and the drawn detector would reach roughly 110 nA to 150 nA against the 100 nA stretch row.
      - high
      - The counter and its next-state gates sit behind a long-L PMOS header that PD opens. Only the gates that hold EN1 and EN2 low and BLANK high stay powered, at minimum widths with PMOS at L of 0.3 um or more. The logic's power-down current is the own row logic_standby, at most 20 nA at every corner.
-     - The standby bench prints logic_na from the logic alone on its own supply, for the own row ``logic_standby`` (at most 20 nA). On the schematic it is 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c, so the row is missed, and detector_na is 101.6 nA against the 100 nA stretch row (the ``signoff run`` in ``make check`` at the commit that added the row). The logic is now drawn (74.2 nA in the ``signoff run`` at the commit that drew it), but the header is not built yet and every device is at 0.13 um. The row stays on ``signoff/pending`` (``detector:spec:logic_standby`` and its schematic item, and ``crosstrip:logic:cells`` for the header), and the stretch row's miss is ``crosstrip:miss:detector_standby``.
+     - Built. The counter and its next-state gates hang from VDDC behind the 4/1 um PMOS header MHD, and the powered gates have 0.6/0.5 um PMOS (README, Power-down of the logic). The standby bench prints logic_na from the logic alone on its own supply, for the own row ``logic_standby`` (at most 20 nA): at most 5.82 nA at ff_1v32_85c, where it was 74.1 nA, and detector_na at most 33.4 nA against the 100 nA stretch row, in the ``signoff run`` at the commit that added the header, on the schematic, because the same bench holds the detector, which is not drawn yet (``detector:spec:logic_standby`` stays on ``signoff/pending`` until it is). The own row ``vddc_recovery`` holds VDDC's recovery from 0 V on the drawn logic under the earliest rise of BIAS_OK, which holds the counter's clear.
    * - U2
      - Moving trip, delay and wake-up onto an extracted detector of two to three times the nodes of one comparator, with the faults rebuilding the whole detector, can pass 60 minutes of CI on two cores.
      - medium

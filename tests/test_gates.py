@@ -7,7 +7,8 @@ from crosstrip import build
 from crosstrip.cells import logic
 from crosstrip.layout import new_layout
 from crosstrip.layout.extract import dummy_leaks, extract_gates, read_top
-from crosstrip.layout.gates import KINDS, gate_row, inverter, nand, sample
+from crosstrip.layout.gates import KINDS, Style, gate_cell, gate_row, inverter, nand, sample
+from crosstrip.layout.short import ShortMos, short_cell
 from crosstrip.layout.kit import LAYERS
 from crosstrip.layout.netlist import read_subckt
 from crosstrip.layout.route import buses
@@ -24,6 +25,7 @@ def test_every_kind_the_logic_uses_has_a_cell():
 @pytest.mark.parametrize("gates, words", [
     ([], "at least one gate"),
     ([inverter("A", "X", "Y"), nand("A", ["X", "Z"], "W")], "gate names repeat"),
+    ([inverter("A", "X", "Y"), inverter("B", "Y", "Z", Style("VDDC"))], "one supply"),
 ])
 def test_rows_the_gate_row_cannot_draw_are_refused(gates, words):
     with pytest.raises(ValueError, match=words):
@@ -114,3 +116,22 @@ def built_logic():
     top, _ = logic.draw(layout)
     yield top, logic.netlist()
     del layout
+
+
+def test_a_gate_on_another_supply_hangs_its_pmos_and_well_there():
+    gate = nand("N", ["A", "B"], "Y", Style("VDDC", pmos=(0.6, 0.5)))
+    lines = gate.lines()
+    assert {line.bulk for line in lines if line.kind == "pmos"} == {"VDDC"}
+    assert {line.source for line in lines if line.kind == "pmos"} == {"VDDC"}
+    assert {line.length for line in lines if line.kind == "pmos"} == {0.5}
+    layout = new_layout()
+    row, subckt = gate_cell(layout, "g", gate)
+    assert subckt.ports[:2] == ["VDDC", "VSS"]
+    assert "VDDC" in buses(row.cell) and "VDD" not in buses(row.cell)
+
+
+@pytest.mark.parametrize("rails", [{"nmos": "VSS"}, {"nmos": "VSS", "pmos": "VSS"}, {"nmos": "VSS", "pmos": "VDD",
+                                                                                       "nokind": "X"}])
+def test_short_cells_refuse_rails_that_name_no_supply_for_a_kind(rails):
+    with pytest.raises(ValueError, match="rails"):
+        short_cell(new_layout(), "s", [("pmos", [ShortMos("MP", "Y", "A", "VDD", 0.6, 0.13)])], rails)

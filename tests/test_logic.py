@@ -57,11 +57,31 @@ def test_schematic_is_the_committed_netlist():
     assert logic.netlist() == Path("netlists/logic.spice").read_text()
 
 
-def test_every_device_is_short_and_named_once():
+def test_every_device_is_named_once_and_sized_by_its_domain():
     devices = logic.devices()
     assert len({device.name for device in devices}) == len(devices)
-    assert {device.length for device in devices} == {0.13}
     assert {device.kind for device in devices} == {"nmos", "pmos"}
+    powered = {mos.name for gate in logic.powered_gates() for _, mos in gate.devices}
+    counter = {mos.name for gate in logic.counter_gates() for _, mos in gate.devices}
+    for device in devices:
+        if device.name == "MHD":
+            assert (device.drain, device.gate, device.source, device.bulk) == ("VDDC", "PD", "VDD", "VDD")
+            assert device.length >= 1.0
+        elif device.kind == "nmos":
+            assert (device.width, device.length, device.bulk) == (0.3, 0.13, "VSS"), device.name
+        elif device.name in powered:
+            assert (device.width, device.length, device.bulk) == (0.6, 0.5, "VDD"), device.name
+        else:
+            assert device.name in counter
+            assert (device.width, device.length, device.bulk) == (0.6, 0.13, "VDDC"), device.name
+
+
+def test_only_the_gates_that_hold_the_outputs_stay_powered():
+    """In power-down the powered gates alone set EN1, EN2, EN, ENB and BLANK; the counter hangs from VDDC."""
+    powered = {gate.name for gate in logic.powered_gates()}
+    assert powered == {"PDB", "CLR", "CLRB", "CAB", "EN1", "CBB", "EN2", "ENB", "EN", "BLANK"}
+    assert {gate.supply for gate in logic.counter_gates()} == {"VDDC"}
+    assert {gate.supply for gate in logic.powered_gates()} == {"VDD"}
 
 
 def test_en_gate_takes_ck():

@@ -118,8 +118,13 @@ def test_release_levels_against_a_slow_ramp_transient(swept):
         "meas tran up find v(vdd) when okv=0 rise=1", "meas tran down find v(vdd) when okv=0 fall=1",
         'echo "ramp_rise_v = $&up"', 'echo "ramp_fall_v = $&down"'])
     # 1 Tohm from every node to ground: without it the time step fell too small where BIAS_OK falls at 0.916 V,
-    # with the trapezoidal rule and with Gear's method, once the logic had its six-NAND flip-flops
-    values, _ = detector_deck(TYPICAL, "Vdd vdd 0 PWL(0 0.85 1m 1.05 2m 0.85)", control, ".option rshunt=1e12")
+    # with the trapezoidal rule and with Gear's method, once the logic had its six-NAND flip-flops. With the counter
+    # behind its header it fell too small where BIAS_OK rises, 0.477 ms into the ramp, with rshunt and either rule
+    # alone, with the trapezoidal rule and any one of trtol 1, reltol 1e-5, chgtol 1e-16, abstol 1e-13 or vntol 1e-7,
+    # and with Gear's method, trtol 1 and reltol 1e-4; Gear's method with trtol 1 and chgtol 1e-16 ran through and
+    # gave both release levels within 0.5 mV of the DC sweeps (ngspice runs of this deck at typical)
+    values, _ = detector_deck(TYPICAL, "Vdd vdd 0 PWL(0 0.85 1m 1.05 2m 0.85)", control,
+                              ".option rshunt=1e12 method=gear trtol=1 chgtol=1e-16")
     rise, fall = swept
     assert rise > fall
     assert values["ramp_rise_v"] == pytest.approx(rise, abs=0.010)

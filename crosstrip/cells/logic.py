@@ -5,7 +5,10 @@ import sys
 import klayout.db as db
 
 from ..layout.device import BUS_WIDTH, box, label, pin
-from ..layout.gates import aoi22, flip_flop, gate_row, inverter, nand, nor
+from ..layout.device import Finger, draw_row
+from ..layout.gates import Style, aoi22, flip_flop, gate_row, inverter, nand, nor
+from ..layout.kit import um
+from ..layout.netlist import Mos
 from ..layout.kit import layer
 from ..layout.route import Router, buses, strip_labels
 from . import schematic_main
@@ -15,40 +18,57 @@ PORTS = ["VDD", "VSS", "C_A", "C_B", "CK", "PD", "BIAS_OK", "EN1", "EN2", "EN", 
 # Inputs on the left edge, outputs on the right
 INPUTS = ["C_A", "C_B", "CK", "PD", "BIAS_OK"]
 OUTPUTS = ["EN1", "EN2", "EN", "ENB", "BLANK"]
-RAIL_NETS = ("VDD", "VSS")
+RAIL_NETS = ("VDD", "VSS", "VDDC")
 # Metal2 run left of each gate's buses so that a column lands clear of the gate's own joins, and the pins' reach
 # past the row (nm)
 REACH = 1500
 EDGE = 1000
+# Space between the two gate rows, and from the counter's row to the header's n-well, which is on another net (nm)
+ROW_GAP = 3000
+WELL_GAP = 3000
+
+# Power-down (review U1): the counter and its next-state gates hang from VDDC, which the header MHD opens from VDD
+# while PD is low. The gates that stay powered hold EN1 and EN2 low and BLANK high in power-down; their PMOS are
+# 0.5 um long, which leak 0.33 nA/um at ff_1v32_85c against 4.3 nA/um at 0.13 um, and 0.6 um wide like the
+# counter's, not the least width: with 0.15 um devices, and with PMOS 0.3 um long, the logic bench's time step fell
+# too small at PDB at two corners of the schematic (ngspice runs while the header was designed)
+COUNTER_SUPPLY = "VDDC"
+POWERED = Style("VDD", nmos=(0.3, 0.13), pmos=(0.6, 0.5))
+COUNTER = Style(COUNTER_SUPPLY, nmos=(0.3, 0.13), pmos=(0.6, 0.13))
+HEADER = Mos("MHD", "pmos", COUNTER_SUPPLY, "PD", "VDD", "VDD", 4.0, 1.0, 1)
+
+
+def powered_gates():
+    """The gates on VDD, in the order of the schematic and of the upper row."""
+    on = POWERED
+    # Power-down and clear, EN1, EN2, EN and ENB, and BLANK while clear or under seven counted edges
+    return [inverter("PDB", "PD", "PDB", on), nand("CLR", ["PDB", "BIAS_OK"], "CLR", on),
+            inverter("CLRB", "CLR", "CLRB", on),
+            inverter("CAB", "C_A", "CAB", on), nor("EN1", ["CAB", "PD"], "EN1", on),
+            inverter("CBB", "C_B", "CBB", on), nor("EN2", ["CBB", "PD"], "EN2", on),
+            nor("ENB", ["EN1", "EN2", "CK"], "ENB", on), inverter("EN", "ENB", "EN", on),
+            nand("BLANK", ["CLRB", "SAT"], "BLANK", on)]
+
+
+def counter_gates():
+    """The saturating counter of CK rising edges on VDDC: each bit toggles on its carry until all three are set."""
+    c = COUNTER
+    return [nand("SATB", ["Q0", "Q1", "Q2"], "SATB", c), inverter("SAT", "SATB", "SAT", c),
+            nand("D0", ["Q0", "SATB"], "D0", c), aoi22("X1", "Q1", "Q0B", "Q1B", "Q0", "X1", c),
+            nand("D1", ["X1", "SATB"], "D1", c), nand("C01B", ["Q0", "Q1"], "C01B", c),
+            inverter("C01", "C01B", "C01", c), aoi22("X2", "Q2", "C01B", "Q2B", "C01", "X2", c),
+            nand("D2", ["X2", "SATB"], "D2", c)] + \
+        [flip_flop(f"FF{bit}", f"D{bit}", f"Q{bit}", f"Q{bit}B", style=c) for bit in range(3)]
+
 
 def gates():
-    """Every gate of the logic, in the order of the schematic and of the drawn row."""
-    found = []
-
-    # Power-down and clear
-    found += [inverter("PDB", "PD", "PDB"), nand("CLR", ["PDB", "BIAS_OK"], "CLR"), inverter("CLRB", "CLR", "CLRB")]
-
-    # EN1, EN2, EN and ENB
-    found += [inverter("CAB", "C_A", "CAB"), nor("EN1", ["CAB", "PD"], "EN1"),
-              inverter("CBB", "C_B", "CBB"), nor("EN2", ["CBB", "PD"], "EN2"),
-              nor("ENB", ["EN1", "EN2", "CK"], "ENB"), inverter("EN", "ENB", "EN")]
-
-    # Saturating counter of CK rising edges: each bit toggles on its carry until all three are set
-    found += [nand("SATB", ["Q0", "Q1", "Q2"], "SATB"), inverter("SAT", "SATB", "SAT"),
-              nand("D0", ["Q0", "SATB"], "D0"), aoi22("X1", "Q1", "Q0B", "Q1B", "Q0", "X1"),
-              nand("D1", ["X1", "SATB"], "D1"), nand("C01B", ["Q0", "Q1"], "C01B"),
-              inverter("C01", "C01B", "C01"), aoi22("X2", "Q2", "C01B", "Q2B", "C01", "X2"),
-              nand("D2", ["X2", "SATB"], "D2")]
-    found += [flip_flop(f"FF{bit}", f"D{bit}", f"Q{bit}", f"Q{bit}B") for bit in range(3)]
-
-    # BLANK while clear or under seven counted edges
-    found.append(nand("BLANK", ["CLRB", "SAT"], "BLANK"))
-    return found
+    """Every gate of the logic: the powered ones, then the counter's."""
+    return powered_gates() + counter_gates()
 
 
 def devices():
-    """Every device of the logic, gate by gate."""
-    return [line for gate in gates() for line in gate.lines()]
+    """Every device of the logic, gate by gate, then the header."""
+    return [line for gate in gates() for line in gate.lines()] + [HEADER]
 
 
 def netlist():
@@ -58,23 +78,45 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
+def header_cell(layout):
+    """The header MHD as a one-finger long-gate row, its drain bus VDDC and its tap on VDD."""
+    finger = Finger(HEADER.name, HEADER.drain, HEADER.gate, HEADER.source)
+    return draw_row(layout, "logic_header", "pmos", [finger], um(HEADER.width), um(HEADER.length),
+                    [HEADER.drain, HEADER.gate, HEADER.source], HEADER.source).cell
+
+
 def draw(layout):
-    """The logic's layout: one gate row, its nets routed on Metal3 columns and Metal4 trunks above it, inputs on
-    the left edge and outputs on the right; returns the top cell and the router that wired it."""
-    row, placed, _ = gate_row(layout, "logic_gates", gates())
+    """The logic's layout: the powered gates in one gate row on VDD, the counter in a second on VDDC below it, the
+    header MHD left of the counter, and their nets routed on Metal3 columns and Metal4 trunks above them, inputs
+    on the left edge and outputs on the right; returns the top cell and the router that wired it."""
+    upper, upper_placed, _ = gate_row(layout, "logic_powered", powered_gates())
+    lower, lower_placed, _ = gate_row(layout, "logic_counter", counter_gates())
+    header = header_cell(layout)
     top = layout.create_cell("logic")
-    top.insert(db.CellInstArray(row.cell_index(), db.Trans()))
+    upper_box, lower_box, header_box = upper.bbox(), lower.bbox(), header.bbox()
+    upper_at = db.Trans(0, 0)
+    lower_at = db.Trans(upper_box.left - lower_box.left, upper_box.bottom - ROW_GAP - lower_box.top)
+    header_at = db.Trans(upper_box.left - lower_box.left + lower_box.left - WELL_GAP - header_box.right,
+                         upper_box.bottom - ROW_GAP - header_box.top)
+    for cell, trans in ((upper, upper_at), (lower, lower_at), (header, header_at)):
+        top.insert(db.CellInstArray(cell.cell_index(), trans))
+
     found = {}
-    for _, cell, trans in placed:
-        for net, each in buses(cell, trans).items():
-            if net in RAIL_NETS:
-                continue
-            bus = each[0]
-            box(top, "Metal2", bus.left - REACH, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
-            found.setdefault(net, []).append(type(bus)(net, bus.left - REACH, bus.right, bus.y, bus.cell))
-    outline = row.bbox()
-    for net, y in zip(RAIL_NETS, (0, buses(row)["VSS"][0].y)):
-        pin(top, "Metal2", net, outline.left, y - BUS_WIDTH // 2, outline.right, y + BUS_WIDTH // 2)
+    for placed, at in ((upper_placed, upper_at), (lower_placed, lower_at)):
+        for _, cell, trans in placed:
+            for net, each in buses(cell, at * trans).items():
+                if net in RAIL_NETS:
+                    continue
+                bus = each[0]
+                box(top, "Metal2", bus.left - REACH, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
+                found.setdefault(net, []).append(type(bus)(net, bus.left - REACH, bus.right, bus.y, bus.cell))
+    # Each row's rails and the header's buses join on the router's wires too
+    for row, at in ((upper, upper_at), (lower, lower_at), (header, header_at)):
+        for net, each in buses(row, at).items():
+            found.setdefault(net, []).append(each[0])
+    for net in ("VDD", "VSS"):
+        rail = buses(upper, upper_at)[net][0]
+        pin(top, "Metal2", net, rail.left, rail.y - BUS_WIDTH // 2, rail.right, rail.y + BUS_WIDTH // 2)
     keep_clear = db.Region(top.begin_shapes_rec(layer(layout, "Metal3")))
     router = Router(top, 0, 0, keep_clear)
     route(router, found, top.bbox())
@@ -94,7 +136,7 @@ def route(router, found, outline):
             router.connect(net, found[net])
     for net, (edge, y) in ends.items():
         router.pin(net, edge, y, 1 if edge == left else -1)
-    for net in sorted(set(found) - set(ends)):
+    for net in sorted(set(found) - set(ends) - {"VDD", "VSS"}):
         if net in router.drawn:
             router.name(net)
         else:

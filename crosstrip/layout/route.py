@@ -88,7 +88,16 @@ class Router:
         """No wire of another net on the track comes within a pitch of low to high."""
         return all(wire.net == net or not (wire.low - PITCH < high and low < wire.high + PITCH) for wire in wires)
 
+    @staticmethod
+    def _stretch(low, high):
+        """A column's span lengthened to M3.d's least area, as column() draws it."""
+        short = MIN_LENGTH - (high - low + 2 * END)
+        if short > 0:
+            low, high = low - (short + 1) // 2, high + (short + 1) // 2
+        return low, high
+
     def column_free(self, k, low, high, net):
+        low, high = self._stretch(low, high)
         if not self._clear(self.columns.get(k, []), low, high, net):
             return False
         x = self.x(k)
@@ -103,9 +112,7 @@ class Router:
         low = min(ys + ([low] if low is not None else []))
         high = max(ys + ([high] if high is not None else []))
         # Lengthen a stub between a bus and a trunk at nearly its height to M3.d's least area
-        short = MIN_LENGTH - (high - low + 2 * END)
-        if short > 0:
-            low, high = low - (short + 1) // 2, high + (short + 1) // 2
+        low, high = self._stretch(low, high)
         if not self.column_free(k, low, high, net):
             raise ValueError(f"{net}: column {k} is taken between {low} and {high} nm")
         x = self.x(k)

@@ -480,7 +480,7 @@ BIAS_OK rises 18 ns to 87 ns after PD release at the nine corners (wakeup.bias_o
 | Bench | Figures | Method |
 |---|---|---|
 | `benches/ramp.sp` | vmin_v, rise_v, fall_v, hysteresis_mv, and ramp_margin_mv from `crosstrip/ramp.py` | the detector with its own bias generator, PD low, VFB at VREF. VDD is swept up from 0.6 V and down from 1.32 V in 10 mV steps, each point solved from the one before, and again in 1 mV steps from 80 mV outside the crossing's 10 mV cell, where BIAS_OK has one state. rise_v and fall_v are the VDD at which BIAS_OK crosses VDD/2 (the last rise going up, the first fall going down). vmin_v comes from trip runs, the trip bench's sweeps at a lowered VDD: one at 1.08 V, then a bisection on a 5 mV grid between 1.08 V and 0.3 V. A run passes when no point of the 0.3 V to 0.9 V sweep is decided wrongly and both trip points lie within 7 mV to 13 mV. A trip point is resolved in 0.05 mV steps only when its coarse crossing lies within 2 mV of either bound, because elsewhere its 1 mV cell lies inside the window |
-| `benches/powerup.sp` | bias_ok_edges, bias_ok_v, bias_ok_us | VDD ramps from 0 V to 1.2 V in 1 ms, PD low, VFB at VREF; the rising crossings of BIAS_OK through VDD/2 and the VDD at the last |
+| `benches/powerup.sp` | bias_ok_edges, bias_ok_v, bias_ok_us | VDD ramps from 0 V to 1.2 V in 1 ms, PD low, VFB at VREF; the rising crossings of BIAS_OK through VDD/2 and the VDD at the last. The deck takes 1 Tohm from every node to ground (rshunt): with the counter behind its header the time step fell too small at the latch's node SX 0.79 ms into the ramp without it, and with Gear's method with or without it (ngspice runs of the signoff run's deck at typical while the header was added) |
 | `benches/wakeup.sp` | bias_ok_us, bias_ok_edges (besides en1_us and en2_us) | the time from PD release to BIAS_OK's rise with VFB at VREF, and its rising edges in that run |
 
 ramp_margin_mv is the least of rise_v − vmin_v, fall_v − vmin_v, 1.08 V − rise_v and 1.08 V − fall_v, in mV. `crosstrip/ramp.py` works it out after each run of the deck (the bench's `post`) from the run log, and fails on a figure that is missing, printed twice or not a number. The own row ramp_margin requires it to be at least 0 at every corner, and the own row ramp_edges requires exactly one rising edge on the 1 ms ramp at typical.
@@ -568,15 +568,15 @@ The detector (`crosstrip/cells/detector.py`) now has the plan's ports, VDD, VSS,
 
 ### Transistor logic
 
-`crosstrip/cells/logic.py` writes the logic as static CMOS gates (`netlists/logic.spice`), every NMOS 0.3/0.13 um and every PMOS 0.6/0.13 um. The counter's next state is a NAND3 of the three bits (SATB), each bit toggling on its carry through an AOI22 exclusive-NOR and a NAND with SATB, so that all three hold at 7. Each flip-flop is the six-NAND rising-edge flip-flop: two input gates that hold S and R high while CK is low, and an output latch that S or R sets or resets when CK rises. The one of S and R that falls locks the other input gate, so a change of D after the edge reaches no output until the next rising edge. CLRB enters the S gate, the D gate and the QB gate, so the clear holds Q low, and a clear that ends while CK is high leaves Q low until the next rising edge. Q and QB both feed the next-state gates, and CK drives the flip-flops directly, with no clock phases.
+`crosstrip/cells/logic.py` writes the logic as static CMOS gates (`netlists/logic.spice`), every NMOS 0.3/0.13 um. The counter and its next-state gates hang from VDDC, which the header MHD (a 4/1 um PMOS, gate PD) opens from VDD while PD is low, and their PMOS are 0.6/0.13 um. The gates that stay powered, those that hold EN1 and EN2 low and BLANK high in power-down (PDB, CLR, CLRB, CAB, CBB, EN1, EN2, ENB, EN and BLANK's NAND), have PMOS of 0.6/0.5 um (Power-down of the logic, below). The counter's next state is a NAND3 of the three bits (SATB), each bit toggling on its carry through an AOI22 exclusive-NOR and a NAND with SATB, so that all three hold at 7. Each flip-flop is the six-NAND rising-edge flip-flop: two input gates that hold S and R high while CK is low, and an output latch that S or R sets or resets when CK rises. The one of S and R that falls locks the other input gate, so a change of D after the edge reaches no output until the next rising edge. CLRB enters the S gate, the D gate and the QB gate, so the clear holds Q low, and a clear that ends while CK is high leaves Q low until the next rising edge. Q and QB both feed the next-state gates, and CK drives the flip-flops directly, with no clock phases.
 
-The first transistor logic used master-slave flip-flops of transmission gates, clocked by CKB and CKI from two inverters. Both latches then conduct for the one inverter delay between CKB and CKI at each CK edge. In ngspice runs of the logic bench at nine corners (scratch decks of the committed bench that wrote the internal nodes), the counter's next state reached the master 70 ps to 195 ps after CKI at the rising edge (least at ff_1v32_m40c), and at the falling edge the master's new value reached the slave's gate node only 23 ps to 73 ps after CKI fell. The CI run of that logic counted 4 errors at ff_1v08_85c, where the runs here counted none; the cause of that difference was not found. With the six-NAND flip-flops, the first change of any D after a rising CK edge comes 111 ps (ff_1v32_m40c) to 245 ps (ss_1v08_m40c) after the last of S and R has fallen through VDD/2, in the same kind of runs, and there is no second edge to race. The logic has 170 devices. BLANK is a NAND of CLRB and the saturation, and ENB a NOR3 of EN1, EN2 and CK.
+The first transistor logic used master-slave flip-flops of transmission gates, clocked by CKB and CKI from two inverters. Both latches then conduct for the one inverter delay between CKB and CKI at each CK edge. In ngspice runs of the logic bench at nine corners (scratch decks of the committed bench that wrote the internal nodes), the counter's next state reached the master 70 ps to 195 ps after CKI at the rising edge (least at ff_1v32_m40c), and at the falling edge the master's new value reached the slave's gate node only 23 ps to 73 ps after CKI fell. The CI run of that logic counted 4 errors at ff_1v08_85c, where the runs here counted none; the cause of that difference was not found. With the six-NAND flip-flops, the first change of any D after a rising CK edge comes 111 ps (ff_1v32_m40c) to 245 ps (ss_1v08_m40c) after the last of S and R has fallen through VDD/2, in the same kind of runs, and there is no second edge to race. The logic has 171 devices, the header among them. BLANK is a NAND of CLRB and the saturation, and ENB a NOR3 of EN1, EN2 and CK.
 
 ### Layout of the logic
 
-`crosstrip/cells/logic.py` draws the logic from the same list of gates that writes its schematic (`gates()`), so both views hold the same devices under the same names (`make logic-schematic` draws it and rewrites `netlists/logic.spice`). The gates stand in one gate row (`crosstrip/layout/gates.py`) in the schematic's order: the power-down and clear gates, the EN1, EN2, EN and ENB gates, the counter's next-state gates, the three flip-flops and BLANK's NAND. Each gate is a short-gate cell of its PMOS row above its NMOS row, and the row runs VDD and VSS, their taps and one n-well through the 1 um gaps between gates. The nets between gates run on the router's Metal3 columns and Metal4 trunks above the row, each landing on a Metal2 piece run 1.5 um left of the gate's bus, clear of the gate's own Metal3 joins. C_A, C_B, CK, PD and BIAS_OK leave on Metal4 pins at the left edge, EN1, EN2, EN, ENB and BLANK at the right edge, VDD and VSS are labelled on the row's Metal2 rails, and every other net is labelled on a wire of the top cell. No kit standard cell is used. The logic is 243.6 x 31.3 um (7633 um2, signoff's area figure), 170 devices.
+`crosstrip/cells/logic.py` draws the logic from the same list of gates that writes its schematic (`gates()`), so both views hold the same devices under the same names (`make logic-schematic` draws it and rewrites `netlists/logic.spice`). The gates stand in two gate rows (`crosstrip/layout/gates.py`) in the schematic's order: the powered gates on VDD above, and the counter's next-state gates and its three flip-flops on VDDC below, with the header MHD, a one-finger row of the long-gate device layer in its own n-well on VDD, 3 um left of the counter's n-well. Each gate is a short-gate cell of its PMOS row above its NMOS row, and each row runs its supply and VSS, their taps and one n-well through the 1 um gaps between gates. The router joins the two rows' VSS rails, the upper row's VDD rail with the header's source, and the lower row's VDDC rail with the header's drain. The nets between gates run on the router's Metal3 columns and Metal4 trunks above the row, each landing on a Metal2 piece run 1.5 um left of the gate's bus, clear of the gate's own Metal3 joins. C_A, C_B, CK, PD and BIAS_OK leave on Metal4 pins at the left edge, EN1, EN2, EN, ENB and BLANK at the right edge, VDD and VSS are labelled on the row's Metal2 rails, and every other net is labelled on a wire of the top cell. No kit standard cell is used. The logic is 173.5 x 47.7 um (8272 um2, signoff's area figure), 171 devices.
 
-`signoff/detector.toml` lists the logic with its layout, and one cell of each gate kind (gate_inverter to gate_flip_flop). In a `signoff run` made while the logic was drawn, all of them passed DRC on the kit's deck and LVS with pins and device sizes, and the logic was extracted with parasitics "rc" into 1746 resistors and 3855 capacitors. Every net's bus spans its whole gate cell and the nets between gates run along the row, so the wiring dominates the load: in that extraction CK carries 128 fF and CLRB 134 fF, the counter's Q0 88 fF, and a flip-flop's inner S node 46 fF, against about 1 fF of gate that each device input adds.
+`signoff/detector.toml` lists the logic with its layout, and one cell of each gate kind (gate_inverter to gate_flip_flop). All of them pass DRC on the kit's deck and LVS with pins and device sizes in the `signoff run` at the commit that added the header. In a `signoff run` made while the logic was drawn as one row, without the header, the logic was extracted with parasitics "rc" into 1746 resistors and 3855 capacitors. Every net's bus spans its whole gate cell and the nets between gates run along the row, so the wiring dominates the load: in that extraction CK carries 128 fF and CLRB 134 fF, the counter's Q0 88 fF, and a flip-flop's inner S node 46 fF, against about 1 fF of gate that each device input adds.
 
 The logic is signed off on its extraction with parasitics "c", not the plan's "rc", and the difference stands on `signoff/pending` as `crosstrip:miss:logic_rc_extraction`. On the "rc" netlist a logic bench run took about 200 s, three times the schematic's and the "c" netlist's 64 s (`signoff sim` at typical). The "rc" netlist has a node for every piece of wire between its resistors, and the cause of the slowdown was not traced further. The logic_ck_dropped fault runs the bench at all nine corners again: in that signoff run it had finished 8 of its 9 corners, two at a time, after 20 minutes, which would take `.ci/run` on two cores past its 60 minutes. The wires' resistance barely matters to this logic: the flip-flop bench's figures moved by 1.2 % to 2.0 % between the two extractions (at ss_1v08_m40c, CK to Q 2.998 ns with "rc" against 2.961 ns with "c", CLRB to Q 4.566 against 4.511 ns, least CK high time 5.140 against 5.071 ns; `signoff sim` runs of both), and the logic bench counted 0 errors at every corner of the "rc" signoff run.
 
@@ -584,17 +584,17 @@ The logic is signed off on its extraction with parasitics "c", not the plan's "r
 
 `benches/flipflop.sp` runs the whole logic with PD low and reads the counter's first flip-flop: ff_clk_q_ns from CK rising to Q0 rising at the first counted edge, ff_clear_q_ns from CLRB falling to Q0 falling when BIAS_OK drops, and ff_ck_high_min_ns, the least CK high time with which two CK pulses still leave the counter at 2, found by a bisection on a log scale between 0.1 ns and 100 ns. It runs at ss_1v08_m40c and ff_1v32_85c on the extracted logic, for the own row ff_ck_high (at most 100 ns, the time CK is high in the plan's Ports table; the locked list has no row for it).
 
-Review U3 asks that each kind of timing figure be held within 1.5 times against a second estimate. The schematic alone is no such estimate here, because the wiring sets the delays: at ss_1v08_m40c the schematic's CK to Q is 0.377 ns, its CLRB to Q 0.371 ns and its least CK high time 0.358 ns, 8 to 14 times under the drawn logic's (an ngspice run of the committed bench on `netlists/logic.spice`). `crosstrip/sim/fftiming.py` therefore simulates the schematic with each net's extracted capacitance lumped on it as one capacitor to ground (every capacitor of the extracted netlist counted on both its nets), which keeps the wiring's load but not its resistance or its distribution, and compares each kind at ss_1v08_m40c with the figure that the bench printed on the drawn logic in `make signoff`'s run. `make fftiming`, the last part of `make check`, runs it and fails on any ratio outside 1/1.5 to 1.5, on a figure that is missing, not a number, or not a positive time, and on a missing run log. `tests/test_fftiming.py` feeds the comparison a doubled figure of each kind on either side, ratios of 1.49 and 1.51 both ways, and garbled inputs.
+Review U3 asks that each kind of timing figure be held within 1.5 times against a second estimate. The schematic alone is no such estimate here, because the wiring sets the delays: at ss_1v08_m40c the schematic's CK to Q is 0.428 ns, its CLRB to Q 0.487 ns and its least CK high time 0.404 ns, 7 to 15 times under the drawn logic's (an ngspice run of the committed bench on `netlists/logic.spice`). `crosstrip/sim/fftiming.py` therefore simulates the schematic with each net's extracted capacitance lumped on it as one capacitor to ground (every capacitor of the extracted netlist counted on both its nets), which keeps the wiring's load but not its resistance or its distribution, and compares each kind at ss_1v08_m40c with the figure that the bench printed on the drawn logic in `make signoff`'s run. `make fftiming`, the last part of `make check`, runs it and fails on any ratio outside 1/1.5 to 1.5, on a figure that is missing, not a number, or not a positive time, and on a missing run log. `tests/test_fftiming.py` feeds the comparison a doubled figure of each kind on either side, ratios of 1.49 and 1.51 both ways, and garbled inputs.
 
 | Figure | Drawn logic, ss_1v08_m40c | Loaded schematic, ss_1v08_m40c | Ratio | Bare schematic, ss_1v08_m40c | Drawn logic, ff_1v32_85c |
 |---|---|---|---|---|---|
-| ff_clk_q_ns | 2.961 | 3.446 | 0.86 | 0.377 | 1.238 |
-| ff_clear_q_ns | 4.511 | 4.082 | 1.11 | 0.371 | 1.771 |
-| ff_ck_high_min_ns | 5.071 | 4.284 | 1.18 | 0.358 | 2.054 |
+| ff_clk_q_ns | 3.184 | 3.685 | 0.86 | 0.428 | 1.364 |
+| ff_clear_q_ns | 5.882 | 5.197 | 1.13 | 0.487 | 2.191 |
+| ff_ck_high_min_ns | 6.125 | 4.903 | 1.25 | 0.404 | 2.398 |
 
-The drawn figures come from `signoff sim signoff/detector.toml flipflop` on the logic extracted with parasitics "c", and the loaded and bare schematic's from ngspice runs of the same deck through `crosstrip.sim.bench` (the loaded one as `make fftiming` runs it), all at the commit that drew the logic. CLRB to Q is the slowest kind, because CLRB carries 134 fF and falls slowly, and its path is two stages: QB rising through one 0.6 um PMOS, then Q falling through two NMOS in series.
+The drawn figures come from the `signoff run` at the commit that added the header, on the logic extracted with parasitics "c", and the loaded and bare schematic's from ngspice runs of the same deck through `crosstrip.sim.bench` (the loaded one as `make fftiming` runs it) at that commit. CLRB to Q is slow because CLRB carries 124 fF and falls slowly, and its path is two stages: QB rising through one 0.6 um PMOS, then Q falling through two NMOS in series.
 
-The counter's margin to the 100 ns that CK is high is 94.9 ns at the worst corner, ss_1v08_m40c, where it counts CK high times down to 5.07 ns; at ff_1v32_85c it counts down to 2.05 ns.
+The counter's margin to the 100 ns that CK is high is 93.9 ns at the worst corner, ss_1v08_m40c, where it counts CK high times down to 6.13 ns; at ff_1v32_85c it counts down to 2.40 ns.
 
 ### Logic bench
 
@@ -620,10 +620,16 @@ The figures below come from the `signoff run` in `make check` of a clean clone a
 | wakeup.blank_margin_ns | 752 to 1490 ns | 752 ns at ss_1v32_85c, where EN1 is valid 1.28 us after release and BLANK falls at 2.03 us (3 MHz) |
 | wakeup.blank_3mhz_us | 2.02 to 2.09 us after release | 2.09 us at ss_1v08_m40c, where BIAS_OK rises latest (82 ns) |
 | wakeup.blank_1p5mhz_us | 4.02 to 4.09 us after release | |
-| standby.detector_na | 0.09 to 101.6 nA | 101.6 nA at ff_1v32_85c (stretch row 100 nA, missed), of which the logic takes 74.1 nA beside the generator's 10.7 nA and the comparators' 8.48 nA each |
-| standby.logic_na | 0.07 to 74.1 nA | 74.1 nA at ff_1v32_85c and 61.0 nA at ff_1v08_85c (own row logic_standby: at most 20 nA, missed) |
+| standby.detector_na | 0.51 to 33.4 nA | 33.4 nA at ff_1v32_85c (stretch row 100 nA, met), with the header over the counter (the signoff run at the commit that added the header); 101.6 nA before it |
+| standby.logic_na | 0.05 to 5.82 nA | 5.82 nA at ff_1v32_85c with the header (own row logic_standby: at most 20 nA, met on the schematic); 74.1 nA before it |
 
-The logic's power-down current is its leakage at minimum length, over the plan's 20 nA for the logic at both ff, 85 °C corners. The six-NAND flip-flops raised it from 58.0 nA to 74.1 nA at ff_1v32_85c (ngspice operating points of the logic alone). The header that the plan puts over the counter (review U1) is not built yet, although the logic is now drawn (`crosstrip:logic:cells`). A header that PD opens lets the counter's supply fall in power-down, and a clear that ends before that supply has come back up could leave a flip-flop in either state; inside the detector the clear holds until BIAS_OK rises, about 80 ns after PD falls, but the logic bench pulses PD with BIAS_OK high, so the header's design has to show the clear outlasting the supply's recovery.
+### Power-down of the logic
+
+Review U1 found that the logic at 0.13 um everywhere leaks more than the plan's 20 nA in power-down: the standby bench's logic_na was 74.1 nA at ff_1v32_85c with the six-NAND flip-flops (the signoff run in `make check` at the commit that added the row logic_standby). The counter and its next-state gates now hang from VDDC behind the header MHD, a 4/1 um PMOS whose gate is PD, so in power-down their supply floats and leaks down instead of drawing current. The gates that stay powered hold EN1 and EN2 low and BLANK high. Their PMOS are 0.5 um long, which leak 0.33 nA/um at ff_1v32_85c against 4.3 nA/um at 0.13 um, and 0.6 um wide rather than the least width: with 0.15 um devices, and with PMOS 0.3 um long, the logic bench's time step fell too small at PDB at two corners of the schematic (ngspice runs while the header was designed), and with these sizes every corner ran. Their NMOS stay 0.3/0.13 um.
+
+In the `signoff run` at the commit that added the header, logic_na is at most 5.82 nA (ff_1v32_85c), under the own row logic_standby's 20 nA at every corner, and the detector's power-down current detector_na is at most 33.4 nA, under the 100 nA stretch row, where it was 101.8 nA. Both are measured on the schematic, because the standby bench also holds the detector, which is not drawn yet, so the row logic_standby stays on `signoff/pending` until it is.
+
+With the header, the counter's clear must outlast VDDC's recovery after a power-down long enough to have drained it. `benches/vddc.sp` starts the drawn logic with VDDC at 0 V (uic) and PD high, lets PD fall at 10 ns, and measures the time to VDDC at 90 % of VDD: 5.6 ns (ff_1v32_m40c) to 11.9 ns (ss_1v08_85c) on the extracted logic (`signoff sim signoff/detector.toml vddc` at the commit that added the header). Inside the detector the clear holds until BIAS_OK rises, which the wakeup bench finds 17.9 ns (ff_1v32_85c) to 80.4 ns (ss_1v08_m40c) after PD falls in the same signoff run, and 51.9 ns at ss_1v08_85c. The own row vddc_recovery holds VDDC's recovery to at most 17 ns at every corner, under the earliest BIAS_OK. The logic bench's 20 ns power-down pulse, with BIAS_OK high, ends its clear within a gate delay of PD falling, but VDDC can lose only leakage in 20 ns, so the bench does not exercise this recovery. Its first check after the pulse comes 20 ns after PD falls, within one CK period, and every check is right at all nine corners on the extracted logic (0 errors in the same signoff run).
 
 ## Centroid check
 
