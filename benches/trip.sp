@@ -31,6 +31,13 @@ Cen2 en2 0 50f
 * 184, signoff sim with 200 samples); a nodeset only seeds the solution and is released once it is found
 .nodeset v(iba)=0.45 v(ibb)=0.45
 
+* 1 Tohm from every node to ground (rshunt), which also sets ngspice's gshunt: each flip of the sweeps needs dynamic
+* gmin stepping, whose last step drops the diagonal conductance from its 1e-12 S target to gshunt, 0 without
+* rshunt. A clean-clone CI run lost one run of a fault's trip bench at ss_1v32_m40c to an operating point that failed
+* after that stepping, and no run here reproduced it; the trip points at nine corners and the 40 samples at typical
+* stayed the same to 0.001 mV with rshunt (signoff sim runs of the bench while it was added)
+.option rshunt=1e12
+
 .control
 * coarse sweep over the decision range
 dc Vfb 0.3 0.9 0.001

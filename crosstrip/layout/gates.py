@@ -10,7 +10,7 @@ from .netlist import Mos, Subckt
 from .route import buses
 from .short import RAILS, ShortMos, short_cell
 
-# Logic devices: every NMOS 0.3/0.13 um and every PMOS 0.6/0.13 um, as netlists/logic.spice has them
+# Default sizes of a gate's devices, (width, length) in um; a Style gives a gate other sizes and another supply
 NMOS = (0.3, 0.13)
 PMOS = (0.6, 0.13)
 
@@ -130,9 +130,9 @@ def gate_row(layout, name, gates):
     x = 0
     for gate in gates:
         cell = gate_cell(layout, f"{name}_{gate.name}", gate)[0].cell
-        vdd = buses(cell)[supply][0]
+        rail = buses(cell)[supply][0]
         bbox = cell.bbox()
-        trans = db.Trans(x - bbox.left, -vdd.y)
+        trans = db.Trans(x - bbox.left, -rail.y)
         top.insert(db.CellInstArray(cell.cell_index(), trans))
         placed.append((gate, cell, trans))
         x += bbox.width() + GATE_GAP

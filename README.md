@@ -275,7 +275,7 @@ Each bench instantiates comparators A (EN1) and B (EN2) of the plan on their own
 
 | Bench | Figures | Method |
 |---|---|---|
-| `benches/trip.sp` | en1_mv, en2_mv, wrong_decisions | VFB from 0.3 V to 0.9 V in 1 mV steps, then 0.05 mV steps within 1 mV of each crossing. Comparator B reads VFB through Efbb, which adds Vshift, held at 0 V here |
+| `benches/trip.sp` | en1_mv, en2_mv, wrong_decisions | VFB from 0.3 V to 0.9 V in 1 mV steps, then 0.05 mV steps within 1 mV of each crossing. Comparator B reads VFB through Efbb, which adds Vshift, held at 0 V here. Each output's flip needs ngspice's dynamic gmin stepping, and the deck takes 1 Tohm from every node to ground (rshunt), which keeps the stepping's last solve at the 1e-12 S it reached instead of dropping to none; the CI run at 952966d lost one run of a fault's trip bench at ss_1v32_m40c to an operating point that failed after that stepping, which no run here reproduced, and the trip points stayed the same to 0.001 mV with rshunt |
 | `benches/delay.sp` | en1_ns, en2_ns at 10 mV of overdrive; en1_od0p5_ns to en1_od20_ns and en2_od0p5_ns to en2_od20_ns at 0.5, 1, 2, 4 and 20 mV; en1_trip_mv, en2_trip_mv | the trip bench's sweeps find both trip points of the same corner and sample, then for each overdrive one transient steps both comparators' inputs from VREF at 500 ns with a 1 ns edge, A's through Vfb to its trip point plus the overdrive and B's through Vshift to its trip point minus the overdrive, and times each output from the middle of its edge to its rise through VDD/2. Each run lasts 5 us (10 us at 0.5 mV and 1 mV) with steps of up to 20 ns |
 | `benches/supply.sp` | en1_ua, en2_ua | operating point with PD low and VFB = VREF |
 | `benches/standby.sp` | en1_na, en2_na, detector_na, logic_na | the same with PD high and no reference current, as the bias generator is off, beside the whole detector and the logic alone, each on a supply of its own with CK low (the logic's C_A, C_B and BIAS_OK low, as in power-down) |
@@ -698,10 +698,20 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | comparator_switches | clean | 5 devices, 7 ports match | 104.33 | 16.64 |
 | comparator | clean | 37 devices, 9 ports match | 12561.32 | 1391.98 |
 | bias | clean | 76 devices, 7 ports match | 34859 | 1663.6 |
+| gate_inverter | clean | 2 devices, 4 ports match | 55.71 | 5.65 |
+| gate_nand2 | clean | 4 devices, 6 ports match | 85.74 | 13.20 |
+| gate_nand3 | clean | 6 devices, 8 ports match | 121.93 | 23.06 |
+| gate_nor2 | clean | 4 devices, 6 ports match | 85.74 | 12.71 |
+| gate_nor3 | clean | 6 devices, 8 ports match | 121.93 | 22.39 |
+| gate_aoi22 | clean | 8 devices, 10 ports match | 164.27 | 34.57 |
+| gate_flip_flop | clean | 32 devices, 21 ports match | 832.70 | 248.21 |
+| logic | clean | 171 devices, 12 ports match | 8272.0 | 1297.5 (parasitics "c") |
 
 The short-gate cells' six rows come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above. The comparator's row and the four mirror rows come from the `signoff run` in `make check` at the commit that drew the comparator, where the nets of a two-line cell's narrower line were cut to that line (the cascodes' nets of the mirrors), which took mirror_nmos from 236.83 fF to 204.46 fF, mirror_pmos from 129.15 fF to 102.70 fF, mirror_nmos_min from 28.26 fF and mirror_nmos_max from 1035.78 fF; every other cell gave the same figures there.
 
 The rows of the three resistor cells, the three ratioed pairs and the bias generator come from the drc, lvs and pex checks of `signoff run signoff/detector.toml --only drc,lvs,pex -v` at the commit that drew R in one segment, with parasitics "rc"; Magic's resistance extraction ran on the resistor cells although they hold no MOS.
+
+The rows of the seven gate cells and the logic come from `make signoff` at the commit that added the header over the counter, the gate cells with parasitics "rc" and the logic with "c" (Layout of the logic).
 
 mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the commit before, from the Metal1 bars that now join a dummy's pads on the rail bus. The same run catches the planted aabb_pair, ring_gap and cap_blocks faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
 
