@@ -36,6 +36,11 @@ Cen2 en2 0 50f
 * 184, signoff sim with 200 samples); a nodeset only seeds the solution and is released once it is found
 .nodeset v(iba)=0.45 v(ibb)=0.45
 
+* 1 Tohm from every node to ground (rshunt), as the trip bench takes it: the two benches share their circuit lines
+* (tests/test_delay.py), and this bench's trip sweeps need dynamic gmin stepping at each flip as the trip bench's do;
+* every delay at nine corners moved by 0.02 ns or less with it (signoff sim runs of the bench while it was added)
+.option rshunt=1e12
+
 .control
 * find both trip points with the trip bench's sweeps
 dc Vfb 0.3 0.9 0.001

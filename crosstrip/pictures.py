@@ -27,7 +27,7 @@ CELLS = {
     "comparator": "The comparator drawn whole",
     "bias": "The bias generator drawn whole",
     "gate_flip_flop": "Gate row cell: the six-NAND flip-flop with clear",
-    "logic": "The enable and blanking logic drawn whole, one gate row",
+    "logic": "The enable and blanking logic drawn whole: the powered gates, the counter on VDDC and its header",
 }
 WIDTH = 800
 MARGIN = 0.05

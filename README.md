@@ -188,7 +188,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | The comparator drawn whole (comparator) | ![comparator](doc/pictures/comparator.png) |
 | The bias generator drawn whole (bias) | ![bias](doc/pictures/bias.png) |
 | Gate row cell: the six-NAND flip-flop with clear (gate_flip_flop) | ![gate_flip_flop](doc/pictures/gate_flip_flop.png) |
-| The enable and blanking logic drawn whole, one gate row (logic) | ![logic](doc/pictures/logic.png) |
+| The enable and blanking logic drawn whole: the powered gates, the counter on VDDC and its header (logic) | ![logic](doc/pictures/logic.png) |
 
 ## Comparator
 
@@ -574,7 +574,7 @@ The first transistor logic used master-slave flip-flops of transmission gates, c
 
 ### Layout of the logic
 
-`crosstrip/cells/logic.py` draws the logic from the same list of gates that writes its schematic (`gates()`), so both views hold the same devices under the same names (`make logic-schematic` draws it and rewrites `netlists/logic.spice`). The gates stand in two gate rows (`crosstrip/layout/gates.py`) in the schematic's order: the powered gates on VDD above, and the counter's next-state gates and its three flip-flops on VDDC below, with the header MHD, a one-finger row of the long-gate device layer in its own n-well on VDD, 3 um left of the counter's n-well. Each gate is a short-gate cell of its PMOS row above its NMOS row, and each row runs its supply and VSS, their taps and one n-well through the 1 um gaps between gates. The router joins the two rows' VSS rails, the upper row's VDD rail with the header's source, and the lower row's VDDC rail with the header's drain. The nets between gates run on the router's Metal3 columns and Metal4 trunks above the row, each landing on a Metal2 piece run 1.5 um left of the gate's bus, clear of the gate's own Metal3 joins. C_A, C_B, CK, PD and BIAS_OK leave on Metal4 pins at the left edge, EN1, EN2, EN, ENB and BLANK at the right edge, VDD and VSS are labelled on the row's Metal2 rails, and every other net is labelled on a wire of the top cell. No kit standard cell is used. The logic is 173.5 x 47.7 um (8272 um2, signoff's area figure), 171 devices.
+`crosstrip/cells/logic.py` draws the logic from the same list of gates that writes its schematic (`gates()`), so both views hold the same devices under the same names (`make logic-schematic` draws it and rewrites `netlists/logic.spice`). The gates stand in two gate rows (`crosstrip/layout/gates.py`) in the schematic's order: the powered gates on VDD above, and the counter's next-state gates and its three flip-flops on VDDC below, with the header MHD, a one-finger row of the long-gate device layer in its own n-well on VDD, 3 um left of the counter's n-well. Each gate is a short-gate cell of its PMOS row above its NMOS row, and each row runs its supply and VSS, their taps and one n-well through the 1 um gaps between gates. The router joins the two rows' VSS rails, the upper row's VDD rail with the header's source, and the lower row's VDDC rail with the header's drain. The nets between gates run on the router's Metal3 columns and Metal4 trunks above the rows, each landing on a Metal2 piece run 1.5 um left of the gate's bus, clear of the gate's own Metal3 joins. C_A, C_B, CK, PD and BIAS_OK leave on Metal4 pins at the left edge, EN1, EN2, EN, ENB and BLANK at the right edge, VDD and VSS are labelled on the row's Metal2 rails, and every other net is labelled on a wire of the top cell. No kit standard cell is used. The logic is 173.5 x 47.7 um (8272 um2, signoff's area figure), 171 devices.
 
 `signoff/detector.toml` lists the logic with its layout, and one cell of each gate kind (gate_inverter to gate_flip_flop). All of them pass DRC on the kit's deck and LVS with pins and device sizes in the `signoff run` at the commit that added the header. In a `signoff run` made while the logic was drawn as one row, without the header, the logic was extracted with parasitics "rc" into 1746 resistors and 3855 capacitors. Every net's bus spans its whole gate cell and the nets between gates run along the row, so the wiring dominates the load: in that extraction CK carries 128 fF and CLRB 134 fF, the counter's Q0 88 fF, and a flip-flop's inner S node 46 fF, against about 1 fF of gate that each device input adds.
 
