@@ -739,6 +739,8 @@ A second study, at the commit that added the row logic_standby, looked for the r
 
 The spec step therefore stays at its best of 1132 s, the listed miss crosstrip:miss:spec_step_time.
 
+With the logic drawn, its header and the flip-flop and VDDC benches, the spec step took 1402 s in the clean-clone run of `.ci/run` on two CPUs at the commit that gave the delay bench rshunt (eef2b2e). Summed run times there: wakeup 848 s, logic 591 s (nine runs on the logic extracted with parasitics "c"), ramp 412 s, trip 363 s (49 runs), delay 165 s, flipflop 131 s (two runs), vddc 29 s, and bias, powerup, supply and standby 237 s together. The logic_ck_dropped fault runs the logic bench at nine corners again in the faults step.
+
 ### Cap array capacitance
 
 The figures below are the output of `make capacitance` at the same commit, on netlists that `signoff extract` wrote with parasitics "c".
