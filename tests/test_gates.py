@@ -6,12 +6,12 @@ import pytest
 from crosstrip import build
 from crosstrip.cells import logic
 from crosstrip.layout import new_layout
-from crosstrip.layout.extract import dummy_leaks, extract_gates, read_top
+from crosstrip.layout.extract import read_top
 from crosstrip.layout.gates import KINDS, Style, gate_cell, gate_row, inverter, nand, sample
-from crosstrip.layout.short import ShortMos, short_cell
 from crosstrip.layout.kit import LAYERS
-from crosstrip.layout.netlist import read_subckt
 from crosstrip.layout.route import buses
+from crosstrip.layout.short import ShortMos, short_cell
+from extraction import check_extraction
 
 GATE_CELLS = [f"gate_{kind}" for kind in KINDS]
 
@@ -48,16 +48,7 @@ def test_each_kind_holds_its_devices(kind, pmos, nmos):
 
 @pytest.mark.parametrize("name", GATE_CELLS)
 def test_gate_cells_extract_as_their_netlists(built, name):
-    gds, netlist = built[name]
-    subckt = read_subckt(netlist)
-    gates = extract_gates(gds)
-    assert dummy_leaks(gds, subckt) == []
-    assert len(gates) == len(subckt.devices)
-    for mos in subckt.devices:
-        mine = [gate for gate in gates if gate.gate == mos.gate and gate.diffusions == {mos.drain, mos.source}
-                and gate.kind == mos.kind]
-        assert len(mine) == 1, mos.name
-        assert mine[0].width == pytest.approx(mos.width), mos.name
+    check_extraction(*built[name])
 
 
 def test_row_rails_run_unbroken(tmp_path):

@@ -5,10 +5,11 @@ import pytest
 
 from crosstrip.cells import comparator
 from crosstrip.layout import new_layout
-from crosstrip.layout.extract import dummy_leaks, extract_gates, read_top
+from crosstrip.layout.extract import extract_gates, read_top
 from crosstrip.layout.kit import LAYERS
 from crosstrip.layout.netlist import read_subckt
 from crosstrip.layout.short import ShortMos, short_cell, short_row
+from extraction import check_extraction
 
 SHORT_CELLS = ["short_nmos_min", "short_nmos_max", "short_pmos_min", "short_pmos_max", "comparator_inv1",
                "comparator_switches"]
@@ -78,17 +79,7 @@ def test_both_ends_of_the_short_spans_are_built(built):
 
 @pytest.mark.parametrize("name", SHORT_CELLS)
 def test_extraction_agrees_with_the_netlist(built, name):
-    gds, netlist = built[name]
-    subckt = read_subckt(netlist)
-    gates = extract_gates(gds)
-    assert dummy_leaks(gds, subckt) == []
-    assert len(gates) == sum(mos.fingers for mos in subckt.devices)
-    for mos in subckt.devices:
-        mine = [gate for gate in gates if gate.gate == mos.gate and gate.diffusions == {mos.drain, mos.source}
-                and gate.kind == mos.kind]
-        assert len(mine) == mos.fingers, mos.name
-        assert sum(gate.width for gate in mine) == pytest.approx(mos.width), mos.name
-        assert [gate.length for gate in mine] == pytest.approx([mos.length] * mos.fingers), mos.name
+    check_extraction(*built[name])
 
 
 @pytest.mark.parametrize("name", SHORT_CELLS)

@@ -4,12 +4,10 @@ import sys
 
 import klayout.db as db
 
-from ..layout.device import BUS_WIDTH, box, label, pin
-from ..layout.device import Finger, draw_row
+from ..layout.device import BUS_WIDTH, Finger, box, draw_row, label, pin
 from ..layout.gates import Style, aoi22, flip_flop, gate_row, inverter, nand, nor
-from ..layout.kit import um
+from ..layout.kit import layer, um
 from ..layout.netlist import Mos
-from ..layout.kit import layer
 from ..layout.route import Router, buses, strip_labels
 from . import schematic_main
 
@@ -96,8 +94,8 @@ def draw(layout):
     upper_box, lower_box, header_box = upper.bbox(), lower.bbox(), header.bbox()
     upper_at = db.Trans(0, 0)
     lower_at = db.Trans(upper_box.left - lower_box.left, upper_box.bottom - ROW_GAP - lower_box.top)
-    header_at = db.Trans(upper_box.left - lower_box.left + lower_box.left - WELL_GAP - header_box.right,
-                         upper_box.bottom - ROW_GAP - header_box.top)
+    # The counter's row starts where the powered row does, and the header stands WELL_GAP left of it
+    header_at = db.Trans(upper_box.left - WELL_GAP - header_box.right, upper_box.bottom - ROW_GAP - header_box.top)
     for cell, trans in ((upper, upper_at), (lower, lower_at), (header, header_at)):
         top.insert(db.CellInstArray(cell.cell_index(), trans))
 
