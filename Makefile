@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := signoff/detector.toml
 
-.PHONY: all install kit design layout netlists comparator logic cosim logic-schematic logic-bench centroid rings capacitance saturation fftiming pictures test signoff check clean
+.PHONY: all install kit design layout netlists comparator logic cosim logic-schematic logic-bench centroid rings capacitance saturation fftiming threshold pictures test signoff check clean
 
 all: layout
 
@@ -114,6 +114,14 @@ fftiming: install
 	signoff extract $(CONFIGS) logic > build/extract_logic.log 2>&1 || { cat build/extract_logic.log; exit 1; }
 	$(PYTHON) -m crosstrip.sim.fftiming
 
+# The threshold window and delay bound of the example converter from the last signoff run's report and delay
+# bench, and its thresholds held against a direct sweep through a divider at k = 0.6 on the extracted comparator
+CONVERTER := tests/cases/threshold/paper_example.toml
+threshold: install
+	@mkdir -p build
+	signoff extract $(CONFIGS) comparator > build/extract_comparator.log 2>&1 || { cat build/extract_comparator.log; exit 1; }
+	$(PYTHON) -m crosstrip.threshold $(CONVERTER) --sweep build/extracted/comparator.spice
+
 test: install cosim
 	$(PYTHON) -m pytest
 
@@ -121,7 +129,7 @@ signoff: layout kit design cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Each part in turn, stopping at the first that fails, with the time it took
-CHECKS := test logic centroid rings capacitance saturation signoff fftiming
+CHECKS := test logic centroid rings capacitance saturation signoff fftiming threshold
 check:
 	@for target in $(CHECKS); do \
 		start=$$(date +%s); \

@@ -28,7 +28,7 @@ Findings of the design review
      - At the paper's k = 0.5 the window is wide enough, yet the 10 mV tap sits 0.67 mV under the 10.67 mV step, so with a 1.3 mV sigma about a third of parts miss the step.
      - high
      - The threshold script checks each edge against 3 sigma, using the highest trip point (the tap plus 3 mV without a measurement), and prints the least safe k.
-     - Not built yet: ``crosstrip:threshold:window``.
+     - ``crosstrip/threshold.py`` flags the window and each edge under 3 sigma of the measured offset, with the highest trip point taken from the signoff run, and prints the least safe k. ``tests/test_threshold.py`` flags k = 0.5 at the top edge, puts the window and each edge just either side of 3 sigma, checks the least k and the k below it, and holds the window at k = 0.6 against a hand calculation, where a swapped divider (k = 0.4) puts the tap outside the window. On the papers' example and the signoff run of the clean-clone CI run at commit 99861f9, the window alone holds from k = 0.62 (README, Threshold and delay script).
    * - R3
      - An end dummy whose gate and outer diffusion sit on VSS leaks about 60 nA from a folding node at ff and 85 °C, a 2.5 mV trip shift.
      - high
@@ -91,7 +91,7 @@ Cases of the second review
      - At the least safe k of 0.79 the step at VFB is 16.9 mV, so a comparator tripping at 13 mV gets only 3.9 mV of overdrive. Delay rises roughly as 1/overdrive, so the 300 ns figure at 10 mV becomes about 770 ns, and the delay bound, equation (13) of *Single-event hardening design method for DC-DC converters using load transient detection* (Section 2.4, comparator delay), can pass a converter whose VC moves by Vt before EN rises.
      - high
      - The delay bound must use the delay at ΔV_FB_LOAD minus the highest trip point including 3 sigma, taken from a simulation of delay against overdrive, and k is safe only if that bound holds too.
-     - Not built yet: ``crosstrip:threshold:delay_bound:overdrive``.
+     - The script reads the delay at V_OD = ΔV_FB_LOAD − (V_trip,max + 3σ) from the slowest corner of the delay bench's curve and calls a k without overdrive unsafe. ``tests/test_threshold.py`` flags k = 0.79 on the plan's band, and holds the interpolated delay within 5 % of delay bench runs at 1.5, 3 and 7 mV on the extracted comparator at ss_1v32_m40c, where it lies 0.13 % to 0.48 % over them. On the papers' example with its chosen compensation values the least safe k is 0.90 (README, Threshold and delay script).
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -119,7 +119,7 @@ Findings of the review of the changed plan
      - At the paper's least safe k the overdrive V_OD = 21.34·k − (13 + 3.9) mV is −0.04 mV at k = 0.79, not 3.9 mV, and below 2 mV for every k under 0.886, under the bench's lowest point.
      - medium
      - V_OD is ΔV_FB_LOAD − (V_trip,max + 3σ), the delay bench adds 0.5 mV and 1 mV, and any V_OD below the lowest measured point is unsafe.
-     - The delay bench prints the delay at 0.5, 1, 2, 4, 10 and 20 mV of overdrive at every corner (the README's comparator results). Not built yet: ``crosstrip:threshold:delay_bound:overdrive``, which will read that curve. The sizing script predicts the delay at 10 mV of overdrive at ss_1v08_m40c, 210 ns, which ``tests/test_sizing.py`` holds against the delay bench (244 ns). Its model is not for small overdrives: ``sizing.delay`` called with 0.5 mV of overdrive at ss_1v08_m40c gives 2.79 us against 0.80 us from the delay bench in the ``signoff run`` of ``make check``, both at the commit that added the delay bench. The model charges the nodes' recovery with half of gm times the overdrive; a likely reason for the gap, not tested on its own, is that the imbalance just after the step is gm times the overdrive plus the 10 mV the comparator rested on the other side, and it decays only towards gm times the overdrive.
+     - The delay bench prints the delay at 0.5, 1, 2, 4, 10 and 20 mV of overdrive at every corner (the README's comparator results). The threshold script reads that curve and treats a V_OD under 0.5 mV as unsafe, and ``tests/test_threshold.py`` checks k = 0.80 (V_OD 0.172 mV, unsafe) and k = 0.85 (1.239 mV, the delay interpolated between 1 and 2 mV) against a hand calculation, and a V_OD exactly at and just under 0.5 mV. The sizing script predicts the delay at 10 mV of overdrive at ss_1v08_m40c, 210 ns, which ``tests/test_sizing.py`` holds against the delay bench (244 ns). Its model is not for small overdrives: ``sizing.delay`` called with 0.5 mV of overdrive at ss_1v08_m40c gives 2.79 us against 0.80 us from the delay bench in the ``signoff run`` of ``make check``, both at the commit that added the delay bench. The model charges the nodes' recovery with half of gm times the overdrive; a likely reason for the gap, not tested on its own, is that the imbalance just after the step is gm times the overdrive plus the 10 mV the comparator rested on the other side, and it decays only towards gm times the overdrive.
    * - T4
      - The detector has one VDD and IB comes from the bias generator's supply, so en1_ua and en2_ua cannot be taken on the detector.
      - medium

@@ -11,7 +11,7 @@ Two commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make check` | runs every test (pytest, the Icarus testbench of the logic, and the centroid, ring, capacitance and saturation checks), then `make signoff`, then `make fftiming` on the flip-flop bench's run log that the signoff run leaves, printing the time of each; this is what CI calls |
+| `make check` | runs every test (pytest, the Icarus testbench of the logic, and the centroid, ring, capacitance and saturation checks), then `make signoff`, then `make fftiming` on the flip-flop bench's run log and `make threshold` on the report and delay bench's logs that the signoff run leaves, printing the time of each; this is what CI calls |
 
 `signoff` is the project's sign-off. It judges DRC, LVS, extraction, the specification rows, the committed views and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which CI prints at the end of every run.
 
@@ -29,6 +29,7 @@ Other targets:
 | `make design` | runs the comparator's sizing script on `design/kit.toml` and writes `build/design/comparator.toml` |
 | `make comparator` | draws the comparator and rewrites its schematic from `design/comparator.toml`, copying the schematic into `netlists/` |
 | `make saturation` | checks the saturation margin of every comparator device at its trip point |
+| `make threshold` | runs the threshold and delay script on the example converter and the last signoff run, and the direct sweep of its thresholds on the extracted comparator |
 | `make test` | pytest alone, after `make cosim` |
 | `make logic` | compiles the logic's Verilog model with its testbench in Icarus and runs it |
 | `make cosim` | compiles the Verilog model with vlnggen (Verilator) into `build/logic/detector_logic.so` for d_cosim and checks its port order against the logic bench |
@@ -631,6 +632,63 @@ In the `signoff run` at the commit that added the header, logic_na is at most 5.
 
 With the header, the counter's clear must outlast VDDC's recovery after a power-down long enough to have drained it. `benches/vddc.sp` starts the drawn logic with VDDC at 0 V (uic) and PD high, lets PD fall at 10 ns, and measures the time to VDDC at 90 % of VDD: 5.6 ns (ff_1v32_m40c) to 11.9 ns (ss_1v08_85c) on the extracted logic (`signoff sim signoff/detector.toml vddc` at the commit that added the header). Inside the detector the clear holds until BIAS_OK rises, which the wakeup bench finds 17.9 ns (ff_1v32_85c) to 80.4 ns (ss_1v08_m40c) after PD falls in the same signoff run, and 51.9 ns at ss_1v08_85c. The own row vddc_recovery holds VDDC's recovery to at most 17 ns at every corner, under the earliest BIAS_OK. The logic bench's 20 ns power-down pulse, with BIAS_OK high, ends its clear within a gate delay of PD falling, but VDDC can lose only leakage in 20 ns, so the bench does not exercise this recovery. Its first check after the pulse comes 20 ns after PD falls, within one CK period, and every check is right at all nine corners on the extracted logic (0 errors in the same signoff run).
 
+## Threshold and delay script
+
+`crosstrip/threshold.py` tells you whether the detector, as measured in a signoff run, separates a load step of your converter from its ripple and flips before the compensation node moves by the RHBD circuit's threshold. It evaluates the window of equations (8) to (12) and the delay bound of equation (13) of "Single-event hardening design method for DC-DC converters using load transient detection" (title translated), Sections 2.2 and 2.4, for each divider ratio k = Rf2/(Rf1 + Rf2) you give.
+
+```
+python -m crosstrip.threshold tests/cases/threshold/paper_example.toml --run build/signoff/detector
+```
+
+The converter file holds these figures:
+
+| Key | Meaning |
+|---|---|
+| ripple_mv | largest output ripple, Vripple_max |
+| step_up_mv, step_down_mv | VOUT rise after a load release (caught by EN1) and fall after a load step up (caught by EN2) |
+| vref_v, tap_mv | VREF and the tap offset VH − VREF = VREF − VL |
+| cc_pf, vt_mv, delta_ic_ua | compensation capacitor C_C, RHBD threshold Vt and the change of the EA's output current ΔI_C |
+| t_ea_ns, t_rhbd_ns | delays of the EA and of the RHBD circuit |
+| k, or k_from, k_to, k_step | one ratio, or a range of them |
+
+From the run folder the script reads `report.json`, for each comparator's lowest and highest trip point over the corners (the trip rows) and its offset sigma (the offset rows), and the delay bench's run log at every corner, for its delay at 0.5, 1, 2, 4, 10 and 20 mV of overdrive. At each overdrive it takes the slowest corner. A run whose trip points lie more than 3 mV from the converter's tap was measured at another tap, and the script refuses it.
+
+For each k and each comparator it prints V_FB_SET = k·Vripple_max, ΔV_FB_LOAD = k·ΔVOUT, both edges of the window and their distance in sigmas, the overdrive the step leaves and the delay there, and a verdict. A k is safe for a comparator only when all of these hold:
+
+- the tap lies inside the window, ΔV_FB_LOAD > tap > V_FB_SET, as (11) and (12) write it;
+- the window ΔV_FB_LOAD − V_FB_SET is at least 3σ wide;
+- the top edge ΔV_FB_LOAD minus the highest measured trip point, and the bottom edge, the lowest measured trip point minus V_FB_SET, are each at least 3σ;
+- the delay at V_OD = ΔV_FB_LOAD − (highest trip point + 3σ) is less than C_C·Vt/ΔI_C + t_EA + t_RHBD.
+
+The delay is interpolated as a power law between the two measured overdrives around V_OD and never extrapolated below the lowest. A V_OD of zero or less, or under 0.5 mV, leaves the delay unbounded and the k unsafe. Above 20 mV the 20 mV delay is taken, since the delay falls with overdrive. The script ends with the least k at which both comparators are safe. Note that the English version of the paper prints the delay bound reversed as its equation (16). The detector must flip first, which is the sense of the Chinese version's (13) that the script uses.
+
+### The papers' example
+
+`tests/cases/threshold/paper_example.toml` holds the papers' load-release example, 1 mV of ripple and a 21.34 mV step, with this detector's VREF and tap. The papers give no compensation values, so the file takes C_C = 20 pF, Vt = 20 mV, ΔI_C = 1 uA, t_EA = 200 ns and t_RHBD = 100 ns for this example, a bound of 700 ns, and says so. On the signoff run of the clean-clone CI run at commit 99861f9 (trip points 9.940 to 10.404 mV for EN1 and 9.940 to 10.380 mV for EN2, offset sigmas 0.780 and 0.911 mV, slowest delays at ss_1v32_m40c), `make threshold` prints, in 0.05 steps of k:
+
+| k | ΔV_FB_LOAD (mV) | EN1 top edge, mV (σ) | EN2 top edge, mV (σ) | EN1 V_OD / delay | EN2 V_OD / delay | Verdict |
+|---|---|---|---|---|---|---|
+| 0.30 | 6.40 | −4.00 (−5.13) | −3.98 (−4.36) | −6.34 mV | −6.71 mV | unsafe: tap outside, top edge, delay |
+| 0.40 | 8.54 | −1.87 (−2.40) | −1.84 (−2.02) | −4.21 mV | −4.58 mV | unsafe: tap outside, top edge, delay |
+| 0.50 | 10.67 | 0.27 (0.34) | 0.29 (0.32) | −2.07 mV | −2.44 mV | unsafe: top edge, delay |
+| 0.55 | 11.74 | 1.33 (1.71) | 1.36 (1.49) | −1.01 mV | −1.38 mV | unsafe: top edge, delay |
+| 0.60 | 12.80 | 2.40 (3.08) | 2.42 (2.66) | 0.06 mV, unbounded | −0.31 mV | unsafe: EN2 top edge, delay |
+| 0.65 | 13.87 | 3.47 (4.45) | 3.49 (3.83) | 1.13 mV / 2150 ns | 0.76 mV / 2882 ns | unsafe: delay |
+| 0.70 | 14.94 | 4.53 (5.82) | 4.56 (5.00) | 2.20 mV / 1348 ns | 1.82 mV / 1550 ns | unsafe: delay |
+| 0.75 | 16.00 | 5.60 (7.19) | 5.62 (6.17) | 3.26 mV / 1030 ns | 2.89 mV / 1132 ns | unsafe: delay |
+| 0.80 | 17.07 | 6.67 (8.55) | 6.69 (7.34) | 4.33 mV / 853 ns | 3.96 mV / 915 ns | unsafe: delay |
+| 0.85 | 18.14 | 7.73 (9.92) | 7.76 (8.51) | 5.40 mV / 741 ns | 5.02 mV / 787 ns | unsafe: delay |
+| 0.90 | 19.21 | 8.80 (11.29) | 8.83 (9.68) | 6.46 mV / 661 ns | 6.09 mV / 696 ns | safe |
+| 1.00 | 21.34 | 10.94 (14.03) | 10.96 (12.03) | 8.60 mV / 551 ns | 8.23 mV / 576 ns | safe |
+
+The bottom edges lie 8.9 to 9.6 mV (at least 9.8σ) over V_FB_SET at every k. In 0.01 steps the least safe k is 0.900, where EN2's delay of 696 ns at 6.09 mV of overdrive sits 4 ns under the bound. At k = 0.5 the paper's own step leaves the top edges only 0.27 and 0.29 mV over the highest trip points. On the window alone k = 0.62 would do (EN2 needs 21.34k − 10.380 ≥ 3 × 0.911 mV), and the delay bound raises it to 0.90, because at 0.62 the step leaves EN2 only 0.12 mV of overdrive past 3σ, under the lowest measured 0.5 mV. A converter whose output is 0.6 V/0.9 = 0.667 V or less meets both with this detector and these compensation values.
+
+### Checks of the script's figures
+
+- The interpolated delay is held against delay bench runs between the bench's overdrives, at 1.5, 3 and 7 mV, at the slowest corner (ss_1v32_m40c) on the extracted comparator, from one signoff sim run of a copy of the delay deck at the commit that added the script. The script lies 0.13 %, 0.33 % and 0.41 % over those runs for EN1, and 0.13 %, 0.31 % and 0.48 % for EN2. `tests/test_threshold.py` holds it within 5 %.
+- The window at k = 0.6 and the delays at k = 0.80 and 0.85 are written out by hand in the test on a written run (`tests/cases/threshold/run`) with the plan's band of 7 to 13 mV and σ = 1.3 mV, where the least safe k on the window alone is (13 + 3.9)/21.34 = 0.792.
+- `benches/divider.sp` sweeps VOUT through a divider of five equal rppd segments at k = 0.6 into both comparators, the circuit of the trip bench otherwise, and prints the VOUT changes at which EN1 and EN2 trip. `make threshold` extracts the comparator with `signoff extract` and runs the deck on it at tt_1v20_27c. The script predicts each change as the trip point at tt_1v20_27c, from the delay bench's log of the same signoff run, over k, and the two must agree within 1 mV at VFB. With the extracted comparator at the commit that added the script and the trip points of the run above, the sweep gave 16.644 and 16.638 mV against 16.641 and 16.640 mV predicted, +0.002 and −0.001 mV at VFB. A divider drawn the other way round, k = 0.4, is planted by `tests/faults/swapped_divider.patch` in a copy of the deck, and the test on the comparator's schematic must see the comparison fail.
+
 ## Centroid check
 
 ```
@@ -762,6 +820,7 @@ The wiring adds capacitance in proportion to perimeter and length, and the units
 | cap_blocks | `tests/faults/cap_blocks.patch` makes the cap array deal every unit of A before every unit of B | `make centroid`, which prints `centroid: FAIL` on the cap arrays |
 | m4_half_width_en1 | `tests/faults/m4_half_width.patch` halves M4's width in `design/comparator.toml`, and `make comparator` rebuilds the layout, with M4's four fingers 5 um wide, and the schematic | spec:trip_en1 on the extracted comparator, 45.4 mV to 60.3 mV over the nine corners |
 | m4_half_width_en2 | the same patch | spec:trip_en2 on the extracted comparator, 42.7 mV to 56.4 mV |
+| reversed_delay_sense | `tests/faults/reversed_delay_sense.patch` writes the delay bound of `crosstrip/threshold.py` with ">", as the English version's (16) prints it | `tests/test_threshold.py`, whose delay bound, least k and whole-script tests fail |
 
 The review of the plan expected the M4 faults near 30 mV to 45 mV. They land higher because the kit gives the halved M4's 5 um fingers about 22 % less current a micron than the 10 um fingers of the others at the same gate voltage, on top of the halved width. The figures are those of the faulted runs inside the `signoff run` at the commit that drew the comparator, which extracted the rebuilt layout; they equal the schematic's of the commit that added the comparator schematic to 0.1 mV.
 
@@ -776,6 +835,7 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 | crosstrip/cells | the schematic and layout generators of the comparator, the bias generator and the logic, and the detector's schematic generator |
 | crosstrip/analysis | hand analysis: the fit of the kit's MOS models (kitfit.py, make kit), the sizing scripts of the comparator and the bias generator (sizing.py and sizing_bias.py, make design) and the hand equations on the kit file that both use (handmodel.py). The headers of design/*.toml still name the scripts crosstrip.kitfit and crosstrip.sizing, their names before they moved here, because the move keeps those files byte for byte and `[[rebuilt]]` holds the built headers to them |
 | crosstrip/sim | simulation helpers: the project's own ngspice runs (spice.py), their two-comparator set-up (bench.py), and the flip-flop timing comparison against the loaded schematic (fftiming.py, make fftiming) |
+| crosstrip/threshold.py | the threshold window and delay bound of a converter on a signoff run, and the direct sweep (make threshold) |
 | crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
 | crosstrip/logicbench.py | writes the logic bench's two circuits and checks the compiled model's port order |
 | logic/ | the logic's Verilog model and its Icarus testbench |
