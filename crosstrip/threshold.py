@@ -14,8 +14,11 @@ RUN = Path("build/signoff/detector")
 SWEEP_DECK = spice.ROOT / "benches" / "divider.sp"
 EXTRACTED = Path("build/extracted/comparator.spice")
 SWEEP_CORNER = "tt_1v20_27c"
+# The divider of benches/divider.sp
+SWEEP_K = 0.6
 SWEEP_TOLERANCE_MV = 1.0
 SIGMAS = 3.0
+BAND_TOLERANCE_MV = 0.002
 
 # Each comparator: its trip and offset rows, the delay bench's prefix, and the converter step it must catch
 COMPARATORS = {
@@ -281,18 +284,41 @@ def compare_sweep(k, trips, swept, tolerance=SWEEP_TOLERANCE_MV):
     return failures
 
 
-def run_trips(folder, corner=SWEEP_CORNER):
-    """The trip points, in mV, that the delay bench printed at one corner of the signoff run."""
-    log = Path(folder) / corner / "run.log"
-    try:
+def read_trips(folder):
+    """Each comparator's trip point in mV at each corner, as the delay bench printed it before its steps."""
+    logs = sorted(Path(folder).glob("*/run.log"))
+    if not logs:
+        raise ThresholdError(f"no delay bench run logs under {folder}")
+    trips = {name: {} for name in COMPARATORS}
+    for log in logs:
         printed = spice.values(log.read_text())
-    except OSError as error:
-        raise ThresholdError(f"cannot read {log} ({error})") from None
-    trips = {}
-    for name, rows in COMPARATORS.items():
-        key = f"{rows['prefix']}_trip_mv"
-        trips[name] = number(printed.get(key), key, log)
+        for name, rows in COMPARATORS.items():
+            key = f"{rows['prefix']}_trip_mv"
+            trips[name][log.parent.name] = number(printed.get(key), key, log, positive=False)
     return trips
+
+
+def band(trips):
+    """The lowest and the highest trip point over the corners, each with its corner."""
+    if not trips:
+        raise ThresholdError("no trip points")
+    low = high = None
+    for corner, trip in trips.items():
+        if low is None or trip < trips[low]:
+            low = corner
+        if high is None or trip > trips[high]:
+            high = corner
+    return (trips[low], low), (trips[high], high)
+
+
+def check_band(measured, trips, tolerance=BAND_TOLERANCE_MV):
+    """The delay bench's trip points span the report's range, which gives five significant digits."""
+    for name, rows in COMPARATORS.items():
+        (low, _), (high, _) = band(trips[name])
+        report = measured[name]
+        if abs(low - report["trip_low"]) > tolerance or abs(high - report["trip_high"]) > tolerance:
+            raise ThresholdError(f"{name}: the delay bench's trip points {low:g} to {high:g} mV differ from the "
+                                 f"report's {report['trip_low']:g} to {report['trip_high']:g} mV")
 
 
 def sweep(netlist, folder, deck=SWEEP_DECK, corner=SWEEP_CORNER):
@@ -317,6 +343,8 @@ def main(argv=None):
         measured = read_report(args.run / "report.json")
         check_tap(converter, measured)
         delays = read_delays(args.run / "spec" / "delay")
+        trips = read_trips(args.run / "spec" / "delay")
+        check_band(measured, trips)
         for name, trip in measured.items():
             if len(delays[name]) != trip["corners"]:
                 raise ThresholdError(f"{name}: {len(delays[name])} delay runs against {trip['corners']} trip corners")
@@ -325,8 +353,9 @@ def main(argv=None):
         # Print the measurement the verdicts rest on
         print(f"threshold: run {args.run}, converter {args.converter}")
         for name, trip in measured.items():
-            print(f"threshold: {name} trip {trip['trip_low']:.4f} to {trip['trip_high']:.4f} mV over "
-                  f"{trip['corners']} corners, offset sigma {trip['sigma']:.4f} mV")
+            (_, low), (_, high) = band(trips[name])
+            print(f"threshold: {name} trip {trip['trip_low']:.4f} mV ({low}) to {trip['trip_high']:.4f} mV ({high}) "
+                  f"over {trip['corners']} corners, offset sigma {trip['sigma']:.4f} mV")
             print(f"threshold: {name} slowest delay: " + ", ".join(
                 f"{overdrive:g} mV {delay:.1f} ns ({corner})" for overdrive, (delay, corner) in curves[name].items()))
 
@@ -340,12 +369,16 @@ def main(argv=None):
         # Hold the thresholds against a direct sweep
         failures = []
         if args.sweep is not None:
-            trips = run_trips(args.run / "spec" / "delay")
+            typical = {}
+            for name in COMPARATORS:
+                if SWEEP_CORNER not in trips[name]:
+                    raise ThresholdError(f"the delay bench has no run at {SWEEP_CORNER}")
+                typical[name] = trips[name][SWEEP_CORNER]
             swept = sweep(args.sweep, args.out / "sweep")
-            for name, change in predicted_changes(0.6, trips).items():
-                print(f"threshold: sweep at k = 0.6: {name} VOUT change {swept.get(name)} mV swept, "
-                      f"{change:.3f} mV predicted from the {SWEEP_CORNER} trip point {trips[name]:.4f} mV")
-            failures = compare_sweep(0.6, trips, swept)
+            for name, change in predicted_changes(SWEEP_K, typical).items():
+                print(f"threshold: sweep at k = {SWEEP_K:g}: {name} VOUT change {swept.get(name)} mV swept, "
+                      f"{change:.3f} mV predicted from the {SWEEP_CORNER} trip point {typical[name]:.4f} mV")
+            failures = compare_sweep(SWEEP_K, typical, swept)
             for failure in failures:
                 print(f"threshold: sweep: {failure}")
             print("sweep: FAIL" if failures else "sweep: PASS")

@@ -118,6 +118,44 @@ def test_delay_logs_missing_a_figure_fail(tmp_path):
 
 
 @pytest.mark.parametrize("order", [0, 1])
+def test_band_picks_the_lowest_and_highest_in_either_order(order):
+    trips = [("a", 9.94), ("b", 10.40), ("c", 10.01)]
+    if order:
+        trips.reverse()
+    assert threshold.band(dict(trips)) == ((9.94, "a"), (10.40, "b"))
+
+
+def test_band_of_nothing_fails():
+    with pytest.raises(threshold.ThresholdError):
+        threshold.band({})
+
+
+def test_delay_logs_span_the_report_range(measured):
+    trips = threshold.read_trips(RUN / "spec" / "delay")
+    assert trips["EN1"] == {"ss_1v32_m40c": 13.0, "tt_1v20_27c": 7.0}
+    threshold.check_band(measured, trips)
+
+
+@pytest.mark.parametrize("shift, holds", [(0.0019, True), (-0.0019, True), (0.0021, False), (-0.0021, False)])
+def test_delay_logs_off_the_report_range_fail(measured, shift, holds):
+    trips = threshold.read_trips(RUN / "spec" / "delay")
+    trips["EN2"]["ss_1v32_m40c"] += shift
+    if holds:
+        threshold.check_band(measured, trips)
+    else:
+        with pytest.raises(threshold.ThresholdError, match="EN2"):
+            threshold.check_band(measured, trips)
+
+
+def test_delay_logs_missing_a_trip_point_fail(tmp_path):
+    shutil.copytree(RUN / "spec" / "delay", tmp_path / "delay")
+    log = tmp_path / "delay" / "ss_1v32_m40c" / "run.log"
+    log.write_text(log.read_text().replace("en1_trip_mv = 13.0\n", ""))
+    with pytest.raises(threshold.ThresholdError, match="en1_trip_mv"):
+        threshold.read_trips(tmp_path / "delay")
+
+
+@pytest.mark.parametrize("order", [0, 1])
 def test_slowest_takes_the_greater_delay_in_either_order(order):
     corners = [("a", {1.0: 900.0, 2.0: 500.0}), ("b", {1.0: 800.0, 2.0: 600.0})]
     if order:

@@ -651,7 +651,7 @@ The converter file holds these figures:
 | t_ea_ns, t_rhbd_ns | delays of the EA and of the RHBD circuit |
 | k, or k_from, k_to, k_step | one ratio, or a range of them |
 
-From the run folder the script reads `report.json`, for each comparator's lowest and highest trip point over the corners (the trip rows) and its offset sigma (the offset rows), and the delay bench's run log at every corner, for its delay at 0.5, 1, 2, 4, 10 and 20 mV of overdrive. At each overdrive it takes the slowest corner. A run whose trip points lie more than 3 mV from the converter's tap was measured at another tap, and the script refuses it.
+From the run folder the script reads `report.json`, for each comparator's lowest and highest trip point over the corners (the trip rows) and its offset sigma (the offset rows), and the delay bench's run log at every corner, for its delay at 0.5, 1, 2, 4, 10 and 20 mV of overdrive. At each overdrive it takes the slowest corner. The delay bench also prints each corner's trip points before its steps, and their lowest and highest must equal the report's range within 0.002 mV, the report's five significant digits. A run whose trip points lie more than 3 mV from the converter's tap was measured at another tap, and the script refuses it.
 
 For each k and each comparator it prints V_FB_SET = k·Vripple_max, ΔV_FB_LOAD = k·ΔVOUT, both edges of the window and their distance in sigmas, the overdrive the step leaves and the delay there, and a verdict. A k is safe for a comparator only when all of these hold:
 
