@@ -141,18 +141,28 @@ def logic_cell(layout):
     return top, logic.netlist()
 
 
+def detector_cell(layout):
+    """The detector drawn whole from the comparator, the bias generator and the logic, with its schematic as text."""
+    top, _ = detector.draw(layout)
+    return top, detector.netlist()
+
+
 # Blocks drawn from the library's cells, each with a schematic of its own
 BLOCKS = {
     "comparator": comparator_cell,
     "bias": bias_cell,
     "logic": logic_cell,
+    "detector": detector_cell,
 }
 
+# Blocks whose schematic places other blocks: the layout checks read it with their subcircuits after it, written
+# under build/whole
+WHOLE = {
+    "detector": detector.whole_netlist,
+}
 
 # Cells brought up on their schematics, with no layout yet
-SCHEMATICS = {
-    "detector": detector.netlist,
-}
+SCHEMATICS = {}
 
 
 def build(name, out):
@@ -173,7 +183,12 @@ def build(name, out):
         cell, text = row.cell, subckt.text(GENERATOR)
     cell.write(str(gds))
     spice.write_text(text)
-    leaks = dummy_leaks(gds, read_subckt(spice))
+    checked = spice
+    if name in WHOLE:
+        checked = out / "whole" / f"{name}.spice"
+        checked.parent.mkdir(parents=True, exist_ok=True)
+        checked.write_text(WHOLE[name]())
+    leaks = dummy_leaks(gds, read_subckt(checked))
     if leaks:
         raise SystemExit(f"build: {name} has dummies that join two nets: {'; '.join(leaks)}")
     return gds, spice

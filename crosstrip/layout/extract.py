@@ -134,9 +134,9 @@ def _netlister(path, cell):
 
 
 def _metal_stack(layout, l2n, polygons, cont):
-    """Contacts up through Metal1 to Metal4 and their vias, each metal named by the top cell's labels."""
-    metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3", "Metal4")]
-    vias = [polygons(name) for name in ("Via1", "Via2", "Via3")]
+    """Contacts up through Metal1 to Metal5 and their vias, each metal named by the top cell's labels."""
+    metals = [polygons(name) for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")]
+    vias = [polygons(name) for name in ("Via1", "Via2", "Via3", "Via4")]
     for conductor in (cont, *metals, *vias):
         l2n.connect(conductor)
     l2n.connect(cont, metals[0])
@@ -156,7 +156,7 @@ def extract_gates(path, cell=None):
     diffusion = activ - poly
     l2n.register(diffusion, "diffusion")
 
-    # Connect diffusion and poly up through Metal4, with the labels of the top cell
+    # Connect diffusion and poly up through Metal5, with the labels of the top cell
     for conductor in (diffusion, poly):
         l2n.connect(conductor)
         l2n.connect(conductor, cont)
@@ -233,7 +233,7 @@ def extract_bodies(path, cell=None):
     heads = poly - body
     l2n.register(heads, "heads")
 
-    # Connect the heads up through Metal4, leaving each body out so that its two heads stay apart
+    # Connect the heads up through Metal5, leaving each body out so that its two heads stay apart
     l2n.connect(heads)
     l2n.connect(heads, cont)
     _metal_stack(layout, l2n, polygons, cont)
