@@ -20,32 +20,28 @@ INSTANCES = {
     "XLOGIC": ("logic", ["VDD", "VSS", "C_A", "C_B", "CK", "PD", "BIAS_OK", "EN1", "EN2", "EN", "ENB", "BLANK"]),
 }
 
-# Ports by edge: the analog inputs, the supplies and PD enter at the bottom, the outputs leave at the top, and CK
-# enters at the top beside the logic, away from the inputs and the reference currents
+# Ports by edge. CK enters at the top beside the logic, away from the inputs and the reference currents.
 BOTTOM_PORTS = ["VDD", "VSS", "VREF", "PD", "VH", "VFB", "VL"]
 TOP_PORTS = ["CK", "EN1", "EN2", "EN", "ENB", "BLANK"]
-# Nets between the blocks, labelled on their wires in the top cell
+# Nets between blocks
 INNER_NETS = ["IBA", "IBB", "C_A", "C_B", "BIAS_OK"]
 
-# Comparator A turned a quarter, its input edge down and its output edge up; B is A mirrored about a vertical line
+# A turned with its inputs down, B mirrored from A
 TURN = {"XA": db.Trans.R90, "XB": db.Trans.M45}
-# Tracks of the channels and of the left channel's columns (nm); a pitch of four wire widths keeps neighbours apart
+# Track pitch (nm), twice the router's to keep coupling between neighbours low
 PITCH = 1200
-# The left channel's Metal3 columns, from the bias generator outward
+# Left channel, from the bias generator outward
 COLUMNS = ["VREF", "VSS", "VDD", "PD", "BIAS_OK", "CK", "C_B", "C_A"]
-# Metal5 tracks of the bottom channel, from the blocks down; IBA and IBB share the first
+# Bottom channel, from the blocks down; IBA and IBB share the first track
 BOTTOM_TRACKS = ["IB", "VREF", "VFB", "VSS", "VDD"]
-# Metal5 tracks of the top channel, from the blocks up
+# Top channel, from the blocks up
 TOP_TRACKS = ["C_A", "C_B", "PD"]
-# Space from a block to the first track or column, from the last to the edge, and between the bias generator and
-# the logic above it, where BIAS_OK runs on Metal5
+# Spacing (nm)
 GAP = 2000
 LOGIC_GAP = 5000
-# Space from the bias generator to comparator B, whose side faces no routing
 SIDE_GAP = 3000
-# Length of a port pin at its edge
 PIN = 1000
-# Where the bias generator's BIAS_OK trunk is taken up to Metal5, left of its pin
+# BIAS_OK leaves its trunk this far left of the pin
 BIAS_OK_TAP = 5400
 PAD4 = 480
 
@@ -136,10 +132,9 @@ def snap(value):
 
 
 def draw(layout):
-    """The detector's layout: comparators A and B turned with their inputs down, mirrored about the bias generator
-    between them, whose decoupling array stands above its circuit, and the logic above the bias generator on the
-    output side. Nets run on Metal3 columns in the channel left of the bias generator and the logic, and on Metal5
-    tracks in a channel below the blocks and one above them; returns the top cell and each block's placement."""
+    """The detector's layout, with comparators A and B turned inputs down and mirrored about the bias generator
+    between them, and the logic above the bias generator's decoupling array. Returns the top cell and each block's
+    placement."""
     comparator_cell, _ = comparator.draw(layout, comparator.load_sizes(comparator.SIZES))
     comparator_pins, comparator_labels = pins(comparator_cell)
     bias_cell, bias_router = bias.draw(layout, bias.load_sizes(bias.SIZES))
@@ -148,9 +143,8 @@ def draw(layout):
     logic_pins, logic_labels = pins(logic_cell)
     top = layout.create_cell("detector")
 
-    # The reference current lines leave the bias generator's trunks side by side on Metal5 columns, IBA's left of
-    # IBB's, down to the bottom channel, where IBA turns left to A and IBB right to B. The comparators stand
-    # symmetric about the x where the two lines come out equally long.
+    # IBA and IBB leave their trunks side by side on Metal5 and part in the bottom channel. The comparators are
+    # placed symmetric about the x at which both lines come out equally long.
     trunks = {}
     for j, wires in bias_router.trunks.items():
         for each in wires:
@@ -163,12 +157,12 @@ def draw(layout):
         raise ValueError("the bias generator's IBA and IBB trunks do not overlap by two pitches")
     axis = snap((xa + xb - (yb - ya)) // 2)
 
-    # Placements: the bias generator where it was drawn, A and B with their bottoms at its bottom, the logic above
+    # Place the blocks
     bias_box = bias_cell.bbox()
     columns = {net: bias_box.left - GAP - k * PITCH for k, net in enumerate(COLUMNS)}
     turned = {name: comparator_cell.bbox().transformed(TURN[name]) for name in TURN}
     ib = {name: comparator_pins["IB"][1].transformed(TURN[name]).center().x for name in TURN}
-    # Half the distance between the comparators' IB pins: A's right side clears the columns, B's left the bias
+    # Keep A clear of the columns and B clear of the bias generator
     half = max(turned["XA"].right + ib["XA"] * -1 - (min(columns.values()) - GAP - axis),
                bias_box.right + SIDE_GAP - axis - turned["XB"].left + ib["XB"])
     half = -(-half // 5) * 5
@@ -181,7 +175,7 @@ def draw(layout):
     for name, cell in cells.items():
         top.insert(db.CellInstArray(cell.cell_index(), move[name]))
 
-    # Every block pin in the detector's frame, under the detector's net
+    # Find every block pin in the detector's frame
     ends = {}
     for name, found in (("XA", comparator_pins), ("XB", comparator_pins), ("XBIAS", bias_pins),
                         ("XLOGIC", logic_pins)):
@@ -216,7 +210,7 @@ def draw(layout):
         wire(top, metal, where.center().x, y, x, y)
         return y
 
-    # The bottom channel: each comparator input on Metal4 down to its net's Metal5 track
+    # Run the comparator inputs down to the bottom channel
     spans = {net: [] for net in BOTTOM_TRACKS}
     for name in ("XA", "XB"):
         for port_name, net in zip(comparator.PORTS, INSTANCES[name][1]):
@@ -233,7 +227,7 @@ def draw(layout):
             x = comparator_stub(name, port_name, bottom_y[track])
             via(top, "Via4", x, bottom_y[track])
             spans[track].append(x)
-    # IBA and IBB: Via4 on each trunk, Metal5 down side by side, then out to their comparators
+    # Route IBA and IBB
     ib_y = bottom_y["IB"]
     for net, x, y, name in (("IBA", xa, ya, "XA"), ("IBB", xb, yb, "XB")):
         via(top, "Via4", x, y)
@@ -243,8 +237,7 @@ def draw(layout):
         label(top, "Metal5.label", net, x, (y + ib_y) // 2)
     spans.pop("IB")
 
-    # The left channel's columns: each joins its pins on the bias generator and the logic, and runs to a track,
-    # to the corridor under the logic (BIAS_OK) or to an edge
+    # Bring the side pins to the left channel's columns
     reach = {net: [] for net in COLUMNS}
     for net in ("VREF", "VSS", "VDD", "PD"):
         y = side_stub("XBIAS", {"VREF": "VREF", "VSS": "VSS", "VDD": "VDD", "PD": "PD"}[net], columns[net])
@@ -254,14 +247,14 @@ def draw(layout):
         y = side_stub("XLOGIC", net, columns[net])
         via(top, "Via3", columns[net], y)
         reach[net].append(y)
-    # The logic's rails are Metal2: drawn on to their columns
+    # Extend the logic's Metal2 rails to their columns
     for net in ("VDD", "VSS"):
         _, _, metal, where = pin_of("XLOGIC", net)
         y = where.center().y
         wire(top, "Metal2", where.left + WIRE, y, columns[net], y)
         via(top, "Via2", columns[net], y)
         reach[net].append(y)
-    # Bottom ports, and the bottom channel's tracks, for the columns of the inputs and supplies
+    # Join the bottom channel
     for net in ("VREF", "VSS", "VDD", "PD"):
         reach[net].append(bottom_edge + END)
         port(top, "Metal3", net, columns[net], bottom_edge, 1)
@@ -271,7 +264,7 @@ def draw(layout):
     for net, xs in spans.items():
         wire(top, "Metal5", min(xs), bottom_y[net], max(xs), bottom_y[net])
 
-    # BIAS_OK: Via4 on the bias generator's trunk, Metal5 up into the corridor under the logic and left to its column
+    # Route BIAS_OK through the gap under the logic
     y_ok, ok_low, ok_high = trunks["BIAS_OK"]
     x_ok = ok_high - BIAS_OK_TAP
     corridor = snap((bias_box.top + move["XLOGIC"].disp.y + logic_cell.bbox().bottom) // 2)
@@ -281,7 +274,7 @@ def draw(layout):
     stack(top, columns["BIAS_OK"], corridor)
     reach["BIAS_OK"].append(corridor)
 
-    # The top channel: A's and B's PD and OUT on Metal4 up to their Metal5 tracks, and the columns of PD, C_A and C_B
+    # Join the top channel
     tops = {net: [] for net in TOP_TRACKS}
     for name in ("XA", "XB"):
         for port_name in ("PD", "OUT"):
@@ -294,7 +287,7 @@ def draw(layout):
         reach[net].append(top_y[net])
         tops[net].append(columns[net])
         wire(top, "Metal5", min(tops[net]), top_y[net], max(tops[net]), top_y[net])
-    # CK on its column to the top edge
+    # Draw the columns
     reach["CK"].append(top_edge - END)
     port(top, "Metal3", "CK", columns["CK"], top_edge, -1)
     for net, ys in reach.items():
@@ -302,7 +295,7 @@ def draw(layout):
         if net in INNER_NETS:
             label(top, "Metal3.label", net, columns[net], (min(ys) + max(ys)) // 2)
 
-    # The logic's outputs on Metal4 out to the right, and up Metal3 columns to the top edge
+    # Run the outputs up to the top edge
     logic_right = logic_cell.bbox().transformed(move["XLOGIC"]).right
     for k, net in enumerate(TOP_PORTS[1:]):
         x = logic_right + GAP + k * PITCH
@@ -311,7 +304,7 @@ def draw(layout):
         wire(top, "Metal3", x, y, x, top_edge - END)
         port(top, "Metal3", net, x, top_edge, -1)
 
-    # Each block's inner nets keep their names under the instance's, so that checks can find their devices
+    # Name the blocks' inner nets by instance (XA.FA), so that the layout checks can find their devices
     for name, others in (("XA", comparator_labels), ("XB", comparator_labels), ("XBIAS", bias_labels),
                          ("XLOGIC", logic_labels)):
         for layer_name, text, spot in others:
