@@ -28,6 +28,7 @@ CELLS = {
     "bias": "The bias generator drawn whole",
     "gate_flip_flop": "Gate row cell: the six-NAND flip-flop with clear",
     "logic": "The enable and blanking logic drawn whole: the powered gates, the counter on VDDC and its header",
+    "detector": "The detector drawn whole: comparators A and B mirrored about the bias generator, the logic above it",
 }
 WIDTH = 800
 MARGIN = 0.05
