@@ -7,7 +7,7 @@ import pytest
 
 from crosstrip import build
 from crosstrip.cells import bias, comparator, detector, logic
-from crosstrip.checks import centroid
+from crosstrip.checks import centroid, ring
 from crosstrip.checks.centroid import assign
 from crosstrip.layout import new_layout
 from crosstrip.layout.extract import dummy_leaks, extract_gates, read_top
@@ -76,6 +76,35 @@ def test_centroid_check_passes_on_the_detector(drawn, capsys):
     assert centroid.main([str(gds), str(path)]) == 0
     groups = [line for line in Path(path).read_text().splitlines() if line.startswith("* match XB.")]
     assert capsys.readouterr().out.count("centroid: group") == 4 + 2 * len(groups) == 26
+
+
+def test_ring_check_pairs_each_comparator_ring_with_its_placement(drawn, capsys):
+    gds, _, path, _ = drawn
+    assert ring.main([str(gds), str(path)]) == 0
+    out = capsys.readouterr().out
+    for name in ("comparator_upper_ring", "comparator_lower_ring"):
+        assert out.count(f"ring: {name} at (") == 2 * 6
+    assert out.count("one closed loop: pass") == 6 * 3
+
+
+@pytest.mark.parametrize("change, words", [
+    ("drop", "places comparator_upper_ring 2 times and the netlist declares it 1 times"),
+    ("repeat", "this placement is paired with another declared ring too"),
+])
+def test_ring_check_fails_a_placement_declared_wrongly(drawn, tmp_path, capsys, change, words):
+    """B's rings left out, or declared again with A's devices, fail."""
+    gds, _, path, _ = drawn
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("* ring comparator_") and " XB." in line:
+            if change == "drop":
+                continue
+            line = line.replace(" XB.", " XA.")
+        lines.append(line)
+    netlist = tmp_path / "detector.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    assert ring.main([str(gds), str(netlist)]) == 1
+    assert words in capsys.readouterr().out
 
 
 def test_ports_are_pins_on_the_top_cell_at_their_edges(drawn):

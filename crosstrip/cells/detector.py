@@ -56,19 +56,17 @@ def netlist():
 
 
 def whole_netlist():
-    """The schematic with the subcircuits of its blocks after it, for the layout checks: each block's matched groups
-    and rings under its instance's name (XA.XQUAD.M1), and a ring cell that both comparators place named once, by
-    A's devices."""
+    """The schematic with the subcircuits of its blocks after it, for the layout checks, and each block's matched
+    groups and rings under its instance's name (XA.XQUAD.M1)."""
     texts = {"comparator": comparator.netlist(comparator.load_sizes(comparator.SIZES)),
              "bias": bias.netlist(bias.load_sizes(bias.SIZES)), "logic": logic.netlist()}
-    head, bodies, rings = [], [], set()
+    head, bodies = [], []
     for name, (cell, _) in INSTANCES.items():
         for line in texts[cell].splitlines():
             words = line.split()
             if line.startswith("* match "):
                 head.append("* match " + " ".join(f"{name}.{word}" for word in words[2:]))
-            elif line.startswith("* ring ") and words[2] not in rings:
-                rings.add(words[2])
+            elif line.startswith("* ring "):
                 head.append(f"* ring {words[2]} " + " ".join(f"{name}.{word}" for word in words[3:]))
     for text in texts.values():
         bodies += [line for line in text.splitlines() if not line.startswith("*")]

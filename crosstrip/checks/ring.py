@@ -15,6 +15,7 @@ from .verdict import read_declared, verdict
 BRIDGE_UM = 0.36
 GUARDS = {"substrate": "nmos", "nwell": "pmos"}
 NAMES = {"substrate": "substrate", "nwell": "n-well"}
+RING_LAYERS = ("Activ", "Cont", "Metal1", "pSD", "NWell")
 
 
 @dataclass
@@ -41,20 +42,27 @@ class RingReport:
 
 
 def ring_shapes(layout, top, name):
-    """The ring cell's shapes on each layer, in the top cell's frame."""
+    """The ring cell's shapes on each layer in the top cell's frame, one dict a placement of the cell."""
     if layout.cell(name) is None:
         return None
-    shapes = {}
-    for layer_name in ("Activ", "Cont", "Metal1", "pSD", "NWell"):
-        region = db.Region()
+    placed = {}
+    for layer_name in RING_LAYERS:
         iterator = top.begin_shapes_rec(layout.layer(*LAYERS[layer_name]))
         while not iterator.at_end():
             shape = iterator.shape()
             if iterator.cell().name == name and not shape.is_text():
-                region.insert(shape.polygon.transformed(iterator.trans()))
+                shapes = placed.setdefault(str(iterator.trans()), {each: db.Region() for each in RING_LAYERS})
+                shapes[layer_name].insert(shape.polygon.transformed(iterator.trans()))
             iterator.next()
-        shapes[layer_name] = region
-    return shapes
+    return list(placed.values())
+
+
+def enclosing(placed, fingers, dbu):
+    """The index of the placement whose Activ outline holds the first of fingers, or None."""
+    if not fingers:
+        return None
+    spot = db.Point(round(fingers[0].x / dbu), round(fingers[0].y / dbu))
+    return next((index for index, shapes in enumerate(placed) if shapes["Activ"].bbox().contains(spot)), None)
 
 
 def loop(region, layer_name, bridge=0):
@@ -111,14 +119,37 @@ def inspect(gds, netlist, cell=None):
     dbu = layout.dbu
     fingers, _ = assign(extract_gates(gds, cell), subckt)
 
+    # Pair each declared ring with the placement of its cell that holds its devices
+    declared = {}
+    for name, _ in subckt.rings:
+        declared[name] = declared.get(name, 0) + 1
+    taken = {}
     reports = []
     for name, guarded in subckt.rings:
         report = RingReport(name)
         reports.append(report)
-        shapes = ring_shapes(layout, top, name)
-        if shapes is None or shapes["Activ"].is_empty():
+        placed = ring_shapes(layout, top, name)
+        if not placed or all(shapes["Activ"].is_empty() for shapes in placed):
             report.problems.append(f"no ring cell {name} with Activ under {cell}")
             continue
+        if len(placed) != declared[name]:
+            report.problems.append(f"{cell} places {name} {len(placed)} times and the netlist declares it "
+                                   f"{declared[name]} times")
+            continue
+        index = 0
+        if len(placed) > 1:
+            found = next((fingers[device] for device in guarded if fingers.get(device)), [])
+            index = enclosing(placed, found, dbu)
+            if index is None:
+                report.problems.append(f"no placement of {name} holds {' '.join(guarded[:1])}")
+                continue
+            outline = placed[index]["Activ"].bbox()
+            report.name = f"{name} at ({outline.center().x * dbu:.3f}, {outline.center().y * dbu:.3f})"
+            if index in taken.setdefault(name, set()):
+                report.problems.append("this placement is paired with another declared ring too")
+                continue
+            taken[name].add(index)
+        shapes = placed[index]
         report.kind = ring_kind(shapes)
         if not report.kind:
             report.problems.append("its Activ is neither p+ out of NWell nor n+ in NWell")
