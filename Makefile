@@ -62,16 +62,17 @@ logic-schematic: install
 logic-bench: install
 	$(PYTHON) -m crosstrip.logicbench
 
-# Check every cell whose netlist declares matched groups
+# Check every cell whose netlist declares matched groups; a block that places other blocks is read with their
+# subcircuits (build/whole)
 centroid: layout
-	@for netlist in $$(grep -l '^\* match ' netlists/*.spice); do \
+	@for netlist in $$(grep -l '^\* match ' netlists/*.spice build/whole/*.spice); do \
 		cell=$$(basename $$netlist .spice); \
 		$(PYTHON) -m crosstrip.checks.centroid build/gds/$$cell.gds $$netlist || exit 1; \
 	done
 
 # Check every cell whose netlist declares guard rings
 rings: layout
-	@for netlist in $$(grep -l '^\* ring ' netlists/*.spice); do \
+	@for netlist in $$(grep -l '^\* ring ' netlists/*.spice build/whole/*.spice); do \
 		cell=$$(basename $$netlist .spice); \
 		$(PYTHON) -m crosstrip.checks.ring build/gds/$$cell.gds $$netlist || exit 1; \
 	done
