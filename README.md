@@ -189,6 +189,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | The bias generator drawn whole (bias) | ![bias](doc/pictures/bias.png) |
 | Gate row cell: the six-NAND flip-flop with clear (gate_flip_flop) | ![gate_flip_flop](doc/pictures/gate_flip_flop.png) |
 | The enable and blanking logic drawn whole: the powered gates, the counter on VDDC and its header (logic) | ![logic](doc/pictures/logic.png) |
+| The detector drawn whole: comparators A and B mirrored about the bias generator, the logic above it (detector) | ![detector](doc/pictures/detector.png) |
 
 ## Comparator
 
@@ -354,7 +355,7 @@ The bias generator (`crosstrip/cells/bias.py`, ports VDD, VSS, PD, VREF, IBA, IB
 
 Start-up: in power-down MS5 holds the node SX at VDD. At PD release MS3 pulls NP down through MSS at once, the reference conducts, and MS2, a half-width copy of MN1 on NG, pulls SX low. From then on only the weak stack MS1 (13 PMOS of 0.3/10 um in series, gates on PD) holds SX up, which it does while the reference is off, and its current is all the start-up draws. Power-down: PD high pulls NP to VDD (MPU), which turns off every PMOS of the reference and both outputs, pulls NG to VSS (MND), and opens MSP under R and MSS under the start-up, the only branches that would otherwise hold VDD across an NMOS stack. MSP sits under R rather than over MN4, where its gate would see only VDD less NP, and the sizing script counts its on-resistance with R.
 
-The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, CK, EN1, EN2, EN, ENB, BLANK) holds the bias generator, comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) and the enable and blanking logic on one VDD. BIAS_OK is a net inside the detector (`xdet.bias_ok` in a bench) that the logic takes. The bias generator is drawn (below). The logic and the detector are schematics only (`layout = ""` in `signoff/detector.toml`); `make layout` writes their netlists and `[[rebuilt]]` holds them to `netlists/`.
+The detector (`crosstrip/cells/detector.py`, ports VDD, VSS, VFB, VREF, VH, VL, PD, CK, EN1, EN2, EN, ENB, BLANK) holds the bias generator, comparators A (VH, VREF, VREF, VFB) and B (VFB, VREF, VREF, VL) and the enable and blanking logic on one VDD. BIAS_OK is a net inside the detector (`xdet.bias_ok` in a bench) that the logic takes. The bias generator and the logic are drawn, and so is the detector (see Layout of the detector). `signoff/detector.toml` still lists the detector with `layout = ""`, so every bench runs on its schematic until its layout is signed off there. `make layout` writes its netlist and `[[rebuilt]]` holds it to `netlists/`.
 
 Three choices came from ngspice runs made while the generator was designed, with the scratch decks of that work, not from the committed benches:
 - Without the cascodes, a plain beta multiplier moved its current by 8 % to 12 % between 1.08 V and 1.32 V, because the kit's devices in weak inversion still gain about 17 % of drain current from 0.16 V to 0.55 V of VDS. With them and a 4/10 um PMOS mirror it moved by 1 % to 4 %. The 4/2 um mirror chosen below raises that to 4 % to 5 % between the 1.08 V and 1.32 V corners of the bias bench, through its channel-length modulation.
@@ -534,7 +535,37 @@ No wake-up figure is over 1.5 us, the sum of the plan's budgets (0.5 us for the 
 
 The bias bench (`benches/bias.sp`) wires the generator to both comparators as the detector does, with an ammeter in each IB line. startup_ratio is the smaller of the two currents, averaged from 0.95 us to 1.05 us after release, over its operating-point value. The average is needed because the trapezoidal rule leaves an ammeter's branch current alternating between two values from one step to the next. In a scratch run of the earlier 4/10 um mirror at ss_1v08_m40c, with steps of 0.5 ns, these were 0.61 and 0.85 uA about 0.73 uA, while every node voltage stood still.
 
-The supply and standby benches also hold a detector on its own supply, so the comparators' supply and standby rows wait in `signoff/pending` until the detector is drawn. Each comparator in those benches takes its IB from the drawn bias generator, which has a supply of its own, through an ammeter whose current counts in the comparator's figure. At ff_1v32_85c en1_ua is 10.65 uA this way, against 9.78 uA with the bench source that fed IB before, because the generator gives 1.436 uA there against the bench source's 1.331 uA. en1_na rises from 8.48 nA to 8.96 nA with the generator's leakage into IB and the bench's rshunt (`signoff sim supply` and `standby` at the commit that drew R in one segment).
+The supply and standby benches also hold a detector on its own supply, so the comparators' supply and standby rows wait in `signoff/pending` until the detector is signed off on its layout. Each comparator in those benches takes its IB from the drawn bias generator, which has a supply of its own, through an ammeter whose current counts in the comparator's figure. At ff_1v32_85c en1_ua is 10.65 uA this way, against 9.78 uA with the bench source that fed IB before, because the generator gives 1.436 uA there against the bench source's 1.331 uA. en1_na rises from 8.48 nA to 8.96 nA with the generator's leakage into IB and the bench's rshunt (`signoff sim supply` and `standby` at the commit that drew R in one segment).
+
+### Layout of the detector
+
+`crosstrip/cells/detector.py` draws the detector from the comparator, the bias generator and the logic as they are drawn on their own, and `make layout` writes `build/gds/detector.gds`. Comparators A and B are turned a quarter so that their inputs face the bottom edge and their outputs the top edge, and B is A mirrored about a vertical line 4 um from the bias generator's centre. The bias generator stands between them with its decoupling array above its circuit, and the logic stands above the array on the output side. The detector is 372.6 x 218.3 um (81319 um2, signoff's area figure), 321 devices.
+
+| Edge | Ports |
+|---|---|
+| bottom | VDD, VSS, VREF and PD on Metal3, VH, VFB and VL on Metal4 |
+| top | CK, EN1, EN2, EN, ENB and BLANK on Metal3 |
+
+CK enters at the top beside the logic, away from the analog inputs and the reference currents. The comparators' inputs run down on Metal4 into a channel of Metal5 tracks below the blocks, and their PD and OUT run up into a second one above them. The side pins of the bias generator and the logic reach Metal3 columns in the channel between comparator A and those two blocks, and the logic's Metal2 rails are drawn on to the VDD and VSS columns. BIAS_OK runs on Metal5 through the 5 um gap between the array and the logic. Tracks and columns are 1.2 um apart, twice the router's pitch.
+
+IBA and IBB leave the bias generator's trunks through Via4 side by side, 1.2 um apart, and run down on Metal5 for 31 um into the bottom channel. There IBA turns to A and IBB to B. The comparators are placed symmetric about the x at which both lines come out equally long, so each is 200.9 um of Metal5 and an equal Metal4 stub into its comparator. CK and the outputs start 135 um above them. The bias generator's own trunks still run past the taps to its edge pins and end open there, 112 um of IBA's and 107 um of IBB's.
+
+The netlist is the detector's schematic as committed, four instances whose subcircuits the configuration takes from the other cells' netlists. `make layout` also writes `build/whole/detector.spice`, the schematic with the three blocks' subcircuits after it and their matched groups and rings under the instance names (XA.XQUAD.M1), for the project's layout checks. The blocks' inner nets are labelled in the top cell under the same names. `make centroid` passes all 26 groups of both comparators and the bias generator (0 um apart), and `make rings` passes the six rings, each of the comparators' rings in its own placement.
+
+The detector is not yet signed off in `signoff/detector.toml`. On a scratch copy of the configuration with the detector's layout set to the built GDS, at commit 53bf082, it is DRC clean on the kit's deck (`signoff run --only drc`, 31 s for all 41 cells), matches its schematic in LVS with pins and device sizes (`signoff run --only lvs`, 321 devices and 13 ports, 18 s for all cells), and extracts with parasitics "rc" in 22 s (`signoff extract`) into 442 MOS fingers, 30 cap_cmim units, 9 rppd segments, 5494 resistors and about 7300 capacitors. A scratch configuration that holds the detector alone took 16 s for DRC and 6 s for LVS. `tests/test_detector_layout.py` checks the ports at their edges, the whole netlist against each block's, every gate finger on its device, the mirrored placement and the IBA and IBB pair.
+
+One wakeup run at typical (`signoff sim wakeup --corner tt_1v20_27c` on that scratch copy) took 409 s on the extracted detector, at commit 18b9454, which draws the same layout, against 81 s with `--schematic` at commit 53bf082. Both ran on two cores, the first beside a pytest run:
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| wakeup.en1_us | 0.647 | 0.840 |
+| wakeup.en2_us | 0.639 | 0.834 |
+| wakeup.bias_ok_us | 0.031 | 0.046 |
+| wakeup.blank_3mhz_us | 2.035 | 1.389 |
+| wakeup.blank_1p5mhz_us | 4.035 | 2.722 |
+| wakeup.blank_margin_ns | 1388.6 | 548.4 |
+
+On the extracted detector BLANK falls about two CK periods earlier than on the schematic, so the counter reaches seven after fewer counted edges there. The cause is not traced yet.
 
 ## Enable and blanking logic
 
@@ -654,7 +685,7 @@ The check calculates each capacitor from the generator's subcircuit, as its unit
 python -m crosstrip.checks.ring build/gds/mirror_nmos.gds netlists/mirror_nmos.spice
 ```
 
-The generator declares each ring at the head of the netlist as a `* ring` line, with the ring's own cell and the devices it guards. For each ring the check takes the shapes of the ring cell in the top cell's frame and requires its Activ, its Cont and its Metal1 each to merge into one piece with exactly one hole. Contacts are joined where neighbours are at most 0.36 um apart (twice Cnt.b), so one missing contact already opens the chain. A p+ ring out of NWell is a substrate ring and guards NMOS devices, and an n+ ring in NWell is an n-well ring and guards PMOS devices. Every guarded device must be of that kind, must resolve to all its fingers (identified as in the centroid check), and every gate finger must lie within the holes of all three loops. The check prints each loop, the inner outline and enclosed area, and each guarded device, ends with `ring: PASS` or `ring: FAIL`, and exits with 0, 1 on a failure, or 2 when an input cannot be read or the netlist declares no ring.
+The generator declares each ring at the head of the netlist as a `* ring` line, with the ring's own cell and the devices it guards. A ring cell that the layout places more than once, such as the comparator's rings in the detector, is declared once for each placement, and each declaration is paired with the placement whose Activ outline holds its first guarded finger. The number of placements must equal the number of declarations, and no placement may be paired twice. For each ring the check takes the shapes of its placement in the top cell's frame and requires its Activ, its Cont and its Metal1 each to merge into one piece with exactly one hole. Contacts are joined where neighbours are at most 0.36 um apart (twice Cnt.b), so one missing contact already opens the chain. A p+ ring out of NWell is a substrate ring and guards NMOS devices, and an n+ ring in NWell is an n-well ring and guards PMOS devices. Every guarded device must be of that kind, must resolve to all its fingers (identified as in the centroid check), and every gate finger must lie within the holes of all three loops. The check prints each loop, the inner outline and enclosed area, and each guarded device, ends with `ring: PASS` or `ring: FAIL`, and exits with 0, 1 on a failure, or 2 when an input cannot be read or the netlist declares no ring.
 
 A ring with one side deleted still forms one connected piece, so it extracts as one net, and LVS and extraction cannot see the gap. Only the ring check catches it.
 
@@ -773,7 +804,7 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 |---|---|
 | crosstrip/layout | primitive library, with the gate row of the logic (gates.py) and the routing between drawn cells |
 | crosstrip/checks | centroid, ring, capacitance and saturation checks |
-| crosstrip/cells | the schematic and layout generators of the comparator, the bias generator and the logic, and the detector's schematic generator |
+| crosstrip/cells | the schematic and layout generators of the comparator, the bias generator, the logic and the detector |
 | crosstrip/analysis | hand analysis: the fit of the kit's MOS models (kitfit.py, make kit), the sizing scripts of the comparator and the bias generator (sizing.py and sizing_bias.py, make design) and the hand equations on the kit file that both use (handmodel.py). The headers of design/*.toml still name the scripts crosstrip.kitfit and crosstrip.sizing, their names before they moved here, because the move keeps those files byte for byte and `[[rebuilt]]` holds the built headers to them |
 | crosstrip/sim | simulation helpers: the project's own ngspice runs (spice.py), their two-comparator set-up (bench.py), and the flip-flop timing comparison against the loaded schematic (fftiming.py, make fftiming) |
 | crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
