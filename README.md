@@ -565,7 +565,7 @@ One wakeup run at typical (`signoff sim wakeup --corner tt_1v20_27c` on that scr
 | wakeup.blank_1p5mhz_us | 4.035 | 2.722 |
 | wakeup.blank_margin_ns | 1388.6 | 548.4 |
 
-On the extracted detector BLANK falls about two CK periods earlier than on the schematic, so the counter reaches seven after fewer counted edges there. The cause is not traced yet.
+The blanking figures of the extracted detector are not BLANK's release but a glitch. An ngspice run of the 1.5 MHz BLANK case on each view, with the counter's bits probed, shows BLANK dropping to 0.11 V, below VDD/2 for 3.0 ns, at the CK edge where the counter steps from 3 to 4. There Q2 rises before Q0 and Q1 fall, so the decode of count 7 sees all three bits high for a moment. The schematic takes the same step without a dip. In that run the extracted counter also missed the first CK edge, which came while its clear was still ending, so BLANK's real release there is one period later than on the schematic, as the plan allows. The wakeup bench measures BLANK's first fall, so it reports the glitch. A BLANK decoded from the counter's bits without such a hazard is needed before the blanking row can move to the extracted detector.
 
 ## Enable and blanking logic
 
