@@ -43,7 +43,7 @@ SIDE_GAP = 3000
 PIN = 1000
 # BIAS_OK leaves its trunk this far left of the pin
 BIAS_OK_TAP = 5400
-PAD4 = 480
+METAL4_PAD = 480
 
 
 def netlist():
@@ -114,7 +114,7 @@ def stack(cell, x, y, low="Metal3", high="Metal5"):
     for metal in order[order.index(low):order.index(high)]:
         via(cell, vias[metal], x, y)
     if order.index(low) < order.index("Metal4") < order.index(high):
-        box(cell, "Metal4", x - PAD4 // 2, y - PAD4 // 2, x + PAD4 // 2, y + PAD4 // 2)
+        box(cell, "Metal4", x - METAL4_PAD // 2, y - METAL4_PAD // 2, x + METAL4_PAD // 2, y + METAL4_PAD // 2)
 
 
 def port(cell, metal, net, x, y, toward):
@@ -238,7 +238,7 @@ def draw(layout):
     # Bring the side pins to the left channel's columns
     reach = {net: [] for net in COLUMNS}
     for net in ("VREF", "VSS", "VDD", "PD"):
-        y = side_stub("XBIAS", {"VREF": "VREF", "VSS": "VSS", "VDD": "VDD", "PD": "PD"}[net], columns[net])
+        y = side_stub("XBIAS", net, columns[net])
         via(top, "Via3", columns[net], y)
         reach[net].append(y)
     for net in ("CK", "PD", "C_A", "C_B", "BIAS_OK"):
@@ -305,7 +305,10 @@ def draw(layout):
     # Name the blocks' inner nets by instance (XA.FA), so that the layout checks can find their devices
     for name, others in (("XA", comparator_labels), ("XB", comparator_labels), ("XBIAS", bias_labels),
                          ("XLOGIC", logic_labels)):
+        ports = {"comparator": comparator.PORTS, "bias": bias.PORTS, "logic": logic.PORTS}[INSTANCES[name][0]]
         for layer_name, text, spot in others:
+            if text in ports:
+                raise ValueError(f"{name}: port {text} is labelled off its pin")
             spot = move[name] * spot
             label(top, layer_name, f"{name}.{text}", spot.x, spot.y)
     strip_labels(layout, top)
