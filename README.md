@@ -19,7 +19,7 @@ Other targets:
 
 | Target | Use |
 |---|---|
-| `make layout` | writes `build/gds/CELL.gds` and `build/netlists/CELL.spice` for every cell |
+| `make layout` | writes `build/gds/CELL.gds` and `build/netlists/CELL.spice` for every cell, and `build/whole/detector.spice`, the detector's schematic with its blocks' subcircuits for the layout checks |
 | `make netlists` | copies the built netlists over the committed ones in `netlists/` after a generator change |
 | `make centroid` | runs the centroid check on every built cell that declares matched groups |
 | `make rings` | runs the ring check on every built cell that declares guard rings |
