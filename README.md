@@ -565,7 +565,7 @@ One wakeup run at typical (`signoff sim wakeup --corner tt_1v20_27c` on that scr
 | wakeup.blank_1p5mhz_us | 4.035 | 2.722 |
 | wakeup.blank_margin_ns | 1388.6 | 548.4 |
 
-The blanking figures of the extracted detector are not BLANK's release but a glitch. An ngspice run of the 1.5 MHz BLANK case on each view, with the counter's bits probed, shows BLANK dropping to 0.11 V, below VDD/2 for 3.0 ns, at the CK edge where the counter steps from 3 to 4. There Q2 rises before Q0 and Q1 fall, so the decode of count 7 sees all three bits high for a moment. The schematic takes the same step without a dip. In that run the extracted counter also missed the first CK edge, which came while its clear was still ending, so BLANK's real release there is one period later than on the schematic, as the plan allows. The wakeup bench measures BLANK's first fall, so it reports the glitch. A BLANK decoded from the counter's bits without such a hazard is needed before the blanking row can move to the extracted detector.
+The blanking figures of the extracted detector are not BLANK's release but a glitch. An ngspice run of the 1.5 MHz BLANK case on each view, with the counter's bits probed, shows BLANK dropping to 0.11 V, below VDD/2 for 3.0 ns, at the CK edge where the counter steps from 3 to 4. There Q2 rises before Q0 and Q1 fall, so the decode of count 7 sees all three bits high for a moment. The schematic takes the same step without a dip. In that run the extracted counter also missed the first CK edge, which came while its clear was still ending, so BLANK's real release there is one period later than on the schematic, as the plan allows. The wakeup bench measures BLANK's first fall, so it reports the glitch. The logic alone, extracted with parasitics "c" as it is signed off and with "rc", shows the same 3 ns dips at the steps from 3 to 4 and from 5 to 6 (scratch ngspice runs with CK at 1.5 MHz), so they come from the drawn logic's decode and not from the detector's wiring. The logic bench compares the outputs only after each CK edge and does not see them. A BLANK decoded from the counter's bits without such a hazard is needed before the blanking row can move to the extracted detector.
 
 ## Enable and blanking logic
 
