@@ -830,6 +830,16 @@ The spec step therefore stays at its best of 1132 s, the listed miss crosstrip:m
 
 With the logic drawn, its header and the flip-flop and VDDC benches, the spec step took 1402 s in the clean-clone run of `.ci/run` on two CPUs at the commit that gave the delay bench rshunt (eef2b2e). Summed run times there: wakeup 848 s, logic 591 s (nine runs on the logic extracted with parasitics "c"), ramp 412 s, trip 363 s (49 runs), delay 165 s, flipflop 131 s (two runs), vddc 29 s, and bias, powerup, supply and standby 237 s together. The logic_ck_dropped fault runs the logic bench at nine corners again in the faults step.
 
+The detector's rows stay on its schematic because the drawn detector, extracted with parasitics "rc" (442 MOS fingers, 5494 resistors and about 7310 capacitors), makes its benches four to five times slower. Scratch `signoff sim` runs on a copy of the configuration that lists the detector with its layout, at the commit that merged the detector's layout, gave these per-run times against the same decks on the detector's schematic, each on two CPUs:
+
+| Bench on the detector | Schematic | Extracted | Runs in a sign-off | Today's bench, summed |
+|---|---|---|---|---|
+| wakeup, tt_1v20_27c | 81 s | 409 s | 9 | 848 s on the schematic |
+| trip with CK low, tt_1v20_27c | about 9 s a run (41 runs in 198 s) | about 35 s (58 s with the extraction) | 49 | 363 s on the extracted comparators |
+| delay, one transient a comparator and overdrive, ss_1v32_m40c | 47 s | about 170 s (192 s with the extraction) | 9 | 165 s on the extracted comparators |
+
+The wakeup run was made beside a pytest for part of its time. Moved as they stand, the three benches would add about 5,500 s of runs, some 45 minutes on two cores, to a `.ci/run` that already takes about 40, so the move waits for benches that give the same figures faster. The figures agree with today's where they can be compared: the trip points at typical are 9.975 mV for both comparators on the detector, extracted and schematic, and the delay at 10 mV of overdrive at ss_1v32_m40c is 493.6 ns (EN1) and 512.8 ns (EN2) on the extracted detector against 500.7 ns and 509.0 ns on the extracted comparators in the clean-clone CI run at commit 99861f9.
+
 ### Cap array capacitance
 
 The figures below are the output of `make capacitance` at the same commit, on netlists that `signoff extract` wrote with parasitics "c".
