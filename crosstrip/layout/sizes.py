@@ -45,8 +45,9 @@ SHORT_LENGTH = Span("short gate length", 0.13, 0.5, "um",
 SHORT_WIDTH = Span("short-gate finger width", 0.15, 10.0, "um",
                    "the kit's least width, which its PCell draws with widened contact ends, to the lv models' "
                    "10 um a finger")
-SHORT_FINGERS = Span("fingers a short-gate device", 1, 4, "",
-                     "switches and logic need one finger, and four keep a 40 um switch within a row")
+SHORT_FINGERS = Span("fingers a short-gate device", 1, 48, "",
+                     "switches and logic need one finger, and 48 hold the gate driver's last stages, whose widest "
+                     "device is 444 um")
 SEGMENT_WIDTH = Span("rppd segment width", 0.5, 10.0, "um",
                       "the kit's least rppd width (Rppd.a), under which its PCell draws a wider body than asked, "
                       "up to ten times the bias resistor's 1 um")
