@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import bias, comparator, detector, logic
+from .cells import bias, comparator, detector, gate_driver, logic
 from .layout import (cap_array, cascode_mirror, new_layout, nwell_ring, pair, quad, resistor, source_pair,
                      substrate_ring)
 from .layout.extract import dummy_leaks
@@ -135,6 +135,13 @@ def bias_cell(layout):
     return top, bias.netlist(sizes)
 
 
+def gate_driver_cell(layout):
+    """The gate driver drawn whole from design/gate_driver.toml, with its schematic as text."""
+    sizes = gate_driver.load_sizes(gate_driver.SIZES)
+    top, _ = gate_driver.draw(layout, sizes)
+    return top, gate_driver.netlist(sizes)
+
+
 def logic_cell(layout):
     """The enable and blanking logic drawn whole, with its schematic as text."""
     top, _ = logic.draw(layout)
@@ -146,6 +153,7 @@ BLOCKS = {
     "comparator": comparator_cell,
     "bias": bias_cell,
     "logic": logic_cell,
+    "gate_driver": gate_driver_cell,
 }
 
 

@@ -1,0 +1,190 @@
+"""Non-overlapping gate driver"""
+
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from ..layout.device import BUS_WIDTH, box, label, pin
+from ..layout.gates import Gate, Style, gate_row, inverter, nor
+from ..layout.kit import layer
+from ..layout.route import Router, buses, strip_labels
+from ..layout.short import ShortMos
+from . import netlist_main
+
+GENERATOR = "crosstrip.cells.gate_driver (make layout)"
+SIZES = Path(__file__).resolve().parents[2] / "design" / "gate_driver.toml"
+PORTS = ["VDD", "VSS", "IN", "GP", "GN"]
+OUTPUTS = ["GP", "GN"]
+FINGER_MOST = 10.0
+# Metal2 run left of each gate's buses, the pins' reach past the rows, and the space between rows (nm)
+REACH = 1500
+EDGE = 1000
+ROW_GAP = 3000
+
+
+def load_sizes(path):
+    """The sizes file, with every table and key the generator needs."""
+    path = Path(path)
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such sizes file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    need = {"unit": ("nmos_um", "pmos_um", "length_um"), "nor": ("nmos_um", "pmos_um", "length_um"),
+            "delay": ("nmos_um", "pmos_um", "length_um", "cap_um", "GN", "GP")}
+    for table, keys in need.items():
+        missing = [key for key in keys if key not in sizes.get(table, {})]
+        if missing:
+            raise ValueError(f"{path}: [{table}] lacks {', '.join(missing)}")
+    for output, parity in (("GN", 0), ("GP", 1)):
+        chain = sizes.get("chain", {}).get(output)
+        if not chain or any(key not in chain for key in ("stages", "nmos_um", "pmos_um")):
+            raise ValueError(f"{path}: [chain.{output}] needs stages, nmos_um and pmos_um")
+        if chain["stages"] % 2 != parity or len(chain["nmos_um"]) != chain["stages"] \
+                or len(chain["pmos_um"]) != chain["stages"]:
+            raise ValueError(f"{path}: [chain.{output}] needs an {'odd' if parity else 'even'} number of stages, "
+                             "each with one NMOS and one PMOS width")
+        if sizes["delay"][output] % 2 != parity or sizes["delay"][output] < 2 - parity:
+            raise ValueError(f"{path}: the delay stages from {output} must be {'odd' if parity else 'even'} "
+                             "and at least one")
+    return sizes
+
+
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_MOST - 1e-9))
+
+
+def style(nmos, pmos, length):
+    """Devices of one stage, each in fingers of at most FINGER_MOST."""
+    return Style(nmos=(nmos, length, fingers(nmos)), pmos=(pmos, length, fingers(pmos)))
+
+
+def chain(sizes, output, source):
+    """The tapered inverters from a NOR's output to GN or GP."""
+    table = sizes["chain"][output]
+    length = sizes["unit"]["length_um"]
+    gates = []
+    for index, (nmos, pmos) in enumerate(zip(table["nmos_um"], table["pmos_um"]), start=1):
+        out = output if index == table["stages"] else f"{output}{index}"
+        gates.append(inverter(f"{output}{index}", source, out, style(nmos, pmos, length)))
+        source = out
+    return gates
+
+
+def delay_line(sizes, output, target):
+    """Inverters from an output back to the other side's NOR, each loaded by an NMOS gate on its output."""
+    table = sizes["delay"]
+    length = table["length_um"]
+    stage = style(table["nmos_um"], table["pmos_um"], length)
+    count = int(table[output])
+    gates = []
+    source = output
+    for index in range(1, count + 1):
+        name = f"D{output}{index}"
+        out = target if index == count else name
+        inner = inverter(name, source, out, stage)
+        cap = ("nmos", ShortMos(f"MC{name}", "VSS", out, "VSS", table["cap_um"], length, fingers(table["cap_um"])))
+        gates.append(Gate(name, "delay", inner.devices + [cap]))
+        source = out
+    return gates
+
+
+def high_gates(sizes):
+    """The high side's chain from HS, the high-side NOR's output, to GP."""
+    return chain(sizes, "GP", "HS")
+
+
+def pair_gates(sizes):
+    """The input inverter, the cross-coupled NOR pair and the delay stages that close it.
+
+    LS = NOR(IN, HD) turns the low side on only once HD, GP's rise delayed, says the high side is off, and
+    HS = NOR(INB, LD) turns the high side on only once LD, GN's fall delayed, says the low side is off.
+    """
+    unit, pair = sizes["unit"], sizes["nor"]
+    gates = [inverter("IN", "IN", "INB", style(unit["nmos_um"], unit["pmos_um"], unit["length_um"]))]
+    nor_style = style(pair["nmos_um"], pair["pmos_um"], pair["length_um"])
+    gates += [nor("NORP", ["INB", "LD"], "HS", nor_style), nor("NORN", ["IN", "HD"], "LS", nor_style)]
+    return gates + delay_line(sizes, "GP", "HD") + delay_line(sizes, "GN", "LD")
+
+
+def low_gates(sizes):
+    """The low side's chain from LS, the low-side NOR's output, to GN."""
+    return chain(sizes, "GN", "LS")
+
+
+def rows(sizes):
+    return [("high", high_gates(sizes)), ("pair", pair_gates(sizes)), ("low", low_gates(sizes))]
+
+
+def netlist(sizes):
+    lines = [f"* gate_driver, written by {GENERATOR}", f".subckt gate_driver {' '.join(PORTS)}"]
+    lines += [device.line() for _, gates in rows(sizes) for gate in gates for device in gate.lines()]
+    lines.append(".ends gate_driver")
+    return "\n".join(lines) + "\n"
+
+
+def draw(layout, sizes):
+    """The high side's chain in a gate row on top, the NOR pair and delay stages in a row under it, the low side's
+    chain in a row under that, all left-aligned; the rows' rails and every net joined on Metal3 columns and
+    Metal4 trunks, IN on the left edge and GP and GN on the right; returns the top cell and the router."""
+    top = layout.create_cell("gate_driver")
+    placed_rows = []
+    y = 0
+    for name, gates in rows(sizes):
+        row, placed, _ = gate_row(layout, f"gate_driver_{name}", gates)
+        bbox = row.bbox()
+        at = db.Trans(-bbox.left, y - bbox.top)
+        top.insert(db.CellInstArray(row.cell_index(), at))
+        placed_rows.append((row, placed, at))
+        y -= bbox.height() + ROW_GAP
+
+    found = {}
+    for row, placed, at in placed_rows:
+        for _, cell, trans in placed:
+            for net, each in buses(cell, at * trans).items():
+                if net in ("VDD", "VSS"):
+                    continue
+                bus = each[0]
+                box(top, "Metal2", bus.left - REACH, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
+                found.setdefault(net, []).append(type(bus)(net, bus.left - REACH, bus.right, bus.y, bus.cell))
+        for net, each in buses(row, at).items():
+            found.setdefault(net, []).append(each[0])
+    for net in ("VDD", "VSS"):
+        rail = buses(placed_rows[0][0], placed_rows[0][2])[net][0]
+        pin(top, "Metal2", net, rail.left, rail.y - BUS_WIDTH // 2, rail.right, rail.y + BUS_WIDTH // 2)
+    keep_clear = db.Region(top.begin_shapes_rec(layer(layout, "Metal3")))
+    router = Router(top, 0, 0, keep_clear)
+    route(router, found, top.bbox())
+    strip_labels(layout, top)
+    return top, router
+
+
+def route(router, found, outline):
+    """Join every net, bring IN to the left edge and GP and GN to the right, and label every net in the top cell."""
+    left, right = outline.left - EDGE, outline.right + EDGE
+    ends = {"IN": (left, router.connect("IN", found["IN"], edge=left))}
+    for net in OUTPUTS:
+        ends[net] = (right, router.connect(net, found[net], edge=right))
+    for net in sorted(set(found) - set(ends)):
+        if len(found[net]) > 1:
+            router.connect(net, found[net])
+    for net, (edge, y) in ends.items():
+        router.pin(net, edge, y, 1 if edge == left else -1)
+    for net in sorted(set(found) - set(ends) - {"VDD", "VSS"}):
+        if net in router.drawn:
+            router.name(net)
+        else:
+            bus = found[net][0]
+            label(router.cell, "Metal2.label", net, bus.left + REACH // 2, bus.y)
+
+
+def main(argv=None):
+    return netlist_main("gate_driver", __doc__.splitlines()[0], SIZES, load_sizes, netlist, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
