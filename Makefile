@@ -2,9 +2,10 @@
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := signoff/detector.toml
+DETECTOR := signoff/detector.toml
+CONFIGS := $(DETECTOR) signoff/gate_driver.toml
 
-.PHONY: all install kit design layout netlists comparator logic cosim logic-schematic logic-bench centroid rings capacitance saturation fftiming pictures test signoff check clean
+.PHONY: all install kit design layout netlists comparator gate-driver logic cosim logic-schematic logic-bench centroid rings capacitance saturation fftiming pictures test signoff check clean
 
 all: layout
 
@@ -23,6 +24,7 @@ kit: install
 
 design: install
 	$(PYTHON) -m crosstrip.analysis.sizing --kit design/kit.toml --out build/design/comparator.toml --bias-out build/design/bias.toml
+	$(PYTHON) -m crosstrip.analysis.sizing_gate_driver --kit design/kit.toml --out build/design/gate_driver.toml
 
 layout: install
 	$(PYTHON) -m crosstrip.build
@@ -35,6 +37,11 @@ netlists: layout
 comparator: install
 	$(PYTHON) -m crosstrip.build comparator
 	cp build/netlists/comparator.spice netlists/
+
+# Draw the gate driver and rewrite its schematic from design/gate_driver.toml
+gate-driver: install
+	$(PYTHON) -m crosstrip.build gate_driver
+	cp build/netlists/gate_driver.spice netlists/
 
 # The Icarus testbench of the enable and blanking logic's Verilog model; vvp exits non-zero on its first mismatch
 logic:
@@ -82,7 +89,7 @@ CAP_CELLS := cap_bias cap_max
 CAP_MISSES := cap_min
 capacitance: layout
 	@for cell in $(CAP_CELLS) $(CAP_MISSES); do \
-		signoff extract $(CONFIGS) $$cell > build/extract_$$cell.log 2>&1 || { cat build/extract_$$cell.log; exit 1; }; \
+		signoff extract $(DETECTOR) $$cell > build/extract_$$cell.log 2>&1 || { cat build/extract_$$cell.log; exit 1; }; \
 	done
 	@for cell in $(CAP_CELLS); do \
 		$(PYTHON) -m crosstrip.checks.capacitance netlists/$$cell.spice build/extracted/$$cell.spice || exit 1; \
@@ -111,7 +118,7 @@ pictures: layout
 # loaded with each net's extracted capacitance at ss_1v08_m40c, within 1.5 times (review U3)
 fftiming: install
 	@mkdir -p build
-	signoff extract $(CONFIGS) logic > build/extract_logic.log 2>&1 || { cat build/extract_logic.log; exit 1; }
+	signoff extract $(DETECTOR) logic > build/extract_logic.log 2>&1 || { cat build/extract_logic.log; exit 1; }
 	$(PYTHON) -m crosstrip.sim.fftiming
 
 test: install cosim

@@ -28,6 +28,7 @@ CELLS = {
     "bias": "The bias generator drawn whole",
     "gate_flip_flop": "Gate row cell: the six-NAND flip-flop with clear",
     "logic": "The enable and blanking logic drawn whole: the powered gates, the counter on VDDC and its header",
+    "gate_driver": "The gate driver drawn whole: GP's chain, the NOR pair with its delay stages, and GN's chain",
 }
 WIDTH = 800
 MARGIN = 0.05

@@ -105,7 +105,15 @@ def saturation_current(model, device, series=1):
 # Choices
 
 
-def chain_stages(ratio, parity, fanout, gamma):
+def least(values):
+    """The corner with the least value, and that value."""
+    if not values:
+        raise ValueError("no corner to pick from")
+    corner = min(values, key=lambda name: (values[name], name))
+    return corner, values[corner]
+
+
+def chain_stages(ratio, parity, gamma):
     """The number of stages of one parity that gives the least chain delay N (f + gamma), f = ratio^(1/N)."""
     best = None
     for stages in range(1, STAGES_MOST + 1):
@@ -134,7 +142,7 @@ def choose(kit, targets=TARGETS, report=print):
     sizes = {"unit": dict(nmos_um=UNIT[0], pmos_um=UNIT[1], length_um=SHORT),
              "nor": dict(nmos_um=NOR[0], pmos_um=NOR[1], length_um=SHORT), "chain": {}}
     for output, parity in (("GN", 0), ("GP", 1)):
-        stages, taper = chain_stages(ratio, parity, targets.fanout, gamma)
+        stages, taper = chain_stages(ratio, parity, gamma)
         widths = [stage_devices(UNIT[0] * taper ** k, UNIT[1] * taper ** k) for k in range(stages)]
         sizes["chain"][output] = dict(stages=stages, taper=round(taper, 3),
                                       nmos_um=[device.width for device, _ in widths],
@@ -150,9 +158,11 @@ def choose(kit, targets=TARGETS, report=print):
         count = first
         while True:
             sizes["delay"][output] = count
-            least = min(predict_corner(sizes, kit, corner, targets)[edge] for corner in kit["corner"])
-            log(report, f"{count} delay stages from {output}: least {edge} dead time {least * 1e9:.3f} ns")
-            if least >= targets.dead_least_ns * 1e-9:
+            corner, shortest = least({corner: predict_corner(sizes, kit, corner, targets)[edge]
+                                      for corner in kit["corner"]})
+            log(report, f"{count} delay stages from {output}: least {edge} dead time {shortest * 1e9:.3f} ns "
+                        f"at {corner}")
+            if shortest >= targets.dead_least_ns * 1e-9:
                 break
             count += 2
             if count > STAGES_MOST:
@@ -263,6 +273,10 @@ def predict_corner(sizes, kit, corner, targets=TARGETS):
 def predict(sizes, kit, targets=TARGETS, report=print):
     """Print the predictions at every corner and return the targets they miss."""
     misses = []
+    for output, chain in sizes["chain"].items():
+        if not targets.fanout / 2 <= chain["taper"] <= targets.fanout * 2:
+            misses.append(f"{output} chain's taper {chain['taper']:g} is not within a factor of 2 of fan-out "
+                          f"{targets.fanout:g}")
     log(report, "\nper corner: dead time rising and falling, IN to GN falling, GP falling, GP rising and GN rising "
                 f"(ns), supply at {targets.frequency_mhz:g} MHz (uA)")
     for corner in kit["corner"]:
@@ -278,6 +292,21 @@ def predict(sizes, kit, targets=TARGETS, report=print):
     for miss in misses:
         log(report, f"  {miss}")
     return misses
+
+
+# Predictions against a measurement
+
+
+def within_factor(predicted, measured, factor):
+    """Whether a prediction lies within factor times a measured figure, either way."""
+    if predicted <= 0 or measured <= 0:
+        return False
+    return max(predicted / measured, measured / predicted) <= factor
+
+
+def within_share(predicted, measured, share):
+    """Whether a prediction lies within a share of a measured figure."""
+    return measured > 0 and abs(predicted / measured - 1) <= share
 
 
 # Sizes file
