@@ -1,6 +1,6 @@
 # crosstrip
 
-crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, drawn whole from the library's primitives with the same sizes file as its schematic, and measured on its extracted netlist at nine corners. The bias generator with its BIAS_OK supervisor and the enable and blanking logic, with its Verilog model, are designed on their schematics and measured there at nine corners until they are drawn.
+crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, drawn whole from the library's primitives with the same sizes file as its schematic, and measured on its extracted netlist at nine corners. The bias generator with its BIAS_OK supervisor and the enable and blanking logic, with its Verilog model, are designed on their schematics and measured there at nine corners until they are drawn. The non-overlapping gate driver of the power stage is sized by its own hand-analysis script, drawn from the library's gate rows and signed off on its extracted netlist at nine corners in its own configuration.
 
 ## Getting started
 
@@ -26,8 +26,9 @@ Other targets:
 | `make capacitance` | extracts each cap array with `signoff extract` and holds its capacitance against the kit model's area and perimeter terms |
 | `make pictures` | draws the pictures of the primitives and of the drawn blocks in `doc/pictures` from the built GDS |
 | `make kit` | fits the kit's lv MOS models at the nine corners into `build/design/kit.toml` |
-| `make design` | runs the comparator's sizing script on `design/kit.toml` and writes `build/design/comparator.toml` |
+| `make design` | runs the sizing scripts of the comparator and the gate driver on `design/kit.toml` and writes `build/design/comparator.toml`, `bias.toml` and `gate_driver.toml` |
 | `make comparator` | draws the comparator and rewrites its schematic from `design/comparator.toml`, copying the schematic into `netlists/` |
+| `make gate-driver` | draws the gate driver and rewrites `netlists/gate_driver.spice` from `design/gate_driver.toml` |
 | `make saturation` | checks the saturation margin of every comparator device at its trip point |
 | `make test` | pytest alone, after `make cosim` |
 | `make logic` | compiles the logic's Verilog model with its testbench in Icarus and runs it |
@@ -142,7 +143,7 @@ Every generator refuses a size outside its span with an error that names the spa
 | device ratio (ratioed pair) | 1 | 8 | a ratio of 1 is a plain pair; past 8 each doubling of the ratioed device adds a third or less to the beta multiplier's n UT ln K |
 | gate length (short-gate style) | 0.13 um | 0.5 um | the kit's least length, up to where the long style takes over |
 | finger width (short-gate style) | 0.15 um | 10 um | the kit's least width, drawn with widened contact ends; the lv models hold to 10 um a finger |
-| fingers a short-gate device | 1 | 4 | switches and logic need one; four keep a 40 um switch in one row |
+| fingers a short-gate device | 1 | 48 | switches and logic need one; 48 hold the gate driver's last stages, whose widest device is 444 um |
 | cap_cmim unit side | 2.4 um | 10 um | the PCell's top plate breaks TM1.a under 2.4 um; larger capacitors take more units |
 | rows of cap units | 1 | 3 | odd only |
 | units in the two capacitors | 3 | 30 | the fewest that can share a centre; 30 units of 10 um hold 4.5 pF |
@@ -159,7 +160,7 @@ Every generator refuses a size outside its span with an error that names the spa
 | ratioed_nmos_min | the bias reference's devices at ratio 1, every device two fingers of 0.3/0.5 um, in a ring of 12.38 x 7.96 um inner outline |
 | ratioed_nmos_max | ratio 8, MN1 and MN3 four fingers and MN2 and MN4 32 fingers of 10/10 um, in a ring of 420.74 x 27.36 um inner outline |
 | short_nmos_min, short_pmos_min | one device M (D, G, S) of one 0.15/0.13 um finger |
-| short_nmos_max, short_pmos_max | one device M (D, G, S) of four 10/0.5 um fingers |
+| short_nmos_max, short_pmos_max | one device M (D, G, S) of 48 10/0.5 um fingers |
 | cap_min | one row B A B of 2.4 um units, one unit of A and two of B |
 | cap_max | three rows of ten 10 um units, ten of A and twenty of B |
 | resistor_min | one rppd segment of 0.5 x 0.5 um from A to B |
@@ -631,6 +632,60 @@ In the `signoff run` at the commit that added the header, logic_na is at most 5.
 
 With the header, the counter's clear must outlast VDDC's recovery after a power-down long enough to have drained it. `benches/vddc.sp` starts the drawn logic with VDDC at 0 V (uic) and PD high, lets PD fall at 10 ns, and measures the time to VDDC at 90 % of VDD: 5.6 ns (ff_1v32_m40c) to 11.9 ns (ss_1v08_85c) on the extracted logic (`signoff sim signoff/detector.toml vddc` at the commit that added the header). Inside the detector the clear holds until BIAS_OK rises, which the wakeup bench finds 17.9 ns (ff_1v32_85c) to 80.4 ns (ss_1v08_m40c) after PD falls in the same signoff run, and 51.9 ns at ss_1v08_85c. The own row vddc_recovery holds VDDC's recovery to at most 17 ns at every corner, under the earliest BIAS_OK. The logic bench's 20 ns power-down pulse, with BIAS_OK high, ends its clear within a gate delay of PD falling, but VDDC can lose only leakage in 20 ns, so the bench does not exercise this recovery. Its first check after the pulse comes 20 ns after PD falls, within one CK period, and every check is right at all nine corners on the extracted logic (0 errors in the same signoff run).
 
+## Gate driver
+
+The gate driver turns the converter's PWM input IN into the two gates of its power stage: GP, the high-side PMOS gate, which is low while the high side conducts, and GN, the low-side NMOS gate, which is high while the low side conducts. Both follow the complement of IN, and neither switch turns on before the other has turned off. The driver has its own configuration, `signoff/gate_driver.toml`, and does not depend on the detector.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| IN | input | PWM, high to turn the high side on |
+| GP | output | high-side PMOS gate, low is on, 1 pF in every testbench |
+| GN | output | low-side NMOS gate, high is on, 1 pF in every testbench |
+
+A cross-coupled NOR pair gives break-before-make. The low-side NOR makes LS = NOR(IN, HD) and the high-side NOR makes HS = NOR(INB, LD), where INB is IN through the input inverter. LS runs through an even chain of tapered inverters to GN, and HS through an odd chain to GP. HD is GP's complement and LD a copy of GN, each taken from the output itself through its own delay stages, so a side can only turn on once the other side's gate has crossed VDD/2 and the delay has passed. A rising edge of IN therefore turns GN off first, and its fall through the delay stages lets HS rise and GP fall. A falling edge turns GP off first, and its rise lets GN rise. Each delay stage is a 0.3/0.6 um inverter at L = 0.5 um, loaded by a 2/0.5 um NMOS whose gate is the stage's output and whose source and drain are on VSS. Every device is a kit lv MOS drawn by the library, and the 1 pF loads are elements of the testbench, not of the block.
+
+### Sizing script
+
+`crosstrip/analysis/sizing_gate_driver.py` writes `design/gate_driver.toml` from `design/kit.toml` (`make design` writes it to `build/design/gate_driver.toml`, which `[[rebuilt]]` holds equal to the committed file). It takes the input inverter, 1/2 um at L = 0.13 um, as each chain's first stage. The ratio of 1 pF to that inverter's gate capacitance (1.17 fF in the kit fit at typical) is 857, and its drain capacitance is 2.19 times its gate capacitance. For each chain it takes the number of stages of the output's polarity that gives the least N (f + 2.19), with f the N-th root of the ratio: four stages of taper 5.41 for GN and five of taper 3.86 for GP. The widest devices are GP's last stage, 222/444 um in 23 and 45 fingers of at most 10 um.
+
+It then adds delay stages, two at a time so that each feedback keeps its sense, until the least dead time over the nine corners reaches 1.25 ns, a quarter over the 1 ns of the dead-time rows. This gives two stages from GN and three from GP. Each stage's delay is 2.6 times C VDD / 2 over its device's saturation current at VGS = VDD from the kit fit, where C holds the next stage's gate, the stage's own drains and the wiring of the net. The factor covers the slow input edge that each stage of a chain sees. The first gate crosses VDD/2 0.3 times IN's 1 ns edge after IN does, and every net carries 14 fF of wiring and GN and GP 155 fF each. The supply current is every node's charge once a period at 1.5 MHz, 1.35 times for the short-circuit current and the wide stages' bus wiring, plus half of every device's off current. These four constants were fitted to the deadtime bench on the extracted netlist of the first drawn driver at typical, which had four and five delay stages with 4 um loads (`signoff sim` runs while the driver was drawn).
+
+The script prints every prediction at the nine corners. The table sets them beside the deadtime bench on the extracted driver in the `signoff run signoff/gate_driver.toml` at the commit that signed the driver off (prediction / bench).
+
+| Corner | Dead time rising (ns) | Dead time falling (ns) | IN to GN falling (ns) | IN to GP falling (ns) | IN to GP rising (ns) | IN to GN rising (ns) | Supply at 1.5 MHz (uA) |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | 2.00 / 2.02 | 2.54 / 2.53 | 0.70 / 0.79 | 2.71 / 2.80 | 0.77 / 0.69 | 3.32 / 3.22 | 10.83 / 11.13 |
+| ss_1v08_m40c | 2.58 / 2.67 | 3.20 / 3.29 | 0.98 / 1.11 | 3.55 / 3.77 | 1.08 / 1.10 | 4.28 / 4.39 | 9.69 / 9.71 |
+| ss_1v08_85c | 3.13 / 3.07 | 4.02 / 3.92 | 0.92 / 1.06 | 4.05 / 4.13 | 1.03 / 1.03 | 5.06 / 4.95 | 9.77 / 9.78 |
+| ss_1v32_m40c | 1.68 / 1.83 | 2.11 / 2.28 | 0.71 / 0.79 | 2.39 / 2.62 | 0.78 / 0.71 | 2.89 / 2.99 | 11.85 / 11.90 |
+| ss_1v32_85c | 2.17 / 2.20 | 2.83 / 2.83 | 0.70 / 0.79 | 2.87 / 2.99 | 0.78 / 0.72 | 3.60 / 3.55 | 11.94 / 12.26 |
+| ff_1v08_m40c | 1.83 / 1.85 | 2.28 / 2.26 | 0.74 / 0.81 | 2.57 / 2.67 | 0.80 / 0.72 | 3.08 / 2.97 | 9.73 / 9.99 |
+| ff_1v08_85c | 2.24 / 2.14 | 2.90 / 2.74 | 0.70 / 0.77 | 2.93 / 2.92 | 0.76 / 0.67 | 3.66 / 3.41 | 11.92 / 12.67 |
+| ff_1v32_m40c | 1.29 / 1.38 | 1.62 / 1.70 | 0.60 / 0.61 | 1.88 / 2.00 | 0.64 / 0.50 | 2.26 / 2.20 | 11.89 / 13.01 |
+| ff_1v32_85c | 1.65 / 1.67 | 2.16 / 2.15 | 0.58 / 0.61 | 2.23 / 2.28 | 0.63 / 0.50 | 2.79 / 2.64 | 14.50 / 16.60 |
+
+`tests/test_gate_driver.py` builds the driver, extracts it with `signoff extract` and runs the deadtime bench at typical, and holds each dead time and delay within 1.5 times of the script's and the supply current within 20 %, and a doubled prediction must fail each comparison. It also tries targets just past each limit, the least dead time with the two corners in both orders, a missing and a garbled kit file, and sizes files with a wrong parity or a missing key. The fit at the other corners is a check on the model only, since the constants were fitted at typical. The worst are IN to GP rising at ff_1v32_m40c and ff_1v32_85c, 27 % over the bench, and the supply current at ff_1v32_85c, 13 % under it, where the kit fit's off current of the wide stages counts for more.
+
+### Layout of the driver
+
+`crosstrip/cells/gate_driver.py` draws the driver from the same gates that write its schematic (`make gate-driver` draws it and rewrites `netlists/gate_driver.spice`). GP's chain stands in a gate row on top, the input inverter, the NOR pair and the delay stages in a gate row under it, and GN's chain in a gate row at the bottom, all three left-aligned, so that the two chains run side by side with the cross-coupled pair between them. The router joins the three rows' VDD and VSS rails and every net between gates on Metal3 columns and Metal4 trunks. IN leaves on a Metal4 pin at the left edge and GP and GN at the right edge, VDD and VSS are labelled on the top row's Metal2 rails, and every other net is labelled on a wire of the top cell. The driver is 7715 um2 (signoff's area figure), 43 devices in 182 fingers.
+
+![Gate driver](doc/pictures/gate_driver.png)
+
+### Deadtime bench
+
+`benches/deadtime.sp` drives IN through two periods at 1.5 MHz, the first high for 20 % and the second for 80 % of the period, with 1 ns edges, and loads GP and GN with 1 pF each. Each output crosses VDD/2 twice in each direction. rising_ns pairs each fall of GN with the nearest fall of GP and takes GP's time less GN's, falling_ns pairs each rise of GP with the nearest rise of GN and takes GN's time less GP's, and each is the least over both pairs. An output that switches while the other side still conducts therefore gives a negative figure. The bench also prints the delays from IN to each output at VDD/2, the greater over both edges, and the supply current over the two whole periods. The transient runs at trtol = 1, which keeps every crossing within a few ps of a run with 10 ps steps at a twentieth of its time.
+
+| Row | Figure | Limit | Least | Greatest |
+|---|---|---|---|---|
+| overlap_rising | deadtime.rising_ns | at least 0 ns | 1.385 ns (ff_1v32_m40c) | 3.072 ns (ss_1v08_85c) |
+| overlap_falling | deadtime.falling_ns | at least 0 ns | 1.698 ns (ff_1v32_m40c) | 3.917 ns (ss_1v08_85c) |
+| dead_time_rising (stretch) | deadtime.rising_ns | 1 ns to 5 ns | met | |
+| dead_time_falling (stretch) | deadtime.falling_ns | 1 ns to 5 ns | met | |
+
+The figures come from the same `signoff run`, on the driver extracted with parasitics "rc", where it passes DRC on the kit's deck and LVS with pins and device sizes. The no_break_before_make faults feed both chains from IN directly, so GN follows IN and GP its complement and both switches conduct while IN is high. Both dead times then fall to between -533.38 ns and -533.23 ns at every corner in that run, the 80 % period's high time less its low time.
+
 ## Centroid check
 
 ```
@@ -706,10 +761,13 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | gate_aoi22 | clean | 8 devices, 10 ports match | 164.27 | 34.57 |
 | gate_flip_flop | clean | 32 devices, 21 ports match | 832.70 | 248.21 |
 | logic | clean | 171 devices, 12 ports match | 8272.0 | 1297.5 (parasitics "c") |
+| gate_driver | clean | 43 devices, 5 ports match | 7715.3 | 588.69 |
 
 The short-gate cells' six rows come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above. The comparator's row and the four mirror rows come from the `signoff run` in `make check` at the commit that drew the comparator, where the nets of a two-line cell's narrower line were cut to that line (the cascodes' nets of the mirrors), which took mirror_nmos from 236.83 fF to 204.46 fF, mirror_pmos from 129.15 fF to 102.70 fF, mirror_nmos_min from 28.26 fF and mirror_nmos_max from 1035.78 fF; every other cell gave the same figures there.
 
 The rows of the three resistor cells, the three ratioed pairs and the bias generator come from the drc, lvs and pex checks of `signoff run signoff/detector.toml --only drc,lvs,pex -v` at the commit that drew R in one segment, with parasitics "rc"; Magic's resistance extraction ran on the resistor cells although they hold no MOS.
+
+The gate driver's row comes from `signoff run signoff/gate_driver.toml` at the commit that signed the driver off, with parasitics "rc". The rows of short_nmos_max and short_pmos_max above are those of four fingers. At 48 fingers they pass DRC, LVS and extraction in `signoff run --only drawn` on a scratch configuration that lists only these two cells, with areas of 1029.5 and 1067.4 um2, at the same commit as the driver.
 
 The rows of the seven gate cells and the logic come from `make signoff` at the commit that added the header over the counter, the gate cells with parasitics "rc" and the logic with "c" (Layout of the logic).
 
@@ -762,6 +820,8 @@ The wiring adds capacitance in proportion to perimeter and length, and the units
 | cap_blocks | `tests/faults/cap_blocks.patch` makes the cap array deal every unit of A before every unit of B | `make centroid`, which prints `centroid: FAIL` on the cap arrays |
 | m4_half_width_en1 | `tests/faults/m4_half_width.patch` halves M4's width in `design/comparator.toml`, and `make comparator` rebuilds the layout, with M4's four fingers 5 um wide, and the schematic | spec:trip_en1 on the extracted comparator, 45.4 mV to 60.3 mV over the nine corners |
 | m4_half_width_en2 | the same patch | spec:trip_en2 on the extracted comparator, 42.7 mV to 56.4 mV |
+| no_break_before_make | `tests/faults/no_break_before_make.patch` feeds both chains of the gate driver from IN directly, and `make gate-driver` redraws the layout and rewrites the schematic | spec:overlap_rising on the extracted driver, -533 ns at every corner |
+| no_break_before_make_falling | the same patch | spec:overlap_falling on the extracted driver, -533 ns at every corner |
 
 The review of the plan expected the M4 faults near 30 mV to 45 mV. They land higher because the kit gives the halved M4's 5 um fingers about 22 % less current a micron than the 10 um fingers of the others at the same gate voltage, on top of the halved width. The figures are those of the faulted runs inside the `signoff run` at the commit that drew the comparator, which extracted the rebuilt layout; they equal the schematic's of the commit that added the comparator schematic to 0.1 mV.
 
@@ -773,19 +833,19 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 |---|---|
 | crosstrip/layout | primitive library, with the gate row of the logic (gates.py) and the routing between drawn cells |
 | crosstrip/checks | centroid, ring, capacitance and saturation checks |
-| crosstrip/cells | the schematic and layout generators of the comparator, the bias generator and the logic, and the detector's schematic generator |
-| crosstrip/analysis | hand analysis: the fit of the kit's MOS models (kitfit.py, make kit), the sizing scripts of the comparator and the bias generator (sizing.py and sizing_bias.py, make design) and the hand equations on the kit file that both use (handmodel.py). The headers of design/*.toml still name the scripts crosstrip.kitfit and crosstrip.sizing, their names before they moved here, because the move keeps those files byte for byte and `[[rebuilt]]` holds the built headers to them |
+| crosstrip/cells | the schematic and layout generators of the comparator, the bias generator, the logic and the gate driver, and the detector's schematic generator |
+| crosstrip/analysis | hand analysis: the fit of the kit's MOS models (kitfit.py, make kit), the sizing scripts of the comparator, the bias generator and the gate driver (sizing.py, sizing_bias.py and sizing_gate_driver.py, make design) and the hand equations on the kit file that both use (handmodel.py). The headers of design/*.toml still name the scripts crosstrip.kitfit and crosstrip.sizing, their names before they moved here, because the move keeps those files byte for byte and `[[rebuilt]]` holds the built headers to them |
 | crosstrip/sim | simulation helpers: the project's own ngspice runs (spice.py), their two-comparator set-up (bench.py), and the flip-flop timing comparison against the loaded schematic (fftiming.py, make fftiming) |
 | crosstrip/ramp.py | the supply ramp margin, worked out from the ramp bench's run log (the bench's `post`) |
 | crosstrip/logicbench.py | writes the logic bench's two circuits and checks the compiled model's port order |
 | logic/ | the logic's Verilog model and its Icarus testbench |
-| design/ | kit.toml, comparator.toml and bias.toml, written by the two scripts and held equal to the build by `[[rebuilt]]` |
+| design/ | kit.toml, comparator.toml, bias.toml and gate_driver.toml, written by the scripts and held equal to the build by `[[rebuilt]]` |
 | benches/ | ngspice decks of the specification's benches and of the own rows |
 | crosstrip/build.py | builds every cell of the detector configuration |
 | crosstrip/pictures.py | draws the pictures of the primitives and of the comparator (make pictures) |
 | doc/pictures/ | the pictures, written by crosstrip/pictures.py |
 | netlists/ | subcircuits written by the generators, held equal to the build by `[[rebuilt]]` |
-| signoff/ | detector.toml, the locked limits and the open list |
+| signoff/ | detector.toml, gate_driver.toml, the locked limits and the open list |
 | tests/ | pytest, with cases/ and faults/ |
 
 The files `signoff/*.limits.toml` are copies of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .`. Do not edit them.
