@@ -7,8 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kitfit
+from ..cells.gate_driver import FINGER_MOST
 from ..sim import spice
-from .handmodel import FAST, SLOW, TYPICAL, Device, Model, log, number
+from .handmodel import TYPICAL, Device, Model, log, number
 
 GENERATOR = "crosstrip.analysis.sizing_gate_driver (make design)"
 OUT = Path("design/gate_driver.toml")
@@ -20,19 +21,21 @@ NOR = (0.5, 2.0)
 DELAY = (0.3, 0.6)
 DELAY_LENGTH = 0.5
 DELAY_CAP = 2.0
-FINGER_MOST = 10.0
 # Wiring of each net between gates, and of GN and GP, which run along the last stage and out to the right edge;
 # from the extracted netlist of the first drawn driver, whose delay nodes carried 13.5 fF to 13.9 fF and GN and GP
 # 130 fF and 179 fF
 NET_WIRE = 14e-15
 OUTPUT_WIRE = 155e-15
 # A stage of a tapered chain switches on an input edge about as slow as its own output, so it takes about this many
-# times C VDD / 2 over the device's saturation current at VGS = VDD; fitted to the ngspice run of the schematic at
-# typical in the deadtime bench while the driver was sized
+# times C VDD / 2 over the device's saturation current at VGS = VDD. This factor, the share of IN's edge and the
+# share of short-circuit current below were set so that the first drawn driver (four and five delay stages with
+# 4 um loads) gave the dead times, delays and supply current of the deadtime bench on its extracted netlist at
+# typical (signoff sim deadtime while the driver was drawn)
 STAGE_FACTOR = 2.6
-# The first gate follows IN's edge, and crosses VDD/2 this share of the edge after IN does, in the same run
+# The first gate crosses VDD/2 this share of IN's edge after IN does
 EDGE_SHARE = 0.3
-# Short-circuit current of the chains, as a share of the switched charge, in the same run
+# Short-circuit current, and the wiring of the wide stages' buses that NET_WIRE leaves out, as a share of the
+# switched charge
 CROWBAR_SHARE = 0.35
 STAGES_MOST = 12
 
