@@ -27,8 +27,8 @@ def device(width=1.0, length=0.13, fingers=1, name="M"):
     (device(length=0.505), "gate length 0.505 um is outside 0.13 to 0.5 um"),
     (device(length=0.1325), "gate length 0.1325 um is off the 5 nm grid"),
     (device(width=1.0025), "finger width 1.0025 um is off the 5 nm grid"),
-    (device(fingers=0), "fingers a short-gate device 0 is outside 1 to 4"),
-    (device(width=5.0, fingers=5), "fingers a short-gate device 5 is outside 1 to 4"),
+    (device(fingers=0), "fingers a short-gate device 0 is outside 1 to 48"),
+    (device(width=49.0, fingers=49), "fingers a short-gate device 49 is outside 1 to 48"),
 ])
 def test_sizes_the_style_cannot_draw_are_refused(mos, words):
     with pytest.raises(ValueError, match=words):
@@ -39,7 +39,7 @@ def test_sizes_the_style_cannot_draw_are_refused(mos, words):
 
 
 @pytest.mark.parametrize("mos", [device(width=0.15), device(width=0.16), device(width=0.3),
-                                 device(width=40.0, fingers=4), device(length=0.13), device(length=0.5),
+                                 device(width=480.0, fingers=48), device(length=0.13), device(length=0.5),
                                  device(length=0.135)])
 def test_sizes_at_the_span_ends_are_drawn(mos):
     layout = new_layout()
@@ -74,7 +74,7 @@ def test_both_ends_of_the_short_spans_are_built(built):
     small = read_subckt(built["short_nmos_min"][1]).devices[0]
     large = read_subckt(built["short_pmos_max"][1]).devices[0]
     assert (small.width, small.length, small.fingers) == (0.15, 0.13, 1)
-    assert (large.width, large.length, large.fingers) == (40.0, 0.5, 4)
+    assert (large.width, large.length, large.fingers) == (480.0, 0.5, 48)
 
 
 @pytest.mark.parametrize("name", SHORT_CELLS)

@@ -190,6 +190,7 @@ The pictures are drawn by `make pictures` from the built GDS with the kit's laye
 | The bias generator drawn whole (bias) | ![bias](doc/pictures/bias.png) |
 | Gate row cell: the six-NAND flip-flop with clear (gate_flip_flop) | ![gate_flip_flop](doc/pictures/gate_flip_flop.png) |
 | The enable and blanking logic drawn whole: the powered gates, the counter on VDDC and its header (logic) | ![logic](doc/pictures/logic.png) |
+| The gate driver drawn whole: GP's chain, the NOR pair with its delay stages, and GN's chain (gate_driver) | ![gate_driver](doc/pictures/gate_driver.png) |
 
 ## Comparator
 
@@ -671,8 +672,6 @@ The script prints every prediction at the nine corners. The table sets them besi
 
 `crosstrip/cells/gate_driver.py` draws the driver from the same gates that write its schematic (`make gate-driver` draws it and rewrites `netlists/gate_driver.spice`). GP's chain stands in a gate row on top, the input inverter, the NOR pair and the delay stages in a gate row under it, and GN's chain in a gate row at the bottom, all three left-aligned, so that the two chains run side by side with the cross-coupled pair between them. The router joins the three rows' VDD and VSS rails and every net between gates on Metal3 columns and Metal4 trunks. IN leaves on a Metal4 pin at the left edge and GP and GN at the right edge, VDD and VSS are labelled on the top row's Metal2 rails, and every other net is labelled on a wire of the top cell. The driver is 7715 um2 (signoff's area figure), 43 devices in 182 fingers.
 
-![Gate driver](doc/pictures/gate_driver.png)
-
 ### Deadtime bench
 
 `benches/deadtime.sp` drives IN through two periods at 1.5 MHz, the first high for 20 % and the second for 80 % of the period, with 1 ns edges, and loads GP and GN with 1 pF each. Each output crosses VDD/2 twice in each direction. rising_ns pairs each fall of GN with the nearest fall of GP and takes GP's time less GN's, falling_ns pairs each rise of GP with the nearest rise of GN and takes GN's time less GP's, and each is the least over both pairs. An output that switches while the other side still conducts therefore gives a negative figure. The bench also prints the delays from IN to each output at VDD/2, the greater over both edges, and the supply current over the two whole periods. The transient runs at trtol = 1, which keeps every crossing within a few ps of a run with 10 ps steps at a twentieth of its time.
@@ -685,6 +684,8 @@ The script prints every prediction at the nine corners. The table sets them besi
 | dead_time_falling (stretch) | deadtime.falling_ns | 1 ns to 5 ns | met | |
 
 The figures come from the same `signoff run`, on the driver extracted with parasitics "rc", where it passes DRC on the kit's deck and LVS with pins and device sizes. The no_break_before_make faults feed both chains from IN directly, so GN follows IN and GP its complement and both switches conduct while IN is high. Both dead times then fall to between -533.38 ns and -533.23 ns at every corner in that run, the 80 % period's high time less its low time.
+
+On two cores (`taskset -c 4,5`) that `signoff run signoff/gate_driver.toml` took 115 s of wall time. Its checks gave their own times as 12 s for DRC, 2 s for LVS, 7 s for extraction, 43 s for the deadtime bench at nine corners and 71 s for the two faults, each of which redraws the driver and runs the bench at nine corners again. A deadtime run on the extracted driver takes about 17 s with KLU against 31 s with ngspice's default solver.
 
 ## Centroid check
 
