@@ -7,10 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layout.device import BUS_WIDTH, box, label, pin
+from ..layout.device import BUS_WIDTH, pin
 from ..layout.gates import Gate, Style, gate_row, inverter, nor
 from ..layout.kit import layer
-from ..layout.route import Router, buses, strip_labels
+from ..layout.route import Router, buses, land_gates, route_ports, strip_labels
 from ..layout.short import ShortMos
 from . import netlist_main
 
@@ -19,9 +19,7 @@ SIZES = Path(__file__).resolve().parents[2] / "design" / "gate_driver.toml"
 PORTS = ["VDD", "VSS", "IN", "GP", "GN"]
 OUTPUTS = ["GP", "GN"]
 FINGER_MOST = 10.0
-# Metal2 run left of each gate's buses, the pins' reach past the rows, and the space between rows (nm)
-REACH = 1500
-EDGE = 1000
+# Space between rows (nm)
 ROW_GAP = 3000
 
 
@@ -144,13 +142,7 @@ def draw(layout, sizes):
 
     found = {}
     for row, placed, at in placed_rows:
-        for _, cell, trans in placed:
-            for net, each in buses(cell, at * trans).items():
-                if net in ("VDD", "VSS"):
-                    continue
-                bus = each[0]
-                box(top, "Metal2", bus.left - REACH, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
-                found.setdefault(net, []).append(type(bus)(net, bus.left - REACH, bus.right, bus.y, bus.cell))
+        land_gates(top, placed, at, ("VDD", "VSS"), found)
         for net, each in buses(row, at).items():
             found.setdefault(net, []).append(each[0])
     for net in ("VDD", "VSS"):
@@ -158,28 +150,9 @@ def draw(layout, sizes):
         pin(top, "Metal2", net, rail.left, rail.y - BUS_WIDTH // 2, rail.right, rail.y + BUS_WIDTH // 2)
     keep_clear = db.Region(top.begin_shapes_rec(layer(layout, "Metal3")))
     router = Router(top, 0, 0, keep_clear)
-    route(router, found, top.bbox())
+    route_ports(router, found, top.bbox(), ["IN"], OUTPUTS)
     strip_labels(layout, top)
     return top, router
-
-
-def route(router, found, outline):
-    """Join every net, bring IN to the left edge and GP and GN to the right, and label every net in the top cell."""
-    left, right = outline.left - EDGE, outline.right + EDGE
-    ends = {"IN": (left, router.connect("IN", found["IN"], edge=left))}
-    for net in OUTPUTS:
-        ends[net] = (right, router.connect(net, found[net], edge=right))
-    for net in sorted(set(found) - set(ends)):
-        if len(found[net]) > 1:
-            router.connect(net, found[net])
-    for net, (edge, y) in ends.items():
-        router.pin(net, edge, y, 1 if edge == left else -1)
-    for net in sorted(set(found) - set(ends) - {"VDD", "VSS"}):
-        if net in router.drawn:
-            router.name(net)
-        else:
-            bus = found[net][0]
-            label(router.cell, "Metal2.label", net, bus.left + REACH // 2, bus.y)
 
 
 def main(argv=None):

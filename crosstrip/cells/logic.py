@@ -4,11 +4,11 @@ import sys
 
 import klayout.db as db
 
-from ..layout.device import BUS_WIDTH, Finger, box, draw_row, label, pin
+from ..layout.device import BUS_WIDTH, Finger, draw_row, pin
 from ..layout.gates import Style, aoi22, flip_flop, gate_row, inverter, nand, nor
 from ..layout.kit import layer, um
 from ..layout.netlist import Mos
-from ..layout.route import Router, buses, strip_labels
+from ..layout.route import Router, buses, land_gates, route_ports, strip_labels
 from . import schematic_main
 
 GENERATOR = "crosstrip.cells.logic (make layout)"
@@ -17,10 +17,6 @@ PORTS = ["VDD", "VSS", "C_A", "C_B", "CK", "PD", "BIAS_OK", "EN1", "EN2", "EN", 
 INPUTS = ["C_A", "C_B", "CK", "PD", "BIAS_OK"]
 OUTPUTS = ["EN1", "EN2", "EN", "ENB", "BLANK"]
 RAIL_NETS = ("VDD", "VSS", "VDDC")
-# Metal2 run left of each gate's buses so that a column lands clear of the gate's own joins, and the pins' reach
-# past the row (nm)
-REACH = 1500
-EDGE = 1000
 # Space between the two gate rows, and from the counter's row to the header's n-well, which is on another net (nm)
 ROW_GAP = 3000
 WELL_GAP = 3000
@@ -101,13 +97,7 @@ def draw(layout):
 
     found = {}
     for placed, at in ((upper_placed, upper_at), (lower_placed, lower_at)):
-        for _, cell, trans in placed:
-            for net, each in buses(cell, at * trans).items():
-                if net in RAIL_NETS:
-                    continue
-                bus = each[0]
-                box(top, "Metal2", bus.left - REACH, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
-                found.setdefault(net, []).append(type(bus)(net, bus.left - REACH, bus.right, bus.y, bus.cell))
+        land_gates(top, placed, at, RAIL_NETS, found)
     # Each row's rails and the header's buses join on the router's wires too
     for row, at in ((upper, upper_at), (lower, lower_at), (header, header_at)):
         for net, each in buses(row, at).items():
@@ -124,22 +114,7 @@ def draw(layout):
 
 def route(router, found, outline):
     """Join every net between gates, bring each port to its edge and label every net in the top cell."""
-    left, right = outline.left - EDGE, outline.right + EDGE
-    ends = {}
-    for net in INPUTS + OUTPUTS:
-        edge = left if net in INPUTS else right
-        ends[net] = (edge, router.connect(net, found[net], edge=edge))
-    for net in sorted(set(found) - set(ends)):
-        if len(found[net]) > 1:
-            router.connect(net, found[net])
-    for net, (edge, y) in ends.items():
-        router.pin(net, edge, y, 1 if edge == left else -1)
-    for net in sorted(set(found) - set(ends) - {"VDD", "VSS"}):
-        if net in router.drawn:
-            router.name(net)
-        else:
-            bus = found[net][0]
-            label(router.cell, "Metal2.label", net, bus.left + REACH // 2, bus.y)
+    route_ports(router, found, outline, INPUTS, OUTPUTS)
 
 
 def main(argv=None):

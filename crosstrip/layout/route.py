@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .device import box, label
+from .device import BUS_WIDTH, box, label
 from .kit import layer
 
 PITCH = 600
@@ -16,6 +16,10 @@ CLEAR = 300
 END = WIRE // 2
 # Shortest column of Metal3 (M3.d, 0.144 um2 at the wire's width), rounded up to the grid
 MIN_LENGTH = 480
+# Metal2 run left of each gate's buses so that a column lands clear of the gate's own joins, and the pins' reach
+# past the block (nm)
+REACH = 1500
+EDGE = 1000
 
 
 @dataclass
@@ -202,6 +206,39 @@ class Router:
         label(self.cell, "Metal4.label", net, (ends[0] + ends[1]) // 2, y)
 
 
+def land_gates(top, placed, at, rails, found):
+    """Add each bus of each gate of a placed gate row to found, but the rails, with a Metal2 piece run REACH to its
+    left in top."""
+    for _, cell, trans in placed:
+        for net, each in buses(cell, at * trans).items():
+            if net in rails:
+                continue
+            bus = each[0]
+            box(top, "Metal2", bus.left - REACH, bus.y - BUS_WIDTH // 2, bus.left, bus.y + BUS_WIDTH // 2)
+            found.setdefault(net, []).append(Bus(net, bus.left - REACH, bus.right, bus.y, bus.cell))
+
+
+def route_ports(router, found, outline, inputs, outputs):
+    """Join every net between gates, bring each input to the left edge and each output to the right, and label
+    every net in the router's cell."""
+    left, right = outline.left - EDGE, outline.right + EDGE
+    ends = {}
+    for net in inputs + outputs:
+        edge = left if net in inputs else right
+        ends[net] = (edge, router.connect(net, found[net], edge=edge))
+    for net in sorted(set(found) - set(ends)):
+        if len(found[net]) > 1:
+            router.connect(net, found[net])
+    for net, (edge, y) in ends.items():
+        router.pin(net, edge, y, 1 if edge == left else -1)
+    for net in sorted(set(found) - set(ends) - {"VDD", "VSS"}):
+        if net in router.drawn:
+            router.name(net)
+        else:
+            bus = found[net][0]
+            label(router.cell, "Metal2.label", net, bus.left + REACH // 2, bus.y)
+
+
 def strip_labels(layout, keep):
     """Delete every label and pin shape outside the cell keep, so that only keep names nets."""
     names = [name for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -213,4 +250,4 @@ def strip_labels(layout, keep):
             cell.shapes(layer(layout, name)).clear()
 
 
-__all__ = ["Bus", "Router", "buses", "strip_labels"]
+__all__ = ["Bus", "Router", "buses", "land_gates", "route_ports", "strip_labels"]
