@@ -130,6 +130,8 @@ def draw(layout, sizes):
     chain in a row under that, all left-aligned; the rows' rails and every net joined on Metal3 columns and
     Metal4 trunks, IN on the left edge and GP and GN on the right; returns the top cell and the router."""
     top = layout.create_cell("gate_driver")
+
+    # Stack the rows, left-aligned
     placed_rows = []
     y = 0
     for name, gates in rows(sizes):
@@ -140,6 +142,7 @@ def draw(layout, sizes):
         placed_rows.append((row, placed, at))
         y -= bbox.height() + ROW_GAP
 
+    # Land every gate's buses and each row's rails for the router
     found = {}
     for row, placed, at in placed_rows:
         land_gates(top, placed, at, ("VDD", "VSS"), found)
@@ -148,6 +151,8 @@ def draw(layout, sizes):
     for net in ("VDD", "VSS"):
         rail = buses(placed_rows[0][0], placed_rows[0][2])[net][0]
         pin(top, "Metal2", net, rail.left, rail.y - BUS_WIDTH // 2, rail.right, rail.y + BUS_WIDTH // 2)
+
+    # Route clear of the cells' own Metal3 joins
     keep_clear = db.Region(top.begin_shapes_rec(layer(layout, "Metal3")))
     router = Router(top, 0, 0, keep_clear)
     route_ports(router, found, top.bbox(), ["IN"], OUTPUTS)
