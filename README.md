@@ -652,19 +652,19 @@ A cross-coupled NOR pair gives break-before-make. The low-side NOR makes LS = NO
 
 It then adds delay stages, two at a time so that each feedback keeps its sense, until the least dead time over the nine corners reaches 1.25 ns, a quarter over the 1 ns of the dead-time rows. This gives two stages from GN and three from GP. Each stage's delay is 2.6 times C VDD / 2 over its device's saturation current at VGS = VDD from the kit fit, where C holds the next stage's gate, the stage's own drains and the wiring of the net. The factor covers the slow input edge that each stage of a chain sees. The first gate crosses VDD/2 0.3 times IN's 1 ns edge after IN does, and every net carries 14 fF of wiring and GN and GP 155 fF each. The supply current is every node's charge once a period at 1.5 MHz, 1.35 times for the short-circuit current and the wide stages' bus wiring, plus half of every device's off current. These four constants were fitted to the deadtime bench on the extracted netlist of the first drawn driver at typical, which had four and five delay stages with 4 um loads (`signoff sim` runs while the driver was drawn).
 
-The script prints every prediction at the nine corners. The table sets them beside the deadtime bench on the extracted driver in the `signoff run signoff/gate_driver.toml` at the commit that signed the driver off (prediction / bench).
+The script prints every prediction at the nine corners. The table sets them beside the deadtime bench on the extracted driver in the `signoff run signoff/gate_driver.toml` of the clean-clone `.ci/run` on two CPUs (`taskset -c 4,5`) at e05f309 (prediction / bench).
 
 | Corner | Dead time rising (ns) | Dead time falling (ns) | IN to GN falling (ns) | IN to GP falling (ns) | IN to GP rising (ns) | IN to GN rising (ns) | Supply at 1.5 MHz (uA) |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27c | 2.00 / 2.02 | 2.54 / 2.53 | 0.70 / 0.79 | 2.71 / 2.80 | 0.77 / 0.69 | 3.32 / 3.22 | 10.83 / 11.13 |
-| ss_1v08_m40c | 2.58 / 2.67 | 3.20 / 3.29 | 0.98 / 1.11 | 3.55 / 3.77 | 1.08 / 1.10 | 4.28 / 4.39 | 9.69 / 9.71 |
-| ss_1v08_85c | 3.13 / 3.07 | 4.02 / 3.92 | 0.92 / 1.06 | 4.05 / 4.13 | 1.03 / 1.03 | 5.06 / 4.95 | 9.77 / 9.78 |
-| ss_1v32_m40c | 1.68 / 1.83 | 2.11 / 2.28 | 0.71 / 0.79 | 2.39 / 2.62 | 0.78 / 0.71 | 2.89 / 2.99 | 11.85 / 11.90 |
-| ss_1v32_85c | 2.17 / 2.20 | 2.83 / 2.83 | 0.70 / 0.79 | 2.87 / 2.99 | 0.78 / 0.72 | 3.60 / 3.55 | 11.94 / 12.26 |
-| ff_1v08_m40c | 1.83 / 1.85 | 2.28 / 2.26 | 0.74 / 0.81 | 2.57 / 2.67 | 0.80 / 0.72 | 3.08 / 2.97 | 9.73 / 9.99 |
-| ff_1v08_85c | 2.24 / 2.14 | 2.90 / 2.74 | 0.70 / 0.77 | 2.93 / 2.92 | 0.76 / 0.67 | 3.66 / 3.41 | 11.92 / 12.67 |
-| ff_1v32_m40c | 1.29 / 1.38 | 1.62 / 1.70 | 0.60 / 0.61 | 1.88 / 2.00 | 0.64 / 0.50 | 2.26 / 2.20 | 11.89 / 13.01 |
-| ff_1v32_85c | 1.65 / 1.67 | 2.16 / 2.15 | 0.58 / 0.61 | 2.23 / 2.28 | 0.63 / 0.50 | 2.79 / 2.64 | 14.50 / 16.60 |
+| tt_1v20_27c | 2.00 / 2.01 | 2.54 / 2.53 | 0.70 / 0.79 | 2.71 / 2.80 | 0.77 / 0.70 | 3.32 / 3.23 | 10.83 / 11.13 |
+| ss_1v08_m40c | 2.58 / 2.66 | 3.20 / 3.29 | 0.98 / 1.11 | 3.55 / 3.77 | 1.08 / 1.10 | 4.28 / 4.39 | 9.69 / 9.70 |
+| ss_1v08_85c | 3.13 / 3.07 | 4.02 / 3.92 | 0.92 / 1.06 | 4.05 / 4.13 | 1.03 / 1.05 | 5.06 / 4.96 | 9.77 / 9.77 |
+| ss_1v32_m40c | 1.68 / 1.83 | 2.11 / 2.28 | 0.71 / 0.79 | 2.39 / 2.61 | 0.78 / 0.71 | 2.89 / 2.99 | 11.85 / 11.90 |
+| ss_1v32_85c | 2.17 / 2.19 | 2.83 / 2.83 | 0.70 / 0.79 | 2.87 / 2.98 | 0.78 / 0.72 | 3.60 / 3.55 | 11.94 / 12.26 |
+| ff_1v08_m40c | 1.83 / 1.85 | 2.28 / 2.25 | 0.74 / 0.81 | 2.57 / 2.66 | 0.80 / 0.70 | 3.08 / 2.96 | 9.73 / 9.99 |
+| ff_1v08_85c | 2.24 / 2.14 | 2.90 / 2.74 | 0.70 / 0.77 | 2.93 / 2.91 | 0.76 / 0.67 | 3.66 / 3.42 | 11.92 / 12.67 |
+| ff_1v32_m40c | 1.29 / 1.38 | 1.62 / 1.70 | 0.60 / 0.61 | 1.88 / 1.99 | 0.64 / 0.50 | 2.26 / 2.20 | 11.89 / 13.01 |
+| ff_1v32_85c | 1.65 / 1.66 | 2.16 / 2.15 | 0.58 / 0.61 | 2.23 / 2.28 | 0.63 / 0.50 | 2.79 / 2.65 | 14.50 / 16.59 |
 
 `tests/test_gate_driver.py` builds the driver, extracts it with `signoff extract` and runs the deadtime bench at typical, and holds each dead time and delay within 1.5 times of the script's and the supply current within 20 %, and a doubled prediction must fail each comparison. It also tries targets just past each limit, the least dead time with the two corners in both orders, a missing and a garbled kit file, and sizes files with a wrong parity or a missing key. The fit at the other corners is a check on the model only, since the constants were fitted at typical. The worst are IN to GP rising at ff_1v32_m40c and ff_1v32_85c, 27 % over the bench, and the supply current at ff_1v32_85c, 13 % under it, where the kit fit's off current of the wide stages counts for more.
 
@@ -678,14 +678,14 @@ The script prints every prediction at the nine corners. The table sets them besi
 
 | Row | Figure | Limit | Least | Greatest |
 |---|---|---|---|---|
-| overlap_rising | deadtime.rising_ns | at least 0 ns | 1.385 ns (ff_1v32_m40c) | 3.072 ns (ss_1v08_85c) |
-| overlap_falling | deadtime.falling_ns | at least 0 ns | 1.698 ns (ff_1v32_m40c) | 3.917 ns (ss_1v08_85c) |
+| overlap_rising | deadtime.rising_ns | at least 0 ns | 1.382 ns (ff_1v32_m40c) | 3.068 ns (ss_1v08_85c) |
+| overlap_falling | deadtime.falling_ns | at least 0 ns | 1.696 ns (ff_1v32_m40c) | 3.917 ns (ss_1v08_85c) |
 | dead_time_rising (stretch) | deadtime.rising_ns | 1 ns to 5 ns | met | |
 | dead_time_falling (stretch) | deadtime.falling_ns | 1 ns to 5 ns | met | |
 
-The figures come from the same `signoff run`, on the driver extracted with parasitics "rc", where it passes DRC on the kit's deck and LVS with pins and device sizes. The no_break_before_make faults feed both chains from IN directly, so GN follows IN and GP its complement and both switches conduct while IN is high. Both dead times then fall to between -533.38 ns and -533.23 ns at every corner in that run, the 80 % period's high time less its low time.
+The figures come from the same `signoff run`, on the driver extracted with parasitics "rc", where it passes DRC on the kit's deck and LVS with pins and device sizes. The no_break_before_make faults feed both chains from IN directly, so GN follows IN and GP its complement and both switches conduct while IN is high. Both dead times then fall to between -533.38 ns and -533.23 ns at every corner in that run, the 80 % period's high time less its low time. The first `signoff run` of the driver, at the commit that signed it off, gave the same figures within 0.3 %.
 
-On two cores (`taskset -c 4,5`) that `signoff run signoff/gate_driver.toml` took 115 s of wall time. Its checks gave their own times as 12 s for DRC, 2 s for LVS, 7 s for extraction, 43 s for the deadtime bench at nine corners and 71 s for the two faults, each of which redraws the driver and runs the bench at nine corners again. A deadtime run on the extracted driver takes about 17 s with KLU against 31 s with ngspice's default solver.
+In that CI run `signoff run signoff/gate_driver.toml` took 123 s of wall time on two CPUs, and its checks gave their own times as 14 s for DRC, 2 s for LVS, 9 s for extraction, 51 s for the deadtime bench at nine corners and 72 s for the two faults, each of which redraws the driver and runs the bench at nine corners again. The whole `make check` took 2639 s there. A deadtime run on the extracted driver takes about 17 s with KLU against 31 s with ngspice's default solver.
 
 ## Centroid check
 
@@ -747,9 +747,9 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | ratioed_nmos_min | clean | 4 devices, 6 ports match | 116.78 | 23.19 |
 | ratioed_nmos_max | clean | 4 devices, 6 ports match | 11898 | 1475.6 |
 | short_nmos_min | clean | 1 device, 4 ports match | 16.70 | 2.26 |
-| short_nmos_max | clean | 1 device, 4 ports match | 121.09 | 14.14 |
+| short_nmos_max | clean | 1 device, 4 ports match | 1029.51 | 156.24 |
 | short_pmos_min | clean | 1 device, 4 ports match | 21.58 | 2.58 |
-| short_pmos_max | clean | 1 device, 4 ports match | 134.89 | 15.18 |
+| short_pmos_max | clean | 1 device, 4 ports match | 1067.41 | 166.32 |
 | comparator_inv1 | clean | 4 devices, 6 ports match | 100.15 | 13.57 |
 | comparator_switches | clean | 5 devices, 7 ports match | 104.33 | 16.64 |
 | comparator | clean | 37 devices, 9 ports match | 12561.32 | 1391.98 |
@@ -768,7 +768,7 @@ The short-gate cells' six rows come from the `signoff run` in `make check` at th
 
 The rows of the three resistor cells, the three ratioed pairs and the bias generator come from the drc, lvs and pex checks of `signoff run signoff/detector.toml --only drc,lvs,pex -v` at the commit that drew R in one segment, with parasitics "rc"; Magic's resistance extraction ran on the resistor cells although they hold no MOS.
 
-The gate driver's row comes from `signoff run signoff/gate_driver.toml` at the commit that signed the driver off, with parasitics "rc". The rows of short_nmos_max and short_pmos_max above are those of four fingers. At 48 fingers they pass DRC, LVS and extraction in `signoff run --only drawn` on a scratch configuration that lists only these two cells, with areas of 1029.5 and 1067.4 um2, at the same commit as the driver.
+The gate driver's row comes from `signoff run signoff/gate_driver.toml` in the clean-clone `.ci/run` at e05f309, with parasitics "rc". The rows of short_nmos_max and short_pmos_max, now 48 fingers of 10 um, come from `signoff run signoff/detector.toml` in that CI run.
 
 The rows of the seven gate cells and the logic come from `make signoff` at the commit that added the header over the counter, the gate cells with parasitics "rc" and the logic with "c" (Layout of the logic).
 
