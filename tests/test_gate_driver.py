@@ -163,7 +163,9 @@ def test_drawn_driver_matches_its_schematic(tmp_path):
     assert spice_path.read_text() == (ROOT / "netlists" / "gate_driver.spice").read_text()
 
 
-# The script against the deadtime bench on the extracted driver at typical
+# The script against the deadtime bench on the extracted driver at ss_1v08_m40c, not at typical, where the script's
+# stage factor, edge share and short-circuit share were set
+CORNER = "ss_1v08_m40c"
 
 
 @pytest.fixture(scope="module")
@@ -184,29 +186,29 @@ def extracted(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def typical_bench(extracted, tmp_path_factory):
+def corner_bench(extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("deadtime")
     (folder / "cells.spice").write_text(spice.schematic(extracted))
     title, _, rest = DECK.read_text().partition("\n")
-    deck = bench.head(title, spice.corners(LIMITS)[sizing.TYPICAL], "cells.spice") + ".option klu\n" + rest
-    print(f"deadtime bench at {sizing.TYPICAL} on the extracted driver", flush=True)
+    deck = bench.head(title, spice.corners(LIMITS)[CORNER], "cells.spice") + ".option klu\n" + rest
+    print(f"deadtime bench at {CORNER} on the extracted driver", flush=True)
     return spice.values(spice.run(deck, folder))
 
 
 @pytest.mark.parametrize("figure, key", [
     ("rising_ns", "rising"), ("falling_ns", "falling"), ("gn_fall_ns", "gn_fall"), ("gp_fall_ns", "gp_fall"),
     ("gp_rise_ns", "gp_rise"), ("gn_rise_ns", "gn_rise")])
-def test_timing_within_one_and_a_half_times(kit, sizes, typical_bench, figure, key):
-    predicted = sizing.predict_corner(sizes, kit, sizing.TYPICAL)[key] * 1e9
-    measured = typical_bench[figure]
-    print(f"{figure} at {sizing.TYPICAL}: predicted {predicted:.3f} ns, deadtime bench {measured:.3f} ns")
+def test_timing_within_one_and_a_half_times(kit, sizes, corner_bench, figure, key):
+    predicted = sizing.predict_corner(sizes, kit, CORNER)[key] * 1e9
+    measured = corner_bench[figure]
+    print(f"{figure} at {CORNER}: predicted {predicted:.3f} ns, deadtime bench {measured:.3f} ns")
     assert sizing.within_factor(predicted, measured, 1.5)
     assert not sizing.within_factor(2 * predicted, measured, 1.5)
 
 
-def test_supply_within_twenty_percent(kit, sizes, typical_bench):
-    predicted = sizing.predict_corner(sizes, kit, sizing.TYPICAL)["supply"] * 1e6
-    measured = typical_bench["supply_ua"]
-    print(f"supply at {sizing.TYPICAL}: predicted {predicted:.3f} uA, deadtime bench {measured:.3f} uA")
+def test_supply_within_twenty_percent(kit, sizes, corner_bench):
+    predicted = sizing.predict_corner(sizes, kit, CORNER)["supply"] * 1e6
+    measured = corner_bench["supply_ua"]
+    print(f"supply at {CORNER}: predicted {predicted:.3f} uA, deadtime bench {measured:.3f} uA")
     assert sizing.within_share(predicted, measured, 0.2)
     assert not sizing.within_share(2 * predicted, measured, 0.2)

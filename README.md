@@ -755,7 +755,7 @@ The script prints every prediction at the nine corners. The table sets them besi
 | ff_1v32_m40c | 1.29 / 1.38 | 1.62 / 1.70 | 0.60 / 0.61 | 1.88 / 1.99 | 0.64 / 0.50 | 2.26 / 2.20 | 11.89 / 13.01 |
 | ff_1v32_85c | 1.65 / 1.66 | 2.16 / 2.15 | 0.58 / 0.61 | 2.23 / 2.28 | 0.63 / 0.50 | 2.79 / 2.65 | 14.50 / 16.59 |
 
-`tests/test_gate_driver.py` builds the driver, extracts it with `signoff extract` and runs the deadtime bench at typical, and holds each dead time and delay within 1.5 times of the script's and the supply current within 20 %, and a doubled prediction must fail each comparison. It also tries targets just past each limit, the least dead time with the two corners in both orders, a missing and a garbled kit file, and sizes files with a wrong parity or a missing key. The fit at the other corners is a check on the model only, since the constants were fitted at typical. The worst are IN to GP rising at ff_1v32_m40c and ff_1v32_85c, 27 % over the bench, and the supply current at ff_1v32_85c, 13 % under it, where the kit fit's off current of the wide stages counts for more.
+`tests/test_gate_driver.py` builds the driver, extracts it with `signoff extract` and runs the deadtime bench at ss_1v08_m40c, a corner other than typical where the script's stage factor, edge share and short-circuit share were set, and holds each dead time and delay within 1.5 times of the script's and the supply current within 20 %, and a doubled prediction must fail each comparison. It also tries targets just past each limit, the least dead time with the two corners in both orders, a missing and a garbled kit file, and sizes files with a wrong parity or a missing key. Those constants were set against the bench at typical on a first draft of the driver (four and five delay stages with 4 um loads), so the agreement at typical is not a check of the model, and the test's corner is one where they were not set. The worst are IN to GP rising at ff_1v32_m40c and ff_1v32_85c, 27 % over the bench, and the supply current at ff_1v32_85c, 13 % under it, where the kit fit's off current of the wide stages counts for more.
 
 ### Layout of the driver
 
