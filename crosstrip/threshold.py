@@ -129,14 +129,18 @@ def read_report(path):
     return found
 
 
-def read_delays(folder):
-    """Each comparator's delay in ns against overdrive in mV at each corner, from the delay bench's run logs."""
+def read_logs(folder):
+    """What the delay bench printed at each corner, with the run log it came from, by corner."""
     logs = sorted(Path(folder).glob("*/run.log"))
     if not logs:
         raise ThresholdError(f"no delay bench run logs under {folder}")
+    return {log.parent.name: (log, spice.values(log.read_text())) for log in logs}
+
+
+def read_delays(folder):
+    """Each comparator's delay in ns against overdrive in mV at each corner, from the delay bench's run logs."""
     curves = {name: {} for name in COMPARATORS}
-    for log in logs:
-        printed = spice.values(log.read_text())
+    for corner, (log, printed) in read_logs(folder).items():
         for name, rows in COMPARATORS.items():
             curve = {}
             for suffix, overdrive in OVERDRIVES.items():
@@ -144,7 +148,7 @@ def read_delays(folder):
                 if key not in printed:
                     raise ThresholdError(f"{log}: the delay bench printed no {key}")
                 curve[overdrive] = number(printed[key], key, log)
-            curves[name][log.parent.name] = curve
+            curves[name][corner] = curve
     return curves
 
 
@@ -286,15 +290,11 @@ def compare_sweep(k, trips, swept, tolerance=SWEEP_TOLERANCE_MV):
 
 def read_trips(folder):
     """Each comparator's trip point in mV at each corner, as the delay bench printed it before its steps."""
-    logs = sorted(Path(folder).glob("*/run.log"))
-    if not logs:
-        raise ThresholdError(f"no delay bench run logs under {folder}")
     trips = {name: {} for name in COMPARATORS}
-    for log in logs:
-        printed = spice.values(log.read_text())
+    for corner, (log, printed) in read_logs(folder).items():
         for name, rows in COMPARATORS.items():
             key = f"{rows['prefix']}_trip_mv"
-            trips[name][log.parent.name] = number(printed.get(key), key, log, positive=False)
+            trips[name][corner] = number(printed.get(key), key, log, positive=False)
     return trips
 
 

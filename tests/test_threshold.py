@@ -13,7 +13,19 @@ from crosstrip.sim import bench, spice
 
 CASES = Path("tests/cases/threshold")
 EXAMPLE = CASES / "paper_example.toml"
-RUN = CASES / "run"
+CASE_RUN = CASES / "run"
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    """The written run laid out as a signoff run folder, each corner's delay bench output as its run.log."""
+    folder = tmp_path_factory.mktemp("run")
+    shutil.copy(CASE_RUN / "report.json", folder / "report.json")
+    for printed in sorted((CASE_RUN / "spec" / "delay").glob("*/printed.txt")):
+        target = folder / "spec" / "delay" / printed.parent.name
+        target.mkdir(parents=True)
+        shutil.copy(printed, target / "run.log")
+    return folder
 
 
 @pytest.fixture
@@ -22,13 +34,13 @@ def converter():
 
 
 @pytest.fixture
-def measured():
-    return threshold.read_report(RUN / "report.json")
+def measured(run):
+    return threshold.read_report(run / "report.json")
 
 
 @pytest.fixture
-def curves():
-    delays = threshold.read_delays(RUN / "spec" / "delay")
+def curves(run):
+    delays = threshold.read_delays(run / "spec" / "delay")
     return {name: threshold.slowest(delays[name]) for name in threshold.COMPARATORS}
 
 
@@ -73,7 +85,7 @@ def test_report_gives_each_comparator_its_band_and_sigma(measured):
 
 
 def edited_report(tmp_path, edit):
-    report = json.loads((RUN / "report.json").read_text())
+    report = json.loads((CASE_RUN / "report.json").read_text())
     edit(report)
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report))
@@ -107,8 +119,8 @@ def test_unreadable_report_fails(tmp_path):
         threshold.read_report(tmp_path / "none.json")
 
 
-def test_delay_logs_missing_a_figure_fail(tmp_path):
-    shutil.copytree(RUN / "spec" / "delay", tmp_path / "delay")
+def test_delay_logs_missing_a_figure_fail(run, tmp_path):
+    shutil.copytree(run / "spec" / "delay", tmp_path / "delay")
     log = tmp_path / "delay" / "tt_1v20_27c" / "run.log"
     log.write_text(log.read_text().replace("en2_od4_ns = 716.876", "en2_od4_ns = nan ns"))
     with pytest.raises(threshold.ThresholdError, match="en2_od4_ns"):
@@ -130,15 +142,15 @@ def test_band_of_nothing_fails():
         threshold.band({})
 
 
-def test_delay_logs_span_the_report_range(measured):
-    trips = threshold.read_trips(RUN / "spec" / "delay")
+def test_delay_logs_span_the_report_range(run, measured):
+    trips = threshold.read_trips(run / "spec" / "delay")
     assert trips["EN1"] == {"ss_1v32_m40c": 13.0, "tt_1v20_27c": 7.0}
     threshold.check_band(measured, trips)
 
 
 @pytest.mark.parametrize("shift, holds", [(0.0019, True), (-0.0019, True), (0.0021, False), (-0.0021, False)])
-def test_delay_logs_off_the_report_range_fail(measured, shift, holds):
-    trips = threshold.read_trips(RUN / "spec" / "delay")
+def test_delay_logs_off_the_report_range_fail(run, measured, shift, holds):
+    trips = threshold.read_trips(run / "spec" / "delay")
     trips["EN2"]["ss_1v32_m40c"] += shift
     if holds:
         threshold.check_band(measured, trips)
@@ -147,8 +159,8 @@ def test_delay_logs_off_the_report_range_fail(measured, shift, holds):
             threshold.check_band(measured, trips)
 
 
-def test_delay_logs_missing_a_trip_point_fail(tmp_path):
-    shutil.copytree(RUN / "spec" / "delay", tmp_path / "delay")
+def test_delay_logs_missing_a_trip_point_fail(run, tmp_path):
+    shutil.copytree(run / "spec" / "delay", tmp_path / "delay")
     log = tmp_path / "delay" / "ss_1v32_m40c" / "run.log"
     log.write_text(log.read_text().replace("en1_trip_mv = 13.0\n", ""))
     with pytest.raises(threshold.ThresholdError, match="en1_trip_mv"):
@@ -333,16 +345,16 @@ def test_a_tap_the_run_did_not_measure_fails(converter, measured):
         threshold.check_tap(dict(converter, tap_mv=20.0), measured)
 
 
-def test_whole_script_on_the_written_run(capsys):
-    assert threshold.main([str(EXAMPLE), "--run", str(RUN)]) == 0
+def test_whole_script_on_the_written_run(run, capsys):
+    assert threshold.main([str(EXAMPLE), "--run", str(run)]) == 0
     printed = capsys.readouterr().out
     assert "| 0.500 | EN1 |" in printed and "no k of the range is safe" in printed
 
 
-def test_whole_script_refuses_a_garbled_converter(tmp_path):
+def test_whole_script_refuses_a_garbled_converter(run, tmp_path):
     path = tmp_path / "converter.toml"
     path.write_text("ripple_mv = ")
-    assert threshold.main([str(path), "--run", str(RUN)]) == 2
+    assert threshold.main([str(path), "--run", str(run)]) == 2
 
 
 # Direct sweep
