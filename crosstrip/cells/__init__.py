@@ -2,7 +2,19 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
+
+
+def read_sizes(path):
+    """A sizes file as a table, or ValueError naming the file."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such sizes file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
 
 
 def netlist_main(name, description, sizes, load_sizes, netlist, argv=None):

@@ -1,7 +1,6 @@
 """Bias generator: schematic and layout, both from design/bias.toml"""
 
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -17,7 +16,7 @@ from ..layout.resistor import resistor
 from ..layout.route import Bus, Router, Wire, buses, strip_labels
 from ..layout.short import RAILS, short_cell, short_devices, short_row
 from ..layout.sizes import LENGTH
-from . import netlist_main
+from . import netlist_main, read_sizes
 from .comparator import _require, centred, landings, merge, stack
 
 GENERATOR = "crosstrip.cells.bias (make layout) from design/bias.toml"
@@ -115,12 +114,7 @@ TABLES = {
 def load_sizes(path):
     """The sizes file, with every table and key the schematic needs, each a positive number."""
     path = Path(path)
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: cannot read ({error})") from None
+    sizes = read_sizes(path)
     for table, keys in TABLES.items():
         _require(path, sizes, table, keys, table)
     for name in DEVICES:

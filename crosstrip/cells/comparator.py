@@ -1,7 +1,6 @@
 """Comparator: schematic and layout, both from design/comparator.toml"""
 
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -12,7 +11,7 @@ from ..layout.kit import layer, um
 from ..layout.netlist import Mos
 from ..layout.route import Bus, Router, buses, strip_labels
 from ..layout.short import RAILS, short_cell, short_devices
-from . import netlist_main
+from . import netlist_main, read_sizes
 
 GENERATOR = "crosstrip.cells.comparator (make layout) from design/comparator.toml"
 SIZES = Path(__file__).resolve().parents[2] / "design" / "comparator.toml"
@@ -67,12 +66,7 @@ LOWER_RING = "comparator_lower_ring"
 def load_sizes(path):
     """The sizes file, with every table and key the schematic needs."""
     path = Path(path)
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: cannot read ({error})") from None
+    sizes = read_sizes(path)
     need = {
         "quad": ("length_um", "fingers"),
         "tails": SIZE_KEYS,

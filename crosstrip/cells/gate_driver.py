@@ -2,7 +2,6 @@
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -12,7 +11,7 @@ from ..layout.gates import Gate, Style, gate_row, inverter, nor
 from ..layout.kit import layer
 from ..layout.route import Router, buses, land_gates, route_ports, strip_labels
 from ..layout.short import ShortMos
-from . import netlist_main
+from . import netlist_main, read_sizes
 
 GENERATOR = "crosstrip.cells.gate_driver (make layout)"
 SIZES = Path(__file__).resolve().parents[2] / "design" / "gate_driver.toml"
@@ -26,12 +25,7 @@ ROW_GAP = 3000
 def load_sizes(path):
     """The sizes file, with every table and key the generator needs."""
     path = Path(path)
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: cannot read ({error})") from None
+    sizes = read_sizes(path)
     need = {"unit": ("nmos_um", "pmos_um", "length_um"), "nor": ("nmos_um", "pmos_um", "length_um"),
             "delay": ("nmos_um", "pmos_um", "length_um", "cap_um", "GN", "GP")}
     for table, keys in need.items():
