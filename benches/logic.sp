@@ -3,7 +3,9 @@
 * benches/logic_model.cir replaces it with logic/detector_logic.v, compiled by vlnggen into
 * build/logic/detector_logic.so (make cosim) and run through d_cosim, on the same sequence of inputs.
 * Every output of both is read 10 ns before each input change, that is after every edge, and
-* errors counts the outputs that differ.
+* errors counts the outputs that differ. BLANK's falls through half its swing are also counted over each
+* whole run, and blank_extra_falls is the transistor logic's count less the model's, so a glitch between the
+* checks (a dip of a hazardous count decode) is counted too.
 Vdd vdd 0 {vdd}
 VC_A c_a 0 PWL(0 0 1200n 0 1201n {vdd} 2600n {vdd} 2601n 0 3483.33n 0 3484.33n {vdd} 3625n {vdd} 3626n 0 4816.67n 0 4817.67n {vdd} 4958.33n {vdd} 4959.33n 0 6150n 0 6151n {vdd} 6291.67n {vdd} 6292.67n 0 7483.33n 0 7484.33n {vdd} 7625n {vdd} 7626n 0 8816.67n 0 8817.67n {vdd} 8958.33n {vdd} 8959.33n 0 10150n 0 10151n {vdd} 10291.7n {vdd} 10292.7n 0 11816.7n 0 11817.7n {vdd} 11875n {vdd} 11876n 0 12483.3n 0 12484.3n {vdd} 12541.7n {vdd} 12542.7n 0 13150n 0 13151n {vdd} 13208.3n {vdd} 13209.3n 0 13816.7n 0 13817.7n {vdd} 13875n {vdd} 13876n 0 14483.3n 0 14484.3n {vdd} 14541.7n {vdd} 14542.7n 0 15150n 0 15151n {vdd} 15208.3n {vdd} 15209.3n 0)
 VC_B c_b 0 PWL(0 0 800n 0 801n {vdd} 1200n {vdd} 1201n 0 1600n 0 1601n {vdd} 2400n {vdd} 2401n 0 2600n 0 2601n {vdd} 2800n {vdd} 2801n 0 4150n 0 4151n {vdd} 4291.67n {vdd} 4292.67n 0 5483.33n 0 5484.33n {vdd} 5625n {vdd} 5626n 0 6816.67n 0 6817.67n {vdd} 6958.33n {vdd} 6959.33n 0 8150n 0 8151n {vdd} 8291.67n {vdd} 8292.67n 0 9483.33n 0 9484.33n {vdd} 9625n {vdd} 9626n 0 10816.7n 0 10817.7n {vdd} 10958.3n {vdd} 10959.3n 0 12150n 0 12151n {vdd} 12208.3n {vdd} 12209.3n 0 12816.7n 0 12817.7n {vdd} 12875n {vdd} 12876n 0 13483.3n 0 13484.3n {vdd} 13541.7n {vdd} 13542.7n 0 14150n 0 14151n {vdd} 14208.3n {vdd} 14209.3n 0 14816.7n 0 14817.7n {vdd} 14875n {vdd} 14876n 0 15483.3n 0 15484.3n {vdd} 15541.7n {vdd} 15542.7n 0)
@@ -42,6 +44,8 @@ let want_en2 = vector(count)
 let want_en = vector(count)
 let want_enb = vector(count)
 let want_blank = vector(count)
+let got_falls = vector(1) - 1
+let want_falls = vector(1) - 1
 
 * the transistor logic
 tran 0.5n 16000n 0 5n
@@ -62,6 +66,9 @@ while index < count
   let got_blank[index] = level gt supply / 2
   let index = index + 1
 end
+let got_high = v(blank) gt v(vdd) / 2
+let got_last = length(got_high) - 1
+let got_falls[0] = floor(0.5 + mean(got_high[0,got_last - 1] gt got_high[1,got_last]) * got_last)
 
 * the model alone, in a circuit of its own: with d_cosim in the same run as the transistor logic the time
 * step fell too small at the logic's switching in several corners of the logic_ck_dropped fault's run
@@ -86,6 +93,9 @@ while index < count
   let want_blank[index] = level gt 1 / 2
   let index = index + 1
 end
+let want_high = v(r_blank) gt 1 / 2
+let want_last = length(want_high) - 1
+let want_falls[0] = floor(0.5 + mean(want_high[0,want_last - 1] gt want_high[1,want_last]) * want_last)
 
 * outputs that differ, each named with its time
 let errors = 0
@@ -117,5 +127,12 @@ while index < count
 end
 echo "checks = $&count"
 echo "errors = $&errors"
+echo "blank_falls = $&got_falls"
+if got_falls ge 0
+  if want_falls ge 0
+    let blank_extra_falls = got_falls - want_falls
+    echo "blank_extra_falls = $&blank_extra_falls"
+  end
+end
 .endc
 .end

@@ -114,6 +114,21 @@ def sample(nets, target, threshold):
     return lines + ["  let index = index + 1", "end"]
 
 
+def falls(net, threshold, target):
+    """Control lines that count the falls of a net through half its swing over the whole run into target_falls,
+    which stays at -1 when the net cannot be read."""
+    high, last = f"{target}_high", f"{target}_last"
+    return [f"let {high} = v({net}) gt {threshold} / 2", f"let {last} = length({high}) - 1",
+            f"let {target}_falls[0] = floor(0.5 + mean({high}[0,{last} - 1] gt {high}[1,{last}]) * {last})"]
+
+
+def extra_falls():
+    """Control lines that print blank_extra_falls, the transistor logic's falls of BLANK less the model's, only
+    when both were counted."""
+    return ["if got_falls ge 0", "  if want_falls ge 0", "    let blank_extra_falls = got_falls - want_falls",
+            '    echo "blank_extra_falls = $&blank_extra_falls"', "  end", "end"]
+
+
 def deck():
     times, end = checks()
     lines = [
@@ -122,7 +137,9 @@ def deck():
         f"* benches/{MODEL.name} replaces it with logic/detector_logic.v, compiled by vlnggen into",
         "* build/logic/detector_logic.so (make cosim) and run through d_cosim, on the same sequence of inputs.",
         f"* Every output of both is read {SETTLE_NS:g} ns before each input change, that is after every edge, and",
-        "* errors counts the outputs that differ.",
+        "* errors counts the outputs that differ. BLANK's falls through half its swing are also counted over each",
+        "* whole run, and blank_extra_falls is the transistor logic's count less the model's, so a glitch between the",
+        "* checks (a dip of a hazardous count decode) is counted too.",
         "Vdd vdd 0 {vdd}",
     ]
     lines += [pwl(name, events()[0]) for name in INPUTS]
@@ -150,8 +167,10 @@ def deck():
         "let index = 0",
     ]
     lines += [f"let {side}_{name.lower()} = vector(count)" for side in ("got", "want") for name in OUTPUTS]
+    lines += [f"let {side}_falls = vector(1) - 1" for side in ("got", "want")]
     lines += ["", "* the transistor logic", f"tran 0.5n {end:g}n 0 5n"]
     lines += sample([name.lower() for name in OUTPUTS], "got", "supply")
+    lines += falls("blank", "v(vdd)", "got")
     lines += [
         "",
         "* the model alone, in a circuit of its own: with d_cosim in the same run as the transistor logic the time",
@@ -163,14 +182,16 @@ def deck():
         f"tran 0.5n {end:g}n 0 20n",
     ]
     lines += sample([f"r_{name.lower()}" for name in OUTPUTS], "want", "1")
+    lines += falls("r_blank", "1", "want")
     lines += ["", "* outputs that differ, each named with its time"]
     lines += ["let errors = 0", "let index = 0", "while index < count", "  let at = checks[index]", "  set at = $&at"]
     for name in OUTPUTS:
         low = name.lower()
         lines += [f"  if got_{low}[index] ne want_{low}[index]", "    let errors = errors + 1",
                   f'    echo "{name} differs at $at s"', "  end"]
-    lines += ["  let index = index + 1", "end",
-              'echo "checks = $&count"', 'echo "errors = $&errors"', ".endc", ".end", ""]
+    lines += ["  let index = index + 1", "end", 'echo "checks = $&count"', 'echo "errors = $&errors"',
+              'echo "blank_falls = $&got_falls"']
+    lines += extra_falls() + [".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -136,3 +136,36 @@ def test_missing_or_garbled_model_ports_fail(tmp_path):
     (tmp_path / "inputs.h").write_text("VL_DATA(8,CK\n")
     (tmp_path / "outputs.h").write_text("VL_DATA(8,EN1,0,0)\n")
     assert logicbench.main(["--ports", str(tmp_path)]) == 2
+
+
+
+def count_falls(folder, net, points):
+    """Run the bench's count of BLANK's falls on a PWL at VDD = 1.2 V against a model BLANK at 1 V that falls once;
+    the extra falls printed, or None."""
+    deck = ["* BLANK falls", "Vdd vdd 0 1.2", f"Vblank blank 0 PWL({points})", "Rblank blank 0 1k",
+            "Vmodel r_blank 0 PWL(0 1 300n 1 301n 0)", "Rmodel r_blank 0 1k", ".control",
+            "let got_falls = vector(1) - 1", "let want_falls = vector(1) - 1", "tran 0.1n 400n",
+            *logicbench.falls(net, "v(vdd)", "got"), *logicbench.falls("r_blank", "1", "want"),
+            *logicbench.extra_falls(), ".endc", ".end", ""]
+    path = folder / "falls.sp"
+    path.write_text("\n".join(deck))
+    print(f"count_falls: ngspice on {points}")
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60, cwd=folder)
+    found = re.search(r"(?m)^blank_extra_falls = (-?\d+)$", done.stdout)
+    return int(found.group(1)) if found else None
+
+
+# A dip to just under VDD/2 before the legal fall counts as a fall, one just over it does not
+@pytest.mark.parametrize("points, extra", [
+    ("0 1.2 300n 1.2 301n 0", 0),
+    ("0 1.2 100n 1.2 101n 0.59 104n 0.59 105n 1.2 300n 1.2 301n 0", 1),
+    ("0 1.2 100n 1.2 101n 0.61 104n 0.61 105n 1.2 300n 1.2 301n 0", 0),
+    ("0 1.2 100n 1.2 101n 0 200n 0 201n 1.2 300n 1.2 301n 0", 1),
+    ("0 1.2 400n 1.2", -1),
+])
+def test_bench_counts_every_fall_of_blank(tmp_path, points, extra):
+    assert count_falls(tmp_path, "blank", points) == extra
+
+
+def test_fall_count_of_a_missing_net_prints_no_figure(tmp_path):
+    assert count_falls(tmp_path, "nonet", "0 1.2 300n 1.2 301n 0") is None
