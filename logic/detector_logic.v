@@ -18,6 +18,7 @@ module detector_logic (
 
     wire clear = PD | ~BIAS_OK;
     reg [2:0] count;
+    reg done;
 
     // Saturating count of CK rising edges, held at zero while clear
     always @(posedge CK or posedge clear) begin
@@ -27,10 +28,19 @@ module detector_logic (
             count <= count + 3'd1;
     end
 
+    // Register the end of blanking at the edge that finds the count at 6 or 7, as the transistor logic does, since
+    // a decode of count 7 from the counter's bits can glitch at its steps
+    always @(posedge CK or posedge clear) begin
+        if (clear)
+            done <= 1'b0;
+        else
+            done <= count[2] & count[1];
+    end
+
     assign EN1 = C_A & ~PD;
     assign EN2 = C_B & ~PD;
     assign EN = EN1 | EN2 | CK;
     assign ENB = ~EN;
-    assign BLANK = clear | (count != 3'd7);
+    assign BLANK = clear | ~done;
 
 endmodule

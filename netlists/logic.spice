@@ -28,18 +28,48 @@ MNENB2 ENB EN2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MNENB3 ENB CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPEN EN ENB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
 MNEN EN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFFDONEA1 FFDONE_A FFDONE_B VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONEA2 FFDONE_A FFDONE_S VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MNFFDONEA1 FFDONE_A FFDONE_B FFDONEA_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONEA2 FFDONEA_N1 FFDONE_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFFDONES1 FFDONE_S FFDONE_A VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONES2 FFDONE_S CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONES3 FFDONE_S CK VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MNFFDONES1 FFDONE_S FFDONE_A FFDONES_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONES2 FFDONES_N1 CLRB FFDONES_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONES3 FFDONES_N2 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFFDONER1 FFDONE_R FFDONE_S VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONER2 FFDONE_R CK VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONER3 FFDONE_R FFDONE_B VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MNFFDONER1 FFDONE_R FFDONE_S FFDONER_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONER2 FFDONER_N1 CK FFDONER_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONER3 FFDONER_N2 FFDONE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFFDONEB1 FFDONE_B FFDONE_R VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONEB2 FFDONE_B CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONEB3 FFDONE_B SIX VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MNFFDONEB1 FFDONE_B FFDONE_R FFDONEB_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONEB2 FFDONEB_N1 CLRB FFDONEB_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONEB3 FFDONEB_N2 SIX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFFDONEQ1 DONE FFDONE_S VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONEQ2 DONE DONEB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MNFFDONEQ1 DONE FFDONE_S FFDONEQ_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONEQ2 FFDONEQ_N1 DONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPFFDONEN1 DONEB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONEN2 DONEB CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPFFDONEN3 DONEB FFDONE_R VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MNFFDONEN1 DONEB DONE FFDONEN_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONEN2 FFDONEN_N1 CLRB FFDONEN_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNFFDONEN3 FFDONEN_N2 FFDONE_R VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPBLANK1 BLANK CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
-MPBLANK2 BLANK SAT VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
+MPBLANK2 BLANK DONE VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1
 MNBLANK1 BLANK CLRB BLANK_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MNBLANK2 BLANK_N1 SAT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNBLANK2 BLANK_N1 DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPSATB1 SATB Q0 VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPSATB2 SATB Q1 VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPSATB3 SATB Q2 VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNSATB1 SATB Q0 SATB_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MNSATB2 SATB_N1 Q1 SATB_N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MNSATB3 SATB_N2 Q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-MPSAT SAT SATB VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
-MNSAT SAT SATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPD01 D0 Q0 VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPD02 D0 SATB VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MND01 D0 Q0 D0_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -74,6 +104,10 @@ MPD21 D2 X2 VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPD22 D2 SATB VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MND21 D2 X2 D2_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MND22 D2_N1 SATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MPSIX1 SIX_P1 Q1B VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
+MPSIX2 SIX Q2B SIX_P1 VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
+MNSIX1 SIX Q1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+MNSIX2 SIX Q2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPFF0A1 FF0_A FF0_B VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPFF0A2 FF0_A FF0_S VDDC VDDC sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNFF0A1 FF0_A FF0_B FF0A_N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

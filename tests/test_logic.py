@@ -36,7 +36,8 @@ def test_model_passes_its_testbench(icarus, tmp_path):
 
 # Models each wrong in one way, which the testbench must stop on
 @pytest.mark.parametrize("old, new", [
-    ("assign BLANK = clear | (count != 3'd7);", "assign BLANK = clear | (count < 3'd4);"),
+    ("done <= count[2] & count[1];", "done <= count[2];"),
+    ("assign BLANK = clear | ~done;", "assign BLANK = clear;"),
     ("        else if (count != 3'd7)\n            count <= count + 3'd1;", "        else\n            count <= count + 3'd1;"),
     ("assign EN = EN1 | EN2 | CK;", "assign EN = EN1 | EN2;"),
     ("wire clear = PD | ~BIAS_OK;", "wire clear = PD;"),
@@ -79,7 +80,7 @@ def test_every_device_is_named_once_and_sized_by_its_domain():
 def test_only_the_gates_that_hold_the_outputs_stay_powered():
     """In power-down the powered gates alone set EN1, EN2, EN, ENB and BLANK; the counter hangs from VDDC."""
     powered = {gate.name for gate in logic.powered_gates()}
-    assert powered == {"PDB", "CLR", "CLRB", "CAB", "EN1", "CBB", "EN2", "ENB", "EN", "BLANK"}
+    assert powered == {"PDB", "CLR", "CLRB", "CAB", "EN1", "CBB", "EN2", "ENB", "EN", "FFDONE", "BLANK"}
     assert {gate.supply for gate in logic.counter_gates()} == {"VDDC"}
     assert {gate.supply for gate in logic.powered_gates()} == {"VDD"}
 
@@ -169,3 +170,17 @@ def test_bench_counts_every_fall_of_blank(tmp_path, points, extra):
 
 def test_fall_count_of_a_missing_net_prints_no_figure(tmp_path):
     assert count_falls(tmp_path, "nonet", "0 1.2 300n 1.2 301n 0") is None
+
+
+def test_blank_takes_no_counter_bit():
+    """BLANK is a NAND of CLRB and DONE, and DONE comes from one flip-flop on VDD alone, so a counter step that
+    moves several bits at once cannot reach BLANK between CK edges."""
+    gates = {gate.name: gate for gate in logic.gates()}
+    assert {mos.gate for _, mos in gates["BLANK"].devices} == {"CLRB", "DONE"}
+    drivers = [gate.name for gate in logic.gates() if any("DONE" in (mos.drain, mos.source) for _, mos in gate.devices)]
+    assert drivers == ["FFDONE"]
+    done = gates["FFDONE"]
+    assert (done.kind, done.supply) == ("flip_flop", "VDD")
+    assert {mos.gate for _, mos in done.devices if not mos.gate.startswith("FFDONE")} == {"CK", "CLRB", "SIX", "DONE",
+                                                                                           "DONEB"}
+    assert {mos.gate for _, mos in gates["SIX"].devices} == {"Q1B", "Q2B"}

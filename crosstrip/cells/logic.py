@@ -39,23 +39,27 @@ HEADER = Mos("MHD", "pmos", COUNTER_SUPPLY, "PD", "VDD", "VDD", 4.0, 1.0, 1)
 def powered_gates():
     """The gates on VDD, in the order of the schematic and of the upper row."""
     on = POWERED
-    # Power-down and clear, EN1, EN2, EN and ENB, and BLANK while clear or under seven counted edges
+    # Power-down and clear, EN1, EN2, EN and ENB, and BLANK while clear or until the seventh counted edge.
+    # BLANK takes a registered flag, DONE, set at the edge that finds the count at 6 or 7, because a decode of
+    # count 7 from the bits dips at the steps from 3 to 4 and from 5 to 6. DONE's flip-flop stays on VDD so that
+    # its clear completes while PD is high: in the logic bench's 20 ns power-down VDDC sagged to 0.44 V and the
+    # counter's bits stayed near 0.7 V until PD fell
     return [inverter("PDB", "PD", "PDB", on), nand("CLR", ["PDB", "BIAS_OK"], "CLR", on),
             inverter("CLRB", "CLR", "CLRB", on),
             inverter("CAB", "C_A", "CAB", on), nor("EN1", ["CAB", "PD"], "EN1", on),
             inverter("CBB", "C_B", "CBB", on), nor("EN2", ["CBB", "PD"], "EN2", on),
             nor("ENB", ["EN1", "EN2", "CK"], "ENB", on), inverter("EN", "ENB", "EN", on),
-            nand("BLANK", ["CLRB", "SAT"], "BLANK", on)]
+            flip_flop("FFDONE", "SIX", "DONE", "DONEB", style=on), nand("BLANK", ["CLRB", "DONE"], "BLANK", on)]
 
 
 def counter_gates():
     """The saturating counter of CK rising edges on VDDC: each bit toggles on its carry until all three are set."""
     c = COUNTER
-    return [nand("SATB", ["Q0", "Q1", "Q2"], "SATB", c), inverter("SAT", "SATB", "SAT", c),
+    return [nand("SATB", ["Q0", "Q1", "Q2"], "SATB", c),
             nand("D0", ["Q0", "SATB"], "D0", c), aoi22("X1", "Q1", "Q0B", "Q1B", "Q0", "X1", c),
             nand("D1", ["X1", "SATB"], "D1", c), nand("C01B", ["Q0", "Q1"], "C01B", c),
             inverter("C01", "C01B", "C01", c), aoi22("X2", "Q2", "C01B", "Q2B", "C01", "X2", c),
-            nand("D2", ["X2", "SATB"], "D2", c)] + \
+            nand("D2", ["X2", "SATB"], "D2", c), nor("SIX", ["Q1B", "Q2B"], "SIX", c)] + \
         [flip_flop(f"FF{bit}", f"D{bit}", f"Q{bit}", f"Q{bit}B", style=c) for bit in range(3)]
 
 
