@@ -540,7 +540,7 @@ The supply and standby benches also hold a detector on its own supply, so the co
 
 ### Layout of the detector
 
-`crosstrip/cells/detector.py` draws the detector from the comparator, the bias generator and the logic as they are drawn on their own, and `make layout` writes `build/gds/detector.gds`. Comparators A and B are turned a quarter so that their inputs face the bottom edge and their outputs the top edge, and B is A mirrored about a vertical line 4 um from the bias generator's centre. The bias generator stands between them with its decoupling array above its circuit, and the logic stands above the array on the output side. The detector is 372.6 x 218.3 um (81319 um2, signoff's area figure), 321 devices.
+`crosstrip/cells/detector.py` draws the detector from the comparator, the bias generator and the logic as they are drawn on their own, and `make layout` writes `build/gds/detector.gds`. Comparators A and B are turned a quarter so that their inputs face the bottom edge and their outputs the top edge, and B is A mirrored about a vertical line 4 um from the bias generator's centre. The bias generator stands between them with its decoupling array above its circuit, and the logic stands above the array on the output side. The detector is 372.6 x 236.3 um, 355 devices, in the GDS that `make layout` builds at the commit that registered BLANK, where the logic grew by BLANK's flag. It was 372.6 x 218.3 um (81319 um2, signoff's area figure), 321 devices, at commit 53bf082, where the DRC, LVS and wakeup figures below were made. No DRC or LVS was run on the detector with the new logic.
 
 | Edge | Ports |
 |---|---|
@@ -566,7 +566,7 @@ One wakeup run at typical (`signoff sim wakeup --corner tt_1v20_27c` on that scr
 | wakeup.blank_1p5mhz_us | 4.035 | 2.722 |
 | wakeup.blank_margin_ns | 1388.6 | 548.4 |
 
-The blanking figures of the extracted detector are not BLANK's release but a glitch. An ngspice run of the 1.5 MHz BLANK case on each view, with the counter's bits probed, shows BLANK dropping to 0.11 V, below VDD/2 for 3.0 ns, at the CK edge where the counter steps from 3 to 4. There Q2 rises before Q0 and Q1 fall, so the decode of count 7 sees all three bits high for a moment. The schematic takes the same step without a dip. In that run the extracted counter also missed the first CK edge, which came while its clear was still ending, so BLANK's real release there is one period later than on the schematic, as the plan allows. The wakeup bench measures BLANK's first fall, so it reports the glitch. The logic alone, extracted with parasitics "c" as it is signed off and with "rc", shows the same 3 ns dips at the steps from 3 to 4 and from 5 to 6 (scratch ngspice runs with CK at 1.5 MHz), so they come from the drawn logic's decode and not from the detector's wiring. The logic bench compares the outputs only after each CK edge and does not see them. A BLANK decoded from the counter's bits without such a hazard is needed before the blanking row can move to the extracted detector.
+The blanking figures of the extracted detector in that table are not BLANK's release but a glitch of the logic as it was drawn then. An ngspice run of the 1.5 MHz BLANK case on each view, with the counter's bits probed, showed BLANK dropping to 0.11 V, below VDD/2 for 3.0 ns, at the CK edge where the counter stepped from 3 to 4, and the logic alone showed the same dips at the steps from 3 to 4 and from 5 to 6, extracted with parasitics "c" and with "rc". In that run the extracted counter also missed the first CK edge, which came while its clear was still ending, so BLANK's real release there is one period later than on the schematic, as the plan allows. BLANK now comes from a registered flag, and the logic bench counts every fall of BLANK (Decode hazard of BLANK, below). On the drawn logic it counts no fall beyond the model's at any of the nine corners. The wakeup run on the extracted detector has not been repeated with the new logic.
 
 ## Enable and blanking logic
 
@@ -596,17 +596,37 @@ The detector (`crosstrip/cells/detector.py`) now has the plan's ports, VDD, VSS,
 
 ### Verilog model and Icarus testbench
 
-`logic/detector_logic.v` is the reference model, and `logic/detector_logic_tb.v` its self-checking testbench (`make logic`, which `make check` calls). The testbench tries every combination of C_A, C_B, CK and PD, sweeps the phase of CK against the release of PD and BIAS_OK over a whole period in 16 steps at 1.5 MHz and at 3 MHz, and checks at each step that BLANK falls six to seven periods after BIAS_OK. It then checks saturation at 7 over 20 more edges, a clear while CK is high followed by counting from zero, a clear by BIAS_OK alone, and that BLANK stays high for 100 us with CK stopped. It stops with `$fatal` on the first mismatch and ends with a count of its checks (115 passed). In its output the seventh counted edge comes 6.002 to 6.940 periods after BIAS_OK at 1.5 MHz and 6.003 to 6.940 periods at 3 MHz. `tests/test_logic.py` runs it on the model and on six copies of the model each wrong in one way (release at count 4, a counter that wraps, EN without CK, a clear without BIAS_OK, EN1 without PD, a synchronous clear), and each copy must stop it.
+`logic/detector_logic.v` is the reference model, and `logic/detector_logic_tb.v` its self-checking testbench (`make logic`, which `make check` calls). The testbench tries every combination of C_A, C_B, CK and PD, sweeps the phase of CK against the release of PD and BIAS_OK over a whole period in 16 steps at 1.5 MHz and at 3 MHz, and checks at each step that BLANK falls six to seven periods after BIAS_OK. It then checks saturation at 7 over 20 more edges, a clear while CK is high followed by counting from zero, a clear by BIAS_OK alone, and that BLANK stays high for 100 us with CK stopped. It stops with `$fatal` on the first mismatch and ends with a count of its checks (115 passed). In its output the seventh counted edge comes 6.002 to 6.940 periods after BIAS_OK at 1.5 MHz and 6.003 to 6.940 periods at 3 MHz. `tests/test_logic.py` runs it on the model and on seven copies of the model each wrong in one way (BLANK's flag set at the count of 4, BLANK without the flag, a counter that wraps, EN without CK, a clear without BIAS_OK, EN1 without PD, a synchronous clear), and each copy must stop it. The model registers BLANK's flag as the transistor logic does: done is set at the CK edge that finds the count at 6 or 7, and BLANK is clear or not done.
 
 ### Transistor logic
 
 `crosstrip/cells/logic.py` writes the logic as static CMOS gates (`netlists/logic.spice`), every NMOS 0.3/0.13 um. The counter and its next-state gates hang from VDDC, which the header MHD (a 4/1 um PMOS, gate PD) opens from VDD while PD is low, and their PMOS are 0.6/0.13 um. The gates that stay powered, those that hold EN1 and EN2 low and BLANK high in power-down (PDB, CLR, CLRB, CAB, CBB, EN1, EN2, ENB, EN and BLANK's NAND), have PMOS of 0.6/0.5 um (Power-down of the logic, below). The counter's next state is a NAND3 of the three bits (SATB), each bit toggling on its carry through an AOI22 exclusive-NOR and a NAND with SATB, so that all three hold at 7. Each flip-flop is the six-NAND rising-edge flip-flop: two input gates that hold S and R high while CK is low, and an output latch that S or R sets or resets when CK rises. The one of S and R that falls locks the other input gate, so a change of D after the edge reaches no output until the next rising edge. CLRB enters the S gate, the D gate and the QB gate, so the clear holds Q low, and a clear that ends while CK is high leaves Q low until the next rising edge. Q and QB both feed the next-state gates, and CK drives the flip-flops directly, with no clock phases.
 
-The first transistor logic used master-slave flip-flops of transmission gates, clocked by CKB and CKI from two inverters. Both latches then conduct for the one inverter delay between CKB and CKI at each CK edge. In ngspice runs of the logic bench at nine corners (scratch decks of the committed bench that wrote the internal nodes), the counter's next state reached the master 70 ps to 195 ps after CKI at the rising edge (least at ff_1v32_m40c), and at the falling edge the master's new value reached the slave's gate node only 23 ps to 73 ps after CKI fell. The CI run of that logic counted 4 errors at ff_1v08_85c, where the runs here counted none; the cause of that difference was not found. With the six-NAND flip-flops, the first change of any D after a rising CK edge comes 111 ps (ff_1v32_m40c) to 245 ps (ss_1v08_m40c) after the last of S and R has fallen through VDD/2, in the same kind of runs, and there is no second edge to race. The logic has 171 devices, the header among them. BLANK is a NAND of CLRB and the saturation, and ENB a NOR3 of EN1, EN2 and CK.
+The first transistor logic used master-slave flip-flops of transmission gates, clocked by CKB and CKI from two inverters. Both latches then conduct for the one inverter delay between CKB and CKI at each CK edge. In ngspice runs of the logic bench at nine corners (scratch decks of the committed bench that wrote the internal nodes), the counter's next state reached the master 70 ps to 195 ps after CKI at the rising edge (least at ff_1v32_m40c), and at the falling edge the master's new value reached the slave's gate node only 23 ps to 73 ps after CKI fell. The CI run of that logic counted 4 errors at ff_1v08_85c, where the runs here counted none; the cause of that difference was not found. With the six-NAND flip-flops, the first change of any D after a rising CK edge comes 111 ps (ff_1v32_m40c) to 245 ps (ss_1v08_m40c) after the last of S and R has fallen through VDD/2, in the same kind of runs, and there is no second edge to race. The logic has 205 devices, the header among them. BLANK is a NAND of CLRB and DONE, a flag that a fourth flip-flop on VDD sets at the seventh counted edge (Decode hazard of BLANK), and ENB a NOR3 of EN1, EN2 and CK.
+
+### Decode hazard of BLANK
+
+Each flip-flop's output latch is two NAND gates, Q = NAND(S, QB) and QB = NAND(Q, CLRB, R). At a rising CK edge a bit that sets sees S fall, so its Q rises one gate delay later and its QB after that. A bit that resets sees R fall, so its QB rises first and its Q falls one gate delay after the rising bits. Every step of the binary count in which a bit rises while lower bits fall therefore passes through a state in which the old ones and the new one are all high, for about one gate delay. On the drawn logic a gate delay is of the order of a nanosecond, because each Q carries tens of femtofarads of wiring.
+
+| Step | Q2 Q1 Q0 | Passing state | Decode of count 7 |
+|---|---|---|---|
+| 0 to 1 | 000 to 001 | none | low |
+| 1 to 2 | 001 to 010 | 011 | low |
+| 2 to 3 | 010 to 011 | none | low |
+| 3 to 4 | 011 to 100 | 111 | pulses high |
+| 4 to 5 | 100 to 101 | none | low |
+| 5 to 6 | 101 to 110 | 111 | pulses high |
+| 6 to 7 | 110 to 111 | none | rises |
+
+The first logic took BLANK from that decode, NAND(CLRB, SAT) with SAT the AND of the three bits, so BLANK dipped at the steps from 3 to 4 and from 5 to 6. The logic bench now counts BLANK's falls (Logic bench, below), and on that logic `signoff sim signoff/detector.toml logic` at the commit that added the row blank_glitch counted 7 falls where the model has 2, at seven corners, and 6 at ff_1v08_85c and ff_1v32_85c, with 0 errors at the checks. In a probe of that run's deck at tt_1v20_27c BLANK fell through VDD/2 at both steps of each rate for 2.6 ns to 3.3 ns. It also fell for 2.2 ns at the end of the bench's 20 ns power-down pulse, which came at count 7. There VDDC sagged to 0.44 V while PD was high, the counter's bits stayed near 0.7 V, and SAT came back high with VDDC while CLRB rose. The ff corners at 85 °C counted one dip fewer.
+
+BLANK is now the NAND of CLRB and DONE, the output of a fourth six-NAND flip-flop (FFDONE) with asynchronous clear, whose D input is SIX = NOR(Q1B, Q2B), that is Q1 and Q2, the count at 6 or 7. SIX has settled long before each rising edge, a whole CK period less the counter's delay. At the first six counted edges the count before the edge is 0 to 5, SIX is low and DONE stays low. At the seventh the count is 6, so DONE rises and BLANK falls one flip-flop delay and one NAND delay after the edge, the plan's timing. Later edges find the count held at 7 and keep DONE high. DONE can change only at a rising CK edge or at the clear, so no counter step reaches BLANK. SIX can move after an edge, three gate delays after CK at the earliest (the counter's S or R, its Q or QB, then the NOR), but by then the S or R of FFDONE has fallen, one gate delay after CK, and locks its input. At the step from 3 to 4 SIX does not even move, because Q1B rises before Q2B falls.
+
+FFDONE hangs from VDD with the powered gates' sizes, not from VDDC, so that its clear completes while PD is high. On VDDC its clear would hang on VDDC, which sags while PD is high, as the counter's does. The counter's own clear still completes only after such a short power-down ends (Power-down of the logic). The logic bench on the new logic is below.
 
 ### Layout of the logic
 
-`crosstrip/cells/logic.py` draws the logic from the same list of gates that writes its schematic (`gates()`), so both views hold the same devices under the same names (`make logic-schematic` draws it and rewrites `netlists/logic.spice`). The gates stand in two gate rows (`crosstrip/layout/gates.py`) in the schematic's order: the powered gates on VDD above, and the counter's next-state gates and its three flip-flops on VDDC below, with the header MHD, a one-finger row of the long-gate device layer in its own n-well on VDD, 3 um left of the counter's n-well. Each gate is a short-gate cell of its PMOS row above its NMOS row, and each row runs its supply and VSS, their taps and one n-well through the 1 um gaps between gates. The router joins the two rows' VSS rails, the upper row's VDD rail with the header's source, and the lower row's VDDC rail with the header's drain. The nets between gates run on the router's Metal3 columns and Metal4 trunks above the rows, each landing on a Metal2 piece run 1.5 um left of the gate's bus, clear of the gate's own Metal3 joins. C_A, C_B, CK, PD and BIAS_OK leave on Metal4 pins at the left edge, EN1, EN2, EN, ENB and BLANK at the right edge, VDD and VSS are labelled on the row's Metal2 rails, and every other net is labelled on a wire of the top cell. No kit standard cell is used. The logic is 173.5 x 47.7 um (8272 um2, signoff's area figure), 171 devices.
+`crosstrip/cells/logic.py` draws the logic from the same list of gates that writes its schematic (`gates()`), so both views hold the same devices under the same names (`make logic-schematic` draws it and rewrites `netlists/logic.spice`). The gates stand in two gate rows (`crosstrip/layout/gates.py`) in the schematic's order: the powered gates and DONE's flip-flop on VDD above, and the counter's next-state gates and its three flip-flops on VDDC below, with the header MHD, a one-finger row of the long-gate device layer in its own n-well on VDD, 3 um left of the counter's n-well. Each gate is a short-gate cell of its PMOS row above its NMOS row, and each row runs its supply and VSS, their taps and one n-well through the 1 um gaps between gates. The router joins the two rows' VSS rails, the upper row's VDD rail with the header's source, and the lower row's VDDC rail with the header's drain. The nets between gates run on the router's Metal3 columns and Metal4 trunks above the rows, each landing on a Metal2 piece run 1.5 um left of the gate's bus, clear of the gate's own Metal3 joins. C_A, C_B, CK, PD and BIAS_OK leave on Metal4 pins at the left edge, EN1, EN2, EN, ENB and BLANK at the right edge, VDD and VSS are labelled on the row's Metal2 rails, and every other net is labelled on a wire of the top cell. No kit standard cell is used. The logic is 175.2 x 65.7 um (11507 um2, signoff's area figure), 205 devices. DONE's flip-flop, the tallest gate cell, makes the upper row taller, and the logic was 173.5 x 47.7 um (8272 um2) with 171 devices before it.
 
 `signoff/detector.toml` lists the logic with its layout, and one cell of each gate kind (gate_inverter to gate_flip_flop). All of them pass DRC on the kit's deck and LVS with pins and device sizes in the `signoff run` at the commit that added the header. In a `signoff run` made while the logic was drawn as one row, without the header, the logic was extracted with parasitics "rc" into 1746 resistors and 3855 capacitors. Every net's bus spans its whole gate cell and the nets between gates run along the row, so the wiring dominates the load: in that extraction CK carries 128 fF and CLRB 134 fF, the counter's Q0 88 fF, and a flip-flop's inner S node 46 fF, against about 1 fF of gate that each device input adds.
 
@@ -630,13 +650,13 @@ The counter's margin to the 100 ns that CK is high is 93.9 ns at the worst corne
 
 ### Logic bench
 
-`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. The transistor run uses Gear's method with trtol at 1, reltol at 1e-4, steps of up to 5 ns and 1 Tohm from every node to ground (rshunt, 1.3 pA at 1.32 V). Without rshunt the time step fell too small at a CK edge at ff_1v08_m40c, and the same happened at a trtol of 2 at ff_1v32_m40c and at the default trtol at ff_1v08_m40c, in ngspice runs of the six-NAND logic at nine corners. Steps of up to 20 ns, or a reltol of 5e-4, let the time step fall too small at two corners of the logic or of the logic_ck_dropped fault's logic. Every one of those runs that ended gave the same counter state and BLANK at every check. Runs with Gear at a reltol of 1e-3 took steps of up to 0.25 ns through a CK edge, longer than several gate delays, and ended with wrong counter states for either kind of flip-flop, so the bench keeps the tight tolerances.
+`benches/logic.sp` (written by `crosstrip/logicbench.py`, `make logic-bench`) drives the transistor logic and the Verilog model with the same sequence of inputs, in two circuits that the deck runs one after the other. The transistor logic runs first, at VDD. The deck then loads `benches/logic_model.cir`, in which the model, compiled by vlnggen (Verilator) into `build/logic/detector_logic.so` (`make cosim`, which `make signoff` and `make test` run first), runs through d_cosim between ADC and DAC bridges on the same input sequence at 1 V. The two are not in one circuit, because with d_cosim in the same run as the transistor logic the time step fell too small at the logic's switching in four of the nine corners of the logic_ck_dropped fault's run (`signoff run` while the bench was written), which leaves the fault uncaught. The sequence tries every combination of C_A, C_B and CK with PD low and four with PD high, then releases PD and BIAS_OK and gives 12 CK edges at 1.5 MHz and 12 at 3 MHz, each followed by a pulse on C_A or C_B, with PD pulsed high for 20 ns during the ninth CK pulse at 3 MHz, and BIAS_OK dropped at the end of each rate. Every output of both is read 10 ns before each input change, 119 times, and errors counts the outputs that differ, for the row enable_logic. Between the checks the deck counts BLANK's falls through half its swing over each whole run, at every time point of the transistor run against VDD/2 and of the model's against 0.5 V. blank_falls is the transistor logic's count, and blank_extra_falls, that count less the model's, must be 0 for the own row blank_glitch, so a dip between two checks fails and so does a missing fall. The figure is printed only when both counts were read. `tests/test_logic.py` runs the deck's counting lines in ngspice on a piecewise-linear BLANK at VDD = 1.2 V beside a model BLANK that falls once: a dip to 0.59 V before the real fall counts as an extra fall, a dip to 0.61 V does not, a second real fall counts, no fall gives -1, and a net that is not there prints no figure. The transistor run uses Gear's method with trtol at 1, reltol at 1e-4, steps of up to 5 ns and 1 Tohm from every node to ground (rshunt, 1.3 pA at 1.32 V). Without rshunt the time step fell too small at a CK edge at ff_1v08_m40c, and the same happened at a trtol of 2 at ff_1v32_m40c and at the default trtol at ff_1v08_m40c, in ngspice runs of the six-NAND logic at nine corners. Steps of up to 20 ns, or a reltol of 5e-4, let the time step fall too small at two corners of the logic or of the logic_ck_dropped fault's logic. Every one of those runs that ended gave the same counter state and BLANK at every check. Runs with Gear at a reltol of 1e-3 took steps of up to 0.25 ns through a CK edge, longer than several gate delays, and ended with wrong counter states for either kind of flip-flop, so the bench keeps the tight tolerances.
 
 d_cosim takes the model's ports in the order the compiled model lists them, which for Verilator puts the edge-sensitive inputs first, so the model declares CK, PD and BIAS_OK ahead of C_A and C_B, and `make cosim` checks the compiled order against the deck's and fails on a difference.
 
 The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops CK from the gate that makes ENB in a copy, and `make logic-schematic` draws the layout and rewrites the schematic from the patched generator, so signoff extracts the patched layout. The row enable_logic, now judged on the extracted logic, must then fail.
 
-Since the logic is drawn, signoff runs the bench on its extracted netlist. In a `signoff run` made while the logic was drawn, on its "rc" extraction, every corner counted 0 errors in 119 checks, and the nine runs took 1917 s summed, about 210 s a corner against about 60 s on the schematic, on a machine loaded with other runs. Scratch runs of that deck at typical on the "rc" netlist, four at a time, took 186 s as committed, 181 s with steps of up to 10 ns, 147 s at a reltol of 3e-4 and 122 s at 1e-3, each with 0 errors, so the tolerances stay and the logic takes the "c" extraction (Layout of the logic).
+With BLANK's flag, `signoff sim signoff/detector.toml logic` at the commit that registered BLANK counted 0 errors in 119 checks and 2 falls of BLANK, the model's, at each of the nine corners on the logic extracted with parasitics "c" (Decode hazard of BLANK has the figures before). It took 16 minutes on two cores, shared with the flip-flop, VDDC, standby and wakeup runs, where the same bench on the first logic had taken about 6 minutes alone. Since the logic is drawn, signoff runs the bench on its extracted netlist. In a `signoff run` made while the logic was drawn, on its "rc" extraction, every corner counted 0 errors in 119 checks, and the nine runs took 1917 s summed, about 210 s a corner against about 60 s on the schematic, on a machine loaded with other runs. Scratch runs of that deck at typical on the "rc" netlist, four at a time, took 186 s as committed, 181 s with steps of up to 10 ns, 147 s at a reltol of 3e-4 and 122 s at 1e-3, each with 0 errors, so the tolerances stay and the logic takes the "c" extraction (Layout of the logic).
 
 ### Wake-up with the logic
 
@@ -661,7 +681,7 @@ Review U1 found that the logic at 0.13 um everywhere leaks more than the plan's 
 
 In the `signoff run` at the commit that added the header, logic_na is at most 5.82 nA (ff_1v32_85c), under the own row logic_standby's 20 nA at every corner, and the detector's power-down current detector_na is at most 33.4 nA, under the 100 nA stretch row, where it was 101.8 nA. Both are measured on the schematic, because the standby bench also holds the detector, which is not drawn yet, so the row logic_standby stays on `signoff/pending` until it is.
 
-With the header, the counter's clear must outlast VDDC's recovery after a power-down long enough to have drained it. `benches/vddc.sp` starts the drawn logic with VDDC at 0 V (uic) and PD high, lets PD fall at 10 ns, and measures the time to VDDC at 90 % of VDD: 5.6 ns (ff_1v32_m40c) to 11.9 ns (ss_1v08_85c) on the extracted logic (`signoff sim signoff/detector.toml vddc` at the commit that added the header). Inside the detector the clear holds until BIAS_OK rises, which the wakeup bench finds 17.9 ns (ff_1v32_85c) to 80.4 ns (ss_1v08_m40c) after PD falls in the same signoff run, and 51.9 ns at ss_1v08_85c. The own row vddc_recovery holds VDDC's recovery to at most 17 ns at every corner, under the earliest BIAS_OK. The logic bench's 20 ns power-down pulse, with BIAS_OK high, ends its clear within a gate delay of PD falling, but VDDC can lose only leakage in 20 ns, so the bench does not exercise this recovery. Its first check after the pulse comes 20 ns after PD falls, within one CK period, and every check is right at all nine corners on the extracted logic (0 errors in the same signoff run).
+With the header, the counter's clear must outlast VDDC's recovery after a power-down long enough to have drained it. `benches/vddc.sp` starts the drawn logic with VDDC at 0 V (uic) and PD high, lets PD fall at 10 ns, and measures the time to VDDC at 90 % of VDD: 5.6 ns (ff_1v32_m40c) to 11.9 ns (ss_1v08_85c) on the extracted logic (`signoff sim signoff/detector.toml vddc` at the commit that added the header). Inside the detector the clear holds until BIAS_OK rises, which the wakeup bench finds 17.9 ns (ff_1v32_85c) to 80.4 ns (ss_1v08_m40c) after PD falls in the same signoff run, and 51.9 ns at ss_1v08_85c. The own row vddc_recovery holds VDDC's recovery to at most 17 ns at every corner, under the earliest BIAS_OK. The logic bench's 20 ns power-down pulse, with BIAS_OK high, ends the clear within a gate delay of PD falling. VDDC does not drain in 20 ns, but it sags while the counter clears: in a probe of the bench's deck at tt_1v20_27c, on the logic as drawn before BLANK's flag, VDDC fell to 0.44 V while PD was high and the counter's bits stayed near 0.7 V, because a clearing QB cannot rise above VDDC. The bits reached 0 V within about 7 ns of PD falling, as VDDC came back, so in that bench the counter's clear finishes in a race with the end of PD, which it won at every corner (0 errors in both signoff sim runs of Decode hazard of BLANK). Inside the detector the clear holds until BIAS_OK rises, after VDDC's recovery, so there is no such race there. DONE's flip-flop is on VDD and clears while PD is high.
 
 ## Threshold and delay script
 
@@ -794,13 +814,13 @@ The figures below come from `signoff run signoff/detector.toml` (signoff 1.6c) a
 | gate_nor3 | clean | 6 devices, 8 ports match | 121.93 | 22.39 |
 | gate_aoi22 | clean | 8 devices, 10 ports match | 164.27 | 34.57 |
 | gate_flip_flop | clean | 32 devices, 21 ports match | 832.70 | 248.21 |
-| logic | clean | 171 devices, 12 ports match | 8272.0 | 1297.5 (parasitics "c") |
+| logic | clean | 205 devices, 12 ports match | 11507.1 | 1599.0 (parasitics "c") |
 
 The short-gate cells' six rows come from the `signoff run` in `make check` at the commit that added the short-gate style, where the other cells gave the same figures as above. The comparator's row and the four mirror rows come from the `signoff run` in `make check` at the commit that drew the comparator, where the nets of a two-line cell's narrower line were cut to that line (the cascodes' nets of the mirrors), which took mirror_nmos from 236.83 fF to 204.46 fF, mirror_pmos from 129.15 fF to 102.70 fF, mirror_nmos_min from 28.26 fF and mirror_nmos_max from 1035.78 fF; every other cell gave the same figures there.
 
 The rows of the three resistor cells, the three ratioed pairs and the bias generator come from the drc, lvs and pex checks of `signoff run signoff/detector.toml --only drc,lvs,pex -v` at the commit that drew R in one segment, with parasitics "rc"; Magic's resistance extraction ran on the resistor cells although they hold no MOS.
 
-The rows of the seven gate cells and the logic come from `make signoff` at the commit that added the header over the counter, the gate cells with parasitics "rc" and the logic with "c" (Layout of the logic).
+The rows of the seven gate cells come from `make signoff` at the commit that added the header over the counter, with parasitics "rc". The logic's row comes from `signoff run signoff/detector.toml --only drc,lvs,pex` at the commit that registered BLANK, with parasitics "c" (Layout of the logic), where every one of the 40 drawn cells passed all three checks. At the commit that added the header the logic had 171 devices, 8272.0 um² and 1297.5 fF.
 
 mirror_nmos and mirror_pmos carry 0.44 fF and 0.22 fF more wiring than at the commit before, from the Metal1 bars that now join a dummy's pads on the rail bus. The same run catches the planted aabb_pair, ring_gap and cap_blocks faults. `make rings` at the same commit passes the ring check on both mirrors. In its output mirror_nmos's ring encloses 113.92 by 11.21 um (1277.04 um²) and mirror_pmos's 69.38 by 13.20 um (915.82 um²), which `tests/test_ring.py` holds against a hand calculation from the finger pitch, the bus bank and the ring spacing. The specification rows of the detector stay open until the comparator is built and measured, and `signoff/pending` lists them with the parts still to be built.
 
