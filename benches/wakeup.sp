@@ -42,7 +42,10 @@ Cblank blank 0 50f
 * runs while it was drawn). 1 Tohm from every node to ground: the operating point ahead of each transient is taken
 * in power-down, where at ss_1v32_m40c gmin and source stepping and the transient fallback all failed (the CI run
 * at the commit that wrote the mirror as parallel devices)
-.option method=gear trtol=1 reltol=1e-4
+* gmin at 1e-13, a tenth of ngspice's default: with BLANK's flag flip-flop added to the logic, the release with VFB
+* above the trip point at ss_1v08_m40c stopped with its time step too small at NP while BIAS_OK's latch switched,
+* and with this gmin it ran on (signoff sim and ngspice runs of that deck made while the flag was added)
+.option method=gear trtol=1 reltol=1e-4 gmin=1e-13
 .option rshunt=1e12
 
 .control

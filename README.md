@@ -640,13 +640,13 @@ Review U3 asks that each kind of timing figure be held within 1.5 times against 
 
 | Figure | Drawn logic, ss_1v08_m40c | Loaded schematic, ss_1v08_m40c | Ratio | Bare schematic, ss_1v08_m40c | Drawn logic, ff_1v32_85c |
 |---|---|---|---|---|---|
-| ff_clk_q_ns | 3.184 | 3.685 | 0.86 | 0.428 | 1.364 |
-| ff_clear_q_ns | 5.882 | 5.197 | 1.13 | 0.487 | 2.191 |
-| ff_ck_high_min_ns | 6.125 | 4.903 | 1.25 | 0.404 | 2.398 |
+| ff_clk_q_ns | 3.193 | 3.695 | 0.86 | 0.428 | 1.375 |
+| ff_clear_q_ns | 6.221 | 5.556 | 1.12 | 0.487 | 2.297 |
+| ff_ck_high_min_ns | 6.421 | 5.037 | 1.27 | 0.404 | 2.566 |
 
-The drawn figures come from the `signoff run` at the commit that added the header, on the logic extracted with parasitics "c", and the loaded and bare schematic's from ngspice runs of the same deck through `crosstrip.sim.bench` (the loaded one as `make fftiming` runs it) at that commit. CLRB to Q is slow because CLRB carries 124 fF and falls slowly, and its path is two stages: QB rising through one 0.6 um PMOS, then Q falling through two NMOS in series.
+The drawn figures come from `signoff sim signoff/detector.toml flipflop` at the commit that registered BLANK, on the logic extracted with parasitics "c", and the loaded schematic's from `crosstrip.sim.fftiming` at that commit, given that run's log (`--drawn-log`), which printed PASS. The bare schematic's come from an ngspice run of the same deck through `crosstrip.sim.bench` at the commit that added the header. At that commit the drawn logic gave 3.184, 5.882 and 6.125 ns at ss_1v08_m40c in the `signoff run`. CLRB now also runs to DONE's flip-flop in the upper row, the likely cause of the longer CLRB to Q. CLRB to Q is slow because CLRB carries 124 fF and falls slowly, and its path is two stages: QB rising through one 0.6 um PMOS, then Q falling through two NMOS in series.
 
-The counter's margin to the 100 ns that CK is high is 93.9 ns at the worst corner, ss_1v08_m40c, where it counts CK high times down to 6.13 ns; at ff_1v32_85c it counts down to 2.40 ns.
+The counter's margin to the 100 ns that CK is high is 93.6 ns at the worst corner, ss_1v08_m40c, where it counts CK high times down to 6.42 ns; at ff_1v32_85c it counts down to 2.57 ns.
 
 ### Logic bench
 
@@ -654,13 +654,13 @@ The counter's margin to the 100 ns that CK is high is 93.9 ns at the worst corne
 
 d_cosim takes the model's ports in the order the compiled model lists them, which for Verilator puts the edge-sensitive inputs first, so the model declares CK, PD and BIAS_OK ahead of C_A and C_B, and `make cosim` checks the compiled order against the deck's and fails on a difference.
 
-The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops CK from the gate that makes ENB in a copy, and `make logic-schematic` draws the layout and rewrites the schematic from the patched generator, so signoff extracts the patched layout. The row enable_logic, now judged on the extracted logic, must then fail.
+The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops CK from the gate that makes ENB in a copy, and `make logic-schematic` draws the layout and rewrites the schematic from the patched generator, so signoff extracts the patched layout. The row enable_logic, now judged on the extracted logic, must then fail. At the commit that registered BLANK the patch's line numbers were written afresh, and in a copy of that commit with the patch applied, `make logic-schematic cosim` and `signoff sim signoff/detector.toml logic` counted 60 errors at each of the nine corners (795 s on two cores), while blank_glitch held at 0.
 
 With BLANK's flag, `signoff sim signoff/detector.toml logic` at the commit that registered BLANK counted 0 errors in 119 checks and 2 falls of BLANK, the model's, at each of the nine corners on the logic extracted with parasitics "c" (Decode hazard of BLANK has the figures before). It took 16 minutes on two cores, shared with the flip-flop, VDDC, standby and wakeup runs, where the same bench on the first logic had taken about 6 minutes alone. Since the logic is drawn, signoff runs the bench on its extracted netlist. In a `signoff run` made while the logic was drawn, on its "rc" extraction, every corner counted 0 errors in 119 checks, and the nine runs took 1917 s summed, about 210 s a corner against about 60 s on the schematic, on a machine loaded with other runs. Scratch runs of that deck at typical on the "rc" netlist, four at a time, took 186 s as committed, 181 s with steps of up to 10 ns, 147 s at a reltol of 3e-4 and 122 s at 1e-3, each with 0 errors, so the tolerances stay and the logic takes the "c" extraction (Layout of the logic).
 
 ### Wake-up with the logic
 
-The wakeup bench (`benches/wakeup.sp`) releases PD with CK low with VFB at VREF and 10 mV past each trip point, and takes the time of BIAS_OK's rise from the first run. Two more runs put CK's first rising edge 2 ns after BIAS_OK, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three cases, to BLANK falling. The deck runs ngspice with Gear's method, trtol at 1 and reltol at 5e-4, and so does `tests/test_cosim.py`. With trtol at its default of 7 a 2 ns step took BIAS_OK's rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set before any CK edge. With trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time step too small at SX.
+The wakeup bench (`benches/wakeup.sp`) releases PD with CK low with VFB at VREF and 10 mV past each trip point, and takes the time of BIAS_OK's rise from the first run. Two more runs put CK's first rising edge 2 ns after BIAS_OK, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three cases, to BLANK falling. The deck runs ngspice with Gear's method, trtol at 1 and reltol at 5e-4, and so does `tests/test_cosim.py`. With trtol at its default of 7 a 2 ns step took BIAS_OK's rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set before any CK edge. With trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time step too small at SX. With BLANK's flag in the logic, the release with VFB above the trip point at ss_1v08_m40c stopped with its time step too small at NP of the bias generator, 40 ns after PD fell, while BIAS_OK's latch switched (`signoff sim wakeup --schematic` at the commit that registered BLANK). The logic as it was before ran through the same deck, so it is the step sequence and not the circuit that changed. At a gmin of 1e-13, a tenth of ngspice's default, that release ran through, as it did with the longest step at 2 ns, with rshunt at 1e11 or with reltol at 5e-5 (ngspice runs of the first 400 ns of that deck), and the deck takes that gmin.
 
 `tests/test_cosim.py` runs the same releases at typical with the Verilog model through d_cosim in place of the transistor logic. Each release is a session of its own, because the compiled model keeps its time from one transient to the next, and the DC trip search of the bench is replaced by the trip points of the bench's run, since d_cosim is evaluated in transient analysis only. In its printed output (`pytest -s tests/test_cosim.py`) at the commit that added the logic, EN1 and EN2 settle within 3.3 ns of the transistor logic's times in all three cases, and BLANK falls 1.3 ns later with the model at both rates (4036.8 ns against 4035.5 ns at 1.5 MHz, 2036.8 ns against 2035.5 ns at 3 MHz). The test holds each within 50 ns.
 
