@@ -675,11 +675,26 @@ The figures below come from the `signoff run` in `make check` of a clean clone a
 | standby.detector_na | 0.51 to 33.4 nA | 33.4 nA at ff_1v32_85c (stretch row 100 nA, met), with the header over the counter (the signoff run at the commit that added the header); 101.6 nA before it |
 | standby.logic_na | 0.05 to 5.82 nA | 5.82 nA at ff_1v32_85c with the header (own row logic_standby: at most 20 nA, met on the schematic); 74.1 nA before it |
 
+With BLANK's flag the same figures come from `signoff sim` runs: logic, flipflop, vddc and standby at the commit that registered BLANK, and wakeup at the commit that gave its deck a gmin of 1e-13. The logic, flip-flop and VDDC benches ran on the extracted logic, and the standby and wakeup benches on the schematic (`--schematic`), since the detector is not listed with its layout.
+
+| Figure | Range over the nine corners | Worst corner |
+|---|---|---|
+| logic.errors | 0 at every corner | own row enable_logic: at most 0 |
+| logic.blank_extra_falls | 0 at every corner, where the first logic gave 4 to 5 | own row blank_glitch: exactly 0 |
+| wakeup.blank_margin_ns | 764.5 to 1480.3 ns | 764.5 ns at ss_1v32_85c, where EN1 is valid 1.27 us after release and BLANK falls at 2.03 us (3 MHz) |
+| wakeup.blank_3mhz_us | 2.02 to 2.09 us after release | 2.09 us at ss_1v08_m40c |
+| wakeup.blank_1p5mhz_us | 4.02 to 4.09 us after release | |
+| standby.detector_na | 0.19 to 36.9 nA | 36.9 nA at ff_1v32_85c (stretch row 100 nA, met on the schematic) |
+| standby.logic_na | 0.11 to 9.12 nA | 9.12 nA at ff_1v32_85c (own row logic_standby: at most 20 nA, met on the schematic) |
+| vddc.vddc_ns | 5.6 to 11.9 ns | 11.9 ns at ss_1v08_85c (own row vddc_recovery: at most 17 ns) |
+
+The wakeup run took 709 s on two cores, the logic run 16 minutes, flipflop 163 s, vddc 34 s and standby 32 s, some of them sharing the cores with each other or with pytest.
+
 ### Power-down of the logic
 
 Review U1 found that the logic at 0.13 um everywhere leaks more than the plan's 20 nA in power-down: the standby bench's logic_na was 74.1 nA at ff_1v32_85c with the six-NAND flip-flops (the signoff run in `make check` at the commit that added the row logic_standby). The counter and its next-state gates now hang from VDDC behind the header MHD, a 4/1 um PMOS whose gate is PD, so in power-down their supply floats and leaks down instead of drawing current. The gates that stay powered hold EN1 and EN2 low and BLANK high. Their PMOS are 0.5 um long, which leak 0.33 nA/um at ff_1v32_85c against 4.3 nA/um at 0.13 um, and 0.6 um wide rather than the least width: with 0.15 um devices, and with PMOS 0.3 um long, the logic bench's time step fell too small at PDB at two corners of the schematic (ngspice runs while the header was designed), and with these sizes every corner ran. Their NMOS stay 0.3/0.13 um.
 
-In the `signoff run` at the commit that added the header, logic_na is at most 5.82 nA (ff_1v32_85c), under the own row logic_standby's 20 nA at every corner, and the detector's power-down current detector_na is at most 33.4 nA, under the 100 nA stretch row, where it was 101.8 nA. Both are measured on the schematic, because the standby bench also holds the detector, which is not drawn yet, so the row logic_standby stays on `signoff/pending` until it is.
+In the `signoff run` at the commit that added the header, logic_na is at most 5.82 nA (ff_1v32_85c), under the own row logic_standby's 20 nA at every corner, and the detector's power-down current detector_na is at most 33.4 nA, under the 100 nA stretch row, where it was 101.8 nA. DONE's flip-flop, which stays powered, takes them to 9.12 nA and 36.9 nA at the same corner (`signoff sim standby --schematic` at the commit that registered BLANK). Both are measured on the schematic, because the standby bench also holds the detector, which is not drawn yet, so the row logic_standby stays on `signoff/pending` until it is.
 
 With the header, the counter's clear must outlast VDDC's recovery after a power-down long enough to have drained it. `benches/vddc.sp` starts the drawn logic with VDDC at 0 V (uic) and PD high, lets PD fall at 10 ns, and measures the time to VDDC at 90 % of VDD: 5.6 ns (ff_1v32_m40c) to 11.9 ns (ss_1v08_85c) on the extracted logic (`signoff sim signoff/detector.toml vddc` at the commit that added the header). Inside the detector the clear holds until BIAS_OK rises, which the wakeup bench finds 17.9 ns (ff_1v32_85c) to 80.4 ns (ss_1v08_m40c) after PD falls in the same signoff run, and 51.9 ns at ss_1v08_85c. The own row vddc_recovery holds VDDC's recovery to at most 17 ns at every corner, under the earliest BIAS_OK. The logic bench's 20 ns power-down pulse, with BIAS_OK high, ends the clear within a gate delay of PD falling. VDDC does not drain in 20 ns, but it sags while the counter clears: in a probe of the bench's deck at tt_1v20_27c, on the logic as drawn before BLANK's flag, VDDC fell to 0.44 V while PD was high and the counter's bits stayed near 0.7 V, because a clearing QB cannot rise above VDDC. The bits reached 0 V within about 7 ns of PD falling, as VDDC came back, so in that bench the counter's clear finishes in a race with the end of PD, which it won at every corner (0 errors in both signoff sim runs of Decode hazard of BLANK). Inside the detector the clear holds until BIAS_OK rises, after VDDC's recovery, so there is no such race there. DONE's flip-flop is on VDD and clears while PD is high.
 
