@@ -20,8 +20,11 @@ Cblank blank 0 50f
 * 1 Tohm from every node to ground (rshunt): with the counter on VDDC behind the header, the time step fell too small
 * at the BIAS_OK latch's node SX, 0.79 ms into the ramp, with the default options, with Gear's method, and with Gear
 * and rshunt together; with rshunt alone the ramp ran through (ngspice runs of the signoff run's deck at typical made
-* while the header was added)
-.option rshunt=1e12
+* while the header was added). reltol at 1e-4, as in the wakeup and logic benches: with BLANK's flag in the logic
+* the time step fell too small at NP, 0.79 ms in, with rshunt alone, with gmin at 1e-13, and with Gear's method and
+* trtol at 1 beside either chgtol at 1e-16 or reltol at 1e-4 and gmin at 1e-13; rshunt at 1e11 or reltol at 1e-4
+* ran through (ngspice runs of the signoff sim deck at typical made while the flag was added)
+.option rshunt=1e12 reltol=1e-4
 
 .control
 tran 0.2u 1.1m 0 0.2u

@@ -122,9 +122,11 @@ def test_release_levels_against_a_slow_ramp_transient(swept):
     # behind its header it fell too small where BIAS_OK rises, 0.477 ms into the ramp, with rshunt and either rule
     # alone, with the trapezoidal rule and any one of trtol 1, reltol 1e-5, chgtol 1e-16, abstol 1e-13 or vntol 1e-7,
     # and with Gear's method, trtol 1 and reltol 1e-4; Gear's method with trtol 1 and chgtol 1e-16 ran through and
-    # gave both release levels within 0.5 mV of the DC sweeps (ngspice runs of this deck at typical)
+    # gave both release levels within 0.5 mV of the DC sweeps (ngspice runs of this deck at typical). With BLANK's
+    # flag in the logic that stopped at NP where BIAS_OK falls, 1.64 ms in, also with rshunt at 1e11, and ran through
+    # with gmin at 1e-13, as the wakeup bench takes it
     values, _ = detector_deck(TYPICAL, "Vdd vdd 0 PWL(0 0.85 1m 1.05 2m 0.85)", control,
-                              ".option rshunt=1e12 method=gear trtol=1 chgtol=1e-16")
+                              ".option rshunt=1e12 method=gear trtol=1 chgtol=1e-16 gmin=1e-13")
     rise, fall = swept
     assert rise > fall
     assert values["ramp_rise_v"] == pytest.approx(rise, abs=0.010)

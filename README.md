@@ -606,7 +606,7 @@ The first transistor logic used master-slave flip-flops of transmission gates, c
 
 ### Decode hazard of BLANK
 
-Each flip-flop's output latch is two NAND gates, Q = NAND(S, QB) and QB = NAND(Q, CLRB, R). At a rising CK edge a bit that sets sees S fall, so its Q rises one gate delay later and its QB after that. A bit that resets sees R fall, so its QB rises first and its Q falls one gate delay after the rising bits. Every step of the binary count in which a bit rises while lower bits fall therefore passes through a state in which the old ones and the new one are all high, for about one gate delay. On the drawn logic a gate delay is of the order of a nanosecond, because each Q carries tens of femtofarads of wiring.
+Each flip-flop's output latch is two NAND gates, Q = NAND(S, QB) and QB = NAND(Q, CLRB, R). At a rising CK edge a bit that sets sees S fall, so its Q rises one gate delay later and its QB after that. A bit that resets sees R fall, so its QB rises first and its Q falls one gate delay after the rising bits. Every step of the binary count in which a bit rises while lower bits fall therefore passes, for about one gate delay, through a state with the rising bit already high and the falling bits still high. On the drawn logic a gate delay is of the order of a nanosecond, because each Q carries tens of femtofarads of wiring.
 
 | Step | Q2 Q1 Q0 | Passing state | Decode of count 7 |
 |---|---|---|---|
@@ -620,7 +620,7 @@ Each flip-flop's output latch is two NAND gates, Q = NAND(S, QB) and QB = NAND(Q
 
 The first logic took BLANK from that decode, NAND(CLRB, SAT) with SAT the AND of the three bits, so BLANK dipped at the steps from 3 to 4 and from 5 to 6. The logic bench now counts BLANK's falls (Logic bench, below), and on that logic `signoff sim signoff/detector.toml logic` at the commit that added the row blank_glitch counted 7 falls where the model has 2, at seven corners, and 6 at ff_1v08_85c and ff_1v32_85c, with 0 errors at the checks. In a probe of that run's deck at tt_1v20_27c BLANK fell through VDD/2 at both steps of each rate for 2.6 ns to 3.3 ns. It also fell for 2.2 ns at the end of the bench's 20 ns power-down pulse, which came at count 7. There VDDC sagged to 0.44 V while PD was high, the counter's bits stayed near 0.7 V, and SAT came back high with VDDC while CLRB rose. The ff corners at 85 °C counted one dip fewer.
 
-BLANK is now the NAND of CLRB and DONE, the output of a fourth six-NAND flip-flop (FFDONE) with asynchronous clear, whose D input is SIX = NOR(Q1B, Q2B), that is Q1 and Q2, the count at 6 or 7. SIX has settled long before each rising edge, a whole CK period less the counter's delay. At the first six counted edges the count before the edge is 0 to 5, SIX is low and DONE stays low. At the seventh the count is 6, so DONE rises and BLANK falls one flip-flop delay and one NAND delay after the edge, the plan's timing. Later edges find the count held at 7 and keep DONE high. DONE can change only at a rising CK edge or at the clear, so no counter step reaches BLANK. SIX can move after an edge, three gate delays after CK at the earliest (the counter's S or R, its Q or QB, then the NOR), but by then the S or R of FFDONE has fallen, one gate delay after CK, and locks its input. At the step from 3 to 4 SIX does not even move, because Q1B rises before Q2B falls.
+BLANK is now the NAND of CLRB and DONE, the output of a fourth six-NAND flip-flop (FFDONE) with asynchronous clear, whose D input is SIX = NOR(Q1B, Q2B), that is Q1 and Q2, the count at 6 or 7. SIX has settled long before each rising edge, a whole CK period less the counter's delay. At the first six counted edges the count before the edge is 0 to 5, SIX is low and DONE stays low. At the seventh the count is 6, so DONE rises and BLANK falls one flip-flop delay and one NAND delay after the edge, the plan's timing. Later edges find the count held at 7 and keep DONE high. DONE can change only at a rising CK edge or at the clear, so no counter step reaches BLANK. SIX rises after the sixth edge four gate delays after CK (FF1's S, Q1, Q1B, then the NOR), and by then the S or R of FFDONE has fallen, one gate delay after CK, and locked its input. At the step from 3 to 4 SIX does not move even for a moment, because Q1B rises one gate delay before Q2B falls.
 
 FFDONE hangs from VDD with the powered gates' sizes, not from VDDC, so that its clear completes while PD is high. On VDDC its clear would hang on VDDC, which sags while PD is high, as the counter's does. The counter's own clear still completes only after such a short power-down ends (Power-down of the logic). The logic bench on the new logic is below.
 
