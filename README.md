@@ -482,7 +482,7 @@ BIAS_OK rises 18 ns to 87 ns after PD release at the nine corners (wakeup.bias_o
 | Bench | Figures | Method |
 |---|---|---|
 | `benches/ramp.sp` | vmin_v, rise_v, fall_v, hysteresis_mv, and ramp_margin_mv from `crosstrip/ramp.py` | the detector with its own bias generator, PD low, VFB at VREF. VDD is swept up from 0.6 V and down from 1.32 V in 10 mV steps, each point solved from the one before, and again in 1 mV steps from 80 mV outside the crossing's 10 mV cell, where BIAS_OK has one state. rise_v and fall_v are the VDD at which BIAS_OK crosses VDD/2 (the last rise going up, the first fall going down). vmin_v comes from trip runs, the trip bench's sweeps at a lowered VDD: one at 1.08 V, then a bisection on a 5 mV grid between 1.08 V and 0.3 V. A run passes when no point of the 0.3 V to 0.9 V sweep is decided wrongly and both trip points lie within 7 mV to 13 mV. A trip point is resolved in 0.05 mV steps only when its coarse crossing lies within 2 mV of either bound, because elsewhere its 1 mV cell lies inside the window |
-| `benches/powerup.sp` | bias_ok_edges, bias_ok_v, bias_ok_us | VDD ramps from 0 V to 1.2 V in 1 ms, PD low, VFB at VREF; the rising crossings of BIAS_OK through VDD/2 and the VDD at the last. The deck takes 1 Tohm from every node to ground (rshunt): with the counter behind its header the time step fell too small at the latch's node SX 0.79 ms into the ramp without it, and with Gear's method with or without it (ngspice runs of the signoff run's deck at typical while the header was added) |
+| `benches/powerup.sp` | bias_ok_edges, bias_ok_v, bias_ok_us | VDD ramps from 0 V to 1.2 V in 1 ms, PD low, VFB at VREF; the rising crossings of BIAS_OK through VDD/2 and the VDD at the last. The deck takes 1 Tohm from every node to ground (rshunt): with the counter behind its header the time step fell too small at the latch's node SX 0.79 ms into the ramp without it, and with Gear's method with or without it (ngspice runs of the signoff run's deck at typical while the header was added). With BLANK's flag in the logic it fell too small at NP at the same point, and the deck also takes reltol at 1e-4 |
 | `benches/wakeup.sp` | bias_ok_us, bias_ok_edges (besides en1_us and en2_us) | the time from PD release to BIAS_OK's rise with VFB at VREF, and its rising edges in that run |
 
 ramp_margin_mv is the least of rise_v − vmin_v, fall_v − vmin_v, 1.08 V − rise_v and 1.08 V − fall_v, in mV. `crosstrip/ramp.py` works it out after each run of the deck (the bench's `post`) from the run log, and fails on a figure that is missing, printed twice or not a number. The own row ramp_margin requires it to be at least 0 at every corner, and the own row ramp_edges requires exactly one rising edge on the 1 ms ramp at typical.
@@ -529,6 +529,8 @@ These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at th
 | powerup.bias_ok_edges | 1 at typical | own row: exactly 1 |
 | supply.detector_ua | 11.47 to 27.10 uA | 27.10 uA at ff_1v32_85c (stretch row 20 uA, missed) |
 | standby.detector_na | 0.03 to 27.62 nA | 27.62 nA at ff_1v32_85c (stretch row 100 nA), of which the generator takes about 10.7 nA beside the comparators' 8.48 nA each |
+
+With BLANK's flag in the logic, `signoff sim` of the ramp, powerup and supply benches with `--schematic` at the commit that gave the powerup deck reltol 1e-4 gave a least ramp_margin_mv of 25.5 mV at ff_1v08_85c and ff_1v32_85c, one rising edge of BIAS_OK at 0.946 V at typical, and detector_ua of 11.46 to 27.14 uA (ff_1v32_85c). Those runs took 365 s, 26 s and 16 s on two cores.
 
 The wakeup bench (`benches/wakeup.sp`) first finds both trip points, as the trip bench does. It then releases PD at 100 ns in three transients: VFB at VREF, 10 mV above the EN1 trip point, and 10 mV below the EN2 trip point. It prints the time from release to the last change of EN1 and of EN2 after which each stays at its correct value, the latest of the three cases. The latest case is a decision past a trip point at every corner but ss_1v32_m40c, ss_1v32_85c and ff_1v32_m40c (1.17 us, 1.28 us and 1.03 us). There, with VFB at VREF, both outputs go high for a while as the comparators' bias lines settle. Each time is interpolated where the output crosses VDD/2 after its last wrong time point, and the transients take steps of at most 5 ns (4 ns since the bias generator was drawn). Against steps of at most 2 ns and the last wrong time point itself, every wake-up and blanking figure moved by at most 0.15 % at the nine corners (`signoff sim` runs on the schematic at the commit that gave the wakeup bench its 5 ns steps). With steps of up to 20 ns the time step fell too small during start-up at five corners, and with 10 ns at two. This deck and the bias bench run ngspice with Gear's method. With the trapezoidal rule, the transient at typical stopped in the PD release edge with its time step too small at NP, once BIAS_OK was in the generator, at a reltol of 1e-3 on the schematic and of 5e-4 with the extracted comparator. With Gear every corner runs, and the wake-up figures moved by at most 0.4 % against the trapezoidal runs that finished. Since the bias generator is drawn in segments, the wakeup deck runs at a reltol of 1e-4, as the logic bench does, with 1 Tohm from every node to ground (rshunt): at a reltol of 5e-4 or 2e-4 a BLANK run at one corner or another stopped with its time step too small at a CK edge, and at ss_1v32_m40c the power-down operating point ahead of a transient failed every fallback (ngspice runs and a CI run while the generator was drawn). Each BLANK run lasts 7.5 periods past CK's first edge, a period more than before, so that BLANK's fall is still seen should that edge come before the clear ends and go uncounted.
 
