@@ -658,7 +658,7 @@ d_cosim takes the model's ports in the order the compiled model lists them, whic
 
 The planted fault logic_ck_dropped (`tests/faults/logic_ck_dropped.patch`) drops CK from the gate that makes ENB in a copy, and `make logic-schematic` draws the layout and rewrites the schematic from the patched generator, so signoff extracts the patched layout. The row enable_logic, now judged on the extracted logic, must then fail. At the commit that registered BLANK the patch's line numbers were written afresh, and in a copy of that commit with the patch applied, `make logic-schematic cosim` and `signoff sim signoff/detector.toml logic` counted 60 errors at each of the nine corners (795 s on two cores), while blank_glitch held at 0.
 
-With BLANK's flag, `signoff sim signoff/detector.toml logic` at the commit that registered BLANK counted 0 errors in 119 checks and 2 falls of BLANK, the model's, at each of the nine corners on the logic extracted with parasitics "c" (Decode hazard of BLANK has the figures before). It took 16 minutes on two cores, shared with the flip-flop, VDDC, standby and wakeup runs, where the same bench on the first logic had taken about 6 minutes alone. A run at typical alone took 81 s with the extraction, against the 64 s of the logic with its header. Since the logic is drawn, signoff runs the bench on its extracted netlist. In a `signoff run` made while the logic was drawn, on its "rc" extraction, every corner counted 0 errors in 119 checks, and the nine runs took 1917 s summed, about 210 s a corner against about 60 s on the schematic, on a machine loaded with other runs. Scratch runs of that deck at typical on the "rc" netlist, four at a time, took 186 s as committed, 181 s with steps of up to 10 ns, 147 s at a reltol of 3e-4 and 122 s at 1e-3, each with 0 errors, so the tolerances stay and the logic takes the "c" extraction (Layout of the logic).
+With BLANK's flag, `signoff sim signoff/detector.toml logic` at the commit that registered BLANK counted 0 errors in 119 checks and 2 falls of BLANK, the model's, at each of the nine corners on the logic extracted with parasitics "c" (Decode hazard of BLANK has the figures before). It took 16 minutes on two cores, shared with the flip-flop, VDDC, standby and wakeup runs, where the same bench on the first logic had taken about 6 minutes alone. A run at typical alone took 81 s with the extraction, against 64 s for the logic drawn as one row (Layout of the logic). Since the logic is drawn, signoff runs the bench on its extracted netlist. In a `signoff run` made while the logic was drawn, on its "rc" extraction, every corner counted 0 errors in 119 checks, and the nine runs took 1917 s summed, about 210 s a corner against about 60 s on the schematic, on a machine loaded with other runs. Scratch runs of that deck at typical on the "rc" netlist, four at a time, took 186 s as committed, 181 s with steps of up to 10 ns, 147 s at a reltol of 3e-4 and 122 s at 1e-3, each with 0 errors, so the tolerances stay and the logic takes the "c" extraction (Layout of the logic).
 
 ### Wake-up with the logic
 
