@@ -544,7 +544,7 @@ The supply and standby benches also hold a detector on its own supply, so the co
 
 ### Layout of the detector
 
-`crosstrip/cells/detector.py` draws the detector from the comparator, the bias generator and the logic as they are drawn on their own, and `make layout` writes `build/gds/detector.gds`. Comparators A and B are turned a quarter so that their inputs face the bottom edge and their outputs the top edge, and B is A mirrored about a vertical line 4 um from the bias generator's centre. The bias generator stands between them with its decoupling array above its circuit, and the logic stands above the array on the output side. The detector is 372.6 x 236.3 um, 355 devices, in the GDS that `make layout` builds at the commit that registered BLANK, where the logic grew by BLANK's flag. It was 372.6 x 218.3 um (81319 um2, signoff's area figure), 321 devices, at commit 53bf082, where the DRC, LVS and wakeup figures below were made. No DRC or LVS was run on the detector with the new logic.
+`crosstrip/cells/detector.py` draws the detector from the comparator, the bias generator and the logic as they are drawn on their own, and `make layout` writes `build/gds/detector.gds`. Comparators A and B are turned a quarter so that their inputs face the bottom edge and their outputs the top edge, and B is A mirrored about a vertical line 4 um from the bias generator's centre. The bias generator stands between them with its decoupling array above its circuit, and the logic stands above the array on the output side. The detector is 372.6 x 236.3 um, 355 devices, in the GDS that `make layout` builds at the commit that registered BLANK, where the logic grew by BLANK's flag. It was 372.6 x 218.3 um (81319 um2, signoff's area figure), 321 devices, at commit 53bf082, where the DRC, LVS and wakeup figures below were made. On the same scratch copy of the configuration at the commit that merged BLANK's flag, the detector with the new logic is DRC clean and matches its schematic in LVS, 355 devices and 13 ports (`signoff run --only drc,lvs`, 24 s and 31 s for all 41 cells, 88025 um2); it was not extracted or simulated there.
 
 | Edge | Ports |
 |---|---|
