@@ -934,7 +934,7 @@ The detector's rows stay on its schematic because the drawn detector, extracted 
 | trip with CK low, tt_1v20_27c | about 9 s a run (41 runs in 198 s) | about 35 s (58 s with the extraction) | 49 | 363 s on the extracted comparators |
 | delay, one transient a comparator and overdrive, ss_1v32_m40c | 47 s | about 170 s (192 s with the extraction) | 9 | 165 s on the extracted comparators |
 
-The wakeup run was made beside a pytest for part of its time. Moved as they stand, the three benches would add about 5,500 s of runs, some 45 minutes on two cores, to a `.ci/run` that already takes about 40, so the move waits for benches that give the same figures faster. The figures agree with today's where they can be compared: the trip points at typical are 9.975 mV for both comparators on the detector, extracted and schematic, and the delay at 10 mV of overdrive at ss_1v32_m40c is 493.6 ns (EN1) and 512.8 ns (EN2) on the extracted detector against 500.7 ns and 509.0 ns on the extracted comparators in the clean-clone CI run at commit 99861f9.
+Where the time goes was read from ngspice's own counters (rusage) in one trip run at typical, the deck of the scratch runs above run alone on one CPU: the same 4112 Newton iterations took 10.1 s on the detector's schematic (1162 equations) and 34.4 s on the extracted detector (3790 equations). Matrix loading took 8.4 s and 14.2 s, and KLU's factorization 0.3 s and 16.4 s. With the wiring capacitors left out of the extracted netlist, which a DC sweep does not see, the factorization fell to 6.6 s, but the sweep took 4622 iterations and 29.3 s in all, with the same trip points, so that alone does not bring the benches within reach. The wakeup run was made beside a pytest for part of its time. Moved as they stand, the three benches would add about 5,500 s of runs, some 45 minutes on two cores, to a `.ci/run` that already takes about 40, so the move waits for benches that give the same figures faster. The figures agree with today's where they can be compared: the trip points at typical are 9.975 mV for both comparators on the detector, extracted and schematic, and the delay at 10 mV of overdrive at ss_1v32_m40c is 493.6 ns (EN1) and 512.8 ns (EN2) on the extracted detector against 500.7 ns and 509.0 ns on the extracted comparators in the clean-clone CI run at commit 99861f9.
 
 ### Cap array capacitance
 
