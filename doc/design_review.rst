@@ -152,7 +152,7 @@ Findings of the review of the library, logic and detector layout plan
      - Moving trip, delay and wake-up onto an extracted detector of two to three times the nodes of one comparator, with the faults rebuilding the whole detector, can pass 60 minutes of CI on two cores.
      - medium
      - Each layout issue measures CI on two cores and gives each step's time. Work that gives the same figure faster comes first (solver options, one ngspice session a corner, searches that narrow around the crossing after a coarse pass), and the decision-range sweep keeps its full range at every corner.
-     - The spec step of ``signoff run`` in a clean-clone run of ``.ci/run`` on two CPUs took 1776 s at the commit that added the logic and 1132 s at the commit that added the row logic_standby, with every corner, sample and overdrive kept and the decision-range sweep's full range (README, Bench run time). The review's aim of 857 s (60 % of 1428 s) is not met, and stands on signoff/pending as the listed miss crosstrip:miss:spec_step_time with the study of tolerances and operating points behind it. With the drawn logic, its header and the flip-flop and VDDC benches the spec step took 1402 s (the clean-clone run at eef2b2e). The logic is extracted with parasitics "c", because with "rc" its bench ran three times as long and its fault's nine runs would have taken CI past 60 minutes (``crosstrip:miss:logic_rc_extraction``). The trip, delay and wake-up benches still run on the extracted comparator and the detector's schematic, and move to the drawn detector with its layout issue, which measures the time again.
+     - The spec step of ``signoff run`` in a clean-clone run of ``.ci/run`` on two CPUs took 1776 s at the commit that added the logic and 1132 s at the commit that added the row logic_standby, with every corner, sample and overdrive kept and the decision-range sweep's full range (README, Bench run time). The review's aim of 857 s (60 % of 1428 s) is not met, and stands on signoff/pending as the listed miss crosstrip:miss:spec_step_time with the study of tolerances and operating points behind it. With the drawn logic, its header and the flip-flop and VDDC benches the spec step took 1402 s (the clean-clone run at eef2b2e). The logic is extracted with parasitics "c", because with "rc" its bench ran three times as long and its fault's nine runs would have taken CI past 60 minutes (``crosstrip:miss:logic_rc_extraction``). With BLANK's flag, the threshold script and the gate driver's configuration, the check step of the clean-clone run at 177bbb2 took 2995 s and the detector's spec step 1546 s. The detector is drawn, but the trip, delay and wake-up benches still run on the extracted comparator and the detector's schematic: scratch runs on the extracted detector took four to five times as long a run, about 45 minutes more on two cores if moved as they stand (README, Bench run time), so the move waits for faster benches (``crosstrip:detector:layout``).
    * - U3
      - Clock-to-output runs through four or five stages, so a tolerance that passes a correct flip-flop against one stage's R·C also passes a 2x error or a swapped edge.
      - medium

@@ -924,7 +924,7 @@ A second study, at the commit that added the row logic_standby, looked for the r
 
 The spec step therefore stays at its best of 1132 s, the listed miss crosstrip:miss:spec_step_time.
 
-With the logic drawn, its header and the flip-flop and VDDC benches, the spec step took 1402 s in the clean-clone run of `.ci/run` on two CPUs at the commit that gave the delay bench rshunt (eef2b2e). Summed run times there: wakeup 848 s, logic 591 s (nine runs on the logic extracted with parasitics "c"), ramp 412 s, trip 363 s (49 runs), delay 165 s, flipflop 131 s (two runs), vddc 29 s, and bias, powerup, supply and standby 237 s together. The logic_ck_dropped fault runs the logic bench at nine corners again in the faults step.
+With the logic drawn, its header and the flip-flop and VDDC benches, the spec step took 1402 s in the clean-clone run of `.ci/run` on two CPUs at the commit that gave the delay bench rshunt (eef2b2e). Summed run times there: wakeup 848 s, logic 591 s (nine runs on the logic extracted with parasitics "c"), ramp 412 s, trip 363 s (49 runs), delay 165 s, flipflop 131 s (two runs), vddc 29 s, and bias, powerup, supply and standby 237 s together. The logic_ck_dropped fault runs the logic bench at nine corners again in the faults step. With BLANK's flag, the threshold script and the gate driver's configuration, the clean-clone run of `.ci/run` on two CPUs at 177bbb2 took 2995 s for its check step, of which the detector's spec step took 1546 s and its faults step 899 s, and `signoff run signoff/gate_driver.toml` 178 s by its checks' own times. Summed run times there: logic 805 s, wakeup 835 s, ramp 601 s, trip 288 s, flipflop 134 s, bias 131 s, delay 120 s, supply 54 s, powerup 35 s, vddc 33 s and standby 31 s.
 
 The detector's rows stay on its schematic because the drawn detector, extracted with parasitics "rc" (442 MOS fingers, 5494 resistors and about 7310 capacitors), makes its benches four to five times slower. Scratch `signoff sim` runs on a copy of the configuration that lists the detector with its layout, at the commit that merged the detector's layout, gave these per-run times against the same decks on the detector's schematic, each on two CPUs:
 
