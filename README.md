@@ -936,6 +936,19 @@ The detector's rows stay on its schematic because the drawn detector, extracted 
 
 Where the time goes was read from ngspice's own counters (rusage) in one trip run at typical, the deck of the scratch runs above run alone on one CPU: the same 4112 Newton iterations took 10.1 s on the detector's schematic (1162 equations) and 34.4 s on the extracted detector (3790 equations). Matrix loading took 8.4 s and 14.2 s, and KLU's factorization 0.3 s and 16.4 s. With the wiring capacitors left out of the extracted netlist, which a DC sweep does not see, the factorization fell to 6.6 s, but the sweep took 4622 iterations and 29.3 s in all, with the same trip points, so that alone does not bring the benches within reach. The wakeup run was made beside a pytest for part of its time. Moved as they stand, the three benches would add about 5,500 s of runs, some 45 minutes on two cores, to a `.ci/run` that already takes about 40, so the move waits for benches that give the same figures faster. The figures agree with today's where they can be compared: the trip points at typical are 9.975 mV for both comparators on the detector, extracted and schematic, and the delay at 10 mV of overdrive at ss_1v32_m40c is 493.6 ns (EN1) and 512.8 ns (EN2) on the extracted detector against 500.7 ns and 509.0 ns on the extracted comparators in the clean-clone CI run at commit 99861f9.
 
+The signed-off trip and delay rows still take each comparator alone, with the bench's reference current (0.724 to 1.331 uA over the corners), where inside the detector the comparators take the bias generator's (0.697 to 1.436 uA on the extracted generator in the clean-clone CI run at 177bbb2). Scratch `signoff sim` runs of the trip and delay decks moved onto the extracted detector, with CK low, at the commit after 177bbb2, against the comparators alone in that CI run:
+
+| Figure | Corner | Comparator alone (EN1, EN2) | Inside the detector (EN1, EN2) | Difference |
+|---|---|---|---|---|
+| trip point | tt_1v20_27c | 9.985, 9.984 mV | 9.975, 9.975 mV | −0.1 % |
+| trip point | ff_1v08_85c, the rows' highest | 10.404, 10.380 mV | 10.525, 10.475 mV | +1.2 %, +0.9 % |
+| delay at 10 mV | tt_1v20_27c | 425.8, 432.2 ns | 434.6, 433.5 ns | +2.1 %, +0.3 % |
+| delay at 10 mV | ss_1v32_m40c, the rows' slowest | 500.7, 509.0 ns | 493.7, 512.9 ns | −1.4 %, +0.8 % |
+| supply a comparator | tt_1v20_27c | 6.66 uA | 6.63 uA | −0.4 % |
+| supply a comparator | ff_1v32_85c | 9.78 uA | 10.65 uA | +8.9 % |
+
+No difference reaches 10 %. The supply figures are the supply bench's, on the extracted comparator with the bench's source before review U4 and with IB from the drawn generator through an ammeter since; at ff_1v32_85c the generator gives 1.436 uA against the bench's 1.331 uA, 7.9 % more, and the ammeter counts the reference current in the comparator's figure. The delay at 0.5 mV of overdrive moves most, 2474 against 2433 ns at typical and 3624 against 3841 ns at ss_1v32_m40c (−5.6 %). EN1 and EN2 are logic outputs on the detector, which switch within one 0.05 mV step of the fine sweep, so the detector's trip points fall on the midpoints of that grid (9.975 mV).
+
 ### Cap array capacitance
 
 The figures below are the output of `make capacitance` at the same commit, on netlists that `signoff extract` wrote with parasitics "c".
