@@ -944,10 +944,10 @@ The signed-off trip and delay rows still take each comparator alone, with the be
 | trip point | ff_1v08_85c, the rows' highest | 10.404, 10.380 mV | 10.525, 10.475 mV | +1.2 %, +0.9 % |
 | delay at 10 mV | tt_1v20_27c | 425.8, 432.2 ns | 434.6, 433.5 ns | +2.1 %, +0.3 % |
 | delay at 10 mV | ss_1v32_m40c, the rows' slowest | 500.7, 509.0 ns | 493.7, 512.9 ns | −1.4 %, +0.8 % |
-| supply a comparator | tt_1v20_27c | 6.66 uA | 6.63 uA | −0.4 % |
-| supply a comparator | ff_1v32_85c | 9.78 uA | 10.65 uA | +8.9 % |
+| supply a comparator, IB from the generator in the right column | tt_1v20_27c | 6.66 uA | 6.63 uA | −0.4 % |
+| supply a comparator, IB from the generator in the right column | ff_1v32_85c | 9.78 uA | 10.65 uA | +8.9 % |
 
-No difference reaches 10 %. The supply figures are the supply bench's, on the extracted comparator with the bench's source before review U4 and with IB from the drawn generator through an ammeter since; at ff_1v32_85c the generator gives 1.436 uA against the bench's 1.331 uA, 7.9 % more, and the ammeter counts the reference current in the comparator's figure. The delay at 0.5 mV of overdrive moves most, 2474 against 2433 ns at typical and 3624 against 3841 ns at ss_1v32_m40c (−5.6 %). EN1 and EN2 are logic outputs on the detector, which switch within one 0.05 mV step of the fine sweep, so the detector's trip points fall on the midpoints of that grid (9.975 mV).
+No difference reaches 10 %. The supply figures are the supply bench's, on the extracted comparator with the bench's source before review U4, and with IB from the drawn generator through an ammeter in that CI run, where they are measured on the schematics because the bench also holds the detector; at ff_1v32_85c the generator gives 1.436 uA against the bench's 1.331 uA, 7.9 % more, and the ammeter counts the reference current in the comparator's figure. The delay at 0.5 mV of overdrive moves most, 2474 against 2433 ns at typical and 3624 against 3841 ns at ss_1v32_m40c (−5.6 %). EN1 and EN2 are logic outputs on the detector, which switch within one 0.05 mV step of the fine sweep, so the detector's trip points fall on the midpoints of that grid (9.975 mV).
 
 ### Cap array capacitance
 
