@@ -1,6 +1,6 @@
 # crosstrip
 
-crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, drawn whole from the library's primitives with the same sizes file as its schematic, and measured on its extracted netlist at nine corners. The bias generator with its BIAS_OK supervisor and the enable and blanking logic, with its Verilog model, are designed on their schematics and measured there at nine corners until they are drawn. The non-overlapping gate driver of the power stage is sized by its own hand-analysis script, drawn from the library's gate rows and signed off on its extracted netlist at nine corners in its own configuration.
+crosstrip is the load-transient detector of a radiation-hardened buck controller. It watches the converter's feedback voltage and tells a real load step from a single-event transient on the error amplifier output, on IHP SG13G2 1.2 V devices. The detector is drawn with a layout-primitive library of our own over the kit's SG13_dev PCells, and this release starts with that library: the common-centroid pair and the two-pair quad of the comparator's input stage, the cascode mirrors of its folded load, the guard rings that enclose every analog section, and the cap_cmim array for bias decoupling and ratioed capacitors, with the centroid check that guards their matching, the ring check that guards the rings and the capacitance check that holds the array against the kit model's area and perimeter terms. Every primitive is signed off at the detector's sizes and at both ends of the sizes it draws. The comparator, the detector's central block, is sized by a hand-analysis script on a fit of the kit's models, drawn whole from the library's primitives with the same sizes file as its schematic, and measured on its extracted netlist at nine corners. The bias generator with its BIAS_OK supervisor and the enable and blanking logic, with its Verilog model, are drawn and signed off on their extracted netlists. The detector is drawn whole from these blocks, but its own rows are still measured on its schematic, because its extracted netlist makes the benches four to five times slower (Bench run time). A threshold and delay script tells you, from a signoff run, which divider ratios of your converter the detector serves. The non-overlapping gate driver of the power stage is sized by its own hand-analysis script, drawn from the library's gate rows and signed off on its extracted netlist at nine corners in its own configuration.
 
 ## Getting started
 
