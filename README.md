@@ -477,7 +477,7 @@ In power-down MCU pulls the comparison's output high, MCZ and MHZ pull SN and HZ
 
 While enabled, BIAS_OK costs about 2.7 uA at ff_1v32_85c, about twice IREF: supply.detector_ua is 27.10 uA there against 24.40 uA without it. Most of it is MRS and MRH, which run MRC at the cascode's current density.
 
-BIAS_OK rises 18 ns to 87 ns after PD release at the nine corners (wakeup.bias_ok_us), with one rising edge each. It rises during the start-up, while MS3 pulls NP low and MHP's copy is large, so it tells you that the current delivered from NP has passed half its final value, which holds from then on. The counter still waits for seven CK edges after it.
+BIAS_OK rises 18 ns to 87 ns after PD release at the nine corners (wakeup.bias_ok_us), with one rising edge each, with ideal sources on VFB, VREF, VH and VL, as in the benches. With resistance in series with the reference inputs it can fall and rise again during the wake-up at ff, 85 °C and 1.08 V, where its margin is least (ramp_margin), so the single rising edge does not hold there (failing). PD release kicks the inputs through their source resistance, and BIAS_OK compares its replica of the folding node with VREF. In `signoff sim` runs of scratch decks at 224b110 on the extracted detector at ff_1v08_85c, with VFB at VREF and CK at 3 MHz, BIAS_OK rose about 42 ns after PD release in every case. With VREF, VH and VL each through 10 kΩ and VFB through 1 kΩ, it fell 0.39 us after release and rose for good at 1.02 us. With VFB through 50 kΩ it fell at 0.34 us, while VREF stood 43 mV over its source, and rose for good at 1.00 us, and with 50 kΩ on each reference input as well it rose for good at 1.33 us. With VFB through 50 kΩ and ideal reference sources it rose once. The fall clears the counter, which starts again at BIAS_OK's next rise, so BLANK fell 3.06 us and 3.39 us after release, three and four CK periods later than the 2.06 us of the same deck with ideal sources. BLANK only stays high longer, so the blanking row is not missed by it. It rises during the start-up, while MS3 pulls NP low and MHP's copy is large, so it tells you that the current delivered from NP has passed half its final value, which holds from then on. The counter still waits for seven CK edges after it.
 
 #### Benches
 
@@ -526,7 +526,7 @@ These come from `signoff sim signoff/detector.toml BENCH --schematic` runs at th
 | bias.iref_a_ua, bias.iref_b_ua | 0.700 to 1.444 uA | 1.444 uA at ff_1v32_85c (own rows: 0.6 to 1.5 uA) |
 | bias.startup_ratio | 1.002 to 1.019 | 1.002 at ff_1v32_85c (own row: at least 0.9) |
 | wakeup.en1_us, wakeup.en2_us | 0.55 to 1.28 us | 1.28 us and 1.27 us at ss_1v32_85c (limit 2 us) |
-| wakeup.bias_ok_us | 0.018 to 0.087 us | 0.087 us at ss_1v08_m40c, one rising edge at every corner |
+| wakeup.bias_ok_us | 0.018 to 0.087 us | 0.087 us at ss_1v08_m40c, one rising edge at every corner with the bench's ideal sources |
 | ramp.ramp_margin_mv | 22.5 to 242.5 mV | 22.5 mV at ff_1v08_85c and ff_1v32_85c (own row: at least 0) |
 | powerup.bias_ok_edges | 1 at typical | own row: exactly 1 |
 | supply.detector_ua | 11.47 to 27.10 uA | 27.10 uA at ff_1v32_85c (stretch row 20 uA, missed) |
@@ -666,6 +666,8 @@ With BLANK's flag, `signoff sim signoff/detector.toml logic` at the commit that 
 
 The wakeup bench (`benches/wakeup.sp`) releases PD with CK low with VFB at VREF and 10 mV past each trip point, and takes the time of BIAS_OK's rise from the first run. Two more runs put CK's first rising edge 2 ns after BIAS_OK, the phase at which BLANK falls earliest, at 1.5 MHz and at 3 MHz. blank_margin_ns is the least time from the later of EN1 and EN2 being valid, over the three cases, to BLANK falling. The deck runs ngspice with Gear's method, trtol at 1 and reltol at 5e-4, and so does `tests/test_cosim.py`. With trtol at its default of 7 a 2 ns step took BIAS_OK's rise and the flip-flops' release in one, and the solution landed with the counter's first flip-flop set before any CK edge. With trtol at 1 alone the 1.5 MHz run at ff_1v32_m40c stopped with its time step too small at SX. With BLANK's flag in the logic, the release with VFB above the trip point at ss_1v08_m40c stopped with its time step too small at NP of the bias generator, 40 ns after PD fell, while BIAS_OK's latch switched (`signoff sim wakeup --schematic` at the commit that registered BLANK). The logic as it was before ran through the same deck, so it is the step sequence and not the circuit that changed. At a gmin of 1e-13, a tenth of ngspice's default, that release ran through, as it did with the longest step at 2 ns, with rshunt at 1e11 or with reltol at 5e-5 (ngspice runs of the first 400 ns of that deck), and the deck takes that gmin.
 
+The wake-up, blanking and BIAS_OK figures are for ideal sources on VFB, VREF, VH and VL, as in the benches. A resistance in series with VFB lengthens the wake-up. PD release kicks VFB through it, past EN1's trip point, and VFB then settles through it, while EN1 stays wrongly high. In `signoff sim` runs of scratch decks at 224b110 on the extracted detector at ss_1v32_m40c, with VFB at VREF through R, VREF, VH and VL each through 10 kΩ and CK at 3 MHz with its first rising edge 50 ns after release, EN1 was valid 1.26 us after PD release with R = 1 kΩ, 1.60 us with 50 kΩ, 1.75 us with 100 kΩ, 2.03 us with 200 kΩ, 2.35 us with 300 kΩ and 3.04 us with 500 kΩ, and EN2 within 1.36 us in each. From 200 kΩ on EN1 misses wakeup_en1's 2 us (failing). With 300 kΩ VFB stood 56 mV over VREF 0.35 us after release, and BLANK fell at 2.06 us, 0.29 us before EN1 was valid, which fails the blanking row too. A feedback divider of a few hundred kilohms therefore fails. With R = 100 kΩ the nine corners gave EN1 valid at most 1.80 us after release (ss_1v32_85c), with BLANK falling 0.26 us later, so the divider's resistance seen from VFB must be kept at 100 kΩ or less.
+
 `tests/test_cosim.py` runs the same releases at typical with the Verilog model through d_cosim in place of the transistor logic. Each release is a session of its own, because the compiled model keeps its time from one transient to the next, and the DC trip search of the bench is replaced by the trip points of the bench's run, since d_cosim is evaluated in transient analysis only. In its printed output (`pytest -s tests/test_cosim.py`) at the commit that added the logic, EN1 and EN2 settle within 3.3 ns of the transistor logic's times in all three cases, and BLANK falls 1.3 ns later with the model at both rates (4036.8 ns against 4035.5 ns at 1.5 MHz, 2036.8 ns against 2035.5 ns at 3 MHz). The test holds each within 50 ns.
 
 The figures below come from the `signoff run` in `make check` of a clean clone at the commit that added the row logic_standby.
@@ -766,7 +768,7 @@ The gate driver turns the converter's PWM input IN into the two gates of its pow
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| IN | input | PWM, high to turn the high side on |
+| IN | input | PWM, high to turn the high side on. Each high and each low time must last at least 10 ns, because pulses of a few ns turn both gates on together (Deadtime bench) |
 | GP | output | high-side PMOS gate, low is on, 1 pF in every testbench |
 | GN | output | low-side NMOS gate, high is on, 1 pF in every testbench |
 
@@ -812,6 +814,8 @@ The script prints every prediction at the nine corners. The table sets them besi
 The figures come from the same `signoff run`, on the driver extracted with parasitics "rc", where it passes DRC on the kit's deck and LVS with pins and device sizes. The no_break_before_make faults feed both chains from IN directly, so GN follows IN and GP its complement and both switches conduct while IN is high. Both dead times then fall to between -533.38 ns and -533.23 ns at every corner in that run, the 80 % period's high time less its low time. The first `signoff run` of the driver, at the commit that signed it off, gave the same figures within 0.3 %.
 
 In that CI run `signoff run signoff/gate_driver.toml` took 123 s of wall time on two CPUs, and its checks gave their own times as 14 s for DRC, 2 s for LVS, 9 s for extraction, 51 s for the deadtime bench at nine corners and 72 s for the two faults, each of which redraws the driver and runs the bench at nine corners again. The whole `make check` took 2639 s there. A deadtime run on the extracted driver takes about 17 s with KLU against 31 s with ngspice's default solver.
+
+The bench's shortest high and low times are 133 ns, in its 20 % and 80 % periods. Shorter pulses were run in `signoff sim` runs of scratch decks at 224b110 on the extracted driver at nine corners, with IN from a kit sg13g2_buf_2 fed with 0.1 ns edges, 1 pF on GP and on GN, and steps of at most 50 ps: isolated pulses from 1 ns to 133 ns (0.5 ns apart up to 10 ns, further apart above), high inside a long low and low inside a long high, 60 ns apart, and IN high and low for equal times of 6 ns to 12 ns, six periods each. Pulses of a few nanoseconds turn both gates on together (failing). At every corner some pulse of IN high for 2 ns to 6 ns left GN above VDD/2 while GP was below it, for up to 0.08 ns (ss_1v08_85c, a 5.5 ns pulse), and min(GN, VDD − GP) reached 0.81 V (ss_1v32_85c, 4 ns). Pulses of IN low kept the VDD/2 crossings apart, but from 2 ns to 5.5 ns both gates stood past 10 % of their swing together for up to 0.32 ns. For pulses of 2.5 ns to 6.5 ns one gate turned on, off and on again, and IN high and low for 6 ns each overlapped at ss_1v08_85c. This comes from the cross-coupling. Each side's permission is the other side's gate fed back through its delay stages, so when IN turns back before the feedback of its first edge has come round, the NOR still holds the old permission and turns its side on while the other gate, already on its way, is still on. Every pulse of 7 ns or longer switched each gate once and kept the gates apart at every corner, in both sweeps, so IN must stay high for at least 10 ns and low for at least 10 ns.
 
 ## Centroid check
 
