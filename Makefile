@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 DETECTOR := signoff/detector.toml
 CONFIGS := $(DETECTOR) signoff/gate_driver.toml
 
-.PHONY: all install kit design layout netlists comparator gate-driver logic cosim logic-schematic logic-bench centroid rings capacitance saturation fftiming threshold pictures test signoff check clean
+.PHONY: all install kit design layout netlists comparator gate-driver logic cosim logic-schematic logic-bench centroid rings latchup capacitance saturation fftiming threshold pictures test signoff check clean
 
 all: layout
 
@@ -84,6 +84,16 @@ rings: layout
 		$(PYTHON) -m crosstrip.checks.ring build/gds/$$cell.gds $$netlist || exit 1; \
 	done
 
+# Every part of each built cell's Activ within 20 um of a tie of its well (the kit's LU.a and LU.b); the cap arrays
+# and resistors hold no Activ to judge
+NO_ACTIV := cap_bias cap_max cap_min resistor_bias resistor_max resistor_min
+latchup: layout
+	@files=""; \
+	for gds in build/gds/*.gds; do \
+		case " $(NO_ACTIV) " in *" $$(basename $$gds .gds) "*) ;; *) files="$$files $$gds" ;; esac; \
+	done; \
+	$(PYTHON) -m crosstrip.checks.latchup $$files
+
 # Hold each cap array's extracted capacitance against the kit model's area and perimeter terms; cap_min is a listed miss
 # (crosstrip:miss:cap_min_capacitance in signoff/pending), so it must fail and not stop the run
 CAP_CELLS := cap_bias cap_max
@@ -137,7 +147,7 @@ signoff: layout kit design cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Each part in turn, stopping at the first that fails, with the time it took
-CHECKS := test logic centroid rings capacitance saturation signoff fftiming threshold
+CHECKS := test logic centroid rings latchup capacitance saturation signoff fftiming threshold
 check:
 	@for target in $(CHECKS); do \
 		start=$$(date +%s); \

@@ -13,6 +13,7 @@ from ..layout.mirror import interleave
 from ..layout.netlist import Mos
 from ..layout.ratioed import ratioed_pair
 from ..layout.resistor import resistor
+from ..layout.ring import cross_tie
 from ..layout.route import Bus, Router, Wire, buses, strip_labels
 from ..layout.short import RAILS, short_cell, short_devices, short_row
 from ..layout.sizes import LENGTH
@@ -295,11 +296,16 @@ def tier(layout, name, cells, rail):
 
 def block(layout, name, tiers, rail, ring):
     """Tiers from the bottom up, GAP apart and centred on x = 0, inside a guard ring tied to the first tier's rail;
-    returns the block, the tiers' moves and each row cell's move."""
+    returns the block, the tiers' moves and each row cell's move.
+
+    A substrate ring also takes a tap strip across its inside in the middle of each gap between tiers, so that
+    every part of the NMOS Activ lies within the kit's 20 um of a substrate tie (LU.b).
+    """
     top = layout.create_cell(name)
     y = 0
     moves = []
     placed = []
+    gaps = []
     for cell, inner in tiers:
         bbox = cell.bbox()
         trans = db.Trans(centred(bbox), y - bbox.bottom)
@@ -307,9 +313,13 @@ def block(layout, name, tiers, rail, ring):
         moves.append((cell, trans))
         placed += [(each, trans * move) for each, move in inner]
         y += bbox.height() + GAP
+        gaps.append(y - GAP // 2)
     first = buses(*moves[0])[rail][0]
     pin(top, "Metal2", rail, first.left, first.y - BUS_WIDTH // 2, first.right, first.y + BUS_WIDTH // 2)
-    ring(layout, top)
+    drawn = ring(layout, top)
+    if drawn.kind == "substrate":
+        for middle in gaps[:-1]:
+            cross_tie(top, drawn, middle)
     return top, moves, placed
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .device import CONT, VIA1, VIA1_SPACE, box, snap
+from .device import CONT, TAP_HEIGHT, VIA1, VIA1_SPACE, box, snap, tap_strip
 from .kit import DBU, layer
 
 # Ring sizes (nm)
@@ -15,6 +15,8 @@ CONT_PITCH = 345
 PSD_OVERLAP = 30
 NWELL_OVERLAP = 240
 VIA_PAD = 350
+# A cross tie's Activ stops this far short of the ring's Activ (Act.b is 0.21 um)
+CROSS_TIE_SPACE = 300
 
 
 @dataclass
@@ -123,3 +125,24 @@ def substrate_ring(layout, cell, net="VSS"):
 def nwell_ring(layout, cell, net="VDD"):
     """A closed n+ ring in n-well tied to net around everything the cell holds."""
     return wrap(layout, cell, "nwell", net)
+
+
+def cross_tie(cell, ring, y):
+    """A substrate tap strip across the inside of a substrate ring, centred on y (nm in cell's frame).
+
+    Its Activ and contacts stop short of the ring's Activ, its pSD joins the ring's, and its Metal1 runs over both
+    sides of the ring, which ties it to the ring's net. It is drawn in cell, not in the ring's own cell, so the ring
+    stays one closed loop on each layer. The kit's latch-up rule LU.b asks that every part of N+ Activ outside
+    NWell lie within 20 um of a substrate tie, which a ring alone no longer gives once its inside is over 40 um
+    across both ways.
+    """
+    if ring.kind != "substrate":
+        raise ValueError(f"a cross tie goes across a substrate ring, not an {ring.kind} ring")
+    inner = ring.inner.to_itype(DBU)
+    outer = ring.outer.to_itype(DBU)
+    bottom, top = y - TAP_HEIGHT // 2, y + TAP_HEIGHT // 2
+    if not (inner.bottom + TAP_HEIGHT < bottom and top + TAP_HEIGHT < inner.top):
+        raise ValueError(f"a cross tie at y = {y} nm does not lie inside the ring")
+    tap_strip(cell, "nmos", inner.left + CROSS_TIE_SPACE, inner.right - CROSS_TIE_SPACE, y)
+    box(cell, "pSD", inner.left, bottom - PSD_OVERLAP, inner.right, top + PSD_OVERLAP)
+    box(cell, "Metal1", outer.left, bottom, outer.right, top)

@@ -11,7 +11,7 @@ Two commands cover the normal work:
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every layout and netlist from source into `build/` and runs `signoff run` on every configuration |
-| `make check` | runs every test (pytest, the Icarus testbench of the logic, and the centroid, ring, capacitance and saturation checks), then `make signoff`, then `make fftiming` on the flip-flop bench's run log and `make threshold` on the report and delay bench's logs that the signoff run leaves, printing the time of each; this is what CI calls |
+| `make check` | runs every test (pytest, the Icarus testbench of the logic, and the centroid, ring, latch-up, capacitance and saturation checks), then `make signoff`, then `make fftiming` on the flip-flop bench's run log and `make threshold` on the report and delay bench's logs that the signoff run leaves, printing the time of each; this is what CI calls |
 
 `signoff` is the project's sign-off. It judges DRC, LVS, extraction, the specification rows, the committed views and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which CI prints at the end of every run.
 
@@ -23,6 +23,7 @@ Other targets:
 | `make netlists` | copies the built netlists over the committed ones in `netlists/` after a generator change |
 | `make centroid` | runs the centroid check on every built cell that declares matched groups |
 | `make rings` | runs the ring check on every built cell that declares guard rings |
+| `make latchup` | runs the latch-up check on every built cell that holds MOS Activ |
 | `make capacitance` | extracts each cap array with `signoff extract` and holds its capacitance against the kit model's area and perimeter terms |
 | `make pictures` | draws the pictures of the primitives and of the drawn blocks in `doc/pictures` from the built GDS |
 | `make kit` | fits the kit's lv MOS models at the nine corners into `build/design/kit.toml` |
@@ -422,6 +423,8 @@ The script's IREF at ff_1v32_85c is 1.357 uA against 1.444 uA in the bias bench.
 | R and RH | the library's resistor, one and four rppd segments of 1 x 146.8 um | left of the rings |
 | MRW and the BIAS_OK gates | a short-gate cell of a PMOS and an NMOS row (`bias_gates`) | right of the rings |
 | decoupling | the library's cap array, four units a line | above the rings |
+
+A substrate tap strip runs across the substrate ring between its two tiers, under the pair's lower line. Its Metal1 lies over both sides of the ring, which ties it to VSS, and its Activ stops 0.3 um short of the ring's Activ, so the ring still closes on its own for the ring check. The ring is 60.0 by 47.3 um inside, so its sides alone leave the middle of the pair's lower line more than the kit's 20 um from a substrate tie (LU.b). With the strip the farthest part of any NMOS Activ lies 11.03 um from a tie, at the top of the pair's lower line, in `make latchup` at the commit that drew the strip (Latch-up check, below).
 
 R is drawn in one segment and RH in four, the sizes file's segment count, because every segment is an r3_cmc instance with nodes of its own and more segments made the detector's transients fragile. With R and RH in 6 and 24 segments of 24.2 um, a BLANK run of the wakeup bench stopped with its time step too small at a CK edge at one corner or another whatever the reltol (5e-4, 2e-4, 1e-4), while the same decks with the segments merged back ran. With 3 and 12 segments of 48.8 um the wakeup bench ran at all nine corners, but the standby bench's power-down operating point failed at ss_1v32_m40c. These are ngspice and `signoff sim` runs made while the generator was drawn, and the CI run at the commit that drew it failed on the first of them.
 
@@ -844,6 +847,26 @@ The generator declares each ring at the head of the netlist as a `* ring` line, 
 
 A ring with one side deleted still forms one connected piece, so it extracts as one net, and LVS and extraction cannot see the gap. Only the ring check catches it.
 
+## Latch-up check
+
+```
+python -m crosstrip.checks.latchup build/gds/bias.gds
+```
+
+The kit's latch-up rules ask that every part of the N+ Activ outside NWell lie within 20 um of a substrate tie (LU.b) and every part of the P+ Activ in NWell within 20 um of an NWell tie (LU.a). The kit's KLayout deck, which the signoff DRC runs, keeps a piece of Activ once any part of it touches the ties grown by 20 um, so a long row of fingers that reaches a tie at one end passes it. The check reads the rule for each part. It flattens the top cell and takes as a tie each piece of P+ Activ outside NWell, or of N+ Activ in NWell, that holds a contact. It grows the ties by a disc of 20 um, drawn as a polygon of 256 corners inside the circle, and fails on any Activ left over, naming the place. It then finds the farthest part of each kind by bisection to 0.01 um and prints its distance and place. The disc's polygon understates a reach by at most 0.01 um, so a part within that of 20 um can fail, and none beyond it passes. The check ends with `latchup: PASS` or `latchup: FAIL` for each file and exits with 0, 1 when a file fails, or 2 when a file cannot be read or holds no MOS Activ. `make latchup` runs it on every built cell but the cap arrays and resistors, which hold no Activ.
+
+The blocks' figures in `make latchup` at the commit that added the check, in um in each block's own frame:
+
+| Block | Farthest NMOS Activ from a substrate tie | Place | Farthest PMOS Activ from an NWell tie | Place |
+|---|---|---|---|---|
+| comparator | 17.45 | (−93.330, 9.995) | 4.36 | (43.635, 23.247) |
+| bias | 11.03 | (−16.830, 30.967) | 6.95 | (93.445, 68.646) |
+| logic | 11.15 | (85.015, −48.736) | 6.66 | (−5.740, −23.771) |
+| detector | 17.45 | (−180.315, 8.020) | 6.95 | (93.445, 68.646) |
+| gate_driver | 11.76 | (29.125, −76.549) | 11.80 | (15.745, −1.172) |
+
+`tests/test_latchup.py` draws small cases: Activ with its far edge 19.9 um and 20.1 um from a tie of each kind, a strip 35 um long with one end near a tie, a diagonal placement held against the hand figure of 11·√2 um, two ties and two pieces of Activ at unequal distances in both orders, a tie with no contact, and a missing, a garbled and an empty file. It also holds the bias generator's farthest NMOS Activ, 11.03 um, to the hand figure from the drawn coordinates (the pair's lower line ends at y = 30.97 um and the strip at 19.94 um).
+
 ## Results
 
 ### Sign-off
@@ -972,6 +995,7 @@ The wiring adds capacitance in proportion to perimeter and length, and the units
 | aabb_pair | `tests/faults/aabb_pair.patch` makes the pair generator draw AABB | `make centroid`, which prints `centroid: FAIL` |
 | ring_gap | `tests/faults/ring_gap.py` deletes the top side of mirror_nmos's substrate ring (Activ, pSD, Cont and Metal1) in the built GDS | the ring check on that GDS, which prints `ring: FAIL` |
 | cap_blocks | `tests/faults/cap_blocks.patch` makes the cap array deal every unit of A before every unit of B | `make centroid`, which prints `centroid: FAIL` on the cap arrays |
+| bias_no_cross_tie | `tests/faults/bias_no_cross_tie.patch` leaves out the tap strip between the tiers of the bias generator's substrate ring | the latch-up check on the rebuilt bias generator, which prints `LU.b: 10 places beyond 20 um of a substrate tie` |
 | m4_half_width_en1 | `tests/faults/m4_half_width.patch` halves M4's width in `design/comparator.toml`, and `make comparator` rebuilds the layout, with M4's four fingers 5 um wide, and the schematic | spec:trip_en1 on the extracted comparator, 45.4 mV to 60.3 mV over the nine corners |
 | m4_half_width_en2 | the same patch | spec:trip_en2 on the extracted comparator, 42.7 mV to 56.4 mV |
 | reversed_delay_sense | `tests/faults/reversed_delay_sense.patch` writes the delay bound of `crosstrip/threshold.py` with ">", as the English version's (16) prints it | `tests/test_threshold.py`, whose delay bound, least k and whole-script tests fail |
@@ -987,7 +1011,7 @@ The tests also move fingers in copies of the built GDS: the pair redrawn as AABB
 | Path | Content |
 |---|---|
 | crosstrip/layout | primitive library, with the gate row of the logic (gates.py) and the routing between drawn cells |
-| crosstrip/checks | centroid, ring, capacitance and saturation checks |
+| crosstrip/checks | centroid, ring, latch-up, capacitance and saturation checks |
 | crosstrip/cells | the schematic and layout generators of the comparator, the bias generator, the logic, the detector and the gate driver |
 | crosstrip/analysis | hand analysis: the fit of the kit's MOS models (kitfit.py, make kit), the sizing scripts of the comparator, the bias generator and the gate driver (sizing.py, sizing_bias.py and sizing_gate_driver.py, make design) and the hand equations on the kit file that both use (handmodel.py). The headers of design/*.toml still name the scripts crosstrip.kitfit and crosstrip.sizing, their names before they moved here, because the move keeps those files byte for byte and `[[rebuilt]]` holds the built headers to them |
 | crosstrip/sim | simulation helpers: the project's own ngspice runs (spice.py), their two-comparator set-up (bench.py), and the flip-flop timing comparison against the loaded schematic (fftiming.py, make fftiming) |
