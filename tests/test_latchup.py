@@ -127,3 +127,16 @@ def test_unreadable_inputs_fail(boxes, tmp_path, capsys):
     out = capsys.readouterr().out
     assert out.count("latchup: ERROR") == 4
     assert "holds no N+ Activ outside NWell and no P+ Activ in NWell" in out
+
+
+@pytest.mark.parametrize("hole, passed", [(39.8, True), (40.2, False)])
+def test_ring_tie_reaches_inward_from_its_inner_edge(boxes, tmp_path, hole, passed):
+    # Hand figure: the centre of a square hole lies half its side from every inner edge
+    ring = (boxes.substrate_tie(-1, -1, hole + 1, 0) + boxes.p_plus(-1, hole, hole + 1, hole + 1)
+            + boxes.p_plus(-1, 0, 0, hole) + boxes.p_plus(hole, 0, hole + 1, hole))
+    middle = hole / 2
+    gds = boxes.draw(tmp_path / "ring.gds", ring + boxes.n_plus(middle - 0.5, middle - 0.5, middle + 0.5, middle + 0.5))
+    reach = figures(gds)["LU.b"]
+    assert reach.ties == 1
+    assert reach.passed is passed
+    assert reach.farthest_um == pytest.approx(middle, abs=0.02)

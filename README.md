@@ -865,7 +865,7 @@ The blocks' figures in `make latchup` at the commit that added the check, in um 
 | detector | 17.45 | (−180.315, 8.020) | 6.95 | (93.445, 68.646) |
 | gate_driver | 11.76 | (29.125, −76.549) | 11.80 | (15.745, −1.172) |
 
-`tests/test_latchup.py` draws small cases: Activ with its far edge 19.9 um and 20.1 um from a tie of each kind, a strip 35 um long with one end near a tie, a diagonal placement held against the hand figure of 11·√2 um, two ties and two pieces of Activ at unequal distances in both orders, a tie with no contact, and a missing, a garbled and an empty file. It also holds the bias generator's farthest NMOS Activ, 11.03 um, to the hand figure from the drawn coordinates (the pair's lower line ends at y = 30.97 um and the strip at 19.94 um).
+`tests/test_latchup.py` draws small cases: Activ with its far edge 19.9 um and 20.1 um from a tie of each kind, a strip 35 um long with one end near a tie, a diagonal placement held against the hand figure of 11·√2 um, a tie ring around a piece of Activ in the middle of its square hole, 39.8 um and 40.2 um across, held against half the hole's side, two ties and two pieces of Activ at unequal distances in both orders, a tie with no contact, and a missing, a garbled and an empty file. It also holds the bias generator's farthest NMOS Activ, 11.03 um, to the hand figure from the drawn coordinates (the pair's lower line ends at y = 30.97 um and the strip at 19.94 um).
 
 ## Results
 
